@@ -1,0 +1,205 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tank.sch  VCO tank: varactors and band array} -400 -900 0 0 0.5 0.5 {}
+T {----------------------------------------------------------------------} -400 -860 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -760 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -720 0 0 {name=p2 lab=vss}
+C {iopin.sym} -400 -680 0 0 {name=p3 lab=p}
+C {iopin.sym} -400 -640 0 0 {name=p4 lab=n}
+C {ipin.sym} -400 -600 0 0 {name=p5 lab=vtune}
+C {ipin.sym} -400 -560 0 0 {name=p6 lab=band0}
+C {ipin.sym} -400 -520 0 0 {name=p7 lab=band1}
+C {ipin.sym} -400 -480 0 0 {name=p8 lab=band2}
+C {ipin.sym} -400 -440 0 0 {name=p9 lab=band3}
+T {varactor branches} 0 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -700 0 0 {name=CSP model=cap_cmim w=32.5e-6 l=32.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -730 0 0 {name=l1 lab=p}
+C {lab_pin.sym} 0 -670 0 0 {name=l2 lab=mid_p}
+T {1.59 pF series cap, five times the varactor so the gate swings nearly the full tank} 40 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MVP l=0.2u w=300u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -590 0 1 {name=l3 lab=vtune}
+C {lab_pin.sym} -20 -560 0 0 {name=l4 lab=mid_p}
+C {lab_pin.sym} 20 -530 0 1 {name=l5 lab=vtune}
+C {lab_pin.sym} 20 -560 0 1 {name=l6 lab=vdd}
+T {inversion varactor, well on vdd lifts the step toward 0.6 V; L 0.2 um for Q} 60 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -420 0 0 {name=RMP w=0.5e-6 l=38.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -450 0 0 {name=l7 lab=mid_p}
+C {lab_pin.sym} 0 -390 0 0 {name=l8 lab=vss}
+T {20 kOhm gate return to 0 V, Q above 100 at the midpoint} 40 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -700 0 0 {name=CSN model=cap_cmim w=32.5e-6 l=32.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -730 0 0 {name=l9 lab=n}
+C {lab_pin.sym} 700 -670 0 0 {name=l10 lab=mid_n}
+T {matches CSP} 740 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -560 0 0 {name=MVN l=0.2u w=300u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -590 0 1 {name=l11 lab=vtune}
+C {lab_pin.sym} 680 -560 0 0 {name=l12 lab=mid_n}
+C {lab_pin.sym} 720 -530 0 1 {name=l13 lab=vtune}
+C {lab_pin.sym} 720 -560 0 1 {name=l14 lab=vdd}
+T {matches MVP} 760 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 -420 0 0 {name=RMN w=0.5e-6 l=38.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -450 0 0 {name=l15 lab=mid_n}
+C {lab_pin.sym} 700 -390 0 0 {name=l16 lab=vss}
+T {matches RMP} 740 -430 0 0 0.2 0.2 {}
+T {fixed capacitance} 1400 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -700 0 0 {name=CFP model=cap_cmim w=7.7e-6 l=7.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -730 0 0 {name=l17 lab=p}
+C {lab_pin.sym} 1400 -670 0 0 {name=l18 lab=vss}
+T {90 fF, centres code 8 at 0.6 V} 1440 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -560 0 0 {name=CFN model=cap_cmim w=7.7e-6 l=7.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -590 0 0 {name=l19 lab=n}
+C {lab_pin.sym} 1400 -530 0 0 {name=l20 lab=vss}
+T {matches CFP} 1440 -580 0 0 0.2 0.2 {}
+T {switch bias at half supply} 1400 -460 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1400 -380 0 0 {name=RHU w=0.5e-6 l=19.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -410 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 1400 -350 0 0 {name=l22 lab=half}
+T {10 kOhm, 60 uA divider} 1440 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -260 0 0 {name=RHD w=0.5e-6 l=19.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -290 0 0 {name=l23 lab=half}
+C {lab_pin.sym} 1400 -230 0 0 {name=l24 lab=vss}
+T {matches RHU} 1440 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 -320 0 0 {name=CH model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 -350 0 0 {name=l25 lab=half}
+C {lab_pin.sym} 1700 -290 0 0 {name=l26 lab=vss}
+T {500 fF, holds half against the switch nodes' ripple} 1740 -330 0 0 0.2 0.2 {}
+T {band array, code 15 is the lowest frequency} 0 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C0P model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l100 lab=p}
+C {lab_pin.sym} 0 30 0 0 {name=l101 lab=sw0_p}
+T {unit, 25 fF for a 20 fF step} 40 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M0S l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 120 0 1 {name=l102 lab=sw0_p}
+C {lab_pin.sym} -20 150 0 0 {name=l103 lab=band0}
+C {lab_pin.sym} 20 180 0 1 {name=l104 lab=sw0_n}
+C {lab_pin.sym} 20 150 0 1 {name=l105 lab=vss}
+T {differential switch, Q about 40 with the unit} 60 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C0N model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 270 0 0 {name=l106 lab=sw0_n}
+C {lab_pin.sym} 0 330 0 0 {name=l107 lab=n}
+T {matches C0P} 40 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=M0P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 420 0 1 {name=l108 lab=sw0_p}
+C {lab_pin.sym} -20 450 0 0 {name=l109 lab=band0}
+C {lab_pin.sym} 20 480 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 20 450 0 1 {name=l111 lab=vss}
+T {pulls the node to 0 V when on} 60 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l112 lab=sw0_n}
+C {lab_pin.sym} -20 600 0 0 {name=l113 lab=band0}
+C {lab_pin.sym} 20 630 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} 20 600 0 1 {name=l115 lab=vss}
+T {matches M0P} 60 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 750 0 0 {name=R0P w=0.5e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 720 0 0 {name=l116 lab=sw0_p}
+C {lab_pin.sym} 0 780 0 0 {name=l117 lab=half}
+T {40 kOhm holds the off node at half supply} 40 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=R0N w=0.5e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 870 0 0 {name=l118 lab=sw0_n}
+C {lab_pin.sym} 0 930 0 0 {name=l119 lab=half}
+T {matches R0P} 40 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C1P model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 0 {name=l200 lab=p}
+C {lab_pin.sym} 500 30 0 0 {name=l201 lab=sw1_p}
+T {two units} 540 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 0 {name=M1S l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 120 0 1 {name=l202 lab=sw1_p}
+C {lab_pin.sym} 480 150 0 0 {name=l203 lab=band1}
+C {lab_pin.sym} 520 180 0 1 {name=l204 lab=sw1_n}
+C {lab_pin.sym} 520 150 0 1 {name=l205 lab=vss}
+T {two unit switches} 560 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 300 0 0 {name=C1N model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 270 0 0 {name=l206 lab=sw1_n}
+C {lab_pin.sym} 500 330 0 0 {name=l207 lab=n}
+T {matches C1P} 540 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 450 0 0 {name=M1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 420 0 1 {name=l208 lab=sw1_p}
+C {lab_pin.sym} 480 450 0 0 {name=l209 lab=band1}
+C {lab_pin.sym} 520 480 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 520 450 0 1 {name=l211 lab=vss}
+T {as M0P} 560 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=M1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 570 0 1 {name=l212 lab=sw1_n}
+C {lab_pin.sym} 480 600 0 0 {name=l213 lab=band1}
+C {lab_pin.sym} 520 630 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 520 600 0 1 {name=l215 lab=vss}
+T {as M0P} 560 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 750 0 0 {name=R1P w=0.5e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 720 0 0 {name=l216 lab=sw1_p}
+C {lab_pin.sym} 500 780 0 0 {name=l217 lab=half}
+T {as R0P} 540 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 900 0 0 {name=R1N w=0.5e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 870 0 0 {name=l218 lab=sw1_n}
+C {lab_pin.sym} 500 930 0 0 {name=l219 lab=half}
+T {as R0P} 540 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C2P model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 0 {name=l300 lab=p}
+C {lab_pin.sym} 1000 30 0 0 {name=l301 lab=sw2_p}
+T {four units} 1040 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=M2S l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 120 0 1 {name=l302 lab=sw2_p}
+C {lab_pin.sym} 980 150 0 0 {name=l303 lab=band2}
+C {lab_pin.sym} 1020 180 0 1 {name=l304 lab=sw2_n}
+C {lab_pin.sym} 1020 150 0 1 {name=l305 lab=vss}
+T {four unit switches} 1060 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=C2N model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 270 0 0 {name=l306 lab=sw2_n}
+C {lab_pin.sym} 1000 330 0 0 {name=l307 lab=n}
+T {matches C2P} 1040 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=M2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 420 0 1 {name=l308 lab=sw2_p}
+C {lab_pin.sym} 980 450 0 0 {name=l309 lab=band2}
+C {lab_pin.sym} 1020 480 0 1 {name=l310 lab=vss}
+C {lab_pin.sym} 1020 450 0 1 {name=l311 lab=vss}
+T {as M0P} 1060 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=M2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 570 0 1 {name=l312 lab=sw2_n}
+C {lab_pin.sym} 980 600 0 0 {name=l313 lab=band2}
+C {lab_pin.sym} 1020 630 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 1020 600 0 1 {name=l315 lab=vss}
+T {as M0P} 1060 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 750 0 0 {name=R2P w=0.5e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 720 0 0 {name=l316 lab=sw2_p}
+C {lab_pin.sym} 1000 780 0 0 {name=l317 lab=half}
+T {as R0P} 1040 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 900 0 0 {name=R2N w=0.5e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 870 0 0 {name=l318 lab=sw2_n}
+C {lab_pin.sym} 1000 930 0 0 {name=l319 lab=half}
+T {as R0P} 1040 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=C3P model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -30 0 0 {name=l400 lab=p}
+C {lab_pin.sym} 1500 30 0 0 {name=l401 lab=sw3_p}
+T {eight units} 1540 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 150 0 0 {name=M3S l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 120 0 1 {name=l402 lab=sw3_p}
+C {lab_pin.sym} 1480 150 0 0 {name=l403 lab=band3}
+C {lab_pin.sym} 1520 180 0 1 {name=l404 lab=sw3_n}
+C {lab_pin.sym} 1520 150 0 1 {name=l405 lab=vss}
+T {eight unit switches} 1560 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=C3N model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 270 0 0 {name=l406 lab=sw3_n}
+C {lab_pin.sym} 1500 330 0 0 {name=l407 lab=n}
+T {matches C3P} 1540 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 450 0 0 {name=M3P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 420 0 1 {name=l408 lab=sw3_p}
+C {lab_pin.sym} 1480 450 0 0 {name=l409 lab=band3}
+C {lab_pin.sym} 1520 480 0 1 {name=l410 lab=vss}
+C {lab_pin.sym} 1520 450 0 1 {name=l411 lab=vss}
+T {as M0P} 1560 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 570 0 1 {name=l412 lab=sw3_n}
+C {lab_pin.sym} 1480 600 0 0 {name=l413 lab=band3}
+C {lab_pin.sym} 1520 630 0 1 {name=l414 lab=vss}
+C {lab_pin.sym} 1520 600 0 1 {name=l415 lab=vss}
+T {as M0P} 1560 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 750 0 0 {name=R3P w=0.5e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 720 0 0 {name=l416 lab=sw3_p}
+C {lab_pin.sym} 1500 780 0 0 {name=l417 lab=half}
+T {as R0P} 1540 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 900 0 0 {name=R3N w=0.5e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 870 0 0 {name=l418 lab=sw3_n}
+C {lab_pin.sym} 1500 930 0 0 {name=l419 lab=half}
+T {as R0P} 1540 890 0 0 0.2 0.2 {}
