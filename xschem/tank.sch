@@ -20,40 +20,31 @@ C {sg13g2_pr/cap_cmim.sym} 0 -700 0 0 {name=CSP model=cap_cmim w=32.5e-6 l=32.5e
 C {lab_pin.sym} 0 -730 0 0 {name=l1 lab=p}
 C {lab_pin.sym} 0 -670 0 0 {name=l2 lab=mid_p}
 T {1.59 pF series cap, five times the varactor so the gate swings nearly the full tank} 40 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MVP l=0.2u w=300u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MVP l=0.2u w=280u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -590 0 1 {name=l3 lab=vtune}
 C {lab_pin.sym} -20 -560 0 0 {name=l4 lab=mid_p}
 C {lab_pin.sym} 20 -530 0 1 {name=l5 lab=vtune}
 C {lab_pin.sym} 20 -560 0 1 {name=l6 lab=vdd}
 T {inversion varactor, well on vdd lifts the step toward 0.6 V; L 0.2 um for Q} 60 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -420 0 0 {name=RMP w=0.5e-6 l=38.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -420 0 0 {name=RMP w=0.5e-6 l=7.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -450 0 0 {name=l7 lab=mid_p}
 C {lab_pin.sym} 0 -390 0 0 {name=l8 lab=vss}
-T {20 kOhm gate return to 0 V, Q above 100 at the midpoint} 40 -430 0 0 0.2 0.2 {}
+T {4 kOhm gate return to 0 V; settles the varactor's self-bias in 9 ns at a 3% Q cost} 40 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -700 0 0 {name=CSN model=cap_cmim w=32.5e-6 l=32.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -730 0 0 {name=l9 lab=n}
 C {lab_pin.sym} 700 -670 0 0 {name=l10 lab=mid_n}
 T {matches CSP} 740 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -560 0 0 {name=MVN l=0.2u w=300u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -560 0 0 {name=MVN l=0.2u w=280u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -590 0 1 {name=l11 lab=vtune}
 C {lab_pin.sym} 680 -560 0 0 {name=l12 lab=mid_n}
 C {lab_pin.sym} 720 -530 0 1 {name=l13 lab=vtune}
 C {lab_pin.sym} 720 -560 0 1 {name=l14 lab=vdd}
 T {matches MVP} 760 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -420 0 0 {name=RMN w=0.5e-6 l=38.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -420 0 0 {name=RMN w=0.5e-6 l=7.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -450 0 0 {name=l15 lab=mid_n}
 C {lab_pin.sym} 700 -390 0 0 {name=l16 lab=vss}
 T {matches RMP} 740 -430 0 0 0.2 0.2 {}
-T {fixed capacitance} 1400 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -700 0 0 {name=CFP model=cap_cmim w=7.7e-6 l=7.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -730 0 0 {name=l17 lab=p}
-C {lab_pin.sym} 1400 -670 0 0 {name=l18 lab=vss}
-T {90 fF, centres code 8 at 0.6 V} 1440 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -560 0 0 {name=CFN model=cap_cmim w=7.7e-6 l=7.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -590 0 0 {name=l19 lab=n}
-C {lab_pin.sym} 1400 -530 0 0 {name=l20 lab=vss}
-T {matches CFP} 1440 -580 0 0 0.2 0.2 {}
-T {switch bias at half supply} 1400 -460 0 0 0.3 0.3 {}
+T {switch bias at half supply} 1400 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1400 -380 0 0 {name=RHU w=0.5e-6 l=19.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -410 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1400 -350 0 0 {name=l22 lab=half}
