@@ -6,12 +6,12 @@ export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 XSCHEMRC  := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS     := tank
+CELLS     := tank vco_core divider lo_buffer fb_buffer bias
 NETLISTS  := $(CELLS:%=build/%.spice)
 CONFIG    := signoff/raglo.toml
 CORNER    ?= typical
 
-.PHONY: all netlists test signoff lo clean
+.PHONY: all netlists test signoff check lo quad300 clean
 
 all: netlists
 
@@ -40,15 +40,31 @@ bench-%: netlists
 
 lo: bench-lo
 
+# Quadrature over 300 mismatch samples at typical, about 160 CPU-minutes.
+# The result is kept in doc/results/, failures too.
+quad300: netlists
+	mkdir -p doc/results
+	signoff sim $(CONFIG) quad --corner typical --samples 300 > doc/results/quad300.txt 2>&1; \
+	  status=$$?; cat doc/results/quad300.txt; exit $$status
+
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: netlists
+test:
 	python3 -m pytest -q tests
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# Tests, then the whole sign-off. Only SIGNOFF PASS is signed off; OPEN
+# means that every failure stands in signoff/pending, which is printed.
+check: netlists
+	python3 -m pytest -q tests
+	signoff run $(CONFIG) > build/signoff.log 2>&1; status=$$?; \
+	  cat build/signoff.log; \
+	  echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending; \
+	  test $$status -eq 0 && tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)'
 
 clean:
 	rm -rf build

@@ -1,0 +1,61 @@
+* startup.sp  RAGLO start-up from enable, VCO growing from seeded noise
+
+.param code    = 8
+.param vtune_v = 0.6
+.param bit3    = {floor(code/8) - 2*floor(code/16)}
+.param bit2    = {floor(code/4) - 2*floor(code/8)}
+.param bit1    = {floor(code/2) - 2*floor(code/4)}
+.param bit0    = {code - 2*floor(code/2)}
+
+* Gaussian noise current across the tank, 10 ps samples. Its 3.1 uA rms is a
+* density of 14 pA/rtHz, the tank and core noise that the pnoise bench's
+* .noise run gives at typical. ngspice devices are silent in a transient.
+.param noise_rms = 3.1u
+
+* -----------------------------------------------------------------------------
+* Supplies and inputs
+* -----------------------------------------------------------------------------
+vdd    vdd     0 {vdd}
+ibias  vdd     ibias 100u
+vtsrc  vtsrc   0 {vtune_v}
+rtune  vtsrc   vtune 10k
+ven    ensrc   0 pulse(0 {vdd} 2n 50p 50p 1 2)
+ren    ensrc   en 200
+vb3    b3src   0 {bit3*vdd}
+vb2    b2src   0 {bit2*vdd}
+vb1    b1src   0 {bit1*vdd}
+vb0    b0src   0 {bit0*vdd}
+rb3    b3src   band3 200
+rb2    b2src   band2 200
+rb1    b1src   band1 200
+rb0    b0src   band0 200
+
+* -----------------------------------------------------------------------------
+* Macro, loads and tank noise
+* -----------------------------------------------------------------------------
+.include $ROOT/spice/raglo.spice
+xdut vdd 0 vtune band3 band2 band1 band0 en ibias lo_i_p lo_i_n lo_q_p lo_q_n fb_p fb_n raglo
+
+cl_ip lo_i_p 0 300f
+cl_in lo_i_n 0 300f
+cl_qp lo_q_p 0 300f
+cl_qn lo_q_n 0 300f
+xcl_fp fb_p 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1
+xcl_fn fb_n 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1
+
+inoise xdut.vco_p xdut.vco_n dc 0 trrandom(2 10p 0 {noise_rms} 0)
+
+.save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(xdut.vco_p) v(xdut.vco_n)
+.save @n.xdut.xvco.xcore.xmt.nsg13_lv_pmos[ids]
+
+.control
+tran 1p 80n 0 2p
+let lo_i = v(lo_i_p) - v(lo_i_n)
+let lo_q = v(lo_q_p) - v(lo_q_n)
+let vco = v(xdut.vco_p) - v(xdut.vco_n)
+let tail = abs(@n.xdut.xvco.xcore.xmt.nsg13_lv_pmos[ids])
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt lo_i lo_q vco tail
+.endc
+.end

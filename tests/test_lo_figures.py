@@ -1,0 +1,217 @@
+# =============================================================================
+# test_lo_figures.py  Tests of the running-LO figures and the code search
+# =============================================================================
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
+sys.path.insert(0, str(SCRIPTS))
+
+from lo_figures import NotDividing, lo_figures  # noqa: E402
+from range_search import TARGET_MHZ, select_code  # noqa: E402
+from waveform import WaveformError  # noqa: E402
+
+F_VCO   = 4.884e9
+F_OUT   = F_VCO / 2
+STEP    = 1e-12
+T_END   = 20e-9
+T_FROM  = 8e-9
+IDD     = 12e-3
+
+COLUMNS = ("lo_i", "lo_q", "vco", "idd")
+
+
+# -----------------------------------------------------------------------------
+# Synthetic LO
+# -----------------------------------------------------------------------------
+
+def lo_table(f_out=F_OUT, lag_deg=90.0, i_peak=0.4, q_peak=0.4):
+    """I and Q at f_out with Q lagging I by lag_deg, a VCO at F_VCO, and a
+    supply current of IDD with a ripple at the output frequency."""
+    t = np.arange(0.0, T_END + STEP / 2, STEP)
+    phase = 2.0 * np.pi * f_out * t
+    return {
+        "time": t,
+        "lo_i": i_peak * np.sin(phase),
+        "lo_q": q_peak * np.sin(phase - math.radians(lag_deg)),
+        "vco": 0.9 * np.sin(2.0 * np.pi * F_VCO * t),
+        "idd": IDD + 2e-3 * np.sin(phase + 0.3),
+    }
+
+
+def figures_of(table):
+    return lo_figures(table, *COLUMNS, T_FROM)
+
+
+def save(table, path):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    with open(path, "w") as file:
+        file.write(" " + "  ".join(names) + "\n")
+        for row in rows[::4]:
+            file.write(" " + "  ".join(f"{value:.8e}" for value in row) + "\n")
+    return path
+
+
+def run(path, *names):
+    command = [sys.executable, str(SCRIPTS / "lo_figures.py"), str(path), "--from", str(T_FROM),
+               "--i", "lo_i", "--q", "lo_q", "--vco", "vco", "--idd", "idd", "--print", *names]
+    return subprocess.run(command, capture_output=True, text=True)
+
+
+def printed(result):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in result.stdout.splitlines()}
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+def test_nominal_lo():
+    figures = figures_of(lo_table())
+    assert figures["f_out_mhz"] == pytest.approx(2442.0, abs=0.05)
+    assert figures["f_vco_mhz"] == pytest.approx(4884.0, abs=0.1)
+    assert figures["quadrature_deg"] == pytest.approx(90.0, abs=0.05)
+    assert figures["phase_error_deg"] == pytest.approx(0.0, abs=0.05)
+    assert figures["swing_i_mvpp"] == pytest.approx(800.0, abs=1.0)
+    assert figures["idd_ma"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_quadrature_sign():
+    # Q lagging I reads positive; Q leading I reads negative
+    assert figures_of(lo_table(lag_deg=90.0))["quadrature_deg"] == pytest.approx(90.0, abs=0.05)
+    assert figures_of(lo_table(lag_deg=-90.0))["quadrature_deg"] == pytest.approx(-90.0, abs=0.05)
+
+
+def test_small_phase_error():
+    figures = figures_of(lo_table(lag_deg=91.5))
+    assert figures["phase_error_deg"] == pytest.approx(1.5, abs=0.02)
+
+
+@pytest.mark.parametrize("i_peak, q_peak, expected", [
+    (0.40, 0.44, 20 * math.log10(1.1)),
+    (0.44, 0.40, -20 * math.log10(1.1)),
+])
+def test_imbalance_in_both_orders(i_peak, q_peak, expected):
+    figures = figures_of(lo_table(i_peak=i_peak, q_peak=q_peak))
+    assert figures["imbalance_db"] == pytest.approx(expected, abs=0.005)
+    assert figures["swing_q_mvpp"] == pytest.approx(2000 * q_peak, abs=1.0)
+
+
+def test_free_running_output_is_not_dividing():
+    with pytest.raises(NotDividing) as caught:
+        figures_of(lo_table(f_out=2.0e9))
+    assert caught.value.args[1]["idd_ma"] == pytest.approx(12.0, abs=0.05)
+
+
+@pytest.mark.parametrize("offset, dividing", [(0.0005, True), (0.002, False)])
+def test_lock_tolerance(offset, dividing):
+    table = lo_table(f_out=F_OUT * (1 + offset))
+    if dividing:
+        assert figures_of(table)["f_out_mhz"] == pytest.approx(2442.0 * (1 + offset), abs=0.05)
+    else:
+        with pytest.raises(NotDividing):
+            figures_of(table)
+
+
+def test_window_outside_record():
+    with pytest.raises(WaveformError):
+        lo_figures(lo_table(), *COLUMNS, T_END + 1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+def test_command_prints_asked_figures(tmp_path):
+    result = run(save(lo_table(lag_deg=91.0), tmp_path / "lo.txt"), "f_out_mhz", "quadrature_deg", "idd_ma")
+    assert result.returncode == 0, result.stderr
+    figures = printed(result)
+    assert list(figures) == ["f_out_mhz", "quadrature_deg", "idd_ma"]
+    assert figures["quadrature_deg"] == pytest.approx(91.0, abs=0.1)
+
+
+def test_command_leaves_out_figures_when_not_dividing(tmp_path):
+    result = run(save(lo_table(f_out=2.0e9), tmp_path / "lo.txt"), "f_out_mhz", "quadrature_deg", "idd_ma")
+    assert result.returncode == 0
+    assert list(printed(result)) == ["idd_ma"]
+    assert "not 2" in result.stderr
+
+
+def test_command_missing_file(tmp_path):
+    result = run(tmp_path / "absent.txt", "f_out_mhz")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_command_missing_column(tmp_path):
+    table = lo_table()
+    del table["vco"]
+    result = run(save(table, tmp_path / "lo.txt"), "f_out_mhz")
+    assert result.returncode != 0
+    assert "vco" in result.stderr
+
+
+def test_command_garbled_line(tmp_path):
+    path = save(lo_table(), tmp_path / "lo.txt")
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = run(path, "f_out_mhz")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_command_unknown_figure(tmp_path):
+    result = run(save(lo_table(), tmp_path / "lo.txt"), "f_out_ghz")
+    assert result.returncode != 0
+
+
+# -----------------------------------------------------------------------------
+# Code search
+# -----------------------------------------------------------------------------
+
+def band(centre_mhz, step_mhz=16.0):
+    """f(code) at 0.6 V, falling with the code, code 8 at centre_mhz."""
+    calls = []
+
+    def frequency(code):
+        calls.append(code)
+        return centre_mhz + (8 - code) * step_mhz
+
+    return frequency, calls
+
+
+@pytest.mark.parametrize("centre, expected", [
+    (2442.0, 8),      # code 8 on target
+    (2446.0, 8),      # code 8 is 4 MHz high, code 9 12 MHz low
+    (2454.0, 9),      # code 9 is 4 MHz low, code 8 12 MHz high
+    (2442.0 + 5 * 16, 13),
+    (2442.0 - 5 * 16, 3),
+])
+def test_select_code(centre, expected):
+    frequency, calls = band(centre)
+    assert select_code(frequency) == expected
+    assert len(set(calls)) <= 6
+
+
+def test_select_code_band_ends():
+    # Every code above the target keeps code 15; every code below keeps 0
+    frequency, _ = band(TARGET_MHZ + 300)
+    assert select_code(frequency) == 15
+    frequency, _ = band(TARGET_MHZ - 300)
+    assert select_code(frequency) == 0
+
+
+def test_select_code_keeps_the_nearer_in_both_orders():
+    # Neighbours 3 and 13 MHz from the target, one above and one below
+    above = {code: 2445.0 + (7 - code) * 16.0 for code in range(16)}
+    below = {code: 2439.0 + (8 - code) * 16.0 for code in range(16)}
+    assert select_code(above.get) == 7
+    assert select_code(below.get) == 8
