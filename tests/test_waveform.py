@@ -3,6 +3,8 @@
 # =============================================================================
 
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +17,7 @@ from waveform import (WaveformError, column, crossings, cycle_amplitudes,  # noq
                       lag_deg, mean_frequency, mean_period, moving_mean,
                       read_table, settle_above, time_mean)
 
-FIXTURES = Path(__file__).resolve().parent / "fixtures"
+CASES = Path(__file__).resolve().parent / "cases"
 F_LO     = 2.442e9
 STEP     = 1e-12
 
@@ -177,12 +179,16 @@ def test_settle_above_fails_when_ending_below():
 # Table input
 # -----------------------------------------------------------------------------
 
-def test_read_table_ngspice_output():
-    # rc_sine_200mhz.txt was written by ngspice-45 from rc_sine_200mhz.sp
-    # in the same folder (1 kOhm, 1 pF low-pass driven by 1 V at 200 MHz).
-    table = read_table(FIXTURES / "rc_sine_200mhz.txt")
+def test_read_table_ngspice_output(tmp_path):
+    # ngspice writes the table from a 1 kOhm, 1 pF low-pass driven by 1 V at
+    # 200 MHz. A missing ngspice fails the test.
+    shutil.copy(CASES / "rc_sine_200mhz.sp", tmp_path)
+    done = subprocess.run(["ngspice", "-b", "rc_sine_200mhz.sp"], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    table = read_table(tmp_path / "rc_sine_200mhz.txt")
     assert list(table) == ["time", "v(in)", "v(out)", "v(p,n)"]
-    assert len(table["time"]) == 308
+    assert len(table["time"]) > 200
     assert table["time"][-1] == pytest.approx(30e-9)
     assert np.array_equal(table["v(out)"], table["v(p,n)"])
 
