@@ -1,0 +1,157 @@
+==============================
+RAGLO design notes
+==============================
+
+The notes below keep each design failure met while building the first
+transistor-level cut of RAGLO, with its cause and fix. Figures come from the
+schematic (no layout is drawn yet) and name the run that made them. Runs
+called "signoff run" are whole runs of ``signoff run signoff/raglo.toml``;
+runs called "signoff sim" are single benches.
+
+1 Wide single fingers in the kit's MOS model
+============================================
+
+A pMOS tail of w = 600 um drawn as one finger carried 45 uA where the same
+width in 30 fingers carried 2.8 mA (scratch ngspice run, tt, 27 C). The
+kit's PSP models are only valid up to a finger width of about 15 um for the
+pMOS, and the nMOS current per um drifts upward with finger width beyond a
+few um. Every MOS in RAGLO therefore has w/ng of 5 um or less.
+
+2 VCO core starved by its tail
+==============================
+
+The first core (nMOS 40/0.3, pMOS 80/0.3, tail 90/0.5 fed from a 3 um
+diode) carried 0.15 mA a side at typical, with the tail deep in triode. The
+diode ran at 33 uA/um, so its Vsg was near 1 V and the tail's Vdsat left no
+headroom, and the wide single fingers above made it worse. The tail is now
+240/0.5 in 48 fingers at 10 uA/um from a 10 um diode.
+
+The balance point also sat with the nMOS at threshold, because the nMOS
+pair was narrower than the pMOS pair. At slow_cold the core reached only
+2 mS. The nMOS was widened relative to the pMOS, and both pairs were sized
+at the slow corners (design review R1).
+
+Table 1 gives the core at balance from the core_op bench (signoff run,
+schematic).
+
+=========== ================ ================== ===========
+Corner      -G = gm_n + gm_p Capacitance a side Tail Vsd
+=========== ================ ================== ===========
+typical     15.2 mS          707 fF             133 mV
+slow_cold   9.40 mS          654 fF             41 mV
+slow_hot    9.51 mS          655 fF             72 mV
+fast_cold   20.7 mS          751 fF             253 mV
+=========== ================ ================== ===========
+
+The core meets twice 4.65 mS within 700 fF at the slow corners, where it is
+sized. At typical and fast_cold it exceeds 700 fF, and the tank was centred
+with it.
+
+3 Varactor step at the pMOS threshold
+=====================================
+
+The first tank (varactor 160/0.5 behind 420 fF) tuned 126 MHz above
+f(0.6 V) and 16 MHz below it at the output (scratch runs, tt). The inversion
+step sits near abs(Vth_p), about 0.4 V, and a midpoint that swings little
+leaves the step sharp (design review R2). Three changes moved it:
+
+* the varactor well is tied to vdd, so body effect lifts the step by about
+  0.1 V;
+* the series MIM is five times the varactor, so the gate swings with nearly
+  the whole tank and the large-signal curve spreads across 0.2 to 1.0 V;
+* the varactor L is 0.2 um, which keeps more of its threshold.
+
+With the varactor at 280/0.2 behind 1.59 pF, the code kept at typical tunes
+from 2566.6 MHz at 0.2 V through 2446.5 MHz at 0.6 V to 2386.8 MHz at
+1.0 V (range bench, signoff sim, schematic). The upper half-span is 120 MHz
+and the lower one 60 MHz.
+
+4 Varactor self-bias drift
+==========================
+
+When the VCO starts, the average charge of the nonlinear varactor changes,
+so the midpoint's average moves (to -0.16 V at first) and settles through
+its rppd return. With 20 kOhm returns that took about 45 ns, and a 30 ns
+run read the frequency 20 MHz low (scratch run of the lo deck, typical).
+The returns are now 4 kOhm, which settles in about 9 ns at a cost of about
+3% of tank Q. The tuning node itself settles through the 10 kOhm source in
+about 15 ns, so the benches measure from 18 ns on.
+
+5 Fixed MIM
+===========
+
+The plan keeps about 230 fF of fixed MIM a side for centring. The core
+needed 700 fF, so the fixed MIM was removed, and the varactor was narrowed
+from 300 to 280 um to put code 8 at 2446.5 MHz at 0.6 V and typical (lo
+bench, signoff sim).
+
+6 LO buffer swing at the slow corners
+=====================================
+
+With 165 Ohm loads and 2.4 mA the buffer gave 432 to 494 mVpp at the slow
+corners (buffer_op bench). The output pole with 300 fF and the tail's
+falling Vds limit it. The loads are now 240 Ohm and the tail 32 bias units
+(2.86 mA at typical). In the whole circuit the divider's output common mode
+is lower than the buffer bench assumed, about 0.66 V at slow_cold, which
+leaves the buffer tail little Vds there.
+
+7 Divider
+=========
+
+The first divider sizing did not divide: its outputs decayed to balance.
+The clock pair works as a switch with no tail, with a wide track device
+(12 um) and a narrow hold device (4 um), and the data pairs are wide
+(40 um), so the latch follows its input at slow_hot. Its clock-gate bias
+comes from a replica fed by the bias block.
+
+In the whole circuit at slow_hot the divider did not divide with the bias
+block's 42 uA (the 50 uA nominal falls at the slow corners, where the
+mirror output sits 0.19 V from vdd). At 75 uA nominal it divided there but
+failed at fast_cold, where the clock bias rose until the clock pair never
+turned off. At 60 uA nominal it divides at code 8 at every corner, but at
+slow_hot it puts Q 93 degrees behind I, and at code 11 and 0.2 V (5.16 GHz
+at the VCO) it does not follow the clock. The divider's speed at slow_hot
+is its open problem.
+
+8 Quadrature over mismatch
+==========================
+
+The quad bench gives a 3 sigma quadrature error of 4.8 degrees at typical
+over 30 samples (signoff run), against the specification's 2 degrees and
+the plan's sigma of 0.40 degree. The divider's clock devices run near
+threshold with small areas (the hold devices are 4 um by 0.3 um in 1 um
+fingers), so their current mismatch becomes a delay mismatch between the
+latches. This is not fixed in this cut.
+
+9 Bench mechanics
+=================
+
+* A start-up run read the tail current as settled only at the end of the
+  record, because a tail in triode carries a large ripple at the VCO
+  frequency. The start-up figures now judge a 1 ns running mean.
+* An early range run read a divider slip during lock as a failed divide.
+  The range runs are 30 ns long and measure from 18 ns on, as the lo bench
+  does.
+
+10 CPU time
+===========
+
+Table 2 gives the CPU time of each bench in one whole signoff run on this
+machine's 8 cores (design review R8). Each time is the wall time of its
+single-threaded ngspice runs, added up. The whole run took 44.5 CPU-minutes
+and 6 minutes 37 seconds of wall time. A whole-circuit transient costs about
+0.9 CPU-minute per 50 ns simulated, against the plan's 3.
+
+=================== ==== ============
+Bench               Runs CPU-minutes
+=================== ==== ============
+quad                30   17.3
+range               26   14.9
+startup             4    8.0
+lo                  4    2.1
+pnoise              4    0.7
+buffer_op           4    0.6
+divider_op          4    0.5
+fault vco_tail_open 1    0.4
+core_op, inductor   4    0.0
+=================== ==== ============

@@ -1,0 +1,97 @@
+==============================
+RAGLO design review
+==============================
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. Each fault below was shown with a failing case,
+and the plan was fixed. A second reading of the plan added cases S1 to S3.
+Figures are from the schematic (no layout is drawn yet) and name their run.
+
+1 Findings
+==========
+
+The table gives each finding, its fix, the test or run that covers it, and
+where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 18 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - At slow_cold (1.08 V, -20 C) a core held to 300 fF a side carries about 15 uA a device and never starts.
+     - high
+     - Core budget of 700 fF a side. Pairs sized at the slow corners, nMOS 70/0.3 and pMOS 115/0.2, tail allowed into triode.
+     - core_op bench, rows core_gm and core_capacitance at slow_cold and slow_hot; range bench at the slow corners.
+     - Met: 9.40 mS and 654 fF at slow_cold (signoff run).
+   * - R2
+     - The varactor's step sits near abs(Vth_p), so the code nearest the target can't tune down to 2412 MHz.
+     - high
+     - Well on vdd, series MIM five times the varactor, L of 0.2 um. Half-spans budgeted about 0.6 V.
+     - tank bench at codes 0, 7, 15 and 0.2, 0.6, 1.0 V; range bench prints f at 0.2, 0.6 and 1.0 V.
+     - Met at typical, slow_cold and fast_cold (120 and 60 MHz half-spans at typical). Open at slow_hot (S1 row).
+   * - R3
+     - A tail gate that slews through the RC ladder reaches 90% current after about 250 ns.
+     - high
+     - Filter stays charged while en is low; en closes a wide pMOS switch at the tail drain.
+     - startup bench and row startup_tail_first.
+     - Tail at 90% 1.6 ns after en at typical, t90 24.8 ns. Open at slow_hot, where the divider never settles.
+   * - R4
+     - A free-running divider passes the start-up and lo benches with a dead VCO.
+     - medium
+     - Output period must be twice the VCO period (0.1% for quadrature and frequency, 1% for t90).
+     - Fault vco_tail_open opens the tail and must fail lo_typical.
+     - Caught by lo_typical (signoff run, faults).
+   * - R5
+     - At slow_cold a fixed 0.75 V clock bias and a tail leave the clock pair almost no Vds.
+     - medium
+     - Clock bias from a replica fed by the bias block through the bias-T rppd; no tail.
+     - divider_op bench prints Vds - Vdsat of every divider device at a clock crossing, with row divider_ratio at every corner; lo and range benches.
+     - The clock devices work as switches in triode by design. The divider divides at code 8 at every corner but is too slow at slow_hot for 5.16 GHz.
+   * - R6
+     - The inductor's Q stays 10 at 85 C.
+     - medium
+     - tc1 = 3.8e-3 on the series and substrate resistors.
+     - inductor bench, rows inductor_q_27c and inductor_q_85c.
+     - Met: Q is 10.01 at 27 C and 8.27 at 85 C.
+   * - R7
+     - A sigma of 0.5 degree fails in about 16% of 30-sample draws.
+     - medium
+     - Sigma budget of 0.40 degree, L of 0.3 um or more where matching matters.
+     - quad bench, 30 samples; make quad300 for 300 samples.
+     - Open: 3 sigma of 5.0 degrees over 30 samples at typical.
+   * - R8
+     - The CPU budget left out the range search, the model runs and the faults.
+     - medium
+     - CPU table with every bench.
+     - CPU-minutes of each bench and the wall time of a whole run, in the design notes.
+     - Recorded: 44.5 CPU-minutes, 6.6 minutes on 8 cores.
+   * - R9
+     - With fb_div absent the trim keeps code 0 and raises trim_done.
+     - low
+     - Watchdog and count checks set trim_fail beside trim_done.
+     - Logic bench cases.
+     - Open: raglo_trim is not built.
+   * - S1
+     - The fused code loses the band edge over temperature, and a range bench that searches again at each corner hides it.
+     - high
+     - The range bench finds the code at 27 C and 1.2 V on the corner's process and holds it at the corner's own temperature and supply.
+     - range bench.
+     - Done. The held code moves +19 MHz at slow_cold and -25 MHz at fast_cold and still covers the band.
+   * - S2
+     - The range bench may report the neighbour with the better margin, which the trim would not fuse.
+     - medium
+     - The range bench reports only the code that the trim's selection rule keeps.
+     - range bench; tests of the code selection.
+     - Done.
+   * - S3
+     - A 24 MHz band step and an asynchronous count can leave a 16 MHz trim error, and a count of 606 passes.
+     - medium
+     - Upper half-span of at least 60 MHz before drift; trim_fail beyond 3 counts; a tie goes to the higher frequency.
+     - range bench for the half-span; logic bench for trim_fail.
+     - Upper half-span 108 to 120 MHz where measured. The count rule waits for raglo_trim.
