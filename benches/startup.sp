@@ -13,7 +13,7 @@
 .param noise_rms = 3.1u
 
 * -----------------------------------------------------------------------------
-* Supplies and inputs
+* Supplies and inputs: the band code is set at 0.5 ns, en rises at 2 ns
 * -----------------------------------------------------------------------------
 vdd    vdd     0 {vdd}
 ibias  vdd     ibias 100u
@@ -21,10 +21,10 @@ vtsrc  vtsrc   0 {vtune_v}
 rtune  vtsrc   vtune 10k
 ven    ensrc   0 pulse(0 {vdd} 2n 50p 50p 1 2)
 ren    ensrc   en 200
-vb3    b3src   0 {bit3*vdd}
-vb2    b2src   0 {bit2*vdd}
-vb1    b1src   0 {bit1*vdd}
-vb0    b0src   0 {bit0*vdd}
+vb3    b3src   0 pulse(0 {bit3*vdd} 0.5n 50p 50p 1 2)
+vb2    b2src   0 pulse(0 {bit2*vdd} 0.5n 50p 50p 1 2)
+vb1    b1src   0 pulse(0 {bit1*vdd} 0.5n 50p 50p 1 2)
+vb0    b0src   0 pulse(0 {bit0*vdd} 0.5n 50p 50p 1 2)
 rb3    b3src   band3 200
 rb2    b2src   band2 200
 rb1    b1src   band1 200

@@ -123,7 +123,7 @@ def test_slower_output_settles_later(i_tau, q_tau, t90_i, t90_q):
     assert figures["t90_i_ns"] == pytest.approx(t90_i, abs=0.01)
     assert figures["t90_q_ns"] == pytest.approx(t90_q, abs=0.01)
 
-    # The lead is taken from the earlier output, in either order
+    # The margin is taken from the earlier output, in either order
     assert figures["tail_lead_ns"] == pytest.approx(
         min(t90_i, t90_q) - T_TAIL90, abs=0.01)
 
