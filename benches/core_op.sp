@@ -1,4 +1,7 @@
-* core_op.sp  VCO core at balance: negative conductance, capacitance, tail Vsd
+VCO core held at its balance point
+* =============================================================================
+* core_op.sp  VCO core at balance
+* =============================================================================
 *
 * A replica core with p and n tied finds the balance voltage. The core under
 * test is then held there, driven differentially at 4.9 GHz, and its

@@ -1,4 +1,7 @@
-* inductor.sp  Q and inductance of the tank inductor model at 4.9 GHz
+Tank inductor model at 4.9 GHz
+* =============================================================================
+* inductor.sp  Tank inductor Q and inductance
+* =============================================================================
 
 xind p n 0 raglo_ind
 vp   p 0 dc 0 ac 0.5

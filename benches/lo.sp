@@ -1,4 +1,7 @@
-* lo.sp  RAGLO running at band code 8 and tuning 0.6 V
+RAGLO at band code 8 and 0.6 V
+* =============================================================================
+* lo.sp  RAGLO running at a fixed band code
+* =============================================================================
 
 .param code    = 8
 .param vtune_v = 0.6

@@ -1,4 +1,7 @@
-* pnoise.sp  Leeson estimate of the divided output's phase noise
+Leeson estimate of the divided output phase noise
+* =============================================================================
+* pnoise.sp  Leeson phase-noise estimate
+* =============================================================================
 *
 * An estimate, not a periodic noise analysis. The core is held at its
 * balance point, where .noise gives the differential noise current that it

@@ -1,4 +1,7 @@
-* startup.sp  RAGLO start-up from enable, VCO growing from seeded noise
+RAGLO start-up from enable
+* =============================================================================
+* startup.sp  RAGLO start-up from enable
+* =============================================================================
 
 .param code    = 8
 .param vtune_v = 0.6

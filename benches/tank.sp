@@ -1,4 +1,7 @@
-* tank.sp  large-signal tank capacitance per side
+VCO tank driven at the oscillation amplitude
+* =============================================================================
+* tank.sp  Large-signal tank capacitance per side
+* =============================================================================
 *
 * The tank is driven differentially at the oscillation amplitude, and the
 * fundamental of its current gives C and G per side:

@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {tank.sch  VCO tank: varactors and band array} -400 -900 0 0 0.5 0.5 {}
-T {----------------------------------------------------------------------} -400 -860 0 0 0.3 0.3 {}
+T {========================================================
+tank.sch  VCO tank with varactors and band array
+========================================================} -400 -900 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -760 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -720 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -680 0 0 {name=p3 lab=p}

@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {vco_core.sch  complementary cross-coupled VCO core} -400 -700 0 0 0.5 0.5 {}
-T {----------------------------------------------------------------------} -400 -660 0 0 0.3 0.3 {}
+T {========================================================
+vco_core.sch  Complementary cross-coupled VCO core
+========================================================} -400 -700 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -520 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -480 0 0 {name=p3 lab=p}
