@@ -15,7 +15,7 @@ divider_op  RAGLO divide-by-two driven at 4884 MHz into buffer loads
 vdd   vdd   0 {vdd}
 vss   vss   0 0
 vbuf  vbuf  0 {vdd}
-iib   vdd   ib 50u
+iib   vdd   ib 60u
 
 * -----------------------------------------------------------------------------
 * Clock from the tank, 200 ohm per side
@@ -54,6 +54,12 @@ xfb_qp vbuf q_p fb_tail_q vss sg13_lv_nmos w=6u  l=0.3u ng=2 m=1
 xfb_qn vbuf q_n fb_tail_q vss sg13_lv_nmos w=6u  l=0.3u ng=2 m=1
 rlo_q  lo_tail_q vss 100
 rfb_q  fb_tail_q vss 560
+
+* wire to the buffers, about 80 um per output
+cw_ip  i_p vss 8f
+cw_in  i_n vss 8f
+cw_qp  q_p vss 8f
+cw_qn  q_n vss 8f
 
 .tran 1p 10n 0 1p
 
@@ -101,7 +107,7 @@ end
 let quad_lag_deg = lag_sum / 8 / (period_ns * 1e-9) * 360
 
 * Swings, supply current, bias and buffer tails
-* idd_ma includes the 50 uA drawn into ib.
+* idd_ma includes the 60 uA drawn into ib.
 meas tran i_p_max  max v(i_p) from=$&t_start to=$&t_stop
 meas tran i_p_min  min v(i_p) from=$&t_start to=$&t_stop
 meas tran q_p_max  max v(q_p) from=$&t_start to=$&t_stop

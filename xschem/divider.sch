@@ -17,14 +17,14 @@ C {opin.sym} -520 -720 0 0 {name=p7 lab=q_p}
 C {opin.sym} -520 -690 0 0 {name=p8 lab=q_n}
 C {ipin.sym} -520 -660 0 0 {name=p9 lab=ib}
 T {Master latch (I), transparent while clk_p is high} -40 -960 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -860 0 0 {name=R1 w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -860 0 0 {name=R1 w=3e-6 l=6.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -890 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -830 0 0 {name=l2 lab=i_p}
-T {load, 0.59 kohm for about 0.45 Vpp per side} 30 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -860 0 0 {name=R2 w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 0.59 kohm, 3 um wide so that its 0.3 % mismatch keeps the output offset small} 30 -870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -860 0 0 {name=R2 w=3e-6 l=6.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -890 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 -830 0 0 {name=l4 lab=i_n}
-T {load, 0.59 kohm for about 0.45 Vpp per side} 330 -870 0 0 0.2 0.2 {}
+T {load, 0.59 kohm, 3 um wide so that its 0.3 % mismatch keeps the output offset small} 330 -870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -660 0 0 {name=M3 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -690 0 1 {name=l5 lab=i_n}
 C {lab_pin.sym} -20 -660 0 0 {name=l6 lab=q_n}
@@ -62,14 +62,14 @@ C {lab_pin.sym} 770 -430 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 770 -460 0 1 {name=l28 lab=vss}
 T {hold clock, 8 times the replica, holding needs little current} 690 -410 0 0 0.2 0.2 {}
 T {Slave latch (Q), transparent while clk_n is high} -40 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R3 w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R3 w=3e-6 l=6.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 0 -170 0 0 {name=l30 lab=q_p}
-T {load, 0.59 kohm for about 0.45 Vpp per side} 30 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=R4 w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 0.59 kohm, 3 um wide so that its 0.3 % mismatch keeps the output offset small} 30 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=R4 w=3e-6 l=6.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -230 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 300 -170 0 0 {name=l32 lab=q_n}
-T {load, 0.59 kohm for about 0.45 Vpp per side} 330 -210 0 0 0.2 0.2 {}
+T {load, 0.59 kohm, 3 um wide so that its 0.3 % mismatch keeps the output offset small} 330 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M9 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l33 lab=q_n}
 C {lab_pin.sym} -20 0 0 0 {name=l34 lab=i_p}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 1270 -490 0 1 {name=l65 lab=ib}
 C {lab_pin.sym} 1230 -460 0 0 {name=l66 lab=ib}
 C {lab_pin.sym} 1270 -430 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1270 -460 0 1 {name=l68 lab=vss}
-T {replica, 50 uA at pin ib sets the clock gate bias} 1190 -410 0 0 0.2 0.2 {}
+T {replica, 60 uA at pin ib sets the clock gate bias} 1190 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1550 -460 0 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1550 -490 0 0 {name=l69 lab=ib}
 C {lab_pin.sym} 1550 -430 0 0 {name=l70 lab=vss}
