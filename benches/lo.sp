@@ -43,8 +43,11 @@ cl_qn lo_q_n 0 300f
 xcl_fp fb_p 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1
 xcl_fn fb_n 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1
 
-* differential kick, released after the operating point
+* Differential kicks on the VCO and on the divider's I latch, released
+* after the operating point. Without one the exactly symmetric divider waits
+* on numerical noise, which at slow_hot outlasts the run.
 .ic v(xdut.vco_p)=0.7 v(xdut.vco_n)=0.3
+.ic v(xdut.i_p)={vdd-0.1} v(xdut.i_n)={vdd-0.4}
 
 .save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(xdut.vco_p) v(xdut.vco_n) i(vdd)
 

@@ -15,6 +15,12 @@ RAGLO start-up from enable
 * .noise run gives at typical. ngspice devices are silent in a transient.
 .param noise_rms = 3.1u
 
+* The same across the divider's I outputs: 1.5 uA rms, 7 pA/rtHz, from a
+* .noise run of the divider at its balance point at typical (4 nV/rtHz across
+* i_p, i_n at 2.4 GHz into about 580 Ohm). It breaks the divider's symmetry
+* as device noise would.
+.param divider_noise_rms = 1.5u
+
 * -----------------------------------------------------------------------------
 * Supplies and inputs: the band code is set at 0.5 ns, en rises at 2 ns
 * -----------------------------------------------------------------------------
@@ -47,6 +53,7 @@ xcl_fp fb_p 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1
 xcl_fn fb_n 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1
 
 inoise xdut.vco_p xdut.vco_n dc 0 trrandom(2 10p 0 {noise_rms} 0)
+idnoise xdut.i_p xdut.i_n dc 0 trrandom(2 10p 0 {divider_noise_rms} 0)
 
 .save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(xdut.vco_p) v(xdut.vco_n)
 .save @n.xdut.xvco.xcore.xmt.nsg13_lv_pmos[ids]

@@ -13,6 +13,7 @@ from waveform import (WaveformError, column, crossings, cycle_amplitudes,
                       lag_deg, mean_period, read_table, time_mean)
 
 LOCK_TOLERANCE = 0.001    # I period against two VCO periods
+MIN_SWING      = 0.05     # V peak-to-peak; below it an output is not running
 NAMES = ("idd_ma", "f_out_mhz", "f_vco_mhz", "quadrature_deg", "phase_error_deg",
          "imbalance_db", "swing_i_mvpp", "swing_q_mvpp")
 
@@ -70,6 +71,12 @@ def lo_figures(table, i, q, vco, idd, t_from):
 
     swing_i = mean_swing(t, i_out, t_from, t_to)
     swing_q = mean_swing(t, q_out, t_from, t_to)
+
+    # A symmetric divider that never started leaves outputs at the level of
+    # numerical noise, whose crossings can still fall at half the VCO rate.
+    if min(swing_i, swing_q) < MIN_SWING:
+        raise NotDividing(f"outputs swing {swing_i * 1e3:.3g} and {swing_q * 1e3:.3g} mVpp, "
+                          f"under {MIN_SWING * 1e3:.0f}", figures)
     quadrature = lag_deg(t, i_out, q_out, t_from, t_to)
     figures.update({
         "f_out_mhz": 1e-6 / mean_period(t, i_out, t_from, t_to),

@@ -15,6 +15,7 @@ from waveform import (WaveformError, column, crossings, cycle_amplitudes,
 SETTLED_AMPLITUDE = 0.90    # fraction of the final cycle amplitude
 PERIOD_TOLERANCE  = 0.01    # relative error of output period vs 2 VCO periods
 FINAL_CYCLES      = 5       # cycles averaged for the final amplitude
+MIN_SWING         = 0.05    # V peak-to-peak; below it an output is not running
 TAIL_SETTLED      = 0.90    # fraction of the final tail current
 TAIL_FINAL_SPAN   = 0.05    # record fraction averaged for the final tail
 TAIL_AVERAGE      = 1e-9    # window that removes the tail's ripple at f_vco
@@ -37,6 +38,9 @@ def output_settled(t, output, vco, label):
     osc = cycle_amplitudes(t, vco)
     out_final = final_amplitude(out, label)
     vco_final = final_amplitude(osc, "VCO")
+    if out_final < MIN_SWING:
+        raise WaveformError(f"{label}: final swing {out_final * 1e3:.3g} mVpp, "
+                            f"under {MIN_SWING * 1e3:.0f}; it is not running")
 
     # VCO cycle running at the start of every output cycle
     index = np.searchsorted(osc.start, out.start, side="right") - 1

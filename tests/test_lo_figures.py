@@ -104,6 +104,18 @@ def test_imbalance_in_both_orders(i_peak, q_peak, expected):
     assert figures["swing_q_mvpp"] == pytest.approx(2000 * q_peak, abs=1.0)
 
 
+@pytest.mark.parametrize("peak, dividing", [(1e-3, False), (0.04, True)])
+def test_output_at_noise_level_is_not_dividing(peak, dividing):
+    # At the right rate but 2 mVpp, as a divider that never started leaves
+    # its outputs; 80 mVpp counts.
+    table = lo_table(i_peak=peak, q_peak=peak)
+    if dividing:
+        assert figures_of(table)["swing_i_mvpp"] == pytest.approx(2000 * peak, rel=0.01)
+    else:
+        with pytest.raises(NotDividing):
+            figures_of(table)
+
+
 def test_free_running_output_is_not_dividing():
     with pytest.raises(NotDividing) as caught:
         figures_of(lo_table(f_out=2.0e9))

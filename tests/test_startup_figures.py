@@ -194,6 +194,15 @@ def test_free_running_divider_fails(vco_peak):
         figures_of(table)
 
 
+def test_output_at_noise_level_fails():
+    # Right rate and settled, but only 2 mVpp: a divider that never started
+    table = startup_table()
+    for name in ("i", "q"):
+        table[COLUMNS[name]] = table[COLUMNS[name]] * 2.5e-3
+    with pytest.raises(WaveformError, match="not running"):
+        figures_of(table)
+
+
 def test_dead_vco_fails():
     table = startup_table(vco_peak=0.0)
     with pytest.raises(WaveformError, match="VCO"):
