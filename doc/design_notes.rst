@@ -62,8 +62,8 @@ leaves the step sharp (design review R2). Three changes moved it:
 * the varactor L is 0.2 um, which keeps more of its threshold.
 
 With the varactor at 280/0.2 behind 1.59 pF, the code kept at typical tunes
-from 2566.6 MHz at 0.2 V through 2446.5 MHz at 0.6 V to 2386.8 MHz at
-1.0 V (range bench, signoff sim, schematic). The upper half-span is 120 MHz
+from 2566.7 MHz at 0.2 V through 2446.6 MHz at 0.6 V to 2386.8 MHz at
+1.0 V (range bench, signoff run, schematic). The upper half-span is 120 MHz
 and the lower one 60 MHz.
 
 4 Varactor self-bias drift
@@ -92,36 +92,49 @@ With 165 Ohm loads and 2.4 mA the buffer gave 432 to 494 mVpp at the slow
 corners (buffer_op bench). The output pole with 300 fF and the tail's
 falling Vds limit it. The loads are now 240 Ohm and the tail 32 bias units
 (2.86 mA at typical). In the whole circuit the divider's output common mode
-is lower than the buffer bench assumed, about 0.66 V at slow_cold, which
-leaves the buffer tail little Vds there.
+is lower than the buffer bench assumed, about 0.71 V at slow_cold, which
+leaves the buffer tail little Vds there. The trimmed code's smallest swing
+at slow_cold is 602 mVpp (range bench, signoff run).
 
 7 Divider
 =========
 
 The first divider sizing did not divide: its outputs decayed to balance.
-The clock pair works as a switch with no tail, with a wide track device
-(12 um) and a narrow hold device (4 um), and the data pairs are wide
-(40 um), so the latch follows its input at slow_hot. Its clock-gate bias
-comes from a replica fed by the bias block.
+The cell now has no tail. Its clock pair works as a switch, with a wide
+track device (12 um) and a narrow hold device (4 um), and the data pairs are
+wide (40 um). The clock gates are biased from a replica fed by the bias
+block.
 
-In the whole circuit at slow_hot the divider did not divide with the bias
-block's 42 uA (the 50 uA nominal falls at the slow corners, where the
-mirror output sits 0.19 V from vdd). At 75 uA nominal it divided there but
-failed at fast_cold, where the clock bias rose until the clock pair never
-turned off. At 60 uA nominal it divides at code 8 at every corner, but at
-slow_hot it puts Q 93 degrees behind I, and at code 11 and 0.2 V (5.16 GHz
-at the VCO) it does not follow the clock. The divider's speed at slow_hot
-is its open problem.
+The divider does not run at slow_hot in the whole circuit. Three attempts
+are recorded, each a whole signoff run on the schematic:
+
+1. With 50 uA nominal from the bias block (42 uA at slow_hot, where the
+   mirror output sits 0.19 V from vdd) it did not divide at code 8.
+2. With 75 uA nominal it divided at slow_hot, but not at fast_cold, where
+   the clock bias rose until the clock pair never turned off.
+3. With 60 uA nominal it divides at every other corner. At slow_hot it read
+   as dividing at code 8, but its outputs were at the level of numerical
+   noise, and the measurements now refuse outputs under 50 mVpp.
+
+Loads of 274 to 378 Ohm with more current, wider clock devices, larger
+coupling capacitors, a lower clock bias, a stronger cross pair, a pMOS
+cross-coupled load and narrower data pairs were also tried at slow_hot and
+5.14 GHz (signoff sim of the lo bench and the divider_op bench); none
+started and locked. A tail for each latch does not fit at slow_cold,
+because the 40/0.3 data device needs about 0.95 V of Vgs for 1.4 mA at ss
+and -20 C. The divider needs a stronger differential loop gain at
+slow_hot, which is left to the next cut.
 
 8 Quadrature over mismatch
 ==========================
 
-The quad bench gives a 3 sigma quadrature error of 4.8 degrees at typical
-over 30 samples (signoff run), against the specification's 2 degrees and
-the plan's sigma of 0.40 degree. The divider's clock devices run near
-threshold with small areas (the hold devices are 4 um by 0.3 um in 1 um
-fingers), so their current mismatch becomes a delay mismatch between the
-latches. This is not fixed in this cut.
+The first divider gave a 3 sigma quadrature error of 5.0 degrees at typical
+over 30 samples (signoff run). Most of it came from the divider's 1 by 2 um
+load resistors, whose 1.1% mismatch shifts the outputs' zero crossings. With
+loads of 3 by 6.54 um (about 0.3%), the same run gives 2.59 degrees. With
+the divider's mismatch switched off, the rest of the circuit alone gives a
+sigma of 0.61 degree over 10 samples (signoff sim), so the buffers and the
+VCO now hold most of what is left, against a budget of 0.24 and 0.12 degree.
 
 9 Bench mechanics
 =================
@@ -129,29 +142,33 @@ latches. This is not fixed in this cut.
 * A start-up run read the tail current as settled only at the end of the
   record, because a tail in triode carries a large ripple at the VCO
   frequency. The start-up figures now judge a 1 ns running mean.
-* An early range run read a divider slip during lock as a failed divide.
-  The range runs are 30 ns long and measure from 18 ns on, as the lo bench
-  does.
+* A range run read a divider slip during lock as a failed divide. The range
+  runs are 30 ns long and measure from 18 ns on, as the lo bench does.
+* The divider is exactly symmetric on the schematic, so a whole-circuit run
+  could read numerical noise at half the VCO rate as a running output. The
+  lo bench now kicks the divider's I latch as it kicks the VCO, the
+  start-up bench injects the divider's own noise, and the measurements
+  refuse outputs that swing less than 50 mVpp.
 
 10 CPU time
 ===========
 
 Table 2 gives the CPU time of each bench in one whole signoff run on this
 machine's 8 cores (design review R8). Each time is the wall time of its
-single-threaded ngspice runs, added up. The whole run took 44.5 CPU-minutes
-and 6 minutes 37 seconds of wall time. A whole-circuit transient costs about
+single-threaded ngspice runs, added up. The whole run took 50.8 CPU-minutes
+and 7 minutes 32 seconds of wall time. A whole-circuit transient costs about
 0.9 CPU-minute per 50 ns simulated, against the plan's 3.
 
 =================== ==== ============
 Bench               Runs CPU-minutes
 =================== ==== ============
-quad                30   17.3
-range               26   14.9
-startup             4    8.0
-lo                  4    2.1
-pnoise              4    0.7
-buffer_op           4    0.6
-divider_op          4    0.5
+quad                30   18.8
+range               26   16.3
+startup             4    10.4
+lo                  4    2.7
+pnoise              4    0.9
+buffer_op           4    0.7
+divider_op          4    0.6
 fault vco_tail_open 1    0.4
 core_op, inductor   4    0.0
 =================== ==== ============
