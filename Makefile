@@ -40,11 +40,12 @@ bench-%: netlists
 
 lo: bench-lo
 
-# Quadrature over 300 mismatch samples at typical, about 160 CPU-minutes.
+# Quadrature over 300 mismatch samples at typical, about 190 CPU-minutes.
 # The result is kept in doc/results/, failures too.
 quad300: netlists
 	mkdir -p doc/results
-	signoff sim $(CONFIG) quad --corner typical --samples 300 > doc/results/quad300.txt 2>&1; \
+	{ echo "Written by make quad300: signoff sim of the quad bench, 300 mismatch samples at typical, on the schematic."; \
+	  signoff sim $(CONFIG) quad --corner typical --samples 300 2>&1; } > doc/results/quad300.txt; \
 	  status=$$?; cat doc/results/quad300.txt; exit $$status
 
 # -----------------------------------------------------------------------------

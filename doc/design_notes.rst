@@ -31,8 +31,8 @@ pair was narrower than the pMOS pair. At slow_cold the core reached only
 2 mS. The nMOS was widened relative to the pMOS, and both pairs were sized
 at the slow corners (design review R1).
 
-Table 1 gives the core at balance from the core_op bench (signoff run,
-schematic).
+Table 1 gives the core at balance from the core_op bench (signoff sim at
+each corner, schematic).
 
 =========== ================ ================== ===========
 Corner      -G = gm_n + gm_p Capacitance a side Tail Vsd
