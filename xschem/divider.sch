@@ -107,22 +107,22 @@ C {lab_pin.sym} 770 230 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 770 200 0 1 {name=l56 lab=vss}
 T {hold clock, 8 times the replica, holding needs little current} 690 250 0 0 0.2 0.2 {}
 T {Clock bias-T and replica} 1200 -960 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1250 -860 0 0 {name=C1 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 -860 0 0 {name=C1 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1250 -890 0 0 {name=l57 lab=clk_p}
 C {lab_pin.sym} 1250 -830 0 0 {name=l58 lab=clock_gate_p}
-T {122 fF, under 40 fF on the tank in series with the gates} 1280 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1550 -860 0 0 {name=C2 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+T {256 fF, six times the gates so the clock reaches them at 85% amplitude; 45 fF on the tank} 1280 -870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1550 -860 0 0 {name=C2 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1550 -890 0 0 {name=l59 lab=clk_n}
 C {lab_pin.sym} 1550 -830 0 0 {name=l60 lab=clock_gate_n}
-T {122 fF, under 40 fF on the tank in series with the gates} 1580 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1250 -660 0 0 {name=R5 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {256 fF, six times the gates so the clock reaches them at 85% amplitude; 45 fF on the tank} 1580 -870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1250 -660 0 0 {name=R5 w=0.5e-6 l=7.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1250 -690 0 0 {name=l61 lab=ib}
 C {lab_pin.sym} 1250 -630 0 0 {name=l62 lab=clock_gate_p}
-T {10 kohm, far above the gate reactance at 5 GHz} 1280 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1550 -660 0 0 {name=R6 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {4 kohm; the gate bias settles in about 1 ns after the VCO common mode steps at start-up} 1280 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1550 -660 0 0 {name=R6 w=0.5e-6 l=7.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1550 -690 0 0 {name=l63 lab=ib}
 C {lab_pin.sym} 1550 -630 0 0 {name=l64 lab=clock_gate_n}
-T {10 kohm, far above the gate reactance at 5 GHz} 1580 -670 0 0 0.2 0.2 {}
+T {4 kohm; the gate bias settles in about 1 ns after the VCO common mode steps at start-up} 1580 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -460 0 0 {name=M13 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 -490 0 1 {name=l65 lab=ib}
 C {lab_pin.sym} 1230 -460 0 0 {name=l66 lab=ib}
