@@ -62,9 +62,9 @@ leaves the step sharp (design review R2). Three changes moved it:
 * the varactor L is 0.2 um, which keeps more of its threshold.
 
 With the varactor at 280/0.2 behind 1.59 pF, the code kept at typical tunes
-from 2566.7 MHz at 0.2 V through 2446.6 MHz at 0.6 V to 2386.8 MHz at
+from 2563.1 MHz at 0.2 V through 2442.7 MHz at 0.6 V to 2383.7 MHz at
 1.0 V (range bench, signoff run, schematic). The upper half-span is 120 MHz
-and the lower one 60 MHz.
+and the lower one 59 MHz.
 
 4 Varactor self-bias drift
 ==========================
@@ -94,7 +94,7 @@ falling Vds limit it. The loads are now 240 Ohm and the tail 32 bias units
 (2.86 mA at typical). In the whole circuit the divider's output common mode
 is lower than the buffer bench assumed, about 0.71 V at slow_cold, which
 leaves the buffer tail little Vds there. The trimmed code's smallest swing
-at slow_cold is 602 mVpp (range bench, signoff run).
+at slow_cold is 623 mVpp (range bench, signoff run).
 
 7 Divider
 =========
@@ -103,27 +103,40 @@ The first divider sizing did not divide: its outputs decayed to balance.
 The cell now has no tail. Its clock pair works as a switch, with a wide
 track device (12 um) and a narrow hold device (4 um), and the data pairs are
 wide (40 um). The clock gates are biased from a replica fed by the bias
-block.
+block, through a bias-T.
 
-The divider does not run at slow_hot in the whole circuit. Three attempts
-are recorded, each a whole signoff run on the schematic:
+At slow_hot the divider first did not run in the whole circuit at all. The
+attempts below are each a whole signoff run on the schematic:
 
 1. With 50 uA nominal from the bias block (42 uA at slow_hot, where the
    mirror output sits 0.19 V from vdd) it did not divide at code 8.
 2. With 75 uA nominal it divided at slow_hot, but not at fast_cold, where
    the clock bias rose until the clock pair never turned off.
-3. With 60 uA nominal it divides at every other corner. At slow_hot it read
+3. With 60 uA nominal it divided at every other corner. At slow_hot it read
    as dividing at code 8, but its outputs were at the level of numerical
    noise, and the measurements now refuse outputs under 50 mVpp.
+4. The cause was found by probing the clock gates in the lo bench at
+   slow_hot (signoff sim). When the VCO starts, its common mode drops by
+   about 0.1 V. The 122 fF coupling capacitors passed that step to the
+   clock gates, and behind 10 kOhm the gate bias took about 20 ns to come
+   back, while the divider only starts once it is back. Coupling capacitors
+   of 256 fF and 4 kOhm bias resistors return the bias in about 1 ns and
+   bring the clock to the gates at 85% of its amplitude instead of 73%. The
+   divider now starts at every corner (t90 of 63.8 ns at slow_hot) and
+   keeps Q 90.02 degrees behind I there. The clock load on the tank rose
+   from 38 to 45 fF a side (divider_op bench), above the plan's 40 fF, and
+   code 8 moved from 2446.6 to 2442.7 MHz at typical.
 
-Loads of 274 to 378 Ohm with more current, wider clock devices, larger
-coupling capacitors, a lower clock bias, a stronger cross pair, a pMOS
-cross-coupled load and narrower data pairs were also tried at slow_hot and
-5.14 GHz (signoff sim of the lo bench and the divider_op bench); none
-started and locked. A tail for each latch does not fit at slow_cold,
-because the 40/0.3 data device needs about 0.95 V of Vgs for 1.4 mA at ss
-and -20 C. The divider needs a stronger differential loop gain at
-slow_hot, which is left to the next cut.
+Still open is speed at slow_hot: the code kept there (11) reaches 5.19 GHz
+at 0.2 V, and at that frequency the divider's output decays over an 80 ns
+run (scratch rerun of the range bench's deck), so band_high, band_low and
+the swing rows have no figure at slow_hot. Loads of 274 to 378 Ohm with
+more current, wider clock devices, a lower clock bias, a stronger cross
+pair, a pMOS cross-coupled load and narrower data pairs were also tried
+(signoff sim of the lo and divider_op benches) and did no better. A tail
+for each latch does not fit at slow_cold, because the 40/0.3 data device
+needs about 0.95 V of Vgs for 1.4 mA at ss and -20 C. The divider needs
+more differential loop gain at slow_hot, which is left to the next cut.
 
 8 Quadrature over mismatch
 ==========================
@@ -131,7 +144,8 @@ slow_hot, which is left to the next cut.
 The first divider gave a 3 sigma quadrature error of 5.0 degrees at typical
 over 30 samples (signoff run). Most of it came from the divider's 1 by 2 um
 load resistors, whose 1.1% mismatch shifts the outputs' zero crossings. With
-loads of 3 by 6.54 um (about 0.3%), the same run gives 2.59 degrees. With
+loads of 3 by 6.54 um (about 0.3%), the same run gives 2.59 degrees, and
+2.53 degrees with the faster bias-T of section 7. With
 the divider's mismatch switched off, the rest of the circuit alone gives a
 sigma of 0.61 degree over 10 samples (signoff sim), so the buffers and the
 VCO now hold most of what is left, against a budget of 0.24 and 0.12 degree.
@@ -155,17 +169,17 @@ VCO now hold most of what is left, against a budget of 0.24 and 0.12 degree.
 
 Table 2 gives the CPU time of each bench in one whole signoff run on this
 machine's 8 cores (design review R8). Each time is the wall time of its
-single-threaded ngspice runs, added up. The whole run took 50.8 CPU-minutes
-and 7 minutes 32 seconds of wall time. A whole-circuit transient costs about
+single-threaded ngspice runs, added up. The whole run took 51.5 CPU-minutes
+and 7 minutes 42 seconds of wall time. A whole-circuit transient costs about
 0.9 CPU-minute per 50 ns simulated, against the plan's 3.
 
 =================== ==== ============
 Bench               Runs CPU-minutes
 =================== ==== ============
-quad                30   18.8
-range               26   16.3
-startup             4    10.4
-lo                  4    2.7
+quad                30   19.4
+range               26   16.7
+startup             4    10.3
+lo                  4    2.5
 pnoise              4    0.9
 buffer_op           4    0.7
 divider_op          4    0.6

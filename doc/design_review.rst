@@ -34,13 +34,13 @@ where it stands.
      - high
      - Well on vdd, series MIM five times the varactor, L of 0.2 um. Half-spans budgeted about 0.6 V.
      - tank bench at codes 0, 7, 15 and 0.2, 0.6, 1.0 V; range bench prints f at 0.2, 0.6 and 1.0 V.
-     - Met at typical, slow_cold and fast_cold (120 and 60 MHz half-spans at typical). Open at slow_hot, where the divider does not start.
+     - Met at typical, slow_cold and fast_cold (120 and 59 MHz half-spans at typical). Open at slow_hot, where the divider does not divide 5.19 GHz.
    * - R3
      - A tail gate that slews through the RC ladder reaches 90% current after about 250 ns.
      - high
      - Filter stays charged while en is low; en closes a wide pMOS switch at the tail drain.
      - startup bench and row startup_tail_first.
-     - Tail at 90% 2.0 ns after en at typical, t90 21.7 ns. Open at slow_hot, where the divider does not start.
+     - Met: the tail reaches 90% 13.5 to 56.7 ns before t90 at every corner; t90 is 22.3 ns at typical and 63.8 ns at slow_hot.
    * - R4
      - A free-running divider passes the start-up and lo benches with a dead VCO.
      - medium
@@ -52,7 +52,7 @@ where it stands.
      - medium
      - Clock bias from a replica fed by the bias block through the bias-T rppd; no tail.
      - divider_op bench prints Vds - Vdsat of every divider device at a clock crossing, with row divider_ratio at every corner; lo and range benches.
-     - The clock devices work as switches in triode by design. The divider runs at typical, slow_cold and fast_cold; at slow_hot it does not start in the whole circuit (three attempts in the design notes).
+     - The clock devices work as switches in triode by design. The divider runs at every corner at code 8, but at slow_hot it does not divide 5.19 GHz (code 11, 0.2 V); attempts in the design notes.
    * - R6
      - The inductor's Q stays 10 at 85 C.
      - medium
@@ -64,13 +64,13 @@ where it stands.
      - medium
      - Sigma budget of 0.40 degree, L of 0.3 um or more where matching matters.
      - quad bench, 30 samples; make quad300 for 300 samples.
-     - Open: 3 sigma of 2.59 degrees over 30 samples at typical (5.0 with the first divider loads). The 300-sample run is not recorded yet.
+     - Open: 3 sigma of 2.53 degrees over 30 samples at typical (5.0 with the first divider loads).
    * - R8
      - The CPU budget left out the range search, the model runs and the faults.
      - medium
      - CPU table with every bench.
      - CPU-minutes of each bench and the wall time of a whole run, in the design notes.
-     - Recorded: 50.8 CPU-minutes, 7.5 minutes on 8 cores.
+     - Recorded: 51.5 CPU-minutes, 7.7 minutes on 8 cores.
    * - R9
      - With fb_div absent the trim keeps code 0 and raises trim_done.
      - low
@@ -82,7 +82,7 @@ where it stands.
      - high
      - The range bench finds the code at 27 C and 1.2 V on the corner's process and holds it at the corner's own temperature and supply.
      - range bench.
-     - Done. The held code moves +19 MHz at slow_cold and -25 MHz at fast_cold and still covers the band.
+     - Done. The held code moves +19 MHz at slow_cold and -24 MHz at fast_cold and still covers the band there.
    * - S2
      - The range bench may report the neighbour with the better margin, which the trim would not fuse.
      - medium

@@ -34,23 +34,23 @@ the whole run `signoff run signoff/raglo.toml`, except where a bench run by
 
 | Figure | Specification | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| Output, code 8, 0.6 V (MHz) | 2412 to 2484 at typical | 2446.6 | 2514.7 | divider not running | 2375.8 |
-| Q lag behind I (deg) | 88 to 92 | 90.03 | 90.04 | divider not running | 90.03 |
-| Supply current (mA) | 20 at most, typical | 11.33 | 8.59 | 8.33 | 13.52 |
+| Output, code 8, 0.6 V (MHz) | 2412 to 2484 at typical | 2442.7 | 2511.3 | 2499.7 | 2372.7 |
+| Q lag behind I (deg) | 88 to 92 | 90.04 | 90.05 | 90.02 | 90.03 |
+| Supply current (mA) | 20 at most, typical | 11.35 | 8.63 | 8.37 | 13.58 |
 | Trimmed code | | 8 | 11 | 11 | 5 |
-| f at 0.2 V, trimmed code (MHz) | 2484 at least | 2566.7 | 2579.9 | divider not running | 2526.8 |
-| f at 1.0 V, trimmed code (MHz) | 2412 at most | 2386.8 | 2387.9 | divider not running | 2360.8 |
-| Output swing, I and Q (mVpp) | 600 at least | 745 | 602 | divider not running | 998 |
-| Start-up t90, I (ns) | 200 at most | 21.7 | 24.2 | divider not running | 14.8 |
+| f at 0.2 V, trimmed code (MHz) | 2484 at least | 2563.1 | 2576.7 | not dividing | 2524.0 |
+| f at 1.0 V, trimmed code (MHz) | 2412 at most | 2383.7 | 2385.3 | see above | 2358.3 |
+| Output swing, I and Q (mVpp) | 600 at least | 769 | 623 | see above | 1018 |
+| Start-up t90, I (ns) | 200 at most | 22.3 | 25.3 | 63.8 | 14.1 |
 | Phase noise at 1 MHz, Leeson estimate (dBc/Hz) | -112 (stretch) | -122.0 | -123.8 | -120.2 | -122.7 |
 
-Over 30 mismatch samples at typical the quadrature error is 2.59 degrees
-(3 sigma, against 2), and the amplitude imbalance 0.14 dB (3 sigma, against
-0.3). At slow_hot the divider does not start in the whole circuit, so no
-figure that needs a divided output exists there. The open items, with their
-reasons, stand in `signoff/pending`. The phase-noise figure is an estimate
-from `.noise` at the core's balance point and the stated tank Q of 10, not
-a periodic noise analysis.
+Over 30 mismatch samples at typical the quadrature error is 2.53 degrees
+(3 sigma, against 2), and the amplitude imbalance 0.13 dB (3 sigma, against
+0.3). At slow_hot the divider does not divide the 5.19 GHz that the trimmed
+code reaches at 0.2 V, so the range and swing rows have no figure there.
+The open items, with their reasons, stand in `signoff/pending`. The
+phase-noise figure is an estimate from `.noise` at the core's balance point
+and the stated tank Q of 10, not a periodic noise analysis.
 
 ## 2 Use
 
