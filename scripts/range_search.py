@@ -51,8 +51,12 @@ def select_code(frequency):
 # -----------------------------------------------------------------------------
 
 def header_at(header, temp, vdd):
-    text = re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", header)
-    return re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd:g}", text)
+    """The corner's header at another temperature and supply."""
+    text, temps = re.subn(r"(?m)^\.temp .*$", f".temp {temp:g}", header)
+    text, supplies = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={vdd:g}", text)
+    if temps != 1 or supplies != 1:
+        raise SimulationFailed(f"the header holds {temps} .temp and {supplies} .param vdd lines, not one of each")
+    return text
 
 
 def deck(header, netlist, body, code, vtune):

@@ -14,7 +14,7 @@ SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
 sys.path.insert(0, str(SCRIPTS))
 
 from lo_figures import NotDividing, lo_figures  # noqa: E402
-from range_search import TARGET_MHZ, select_code  # noqa: E402
+from range_search import TARGET_MHZ, SimulationFailed, header_at, select_code  # noqa: E402
 from waveform import WaveformError  # noqa: E402
 
 F_VCO   = 4.884e9
@@ -227,3 +227,31 @@ def test_select_code_keeps_the_nearer_in_both_orders():
     below = {code: 2439.0 + (8 - code) * 16.0 for code in range(16)}
     assert select_code(above.get) == 7
     assert select_code(below.get) == 8
+
+
+# -----------------------------------------------------------------------------
+# Search conditions
+# -----------------------------------------------------------------------------
+
+HEADER = """.lib /kit/cornerMOSlv.lib mos_ss
+.option seed=1 method=gear
+.temp -20
+.param vdd=1.08
+"""
+
+
+def test_header_moves_to_search_conditions():
+    text = header_at(HEADER, 27.0, 1.2)
+    assert ".temp 27\n" in text and ".temp -20" not in text
+    assert ".param vdd=1.2\n" in text and "vdd=1.08" not in text
+    assert "mos_ss" in text
+
+
+@pytest.mark.parametrize("header", [
+    HEADER.replace(".temp -20\n", ""),
+    HEADER.replace(".param vdd=1.08\n", ""),
+    HEADER + ".temp 85\n",
+])
+def test_header_without_one_temperature_and_supply_fails(header):
+    with pytest.raises(SimulationFailed):
+        header_at(header, 27.0, 1.2)
