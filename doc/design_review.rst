@@ -2,9 +2,9 @@
 RAGLO design review
 ==============================
 
-The plan was reviewed before any design work by reviewers who had only the
-specification and the plan. Each fault below was shown with a failing case,
-and the plan was fixed. A second reading of the plan added cases S1 to S3.
+The plan was reviewed before any design work, with only the specification
+and the plan at hand. Each fault below was shown with a failing case, and
+the plan was fixed. A second reading of the plan added cases S1 to S3.
 Figures are from the schematic (no layout is drawn yet) and name their run.
 
 1 Findings
