@@ -149,6 +149,8 @@ loads of 3 by 6.54 um (about 0.3%), the same run gives 2.59 degrees, and
 the divider's mismatch switched off, the rest of the circuit alone gives a
 sigma of 0.61 degree over 10 samples (signoff sim), so the buffers and the
 VCO now hold most of what is left, against a budget of 0.24 and 0.12 degree.
+Over 300 samples (make quad300, kept in doc/results) the sigma is 0.88
+degree, against the plan's 0.40.
 
 9 Bench mechanics
 =================

@@ -64,7 +64,7 @@ where it stands.
      - medium
      - Sigma budget of 0.40 degree, L of 0.3 um or more where matching matters.
      - quad bench, 30 samples; make quad300 for 300 samples.
-     - Open: 3 sigma of 2.53 degrees over 30 samples at typical (5.0 with the first divider loads).
+     - Open: 3 sigma of 2.53 degrees over 30 samples at typical (5.0 with the first divider loads). Over 300 samples (make quad300) the sigma is 0.88 degree and 3 sigma 2.67 degrees.
    * - R8
      - The CPU budget left out the range search, the model runs and the faults.
      - medium
