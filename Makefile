@@ -40,7 +40,7 @@ bench-%: netlists
 
 lo: bench-lo
 
-# Quadrature over 300 mismatch samples at typical, about 190 CPU-minutes.
+# Quadrature over 300 mismatch samples at typical, about 160 CPU-minutes.
 # The result is kept in doc/results/, failures too.
 quad300: netlists
 	mkdir -p doc/results

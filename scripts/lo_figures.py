@@ -19,7 +19,12 @@ NAMES = ("idd_ma", "f_out_mhz", "f_vco_mhz", "quadrature_deg", "phase_error_deg"
 
 
 class NotDividing(Exception):
-    """The output does not run at half the VCO frequency."""
+    """The output does not run at half the VCO frequency. It carries the
+    figures that need no divided output."""
+
+    def __init__(self, reason, figures):
+        super().__init__(reason)
+        self.reason, self.figures = reason, figures
 
 
 # -----------------------------------------------------------------------------
@@ -56,6 +61,7 @@ def lo_figures(table, i, q, vco, idd, t_from):
     if not t[0] <= t_from < t_to:
         raise WaveformError(f"window start {t_from:.6g} s is outside the record")
 
+    # A dead output has no cycles, so the window's plain mean stands in
     try:
         current = supply_current(t, supply, i_out, t_from, t_to)
     except WaveformError:
@@ -118,8 +124,8 @@ def main(argv=None):
     except NotDividing as error:
         # The circuit did not divide: the figures that need it are left out,
         # so their rows fail, and the rest are printed.
-        print(f"lo_figures: {error.args[0]}; frequency, phase and swing not printed", file=sys.stderr)
-        figures = error.args[1] if len(error.args) > 1 else {}
+        print(f"lo_figures: {error.reason}; frequency, phase and swing not printed", file=sys.stderr)
+        figures = error.figures
 
     for name in args.names:
         if name in figures:

@@ -85,8 +85,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     root = Path(__file__).resolve().parent.parent
     lines = (root / "benches" / "lo.sp").read_text().split("\n")[1:]
-    body = "\n".join(lines).replace("$ROOT", str(root)).replace("\n.end\n", "\n")
-    body = re.sub(r"(?m)^\.end\s*$", "", body)
+    body = re.sub(r"(?m)^\.end\s*$", "", "\n".join(lines).replace("$ROOT", str(root)))
 
     search_header = header_at(header, SEARCH_TEMP, SEARCH_VDD)
     found = {}
@@ -104,7 +103,7 @@ def main():
         held = {vtune: simulate(folder / f"held_{vtune:g}V", deck(header, netlist, body, code, vtune))
                 for vtune in TUNING}
     except NotDividing as error:
-        print(f"range_search: {error.args[0]}; the range is not printed", file=sys.stderr)
+        print(f"range_search: {error.reason}; the range is not printed", file=sys.stderr)
         return 0
     except (SimulationFailed, WaveformError) as error:
         print(f"range_search: {error}", file=sys.stderr)

@@ -119,7 +119,7 @@ def test_output_at_noise_level_is_not_dividing(peak, dividing):
 def test_free_running_output_is_not_dividing():
     with pytest.raises(NotDividing) as caught:
         figures_of(lo_table(f_out=2.0e9))
-    assert caught.value.args[1]["idd_ma"] == pytest.approx(12.0, abs=0.05)
+    assert caught.value.figures["idd_ma"] == pytest.approx(12.0, abs=0.05)
 
 
 @pytest.mark.parametrize("offset, dividing", [(0.0005, True), (0.002, False)])
