@@ -33,7 +33,8 @@ def final_amplitude(cycles, label):
 
 
 def output_settled(t, output, vco, label):
-    """Start of the first output cycle from which on every cycle is settled."""
+    """Start of the first output cycle from which on every cycle is settled,
+    and the final peak-to-peak swing that it settled to."""
     out = cycle_amplitudes(t, output)
     osc = cycle_amplitudes(t, vco)
     out_final = final_amplitude(out, label)
@@ -75,7 +76,7 @@ def output_settled(t, output, vco, label):
 
     failing = np.nonzero(~settled)[0]
     first = failing[-1] + 1 if len(failing) else 0
-    return out.start[first]
+    return out.start[first], out_final
 
 
 # -----------------------------------------------------------------------------
@@ -111,11 +112,9 @@ def startup_figures(table, en_time, i, q, vco, tail):
                             f"need {FINAL_CYCLES + 1}")
     frequency = mean_frequency(t, i_out, edges[-FINAL_CYCLES - 1], edges[-1])
 
-    times = {
-        "t90_i_ns": output_settled(t, i_out, vco_out, "I output"),
-        "t90_q_ns": output_settled(t, q_out, vco_out, "Q output"),
-        "t_tail90_ns": tail_time,
-    }
+    t90_i, swing_i = output_settled(t, i_out, vco_out, "I output")
+    t90_q, swing_q = output_settled(t, q_out, vco_out, "Q output")
+    times = {"t90_i_ns": t90_i, "t90_q_ns": t90_q, "t_tail90_ns": tail_time}
     figures = {}
     for name, time in times.items():
         if time < en_time:
@@ -125,6 +124,10 @@ def startup_figures(table, en_time, i, q, vco, tail):
     figures["tail_lead_ns"] = (min(figures["t90_i_ns"], figures["t90_q_ns"])
                                - figures["t_tail90_ns"])
     figures["f_out_mhz"] = float(frequency) * 1e-6
+
+    # The swings that t90 was taken against
+    figures["swing_i_mvpp"] = float(swing_i) * 1e3
+    figures["swing_q_mvpp"] = float(swing_q) * 1e3
     return figures
 
 

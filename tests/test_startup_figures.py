@@ -45,14 +45,14 @@ def envelope(t, tau):
 
 
 def startup_table(vco_tau=3e-9, i_tau=3e-9, q_tau=3e-9, f_out=F_VCO / 2,
-                  vco_peak=VCO_PEAK, i_gain=None):
+                  vco_peak=VCO_PEAK, i_gain=None, q_scale=1.0):
     t = np.arange(0.0, T_END + STEP / 2, STEP)
     phase = 2.0 * np.pi * f_out * (t - T_START - DIVIDER_DELAY)
 
     vco = vco_peak * envelope(t, vco_tau) * np.sin(
         2.0 * np.pi * F_VCO * (t - T_START))
     i = OUT_PEAK * envelope(t, i_tau) * np.sin(phase)
-    q = OUT_PEAK * envelope(t, q_tau) * np.sin(phase - np.pi / 2)
+    q = q_scale * OUT_PEAK * envelope(t, q_tau) * np.sin(phase - np.pi / 2)
     if i_gain is not None:
         i = i * i_gain(t)
 
@@ -112,6 +112,17 @@ def test_nominal_startup(nominal):
     assert figures["t90_q_ns"] == pytest.approx(T90_FAST_Q, abs=0.01)
     assert figures["t_tail90_ns"] == pytest.approx(T_TAIL90, abs=0.002)
     assert figures["f_out_mhz"] == pytest.approx(2442.0, abs=0.01)
+
+    # 0.4 V peak settles to 800 mVpp (envelope 1 - 1e-7 at the end)
+    assert figures["swing_i_mvpp"] == pytest.approx(800.0, abs=1.0)
+    assert figures["swing_q_mvpp"] == pytest.approx(800.0, abs=1.0)
+
+
+@pytest.mark.parametrize("q_scale, swing_q", [(0.5, 400.0), (1.5, 1200.0)])
+def test_swings_are_reported_apart(q_scale, swing_q):
+    figures = figures_of(startup_table(q_scale=q_scale))
+    assert figures["swing_i_mvpp"] == pytest.approx(800.0, abs=1.0)
+    assert figures["swing_q_mvpp"] == pytest.approx(swing_q, abs=1.5)
 
 
 @pytest.mark.parametrize("i_tau, q_tau, t90_i, t90_q", [
@@ -256,7 +267,8 @@ def test_command_prints_figures(tmp_path, nominal):
         name, value = line.split(" = ")
         printed[name] = float(value)
     assert list(printed) == ["t90_i_ns", "t90_q_ns", "t_tail90_ns",
-                             "tail_lead_ns", "f_out_mhz"]
+                             "tail_lead_ns", "f_out_mhz", "swing_i_mvpp",
+                             "swing_q_mvpp"]
     assert printed["t90_i_ns"] == pytest.approx(T90_FAST_I, abs=0.01)
     assert printed["f_out_mhz"] == pytest.approx(2442.0, abs=0.01)
 
