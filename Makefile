@@ -11,7 +11,7 @@ NETLISTS  := $(CELLS:%=build/%.spice)
 CONFIG    := signoff/raglo.toml
 CORNER    ?= typical
 
-.PHONY: all netlists test signoff check lo quad300 clean
+.PHONY: all netlists test signoff check lo quad300 crossings clean
 
 all: netlists
 
@@ -47,6 +47,18 @@ quad300: netlists
 	{ echo "Written by make quad300: signoff sim of the quad bench, 300 mismatch samples at typical, on the schematic."; \
 	  signoff sim $(CONFIG) quad --corner typical --samples 300 2>&1; } > doc/results/quad300.txt; \
 	  status=$$?; cat doc/results/quad300.txt; exit $$status
+
+# Each block's shortest bench, the whole circuit and the range search at the
+# crossed corners, about 60 CPU-minutes. The result is kept in doc/results/,
+# failures too.
+CROSSINGS       := x_ss_bcs_cold,x_ss_bcs_hot,x_ss_cold_high,x_tt_hot_low,x_ff_hot_low,x_ff_wcs_cold
+CROSSING_BENCHES := tank core_op inductor divider_op buffer_op lo startup range
+
+crossings: netlists
+	mkdir -p doc/results
+	{ echo "Written by make crossings: signoff sim of benches/crossings.toml at its crossed corners, outside CI."; \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) 2>&1; } > doc/results/crossings.txt; \
+	  status=$$?; cat doc/results/crossings.txt; exit $$status
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
