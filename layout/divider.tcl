@@ -1,0 +1,616 @@
+# =============================================================================
+# divider.tcl  Magic layout of the RAGLO divide-by-two
+# =============================================================================
+
+# -----------------------------------------------------------------------------
+# Devices
+# -----------------------------------------------------------------------------
+
+# Sizes follow xschem/divider.sch. MOS rows give the total width, length and
+# fingers, then drain, gate and source. Resistors give width and length, then
+# their two ends. Capacitors give width and length, then top and bottom plate.
+
+set devices {
+  M3   nmos  40    0.3    8   {i_n           q_n           master_track}
+  M4   nmos  40    0.3    8   {i_p           q_p           master_track}
+  M5   nmos  12    0.3    4   {i_n           i_p           master_hold}
+  M6   nmos  12    0.3    4   {i_p           i_n           master_hold}
+  M1   nmos  12    0.3    12  {master_track  clock_gate_p  vss}
+  M2   nmos  4     0.3    4   {master_hold   clock_gate_n  vss}
+  M9   nmos  40    0.3    8   {q_n           i_p           slave_track}
+  M10  nmos  40    0.3    8   {q_p           i_n           slave_track}
+  M11  nmos  12    0.3    4   {q_n           q_p           slave_hold}
+  M12  nmos  12    0.3    4   {q_p           q_n           slave_hold}
+  M7   nmos  12    0.3    12  {slave_track   clock_gate_n  vss}
+  M8   nmos  4     0.3    4   {slave_hold    clock_gate_p  vss}
+  M13  nmos  0.5   0.3    1   {ib            ib            vss}
+  R1   rppd  3     6.54   1   {vdd           i_p}
+  R2   rppd  3     6.54   1   {vdd           i_n}
+  R3   rppd  3     6.54   1   {vdd           q_p}
+  R4   rppd  3     6.54   1   {vdd           q_n}
+  R5   rppd  0.5   7.59   1   {ib            clock_gate_p}
+  R6   rppd  0.5   7.59   1   {ib            clock_gate_n}
+  C1   cmim  13    13     1   {clk_p         clock_gate_p}
+  C2   cmim  13    13     1   {clk_n         clock_gate_n}
+  C3   cmim  20    20     1   {ib            vss}
+}
+
+# -----------------------------------------------------------------------------
+# Placement
+# -----------------------------------------------------------------------------
+
+# Rows from top to bottom, pieces from left to right. A piece is DEVICE:FINGERS
+# for a MOS, DEVICE for a resistor or capacitor, dummy:DEVICE:FINGERS for a
+# grounded MOS dummy, dummy:DEVICE for a grounded resistor dummy, and tap for
+# a substrate tie. The fingers of every MOS must add up to its own total.
+
+set rows {
+  loads  {tap dummy:R1 R1 R3 R4 R2 dummy:R1 tap}
+  data   {tap dummy:M3:2 M3:4 M9:4 M4:4 M10:4 M10:4 M4:4 M9:4 M3:4 dummy:M3:2 tap}
+  cross  {tap dummy:M5:2 M5:2 M11:2 M6:2 M12:2 M12:2 M6:2 M11:2 M5:2 dummy:M5:2 tap}
+  clock  {tap dummy:M1:2 M1:6 M7:6 M2:2 M8:2 M8:2 M2:2 M7:6 M1:6 dummy:M1:2 tap}
+  bias   {tap M13:1 dummy:R5 R5 R6 dummy:R5 tap}
+  caps   {C1 C3 C2}
+}
+
+# Vertical trunks from left to right. I and Q nets mirror about the centre.
+# A net tied to a capacitor and not listed here gets its trunk over that
+# capacitor.
+
+set trunk_order {vss i_n i_p master_track master_hold ib slave_hold slave_track q_p q_n vss}
+
+set ports {vdd vss clk_p clk_n i_p i_n q_p q_n ib}
+
+# -----------------------------------------------------------------------------
+# Drawing rules (um)
+# -----------------------------------------------------------------------------
+
+set piece_gap    0.8
+set track_width  0.4
+set track_pitch  0.8
+set trunk_width  0.6
+set trunk_pitch  1.2
+set row_clear    0.6
+set stub_width   0.3
+set tab_length   3.0
+
+# -----------------------------------------------------------------------------
+# Geometry helpers
+# -----------------------------------------------------------------------------
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc centred {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# Rectangles of a saved cell, in um, by layer
+proc cell_rects {name} {
+    set file [open $name.mag r]
+    set text [read $file]
+    close $file
+    set unit 0.01
+    set layer ""
+    set rects [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set unit [expr {0.01 * $numerator / $denominator}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
+                [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
+        }
+    }
+    return $rects
+}
+
+proc bounds {rectangles} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rectangles {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc all_rects {rects} {
+    set found {}
+    dict for {layer list} $rects {
+        if {$layer ni {checkpaint labels properties end}} {
+            lappend found {*}$list
+        }
+    }
+    return $found
+}
+
+# -----------------------------------------------------------------------------
+# Device cells
+# -----------------------------------------------------------------------------
+
+# Each cell is drawn by the kit's generator around its own origin. Its shape
+# is then read back from the saved file: bounds, terminals and plates.
+
+set cells [dict create]
+
+proc generate {name kind parameters} {
+    load $name -silent
+    box values 0 0 0 0
+    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $parameters]
+    save $name
+}
+
+proc mos_cell {width length fingers} {
+    global cells
+    set name [string map {. p} "divider_nmos_${width}_${length}_$fingers"]
+    if {[dict exists $cells $name]} { return $name }
+    # On fingers under 1 um the generator's stripe via comes within 0.21 um
+    # of the gate pad's corner (M2.b), so the via is cut to half the contact.
+    set cover [expr {$width < 1.0 ? 50 : 100}]
+    generate $name sg13_lv_nmos [list w $width l $length nf $fingers m 1 guard 0 \
+        topc 1 botc 0 full_metal 1 doports 0 viasrc $cover viadrn $cover]
+    set rects [cell_rects $name]
+    set diffusion_top [lindex [bounds [dict get $rects ndiff]] 3]
+
+    # source and drain stripes, left to right
+    set stripes {}
+    foreach contact [dict get $rects ndiffc] {
+        set x [expr {([lindex $contact 0] + [lindex $contact 2]) / 2.0}]
+        if {[lsearch -real -exact [lmap s $stripes {lindex $s 0}] $x] >= 0} { continue }
+        set metal {}
+        foreach r [concat [dict get $rects via1] [dict get $rects metal2]] {
+            if {abs(([lindex $r 0] + [lindex $r 2]) / 2.0 - $x) < 0.01
+                    && [lindex $r 3] <= $diffusion_top} {
+                lappend metal $r
+            }
+        }
+        lassign [bounds $metal] x1 y1 x2 y2
+        lappend stripes [list $x $x1 $x2 $y1]
+    }
+    set stripes [lsort -real -index 0 $stripes]
+
+    # gate pads above the diffusion
+    set pads {}
+    foreach r [concat [dict get $rects via1] [dict get $rects metal2]] {
+        if {[lindex $r 1] > $diffusion_top} { lappend pads $r }
+    }
+    dict set cells $name [dict create kind nmos bounds [bounds [all_rects $rects]] \
+        stripes $stripes gate [bounds $pads]]
+    return $name
+}
+
+proc rppd_cell {width length} {
+    global cells
+    set name [string map {. p} "divider_rppd_${width}_$length"]
+    if {[dict exists $cells $name]} { return $name }
+    generate $name rppd [list w $width l $length m 1 nx 1 bar 0 guard 0 doports 0]
+    set rects [cell_rects $name]
+    set top {}; set bottom {}
+    foreach r [concat [dict get $rects via1] [dict get $rects metal2]] {
+        if {[lindex $r 1] > 0} { lappend top $r } else { lappend bottom $r }
+    }
+    dict set cells $name [dict create kind rppd bounds [bounds [all_rects $rects]] \
+        top [bounds $top] bottom [bounds $bottom] poly [bounds [dict get $rects poly]]]
+    return $name
+}
+
+proc cmim_cell {width length} {
+    global cells
+    set name [string map {. p} "divider_cmim_${width}_$length"]
+    if {[dict exists $cells $name]} { return $name }
+    generate $name cap_cmim [list w $width l $length nx 1 ny 1 doports 0]
+    set rects [cell_rects $name]
+    dict set cells $name [dict create kind cmim bounds [bounds [all_rects $rects]] \
+        bottom [bounds [dict get $rects metal5]] top [bounds [dict get $rects mimcapcontact]]]
+    return $name
+}
+
+# Substrate tie, one column as tall as its row's devices
+proc tap_cell {height} {
+    global cells
+    set name [string map {. p} "divider_tap_$height"]
+    if {[dict exists $cells $name]} { return $name }
+    load $name -silent
+    set half [expr {$height / 2.0}]
+    box values -0.15 [snap [expr {-$half + 0.07}]] 0.15 [snap [expr {$half - 0.07}]]
+    sg13g2::subconn_draw
+    rect via1 -0.1 [expr {-$half + 0.1}] 0.1 [expr {$half - 0.1}]
+    rect metal2 -0.1 [expr {-$half + 0.05}] 0.1 [expr {$half - 0.05}]
+    save $name
+    dict set cells $name [dict create kind tap bounds [list -0.22 [expr {-$half}] 0.22 $half] \
+        stripe [list 0 -0.1 0.1 [expr {-$half + 0.05}]]]
+    return $name
+}
+
+# -----------------------------------------------------------------------------
+# Device table
+# -----------------------------------------------------------------------------
+
+set table [dict create]
+foreach {name kind width length fingers terminals} $devices {
+    dict set table $name [dict create kind $kind w $width l $length ng $fingers nets $terminals]
+}
+
+proc device {name key} {
+    global table
+    if {![dict exists $table $name]} { error "placement names $name, which is not in the device table" }
+    return [dict get $table $name $key]
+}
+
+proc finger_width {name} {
+    return [snap [expr {double([device $name w]) / [device $name ng]}]]
+}
+
+# Every MOS finger is placed exactly once
+set placed [dict create]
+foreach {row pieces} $rows {
+    foreach piece $pieces {
+        set parts [split $piece :]
+        if {[llength $parts] == 2 && [lindex $parts 0] ne "dummy"} {
+            dict incr placed [lindex $parts 0] [lindex $parts 1]
+        } elseif {[llength $parts] == 1 && $piece ne "tap"} {
+            dict incr placed $piece 1
+        }
+    }
+}
+dict for {name entry} $table {
+    set wanted [dict get $entry ng]
+    if {[dict get $entry kind] ne "nmos"} { set wanted 1 }
+    set got [expr {[dict exists $placed $name] ? [dict get $placed $name] : 0}]
+    if {$got != $wanted} { error "$name has $wanted fingers in the table and $got placed" }
+}
+
+# -----------------------------------------------------------------------------
+# Rows
+# -----------------------------------------------------------------------------
+
+# A piece becomes {cell x y terminals}, where a terminal is
+# {side net x1 x2 edge}: a metal2 stub leaves its edge upwards (side up) or
+# downwards (side down) towards the net's track.
+
+proc piece_terminals {piece cell} {
+    global cells
+    set info [dict get $cells $cell]
+    set parts [split $piece :]
+    set terminals {}
+    switch [dict get $info kind] {
+        nmos {
+            if {[lindex $parts 0] eq "dummy"} {
+                lassign {vss vss vss} drain gate source
+            } else {
+                lassign [device [lindex $parts 0] nets] drain gate source
+            }
+            lassign [dict get $info gate] x1 y1 x2 y2
+            set middle [expr {($x1 + $x2) / 2.0}]
+            lappend terminals [list up $gate [expr {$middle - 0.15}] [expr {$middle + 0.15}] $y2]
+            set index 0
+            foreach stripe [dict get $info stripes] {
+                lassign $stripe x sx1 sx2 bottom
+                set net [expr {$index % 2 == 0 ? $source : $drain}]
+                lappend terminals [list down $net $sx1 $sx2 $bottom]
+                incr index
+            }
+        }
+        rppd {
+            if {[lindex $parts 0] eq "dummy"} {
+                lassign {vss vss} upper lower
+            } else {
+                lassign [device $piece nets] upper lower
+            }
+            lassign [dict get $info top] x1 y1 x2 y2
+            lappend terminals [list up $upper $x1 $x2 $y2]
+            lassign [dict get $info bottom] x1 y1 x2 y2
+            lappend terminals [list down $lower $x1 $x2 $y1]
+        }
+        tap {
+            lassign [dict get $info stripe] x sx1 sx2 bottom
+            lappend terminals [list down vss $sx1 $sx2 $bottom]
+        }
+    }
+    return $terminals
+}
+
+proc piece_cell {piece height} {
+    set parts [split $piece :]
+    if {$piece eq "tap"} { return [tap_cell $height] }
+    if {[lindex $parts 0] eq "dummy"} {
+        set parts [lrange $parts 1 end]
+    }
+    set name [lindex $parts 0]
+    switch [device $name kind] {
+        nmos { return [mos_cell [finger_width $name] [device $name l] [lindex $parts 1]] }
+        rppd { return [rppd_cell [device $name w] [device $name l]] }
+        cmim { return [cmim_cell [device $name w] [device $name l]] }
+    }
+}
+
+# Row height without its taps, so that the taps can match it
+proc row_height {pieces} {
+    global cells
+    set height 0
+    foreach piece $pieces {
+        if {$piece eq "tap"} { continue }
+        set cell [piece_cell $piece 1]
+        lassign [dict get $cells $cell bounds] x1 y1 x2 y2
+        set height [expr {max($height, $y2 - $y1)}]
+    }
+    return $height
+}
+
+# Pieces of a row side by side, centred on x = 0, with their own centres at y = 0
+proc lay_row {pieces} {
+    global cells piece_gap
+    set height [row_height $pieces]
+    set width 0
+    set list {}
+    foreach piece $pieces {
+        set cell [piece_cell $piece [snap [expr {$height - 1.0}]]]
+        lassign [dict get $cells $cell bounds] x1 y1 x2 y2
+        lappend list [list $piece $cell [expr {$width - $x1}] [expr {-($y1 + $y2) / 2.0}]]
+        set width [expr {$width + $x2 - $x1 + $piece_gap}]
+    }
+    set width [expr {$width - $piece_gap}]
+    set shift [expr {-$width / 2.0}]
+    return [lmap item $list {
+        lassign $item piece cell x y
+        list $piece $cell [snap [expr {$x + $shift}]] [snap $y]
+    }]
+}
+
+# -----------------------------------------------------------------------------
+# Floorplan
+# -----------------------------------------------------------------------------
+
+set layout {}
+foreach {row pieces} $rows {
+    lappend layout $row [lay_row $pieces]
+}
+load divider -silent
+
+# Nets in the order the trunks give them, the rest after
+proc ordered {nets} {
+    global trunk_order
+    set ranked {}
+    foreach net [lsort -unique $nets] {
+        set rank [lsearch $trunk_order $net]
+        if {$rank < 0} { set rank [llength $trunk_order] }
+        lappend ranked [list $rank $net]
+    }
+    return [lmap entry [lsort -integer -index 0 $ranked] {lindex $entry 1}]
+}
+
+# Walk down: tracks for the up stubs of a row, the row, tracks for its down stubs
+set y 0.0
+set tracks {}
+set placed_rows {}
+foreach {row items} $layout {
+    if {$row eq "caps"} { break }
+    set up {}; set down {}
+    foreach item $items {
+        lassign $item piece cell x0 y0
+        foreach terminal [piece_terminals $piece $cell] {
+            lassign $terminal side net x1 x2 edge
+            lappend $side [list $net [expr {$x0 + $x1}] [expr {$x0 + $x2}] [expr {$y0 + $edge}]]
+        }
+    }
+
+    set up_tracks [dict create]
+    foreach net [ordered [lmap t $up {lindex $t 0}]] {
+        set y [expr {$y - $track_pitch}]
+        dict set up_tracks $net $y
+    }
+
+    set height [row_height [lmap item $items {lindex $item 0}]]
+    set centre [expr {$y - $track_pitch / 2.0 - $row_clear - $height / 2.0}]
+    set y [expr {$centre - $height / 2.0 - $row_clear}]
+
+    set down_tracks [dict create]
+    foreach net [ordered [lmap t $down {lindex $t 0}]] {
+        set y [expr {$y - $track_pitch}]
+        dict set down_tracks $net $y
+    }
+
+    lappend placed_rows [list $row $items [snap $centre] $up $up_tracks $down $down_tracks]
+    set y [expr {$y - $row_clear}]
+}
+
+# -----------------------------------------------------------------------------
+# Devices and stubs
+# -----------------------------------------------------------------------------
+
+set half_track [expr {$track_width / 2.0}]
+set spans [dict create]
+set track_list {}
+
+proc reach {net x1 x2 track_y} {
+    global spans
+    set key [list $net $track_y]
+    if {[dict exists $spans $key]} {
+        lassign [dict get $spans $key] a b
+        set x1 [expr {min($a, $x1)}]
+        set x2 [expr {max($b, $x2)}]
+    }
+    dict set spans $key [list $x1 $x2]
+}
+
+foreach placed $placed_rows {
+    lassign $placed row items centre up up_tracks down down_tracks
+    foreach item $items {
+        lassign $item piece cell x0 y0
+        box values $x0 [expr {$centre + $y0}] $x0 [expr {$centre + $y0}]
+        getcell $cell child 0 0
+        if {[dict get $cells $cell kind] eq "nmos"} {
+            lassign [dict get $cells $cell gate] x1 y1 x2 y2
+            set y0 [expr {$y0 + $centre}]
+            rect metal2 [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]
+        }
+    }
+    foreach side {up down} {
+        set side_tracks [set ${side}_tracks]
+        foreach terminal [set $side] {
+            lassign $terminal net x1 x2 edge
+            set edge [expr {$edge + $centre}]
+            set track_y [dict get $side_tracks $net]
+            if {$side eq "up"} {
+                rect metal2 $x1 [expr {$edge - 0.05}] $x2 [expr {$track_y + $half_track}]
+            } else {
+                rect metal2 $x1 [expr {$edge + 0.05}] $x2 [expr {$track_y - $half_track}]
+            }
+            rect via2 $x1 [expr {$track_y - 0.15}] $x2 [expr {$track_y + 0.15}]
+            reach $net $x1 $x2 $track_y
+        }
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Capacitors
+# -----------------------------------------------------------------------------
+
+set caps [lindex $layout [expr {[lsearch $layout caps] + 1}]]
+set cap_top [expr {$y - $tab_length}]
+set cap_height 0
+foreach item $caps {
+    lassign [dict get $cells [lindex $item 1] bounds] x1 y1 x2 y2
+    set cap_height [expr {max($cap_height, $y2 - $y1)}]
+}
+set cap_centre [snap [expr {$cap_top - $cap_height / 2.0}]]
+
+# Trunk positions: the listed ones from the centre out, then one over each
+# capacitor for a plate net that has none
+set trunks {}
+set count [llength $trunk_order]
+set index 0
+foreach net $trunk_order {
+    lappend trunks $net [snap [expr {($index - ($count - 1) / 2.0) * $trunk_pitch}]]
+    incr index
+}
+set plates {}
+foreach item $caps {
+    lassign $item piece cell x0 y0
+    set y0 [expr {$y0 + $cap_centre}]
+    box values $x0 $y0 $x0 $y0
+    getcell $cell child 0 0
+    lassign [device $piece nets] top_net bottom_net
+    lassign [dict get $cells $cell top] tx1 ty1 tx2 ty2
+    lassign [dict get $cells $cell bottom] bx1 by1 bx2 by2
+    set plate_top [expr {$y0 + $by2}]
+    foreach {plate net} [list top $top_net bottom $bottom_net] {
+        if {$net in $ports && $net ni $trunk_order && $plate eq "top"} {
+            lappend plates port $net [expr {$x0 + ($tx1 + $tx2) / 2.0}] [expr {$y0 + ($ty1 + $ty2) / 2.0}]
+            continue
+        }
+        if {$net ni $trunk_order} {
+            lappend trunks $net [snap $x0]
+        }
+        set positions {}
+        foreach {name x} $trunks { if {$name eq $net} { lappend positions $x } }
+        set x [lindex [lsort -real -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : 1}}}} $positions] 0]
+        if {$x < $x0 + $bx1 + 1.0 || $x > $x0 + $bx2 - 1.0} {
+            error "the $net trunk at $x misses capacitor $piece"
+        }
+        lappend plates $plate $net $x $plate_top
+    }
+}
+
+# Tabs from the plates up to their trunks. A top plate climbs on TopMetal1
+# and comes down through TopVia1 beyond the bottom plate.
+set tab_end [expr {$cap_top + $tab_length - 0.6}]
+foreach {plate net x edge} $plates {
+    switch $plate {
+        port {
+            centred metal6 $x $edge 2.0 2.0
+            box values [snap [expr {$x - 1.0}]] [snap [expr {$edge - 1.0}]] [snap [expr {$x + 1.0}]] [snap [expr {$edge + 1.0}]]
+            label $net c metal6
+            port make
+        }
+        bottom {
+            rect metal5 [expr {$x - 0.5}] [expr {$edge - 0.5}] [expr {$x + 0.5}] [expr {$tab_end + 0.3}]
+            centred via4 $x $tab_end 0.4 0.4
+            dict lappend spans [list $net cap] $x
+        }
+        top {
+            set landing [expr {$edge + 1.5}]
+            rect metal6 [expr {$x - 0.82}] [expr {$edge - 2.0}] [expr {$x + 0.82}] [expr {$landing + 0.82}]
+            centred via5 $x $landing 0.62 0.62
+            rect metal5 [expr {$x - 0.5}] [expr {$landing - 0.5}] [expr {$x + 0.5}] [expr {$tab_end + 0.3}]
+            centred via4 $x $tab_end 0.4 0.4
+            dict lappend spans [list $net cap] $x
+        }
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Tracks and trunks
+# -----------------------------------------------------------------------------
+
+set half_trunk [expr {$trunk_width / 2.0}]
+set net_tracks [dict create]
+dict for {key span} $spans {
+    lassign $key net track_y
+    if {$track_y eq "cap"} { continue }
+    dict lappend net_tracks $net $track_y
+}
+foreach {net x} $trunks {
+    if {![dict exists $net_tracks $net]} { continue }
+    foreach track_y [dict get $net_tracks $net] {
+        reach $net [expr {$x - $half_trunk}] [expr {$x + $half_trunk}] $track_y
+    }
+}
+dict for {key span} $spans {
+    lassign $key net track_y
+    if {$track_y eq "cap"} { continue }
+    lassign $span x1 x2
+    rect metal3 $x1 [expr {$track_y - $half_track}] $x2 [expr {$track_y + $half_track}]
+}
+
+set labelled {}
+foreach {net x} $trunks {
+    if {![dict exists $net_tracks $net]} { continue }
+    set levels [dict get $net_tracks $net]
+    if {[llength $levels] < 2 && ![dict exists $spans [list $net cap]]} { continue }
+    set high [tcl::mathfunc::max {*}$levels]
+    set low [tcl::mathfunc::min {*}$levels]
+    if {[dict exists $spans [list $net cap]] && $x in [dict get $spans [list $net cap]]} {
+        set low [expr {$tab_end - 0.3}]
+    }
+    rect metal4 [expr {$x - $half_trunk}] [expr {$low - $half_track}] [expr {$x + $half_trunk}] [expr {$high + $half_track}]
+    foreach track_y $levels {
+        centred via3 $x $track_y 0.4 0.4
+    }
+    if {$net in $ports && $net ni $labelled} {
+        box values [snap [expr {$x - $half_trunk}]] [snap [expr {$high - $half_track}]] \
+            [snap [expr {$x + $half_trunk}]] [snap [expr {$high + $half_track}]]
+        label $net c metal4
+        port make
+        lappend labelled $net
+    }
+}
+
+# Ports with a single track are labelled on it
+foreach net $ports {
+    if {$net in $labelled || ![dict exists $net_tracks $net]} { continue }
+    set track_y [lindex [dict get $net_tracks $net] 0]
+    lassign [dict get $spans [list $net $track_y]] x1 x2
+    box values [snap $x1] [snap [expr {$track_y - $half_track}]] [snap $x2] [snap [expr {$track_y + $half_track}]]
+    label $net c metal3
+    port make
+    lappend labelled $net
+}
+
+# -----------------------------------------------------------------------------
+# Output
+# -----------------------------------------------------------------------------
+
+select top cell
+puts "divider bounds [box values]"
+save divider
+gds write divider_magic.gds
