@@ -57,7 +57,12 @@ set rows {
 # A net tied to a capacitor and not listed here gets its trunk over that
 # capacitor.
 
-set trunk_order {vss i_n i_p master_track master_hold ib slave_hold slave_track q_p q_n vss}
+set trunk_order {i_n i_p master_track master_hold ib vss slave_hold slave_track q_p q_n}
+
+# Tracks in each channel, nearest the row first. Sources come before drains,
+# so that a drain stub never runs beside a source stub below the fingers.
+set track_order {vss master_track slave_track master_hold slave_hold ib
+                 clock_gate_p clock_gate_n i_n q_n i_p q_p vdd}
 
 set ports {vdd vss clk_p clk_n i_p i_n q_p q_n ib}
 
@@ -66,10 +71,10 @@ set ports {vdd vss clk_p clk_n i_p i_n q_p q_n ib}
 # -----------------------------------------------------------------------------
 
 set piece_gap    0.8
-set track_width  0.4
-set track_pitch  0.8
-set trunk_width  0.6
-set trunk_pitch  1.2
+set track_width  0.3
+set track_pitch  1.4
+set trunk_width  0.4
+set trunk_pitch  2.0
 set row_clear    0.6
 set stub_width   0.3
 set tab_length   3.0
@@ -153,28 +158,18 @@ proc mos_cell {width length fingers} {
     global cells
     set name [string map {. p} "divider_nmos_${width}_${length}_$fingers"]
     if {[dict exists $cells $name]} { return $name }
-    # On fingers under 1 um the generator's stripe via comes within 0.21 um
-    # of the gate pad's corner (M2.b), so the via is cut to half the contact.
-    set cover [expr {$width < 1.0 ? 50 : 100}]
+    # Source and drain stay on Metal1 over the fingers, where Metal2 would
+    # double their coupling. Each stub leaves through Via1 below the finger.
     generate $name sg13_lv_nmos [list w $width l $length nf $fingers m 1 guard 0 \
-        topc 1 botc 0 full_metal 1 doports 0 viasrc $cover viadrn $cover]
+        topc 1 botc 0 full_metal 1 doports 0 viasrc 0 viadrn 0]
     set rects [cell_rects $name]
     set diffusion_top [lindex [bounds [dict get $rects ndiff]] 3]
 
-    # source and drain stripes, left to right
+    # source and drain contacts, left to right
     set stripes {}
     foreach contact [dict get $rects ndiffc] {
-        set x [expr {([lindex $contact 0] + [lindex $contact 2]) / 2.0}]
-        if {[lsearch -real -exact [lmap s $stripes {lindex $s 0}] $x] >= 0} { continue }
-        set metal {}
-        foreach r [concat [dict get $rects via1] [dict get $rects metal2]] {
-            if {abs(([lindex $r 0] + [lindex $r 2]) / 2.0 - $x) < 0.01
-                    && [lindex $r 3] <= $diffusion_top} {
-                lappend metal $r
-            }
-        }
-        lassign [bounds $metal] x1 y1 x2 y2
-        lappend stripes [list $x $x1 $x2 $y1]
+        lassign $contact x1 y1 x2 y2
+        lappend stripes [list [expr {($x1 + $x2) / 2.0}] $y1]
     }
     set stripes [lsort -real -index 0 $stripes]
 
@@ -274,8 +269,9 @@ dict for {name entry} $table {
 # -----------------------------------------------------------------------------
 
 # A piece becomes {cell x y terminals}, where a terminal is
-# {side net x1 x2 edge}: a metal2 stub leaves its edge upwards (side up) or
-# downwards (side down) towards the net's track.
+# {side net x1 x2 edge layer}: a Metal2 stub leaves its edge upwards (side up)
+# or downwards (side down) towards the net's track, through Via1 where the
+# terminal is on Metal1.
 
 proc piece_terminals {piece cell} {
     global cells
@@ -291,12 +287,12 @@ proc piece_terminals {piece cell} {
             }
             lassign [dict get $info gate] x1 y1 x2 y2
             set middle [expr {($x1 + $x2) / 2.0}]
-            lappend terminals [list up $gate [expr {$middle - 0.15}] [expr {$middle + 0.15}] $y2]
+            lappend terminals [list up $gate [expr {$middle - 0.15}] [expr {$middle + 0.15}] $y2 metal2]
             set index 0
             foreach stripe [dict get $info stripes] {
-                lassign $stripe x sx1 sx2 bottom
+                lassign $stripe x bottom
                 set net [expr {$index % 2 == 0 ? $source : $drain}]
-                lappend terminals [list down $net $sx1 $sx2 $bottom]
+                lappend terminals [list down $net [expr {$x - 0.1}] [expr {$x + 0.1}] $bottom metal1]
                 incr index
             }
         }
@@ -307,13 +303,13 @@ proc piece_terminals {piece cell} {
                 lassign [device $piece nets] upper lower
             }
             lassign [dict get $info top] x1 y1 x2 y2
-            lappend terminals [list up $upper $x1 $x2 $y2]
+            lappend terminals [list up $upper $x1 $x2 $y2 metal2]
             lassign [dict get $info bottom] x1 y1 x2 y2
-            lappend terminals [list down $lower $x1 $x2 $y1]
+            lappend terminals [list down $lower $x1 $x2 $y1 metal2]
         }
         tap {
             lassign [dict get $info stripe] x sx1 sx2 bottom
-            lappend terminals [list down vss $sx1 $sx2 $bottom]
+            lappend terminals [list down vss $sx1 $sx2 $bottom metal2]
         }
     }
     return $terminals
@@ -376,13 +372,13 @@ foreach {row pieces} $rows {
 }
 load divider -silent
 
-# Nets in the order the trunks give them, the rest after
+# Nets of a channel, nearest the row first
 proc ordered {nets} {
-    global trunk_order
+    global track_order
     set ranked {}
     foreach net [lsort -unique $nets] {
-        set rank [lsearch $trunk_order $net]
-        if {$rank < 0} { set rank [llength $trunk_order] }
+        set rank [lsearch $track_order $net]
+        if {$rank < 0} { error "net $net has no place in the track order" }
         lappend ranked [list $rank $net]
     }
     return [lmap entry [lsort -integer -index 0 $ranked] {lindex $entry 1}]
@@ -398,13 +394,13 @@ foreach {row items} $layout {
     foreach item $items {
         lassign $item piece cell x0 y0
         foreach terminal [piece_terminals $piece $cell] {
-            lassign $terminal side net x1 x2 edge
-            lappend $side [list $net [expr {$x0 + $x1}] [expr {$x0 + $x2}] [expr {$y0 + $edge}]]
+            lassign $terminal side net x1 x2 edge layer
+            lappend $side [list $net [expr {$x0 + $x1}] [expr {$x0 + $x2}] [expr {$y0 + $edge}] $layer]
         }
     }
 
     set up_tracks [dict create]
-    foreach net [ordered [lmap t $up {lindex $t 0}]] {
+    foreach net [lreverse [ordered [lmap t $up {lindex $t 0}]]] {
         set y [expr {$y - $track_pitch}]
         dict set up_tracks $net $y
     }
@@ -457,9 +453,15 @@ foreach placed $placed_rows {
     foreach side {up down} {
         set side_tracks [set ${side}_tracks]
         foreach terminal [set $side] {
-            lassign $terminal net x1 x2 edge
+            lassign $terminal net x1 x2 edge layer
             set edge [expr {$edge + $centre}]
             set track_y [dict get $side_tracks $net]
+            if {$layer eq "metal1"} {
+                set middle [expr {($x1 + $x2) / 2.0}]
+                rect metal1 [expr {$middle - 0.13}] [expr {$edge + 0.05}] [expr {$middle + 0.13}] [expr {$edge - 0.4}]
+                rect via1 $x1 [expr {$edge - 0.35}] $x2 [expr {$edge - 0.05}]
+                set edge [expr {$edge - 0.35}]
+            }
             if {$side eq "up"} {
                 rect metal2 $x1 [expr {$edge - 0.05}] $x2 [expr {$track_y + $half_track}]
             } else {
