@@ -44,6 +44,8 @@ set devices {
 # grounded MOS dummy, dummy:DEVICE for a grounded resistor dummy, and tap for
 # a substrate tie. The fingers of every MOS must add up to its own total.
 
+# The capacitors come last, in a row of their own named caps.
+
 set rows {
   loads  {tap dummy:R1 R1 R3 R4 R2 dummy:R1 tap}
   data   {tap dummy:M3:2 M3:4 M9:4 M4:4 M10:4 M10:4 M4:4 M9:4 M3:4 dummy:M3:2 tap}
@@ -268,13 +270,13 @@ dict for {name entry} $table {
 # Rows
 # -----------------------------------------------------------------------------
 
-# A piece becomes {cell x y terminals}, where a terminal is
+# A placed piece is {piece cell x y}. Its terminals are
 # {side net x1 x2 edge layer}: a Metal2 stub leaves its edge upwards (side up)
 # or downwards (side down) towards the net's track, through Via1 where the
 # terminal is on Metal1.
 
 proc piece_terminals {piece cell} {
-    global cells
+    global cells stub_width
     set info [dict get $cells $cell]
     set parts [split $piece :]
     set terminals {}
@@ -287,7 +289,8 @@ proc piece_terminals {piece cell} {
             }
             lassign [dict get $info gate] x1 y1 x2 y2
             set middle [expr {($x1 + $x2) / 2.0}]
-            lappend terminals [list up $gate [expr {$middle - 0.15}] [expr {$middle + 0.15}] $y2 metal2]
+            set half [expr {$stub_width / 2.0}]
+            lappend terminals [list up $gate [expr {$middle - $half}] [expr {$middle + $half}] $y2 metal2]
             set index 0
             foreach stripe [dict get $info stripes] {
                 lassign $stripe x bottom
@@ -386,7 +389,6 @@ proc ordered {nets} {
 
 # Walk down: tracks for the up stubs of a row, the row, tracks for its down stubs
 set y 0.0
-set tracks {}
 set placed_rows {}
 foreach {row items} $layout {
     if {$row eq "caps"} { break }
@@ -425,7 +427,6 @@ foreach {row items} $layout {
 
 set half_track [expr {$track_width / 2.0}]
 set spans [dict create]
-set track_list {}
 
 proc reach {net x1 x2 track_y} {
     global spans

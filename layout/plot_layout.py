@@ -4,9 +4,6 @@
 
 # Run by KLayout in batch: klayout -b -r plot_layout.py -rd source=A -rd target=B.
 
-import sys
-
-import klayout.db as db
 import klayout.lay as lay
 
 WIDTH_PX = 800
@@ -29,7 +26,7 @@ LAYERS = [
 try:
     source, target  # noqa: B018  (set by klayout -rd)
 except NameError:
-    sys.exit("plot_layout.py needs -rd source=IN.gds -rd target=OUT.png")
+    raise RuntimeError("plot_layout.py needs -rd source=IN.gds -rd target=OUT.png")
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
