@@ -5,8 +5,9 @@ divide  RAGLO divide-by-two clocked at the band's top into buffer loads
 
 * The clock is no stronger than the VCO at any corner. Its differential
 * amplitude is the smallest that the lo bench reaches over the corners (peak
-* of vco_p - vco_n after 18 ns, code 8, 0.6 V), and each side comes through
-* half of the tank's parallel resistance Q w L = 431 Ohm.
+* of vco_p - vco_n after 18 ns, code 8, 0.6 V, schematic): 0.899 V typical,
+* 0.848 V slow_cold, 0.657 V slow_hot and 1.035 V fast_cold. Each side comes
+* through half of the tank's parallel resistance Q w L = 431 Ohm.
 
 .param fin    = 4968e6
 .param vcoamp = 0.65
