@@ -575,6 +575,12 @@ dict for {key span} $spans {
     rect metal3 $x1 [expr {$track_y - $half_track}] $x2 [expr {$track_y + $half_track}]
 }
 
+dict for {net levels} $net_tracks {
+    if {[llength $levels] > 1 && $net ni $trunks} {
+        error "net $net has [llength $levels] tracks and no place in the trunk order"
+    }
+}
+
 set labelled {}
 foreach {net x} $trunks {
     if {![dict exists $net_tracks $net]} { continue }
