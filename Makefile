@@ -95,17 +95,25 @@ crossings: netlists
 test:
 	python3 -m pytest -q tests
 
-signoff: netlists
-	signoff run $(CONFIG)
+CONFIGS := signoff/raglo.toml signoff/divider.toml
 
-# Tests, then the whole sign-off. Only SIGNOFF PASS is signed off; OPEN
-# means that every failure stands in signoff/pending, which is printed.
-check: netlists
+signoff: netlists layout
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Tests, then the whole sign-off of every configuration. Only SIGNOFF PASS is
+# signed off; OPEN means that every failure stands in signoff/pending, which
+# is printed.
+check: netlists layout
 	python3 -m pytest -q tests
-	signoff run $(CONFIG) > build/signoff.log 2>&1; status=$$?; \
-	  cat build/signoff.log; \
-	  echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending; \
-	  test $$status -eq 0 && tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)'
+	status=0; \
+	for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  signoff run $$config > $$log 2>&1 || status=1; \
+	  cat $$log; \
+	  tail -n 1 $$log | grep -qE '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build
