@@ -4,9 +4,9 @@ buffer_op bench
 * =============================================================================
 
 .param freq   = 2484e6
-.param vcm    = {vdd - 0.25}
-.param vpeak  = 0.2
-.param rsrc   = 300
+.param vcm    = {vdd - 0.32}
+.param vpeak  = 0.18
+.param rsrc   = 330
 .param cmixer = 300f
 .param cfb    = 20f
 
@@ -24,7 +24,7 @@ vddf  vdd_fb    0  {vdd}
 * -----------------------------------------------------------------------------
 
 ibias  vdd     ibias   100u
-ven    en_src  0       pulse(0 {vdd} 2n 50p 50p 20n 40n)
+ven    en_src  0       pulse(0 {vdd} 2n 50p 50p 40n 80n)
 ren    en_src  en      200
 
 xbias  vdd_bias 0 ibias en enb vbn ib_vco ib_div bias
@@ -33,7 +33,7 @@ xbias  vdd_bias 0 ibias en enb vbn ib_vco ib_div bias
 vmvco  vco_diode  ib_vco      0
 xmvco  vco_diode  vco_diode   vdd  vdd  sg13_lv_pmos w=10u l=0.5u ng=2 m=1
 vmdiv  ib_div     div_diode   0
-xmdiv  div_diode  div_diode   0    0    sg13_lv_nmos w=4u l=0.3u ng=1 m=1
+xmdiv  div_diode  div_diode   0    0    sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 
 * VCO tail switch gate on enb, about 150 fF
 xmtail vdd enb vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16 m=1
@@ -63,12 +63,13 @@ cfbn  fb_n  0  {cfb}
 * -----------------------------------------------------------------------------
 
 .control
-save vdd en enb vbn lo_p lo_n fb_p fb_n vddb#branch vddl#branch vddf#branch vmvco#branch vmdiv#branch
-tran 1p 12n 0 1p
+save vdd en enb vbn lo_p lo_n fb_p fb_n lo_in_p lo_in_n vddb#branch vddl#branch vddf#branch vmvco#branch vmdiv#branch
+save v(xlo.tail) @n.xlo.xm1a.nsg13_lv_nmos[vth] @n.xlo.xm1a.nsg13_lv_nmos[vgs]
+tran 1p 24n 0 2p
 
-* nine whole cycles, starting 6 ns after enable
+* nine whole cycles, starting 18 ns after enable, when vbn has settled
 let period = 1/2484e6
-let start  = 8e-9
+let start  = 20e-9
 let stop   = start + 9*period
 let vsup   = v(vdd)[0]
 
@@ -119,6 +120,31 @@ print idd_bias_ma idd_lo_ma idd_fb_ma
 print lo_swing_mvpp fb_swing_mvpp lo_rise_ps
 print vbn_mv vbn_t90_ns enb_settle_ps
 print ib_vco_en_low_ua ib_vco_en_high_ua ib_div_en_high_ua ib_div_en_low_ua
+
+* Input pair overdrive where the inputs cross, and the full-switching level
+let lo_in   = v(lo_in_p) - v(lo_in_n)
+let overdrive = @n.xlo.xm1a.nsg13_lv_nmos[vgs] - @n.xlo.xm1a.nsg13_lv_nmos[vth]
+meas tran t_balance when lo_in=0 rise=1 from=$&start
+meas tran lo_overdrive_v find overdrive at=$&t_balance
+meas tran lo_tail_v avg v(xlo.tail) from=$&start to=$&stop
+let lo_switching_mvpp = 2 * sqrt(2) * lo_overdrive_v * 1000
+print lo_overdrive_v lo_switching_mvpp lo_tail_v
+
+* -----------------------------------------------------------------------------
+* Top of the range, 2750 MHz
+* -----------------------------------------------------------------------------
+
+alterparam freq = 2750e6
+reset
+tran 1p 24n 0 2p
+let lo_diff = v(lo_p) - v(lo_n)
+let period  = 1/2750e6
+let start   = 20e-9
+let stop    = start + 9*period
+meas tran lo_max max lo_diff from=$&start to=$&stop
+meas tran lo_min min lo_diff from=$&start to=$&stop
+let lo_top_swing_mvpp = 1000*(lo_max - lo_min)
+print lo_top_swing_mvpp
 .endc
 
 .end

@@ -15,19 +15,19 @@ C {opin.sym} -300 -140 0 0 {name=p5 lab=enb}
 C {opin.sym} -300 -100 0 0 {name=p6 lab=vbn}
 C {iopin.sym} -300 -60 0 0 {name=p7 lab=ib_vco}
 C {iopin.sym} -300 -20 0 0 {name=p8 lab=ib_div}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {bias diode, unit of every tail; 100 uA} 70 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bias diode and 10 um unit of every tail, 100 uA at 10 uA/um so the tails stay saturated at slow_hot} 70 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l5 lab=ib_vco}
 C {lab_pin.sym} -20 300 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 20 330 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l8 lab=vss}
 T {one unit, 100 uA into the VCO} 70 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=M3 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=M3 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 270 0 1 {name=l9 lab=leg}
 C {lab_pin.sym} 680 300 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 720 330 0 1 {name=l11 lab=vss}

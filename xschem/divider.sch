@@ -17,19 +17,19 @@ C {opin.sym} -520 -720 0 0 {name=p7 lab=q_p}
 C {opin.sym} -520 -690 0 0 {name=p8 lab=q_n}
 C {ipin.sym} -520 -660 0 0 {name=p9 lab=ib}
 T {Master latch (I), transparent while clk_p is high} -40 -960 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -860 0 0 {name=R1a w=3e-6 l=7.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -860 0 0 {name=R1a w=3e-6 l=8.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -890 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -830 0 0 {name=l2 lab=i_p}
 T {load} 30 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -860 0 0 {name=R1b w=3e-6 l=7.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -860 0 0 {name=R1b w=3e-6 l=8.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -890 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 -830 0 0 {name=l4 lab=i_p}
 T {load} 330 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -860 0 0 {name=R2a w=3e-6 l=7.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -860 0 0 {name=R2a w=3e-6 l=8.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -890 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 600 -830 0 0 {name=l6 lab=i_n}
 T {load} 630 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -860 0 0 {name=R2b w=3e-6 l=7.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -860 0 0 {name=R2b w=3e-6 l=8.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -890 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 900 -830 0 0 {name=l8 lab=i_n}
 T {load} 930 -870 0 0 0.2 0.2 {}
@@ -106,19 +106,19 @@ C {lab_pin.sym} 1220 -430 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1220 -460 0 1 {name=l56 lab=vss}
 T {hold} 1140 -410 0 0 0.2 0.2 {}
 T {Slave latch (Q), transparent while clk_n is high} -40 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R3a w=3e-6 l=7.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R3a w=3e-6 l=8.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 0 -170 0 0 {name=l58 lab=q_p}
 T {load} 30 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=R3b w=3e-6 l=7.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=R3b w=3e-6 l=8.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -230 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 300 -170 0 0 {name=l60 lab=q_p}
 T {load} 330 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=R4a w=3e-6 l=7.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=R4a w=3e-6 l=8.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 600 -170 0 0 {name=l62 lab=q_n}
 T {load} 630 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -200 0 0 {name=R4b w=3e-6 l=7.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -200 0 0 {name=R4b w=3e-6 l=8.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -230 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 900 -170 0 0 {name=l64 lab=q_n}
 T {load} 930 -210 0 0 0.2 0.2 {}
@@ -211,7 +211,7 @@ C {sg13g2_pr/rppd.sym} 3000 -660 0 0 {name=R6 w=0.5e-6 l=7.59e-6 model=rppd body
 C {lab_pin.sym} 3000 -690 0 0 {name=l119 lab=ib}
 C {lab_pin.sym} 3000 -630 0 0 {name=l120 lab=clock_gate_n}
 T {rbt} 3030 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -460 0 0 {name=M13 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -460 0 0 {name=M13 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -490 0 1 {name=l121 lab=ib}
 C {lab_pin.sym} 2680 -460 0 0 {name=l122 lab=ib}
 C {lab_pin.sym} 2720 -430 0 1 {name=l123 lab=vss}
