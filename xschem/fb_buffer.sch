@@ -17,46 +17,46 @@ C {ipin.sym} -300 -60 0 0 {name=p7 lab=vbn}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1a w=2e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=out_n}
-T {r} 30 -210 0 0 0.2 0.2 {}
+T {load half, 1.28 kohm; 640 ohm a side} 30 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=R1b w=2e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -230 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 -170 0 0 {name=l4 lab=out_n}
-T {r} 330 -210 0 0 0.2 0.2 {}
+T {load half, 1.28 kohm; 640 ohm a side} 330 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=R2a w=2e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 600 -170 0 0 {name=l6 lab=out_p}
-T {r} 630 -210 0 0 0.2 0.2 {}
+T {load half, 1.28 kohm; 640 ohm a side} 630 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 -200 0 0 {name=R2b w=2e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -230 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 900 -170 0 0 {name=l8 lab=out_p}
-T {r} 930 -210 0 0 0.2 0.2 {}
+T {load half, 1.28 kohm; 640 ohm a side} 930 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1a l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=out_n}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=in_p}
 C {lab_pin.sym} 20 30 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l12 lab=vss}
-T {i} -60 50 0 0 0.2 0.2 {}
+T {input half, light load on the divider} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1b l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l13 lab=out_n}
 C {lab_pin.sym} 280 0 0 0 {name=l14 lab=in_p}
 C {lab_pin.sym} 320 30 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l16 lab=vss}
-T {i} 240 50 0 0 0.2 0.2 {}
+T {input half, light load on the divider} 240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2a l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l17 lab=out_p}
 C {lab_pin.sym} 580 0 0 0 {name=l18 lab=in_n}
 C {lab_pin.sym} 620 30 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 620 0 0 1 {name=l20 lab=vss}
-T {i} 540 50 0 0 0.2 0.2 {}
+T {input half, light load on the divider} 540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M2b l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l21 lab=out_p}
 C {lab_pin.sym} 880 0 0 0 {name=l22 lab=in_n}
 C {lab_pin.sym} 920 30 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 920 0 0 1 {name=l24 lab=vss}
-T {i} 840 50 0 0 0.2 0.2 {}
+T {input half, light load on the divider} 840 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 200 0 0 {name=M3 l=0.5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 170 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 430 200 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} 470 230 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 470 200 0 1 {name=l28 lab=vss}
-T {t} 390 250 0 0 0.2 0.2 {}
+T {6 bias units, 0.5 mA at typical} 390 250 0 0 0.2 0.2 {}
