@@ -44,41 +44,66 @@ xdiv vdd vss clk_p clk_n i_p i_n q_p q_n ib divider
 .ic v(i_p)={vdd-0.1} v(i_n)={vdd-0.4}
 
 * -----------------------------------------------------------------------------
+* Buffer tails, mirrored from a bench current
+* -----------------------------------------------------------------------------
+
+* One 10/0.5 unit at 100 uA, as in the bias block, sets vbn for every tail.
+ibn   vdd   vbn 100u
+xmbn  vbn   vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=1
+cw_vbn vbn  vss 30f
+
+* -----------------------------------------------------------------------------
 * Buffer loads, I and Q alike
 * -----------------------------------------------------------------------------
 
-* Input pairs and loads of lo_buffer and fb_buffer. Resistors of 100 and
-* 560 Ohm stand in for the tails and draw about their currents.
+* Input pairs, loads and tails of lo_buffer (I and Q) and fb_buffer (I, and
+* its dummy on Q), each matched half a separate instance as drawn there.
 
-xlo_ip lo_i_n  i_p lo_tail_i vss sg13_lv_nmos w=28u l=0.3u ng=8 m=1
-xlo_in lo_i_p  i_n lo_tail_i vss sg13_lv_nmos w=28u l=0.3u ng=8 m=1
-xrlo_in vdd lo_i_n vss rppd w=6e-6 l=5.27e-6 m=1 b=0
-xrlo_ip vdd lo_i_p vss rppd w=6e-6 l=5.27e-6 m=1 b=0
-rlo_i  lo_tail_i vss 100
-cl_in  lo_i_n vss 305f
-cl_ip  lo_i_p vss 305f
+xlo_ipa lo_i_n i_p lo_tail_i vss sg13_lv_nmos w=22u l=0.2u ng=5 m=1
+xlo_ipb lo_i_n i_p lo_tail_i vss sg13_lv_nmos w=22u l=0.2u ng=5 m=1
+xlo_ina lo_i_p i_n lo_tail_i vss sg13_lv_nmos w=22u l=0.2u ng=5 m=1
+xlo_inb lo_i_p i_n lo_tail_i vss sg13_lv_nmos w=22u l=0.2u ng=5 m=1
+xrlo_ina vdd lo_i_n vss rppd w=4e-6 l=7.13e-6 m=1 b=0
+xrlo_inb vdd lo_i_n vss rppd w=4e-6 l=7.13e-6 m=1 b=0
+xrlo_ipa vdd lo_i_p vss rppd w=4e-6 l=7.13e-6 m=1 b=0
+xrlo_ipb vdd lo_i_p vss rppd w=4e-6 l=7.13e-6 m=1 b=0
+xmlo_i  lo_tail_i vbn vss vss sg13_lv_nmos w=330u l=0.5u ng=66 m=1
+cl_in   lo_i_n vss 305f
+cl_ip   lo_i_p vss 305f
 
-xfb_ip fb_i_n  i_p fb_tail_i vss sg13_lv_nmos w=6u l=0.3u ng=2 m=1
-xfb_in fb_i_p  i_n fb_tail_i vss sg13_lv_nmos w=6u l=0.3u ng=2 m=1
-xrfb_in vdd fb_i_n vss rppd w=2e-6 l=4.65e-6 m=1 b=0
-xrfb_ip vdd fb_i_p vss rppd w=2e-6 l=4.65e-6 m=1 b=0
-rfb_i  fb_tail_i vss 560
+xfb_ipa fb_i_n i_p fb_tail_i vss sg13_lv_nmos w=3u l=0.3u ng=1 m=1
+xfb_ipb fb_i_n i_p fb_tail_i vss sg13_lv_nmos w=3u l=0.3u ng=1 m=1
+xfb_ina fb_i_p i_n fb_tail_i vss sg13_lv_nmos w=3u l=0.3u ng=1 m=1
+xfb_inb fb_i_p i_n fb_tail_i vss sg13_lv_nmos w=3u l=0.3u ng=1 m=1
+xrfb_ina vdd fb_i_n vss rppd w=2e-6 l=9.6e-6 m=1 b=0
+xrfb_inb vdd fb_i_n vss rppd w=2e-6 l=9.6e-6 m=1 b=0
+xrfb_ipa vdd fb_i_p vss rppd w=2e-6 l=9.6e-6 m=1 b=0
+xrfb_ipb vdd fb_i_p vss rppd w=2e-6 l=9.6e-6 m=1 b=0
+xmfb_i  fb_tail_i vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=12 m=1
 xcfb_in fb_i_n vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
 xcfb_ip fb_i_p vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
 
-xlo_qp lo_q_n  q_p lo_tail_q vss sg13_lv_nmos w=28u l=0.3u ng=8 m=1
-xlo_qn lo_q_p  q_n lo_tail_q vss sg13_lv_nmos w=28u l=0.3u ng=8 m=1
-xrlo_qn vdd lo_q_n vss rppd w=6e-6 l=5.27e-6 m=1 b=0
-xrlo_qp vdd lo_q_p vss rppd w=6e-6 l=5.27e-6 m=1 b=0
-rlo_q  lo_tail_q vss 100
-cl_qn  lo_q_n vss 305f
-cl_qp  lo_q_p vss 305f
+xlo_qpa lo_q_n q_p lo_tail_q vss sg13_lv_nmos w=22u l=0.2u ng=5 m=1
+xlo_qpb lo_q_n q_p lo_tail_q vss sg13_lv_nmos w=22u l=0.2u ng=5 m=1
+xlo_qna lo_q_p q_n lo_tail_q vss sg13_lv_nmos w=22u l=0.2u ng=5 m=1
+xlo_qnb lo_q_p q_n lo_tail_q vss sg13_lv_nmos w=22u l=0.2u ng=5 m=1
+xrlo_qna vdd lo_q_n vss rppd w=4e-6 l=7.13e-6 m=1 b=0
+xrlo_qnb vdd lo_q_n vss rppd w=4e-6 l=7.13e-6 m=1 b=0
+xrlo_qpa vdd lo_q_p vss rppd w=4e-6 l=7.13e-6 m=1 b=0
+xrlo_qpb vdd lo_q_p vss rppd w=4e-6 l=7.13e-6 m=1 b=0
+xmlo_q  lo_tail_q vbn vss vss sg13_lv_nmos w=330u l=0.5u ng=66 m=1
+cl_qn   lo_q_n vss 305f
+cl_qp   lo_q_p vss 305f
 
-xfb_qp fb_q_n  q_p fb_tail_q vss sg13_lv_nmos w=6u l=0.3u ng=2 m=1
-xfb_qn fb_q_p  q_n fb_tail_q vss sg13_lv_nmos w=6u l=0.3u ng=2 m=1
-xrfb_qn vdd fb_q_n vss rppd w=2e-6 l=4.65e-6 m=1 b=0
-xrfb_qp vdd fb_q_p vss rppd w=2e-6 l=4.65e-6 m=1 b=0
-rfb_q  fb_tail_q vss 560
+xfb_qpa fb_q_n q_p fb_tail_q vss sg13_lv_nmos w=3u l=0.3u ng=1 m=1
+xfb_qpb fb_q_n q_p fb_tail_q vss sg13_lv_nmos w=3u l=0.3u ng=1 m=1
+xfb_qna fb_q_p q_n fb_tail_q vss sg13_lv_nmos w=3u l=0.3u ng=1 m=1
+xfb_qnb fb_q_p q_n fb_tail_q vss sg13_lv_nmos w=3u l=0.3u ng=1 m=1
+xrfb_qna vdd fb_q_n vss rppd w=2e-6 l=9.6e-6 m=1 b=0
+xrfb_qnb vdd fb_q_n vss rppd w=2e-6 l=9.6e-6 m=1 b=0
+xrfb_qpa vdd fb_q_p vss rppd w=2e-6 l=9.6e-6 m=1 b=0
+xrfb_qpb vdd fb_q_p vss rppd w=2e-6 l=9.6e-6 m=1 b=0
+xmfb_q  fb_tail_q vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=12 m=1
 xcfb_qn fb_q_n vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
 xcfb_qp fb_q_p vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
 

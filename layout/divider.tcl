@@ -11,23 +11,39 @@
 # their two ends. Capacitors give width and length, then top and bottom plate.
 
 set devices {
-  M3   nmos  40    0.3    8   {i_n           q_n           master_track}
-  M4   nmos  40    0.3    8   {i_p           q_p           master_track}
-  M5   nmos  12    0.3    4   {i_n           i_p           master_hold}
-  M6   nmos  12    0.3    4   {i_p           i_n           master_hold}
-  M1   nmos  12    0.3    12  {master_track  clock_gate_p  vss}
-  M2   nmos  4     0.3    4   {master_hold   clock_gate_n  vss}
-  M9   nmos  40    0.3    8   {q_n           i_p           slave_track}
-  M10  nmos  40    0.3    8   {q_p           i_n           slave_track}
-  M11  nmos  12    0.3    4   {q_n           q_p           slave_hold}
-  M12  nmos  12    0.3    4   {q_p           q_n           slave_hold}
-  M7   nmos  12    0.3    12  {slave_track   clock_gate_n  vss}
-  M8   nmos  4     0.3    4   {slave_hold    clock_gate_p  vss}
-  M13  nmos  0.5   0.3    1   {ib            ib            vss}
-  R1   rppd  3     6.54   1   {vdd           i_p}
-  R2   rppd  3     6.54   1   {vdd           i_n}
-  R3   rppd  3     6.54   1   {vdd           q_p}
-  R4   rppd  3     6.54   1   {vdd           q_n}
+  M3a  nmos  10    0.13   2   {i_n           q_n           master_track}
+  M3b  nmos  10    0.13   2   {i_n           q_n           master_track}
+  M4a  nmos  10    0.13   2   {i_p           q_p           master_track}
+  M4b  nmos  10    0.13   2   {i_p           q_p           master_track}
+  M5a  nmos  8     0.13   2   {i_n           i_p           master_hold}
+  M5b  nmos  8     0.13   2   {i_n           i_p           master_hold}
+  M6a  nmos  8     0.13   2   {i_p           i_n           master_hold}
+  M6b  nmos  8     0.13   2   {i_p           i_n           master_hold}
+  M1a  nmos  16    0.13   4   {master_track  clock_gate_p  vss}
+  M1b  nmos  16    0.13   4   {master_track  clock_gate_p  vss}
+  M2a  nmos  6     0.13   2   {master_hold   clock_gate_n  vss}
+  M2b  nmos  6     0.13   2   {master_hold   clock_gate_n  vss}
+  M9a  nmos  10    0.13   2   {q_n           i_p           slave_track}
+  M9b  nmos  10    0.13   2   {q_n           i_p           slave_track}
+  M10a nmos  10    0.13   2   {q_p           i_n           slave_track}
+  M10b nmos  10    0.13   2   {q_p           i_n           slave_track}
+  M11a nmos  8     0.13   2   {q_n           q_p           slave_hold}
+  M11b nmos  8     0.13   2   {q_n           q_p           slave_hold}
+  M12a nmos  8     0.13   2   {q_p           q_n           slave_hold}
+  M12b nmos  8     0.13   2   {q_p           q_n           slave_hold}
+  M7a  nmos  16    0.13   4   {slave_track   clock_gate_n  vss}
+  M7b  nmos  16    0.13   4   {slave_track   clock_gate_n  vss}
+  M8a  nmos  6     0.13   2   {slave_hold    clock_gate_p  vss}
+  M8b  nmos  6     0.13   2   {slave_hold    clock_gate_p  vss}
+  M13  nmos  1.2   0.13   1   {ib            ib            vss}
+  R1a  rppd  3     8.52   1   {vdd           i_p}
+  R1b  rppd  3     8.52   1   {vdd           i_p}
+  R2a  rppd  3     8.52   1   {vdd           i_n}
+  R2b  rppd  3     8.52   1   {vdd           i_n}
+  R3a  rppd  3     8.52   1   {vdd           q_p}
+  R3b  rppd  3     8.52   1   {vdd           q_p}
+  R4a  rppd  3     8.52   1   {vdd           q_n}
+  R4b  rppd  3     8.52   1   {vdd           q_n}
   R5   rppd  0.5   7.59   1   {ib            clock_gate_p}
   R6   rppd  0.5   7.59   1   {ib            clock_gate_n}
   C1   cmim  13    13     1   {clk_p         clock_gate_p}
@@ -47,10 +63,10 @@ set devices {
 # The capacitors come last, in a row of their own named caps.
 
 set rows {
-  loads  {tap dummy:R1 R1 R3 R4 R2 dummy:R1 tap}
-  data   {tap dummy:M3:2 M3:4 M9:4 M4:4 M10:4 M10:4 M4:4 M9:4 M3:4 dummy:M3:2 tap}
-  cross  {tap dummy:M5:2 M5:2 M11:2 M6:2 M12:2 M12:2 M6:2 M11:2 M5:2 dummy:M5:2 tap}
-  clock  {tap dummy:M1:2 M1:6 M7:6 M2:2 M8:2 M8:2 M2:2 M7:6 M1:6 dummy:M1:2 tap}
+  loads  {tap dummy:R1a R1a R3a R2a R4a R4b R2b R3b R1b dummy:R1a tap}
+  data   {tap dummy:M3a:2 M3a:2 M9a:2 M4a:2 M10a:2 M10b:2 M4b:2 M9b:2 M3b:2 dummy:M3a:2 tap}
+  cross  {tap dummy:M5a:2 M5a:2 M11a:2 M6a:2 M12a:2 M12b:2 M6b:2 M11b:2 M5b:2 dummy:M5a:2 tap}
+  clock  {tap dummy:M1a:2 M1a:4 M7a:4 M2a:2 M8a:2 M8b:2 M2b:2 M7b:4 M1b:4 dummy:M1a:2 tap}
   bias   {tap M13:1 dummy:R5 R5 R6 dummy:R5 tap}
   caps   {C1 C3 C2}
 }
@@ -180,8 +196,12 @@ proc mos_cell {width length fingers} {
     foreach r [concat [dict get $rects via1] [dict get $rects metal2]] {
         if {[lindex $r 1] > $diffusion_top} { lappend pads $r }
     }
+    set gate_metal1 {}
+    foreach r [dict get $rects metal1] {
+        if {[lindex $r 1] > $diffusion_top} { lappend gate_metal1 $r }
+    }
     dict set cells $name [dict create kind nmos bounds [bounds [all_rects $rects]] \
-        stripes $stripes gate [bounds $pads]]
+        stripes $stripes gate [bounds $pads] gate_metal1 [bounds $gate_metal1]]
     return $name
 }
 
@@ -449,6 +469,11 @@ foreach placed $placed_rows {
             lassign [dict get $cells $cell gate] x1 y1 x2 y2
             set y0 [expr {$y0 + $centre}]
             rect metal2 [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]
+
+            # At L = 0.13 um the generator leaves 0.08 um between the gate
+            # pads of neighbouring fingers, under the Metal1 space rule.
+            lassign [dict get $cells $cell gate_metal1] x1 y1 x2 y2
+            rect metal1 [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]
         }
     }
     foreach side {up down} {
