@@ -63,9 +63,9 @@ set devices {
 # The capacitors come last, in a row of their own named caps.
 
 set rows {
-  loads  {tap dummy:R1a R1a R3a R2a R4a R4b R2b R3b R1b dummy:R1a tap}
+  loads  {tap dummy:R1a R1a R2a R2b R1b R3a R4a R4b R3b dummy:R1a tap}
   data   {tap dummy:M3a:2 M3a:2 M9a:2 M4a:2 M10a:2 M10b:2 M4b:2 M9b:2 M3b:2 dummy:M3a:2 tap}
-  cross  {tap dummy:M5a:2 M5a:2 M11a:2 M6a:2 M12a:2 M12b:2 M6b:2 M11b:2 M5b:2 dummy:M5a:2 tap}
+  cross  {tap dummy:M6a:2 M6a:2 M12a:2 M5a:2 M11a:2 M11b:2 M5b:2 M12b:2 M6b:2 dummy:M6a:2 tap}
   clock  {tap dummy:M1a:2 M1a:4 M7a:4 M2a:2 M8a:2 M8b:2 M2b:2 M7b:4 M1b:4 dummy:M1a:2 tap}
   bias   {tap M13:1 dummy:R5 R5 R6 dummy:R5 tap}
   caps   {C1 C3 C2}
@@ -325,10 +325,13 @@ proc piece_terminals {piece cell} {
             } else {
                 lassign [device $piece nets] upper lower
             }
+            set half [expr {$stub_width / 2.0}]
             lassign [dict get $info top] x1 y1 x2 y2
-            lappend terminals [list up $upper $x1 $x2 $y2 metal2]
+            set middle [expr {($x1 + $x2) / 2.0}]
+            lappend terminals [list up $upper [expr {$middle - $half}] [expr {$middle + $half}] $y2 metal2]
             lassign [dict get $info bottom] x1 y1 x2 y2
-            lappend terminals [list down $lower $x1 $x2 $y1 metal2]
+            set middle [expr {($x1 + $x2) / 2.0}]
+            lappend terminals [list down $lower [expr {$middle - $half}] [expr {$middle + $half}] $y1 metal2]
         }
         tap {
             lassign [dict get $info stripe] x sx1 sx2 bottom
@@ -407,9 +410,8 @@ proc ordered {nets} {
     return [lmap entry [lsort -integer -index 0 $ranked] {lindex $entry 1}]
 }
 
-# Walk down: tracks for the up stubs of a row, the row, tracks for its down stubs
-set y 0.0
-set placed_rows {}
+# Stubs of every row, up and down
+set stubs {}
 foreach {row items} $layout {
     if {$row eq "caps"} { break }
     set up {}; set down {}
@@ -420,26 +422,105 @@ foreach {row items} $layout {
             lappend $side [list $net [expr {$x0 + $x1}] [expr {$x0 + $x2}] [expr {$y0 + $edge}] $layer]
         }
     }
+    lappend stubs [list $row $items $up $down]
+}
 
+# Track order of a channel from top to bottom. The rows above and below
+# share one track for a net that both reach. A stub coming down must end
+# above any stub of another net coming up in the same column, so nets are
+# sorted with that as a hard rule and the track order as a preference. Where
+# the rule cannot be met, each row keeps its own tracks.
+proc channel_nets {above below} {
+    global track_order
+    set upper [lsort -unique [lmap t $above {lindex $t 0}]]
+    set lower [lsort -unique [lmap t $below {lindex $t 0}]]
+    set nets [lsort -unique [concat $upper $lower]]
+    set rank [dict create]
+    foreach net $nets {
+        set place [lsearch $track_order $net]
+        if {$place < 0} { error "net $net has no place in the track order" }
+        set count [llength $track_order]
+        if {$net ni $lower} {
+            dict set rank $net $place
+        } elseif {$net ni $upper} {
+            dict set rank $net [expr {3 * $count - $place}]
+        } else {
+            dict set rank $net [expr {$count + $place}]
+        }
+    }
+
+    set before [dict create]
+    foreach net $nets { dict set before $net {} }
+    foreach a $above {
+        lassign $a upper_net ax1 ax2
+        foreach b $below {
+            lassign $b lower_net bx1 bx2
+            if {$upper_net eq $lower_net} { continue }
+            if {$ax1 < $bx2 + 0.21 && $bx1 < $ax2 + 0.21} {
+                if {$upper_net ni [dict get $before $lower_net]} {
+                    dict lappend before $lower_net $upper_net
+                }
+            }
+        }
+    }
+
+    set order {}
+    set left $nets
+    while {[llength $left] > 0} {
+        set ready {}
+        foreach net $left {
+            set waiting 0
+            foreach other [dict get $before $net] {
+                if {$other in $left} { set waiting 1 }
+            }
+            if {!$waiting} { lappend ready [list [dict get $rank $net] $net] }
+        }
+        if {[llength $ready] == 0} {
+            set upper_order [lmap n [lsort -command {apply {{a b} {
+                expr {[lsearch $::track_order $a] - [lsearch $::track_order $b]}}}} $upper] {list upper $n}]
+            set lower_order [lmap n [lsort -decreasing -command {apply {{a b} {
+                expr {[lsearch $::track_order $a] - [lsearch $::track_order $b]}}}} $lower] {list lower $n}]
+            return [concat $upper_order $lower_order]
+        }
+        set net [lindex [lsort -integer -index 0 $ready] 0 1]
+        lappend order [list both $net]
+        set left [lsearch -all -inline -not -exact $left $net]
+    }
+    return $order
+}
+
+# Walk down: a channel, the row below it, and so on
+set y 0.0
+set placed_rows {}
+set above {}
+set down_tracks [dict create]
+foreach entry $stubs {
+    lassign $entry row items up down
     set up_tracks [dict create]
-    foreach net [lreverse [ordered [lmap t $up {lindex $t 0}]]] {
+    foreach track [channel_nets $above $up] {
+        lassign $track side net
         set y [expr {$y - $track_pitch}]
-        dict set up_tracks $net $y
+        if {$side in {both upper}} { dict set down_tracks $net $y }
+        if {$side in {both lower}} { dict set up_tracks $net $y }
+    }
+    if {[llength $placed_rows] > 0} {
+        lset placed_rows end 6 $down_tracks
     }
 
     set height [row_height [lmap item $items {lindex $item 0}]]
     set centre [expr {$y - $track_pitch / 2.0 - $row_clear - $height / 2.0}]
     set y [expr {$centre - $height / 2.0 - $row_clear}]
-
+    lappend placed_rows [list $row $items [snap $centre] $up $up_tracks $down {}]
+    set above $down
     set down_tracks [dict create]
-    foreach net [ordered [lmap t $down {lindex $t 0}]] {
-        set y [expr {$y - $track_pitch}]
-        dict set down_tracks $net $y
-    }
-
-    lappend placed_rows [list $row $items [snap $centre] $up $up_tracks $down $down_tracks]
-    set y [expr {$y - $row_clear}]
 }
+foreach track [channel_nets $above {}] {
+    lassign $track side net
+    set y [expr {$y - $track_pitch}]
+    dict set down_tracks $net $y
+}
+lset placed_rows end 6 $down_tracks
+set y [expr {$y - $row_clear}]
 
 # -----------------------------------------------------------------------------
 # Devices and stubs
@@ -447,6 +528,7 @@ foreach {row items} $layout {
 
 set half_track [expr {$track_width / 2.0}]
 set spans [dict create]
+set landings [dict create]
 
 proc reach {net x1 x2 track_y} {
     global spans
@@ -493,9 +575,29 @@ foreach placed $placed_rows {
             } else {
                 rect metal2 $x1 [expr {$edge + 0.05}] $x2 [expr {$track_y - $half_track}]
             }
-            rect via2 $x1 [expr {$track_y - 0.15}] $x2 [expr {$track_y + 0.15}]
+            dict lappend landings [list $net $track_y] [list $x1 $x2]
             reach $net $x1 $x2 $track_y
         }
+    }
+}
+
+# Via2 where stubs land on their track. Landings of one net closer than the
+# Metal2 space, one from each side of a shared channel, become one.
+dict for {key pieces} $landings {
+    lassign $key net track_y
+    set merged {}
+    foreach piece [lsort -real -index 0 $pieces] {
+        lassign $piece x1 x2
+        if {[llength $merged] > 0 && $x1 < [lindex $merged end 1] + 0.25} {
+            lset merged end 1 [expr {max([lindex $merged end 1], $x2)}]
+        } else {
+            lappend merged [list $x1 $x2]
+        }
+    }
+    foreach piece $merged {
+        lassign $piece x1 x2
+        rect metal2 $x1 [expr {$track_y - $half_track}] $x2 [expr {$track_y + $half_track}]
+        rect via2 $x1 [expr {$track_y - 0.15}] $x2 [expr {$track_y + 0.15}]
     }
 }
 
