@@ -84,14 +84,18 @@ set track_order {vss master_track slave_track master_hold slave_hold ib
 
 set ports {vdd vss clk_p clk_n i_p i_n q_p q_n ib}
 
+# Outputs climb to Metal5 for their trunks, two levels further from the
+# substrate and from the Metal3 tracks that they cross.
+set high_nets {i_p i_n q_p q_n}
+
 # -----------------------------------------------------------------------------
 # Drawing rules (um)
 # -----------------------------------------------------------------------------
 
 set piece_gap    0.8
 set track_width  0.3
-set track_pitch  1.4
-set trunk_width  0.4
+set track_pitch  1.0
+set trunk_width  0.3
 set trunk_pitch  2.0
 set row_clear    0.6
 set stub_width   0.3
@@ -718,14 +722,16 @@ foreach {net x} $trunks {
     if {[dict exists $spans [list $net cap]] && $x in [dict get $spans [list $net cap]]} {
         set low [expr {$tab_end - 0.3}]
     }
-    rect metal4 [expr {$x - $half_trunk}] [expr {$low - $half_track}] [expr {$x + $half_trunk}] [expr {$high + $half_track}]
+    set layer [expr {$net in $high_nets ? "metal5" : "metal4"}]
+    rect $layer [expr {$x - $half_trunk}] [expr {$low - $half_track}] [expr {$x + $half_trunk}] [expr {$high + $half_track}]
     foreach track_y $levels {
         centred via3 $x $track_y 0.4 0.4
+        if {$layer eq "metal5"} { centred via4 $x $track_y 0.4 0.4 }
     }
     if {$net in $ports && $net ni $labelled} {
         box values [snap [expr {$x - $half_trunk}]] [snap [expr {$high - $half_track}]] \
             [snap [expr {$x + $half_trunk}]] [snap [expr {$high + $half_track}]]
-        label $net c metal4
+        label $net c $layer
         port make
         lappend labelled $net
     }
