@@ -15,11 +15,11 @@ RAGLO start-up from enable
 * .noise run gives at typical. ngspice devices are silent in a transient.
 .param noise_rms = 3.1u
 
-* The same across the divider's I outputs: 1.5 uA rms, 7 pA/rtHz, from a
-* .noise run of the divider at its balance point at typical (4 nV/rtHz across
-* i_p, i_n at 2.4 GHz into about 580 Ohm). It breaks the divider's symmetry
-* as device noise would.
-.param divider_noise_rms = 1.5u
+* The same across the divider's I outputs: 1.9 uA rms, 8.6 pA/rtHz. The
+* first cut's .noise run at balance gave 7 pA/rtHz into about 580 Ohm loads;
+* the loads are now 380 Ohm, and the level is scaled by sqrt(580/380) rather
+* than run again. It breaks the divider's symmetry as device noise would.
+.param divider_noise_rms = 1.9u
 
 * -----------------------------------------------------------------------------
 * Supplies and inputs: the band code is set at 0.5 ns, en rises at 2 ns
