@@ -188,3 +188,164 @@ divider_op          4    0.6
 fault vco_tail_open 1    0.4
 core_op, inductor   4    0.0
 =================== ==== ============
+
+11 Divider at short L
+=====================
+
+The first divider could not divide 5.19 GHz at slow_hot (section 7). Its
+data and cross pairs at L = 0.3 um put about 300 fF behind about 590 Ohm on
+each output, a pole near 0.9 GHz (design review C1 and C5). The second cut
+moves every data, cross and clock device and the clock replica to
+L = 0.13 um, lowers the loads to 380 Ohm and lets the latch draw 3.3 to
+5.8 mA over the corners. Each matched device is two separate instances,
+drawn ABBA. The failures met on the way, each in signoff sim runs of the
+divider_op and lo benches on the schematic, were these.
+
+1. The first short-L sizing decayed to balance at slow_hot. Its cross pair
+   (two 4 um halves) had no loop gain in hold, and the replica, 1 um wide at
+   60 uA, put the clock gates at 0.76 V, so neither clock device turned off.
+   The cross pair is now two 8 um halves, and the replica is 1.2 um wide, so
+   the clock gates sit near threshold (0.67 to 0.75 V).
+2. Raising the clock bias let the divider run at 5.5 GHz but stopped it at
+   4884 MHz. The bias stays near threshold, and the current comes from
+   clock-device width instead (track 2 x 16 um, hold 2 x 6 um).
+3. Widening the LO buffer's input pair cut the divider's swing from 815 to
+   689 mVpp. The loads went from 330 to 380 Ohm and the replica from 1.5 to
+   1.2 um.
+
+The divider_op bench now clocks the divider at the VCO's weakest level
+(0.33 V a side through 200 Ohm, slow_hot) from the real bias block into the
+real buffers. Table 3 gives its figures on the schematic (signoff sim of
+divider_op at each corner, with --at temp=85 --at vdd=1.08 for the 85 C
+rows and a scratch configuration for slow MOS with fast passives).
+
+================================= ========== ========== ========= ==========
+Corner                            I/Q at     I/Q at     Clock     Divider
+                                  4884 MHz   5500 MHz   load      current
+================================= ========== ========== ========= ==========
+typical                           1281 mVpp  1168 mVpp  57.6 fF   4.63 mA
+slow_cold                         949 mVpp   812 mVpp   58.4 fF   3.35 mA
+slow_hot                          845 mVpp   725 mVpp   57.6 fF   3.28 mA
+fast_cold                         1527 mVpp  1432 mVpp  58.4 fF   5.82 mA
+tt, 85 C, 1.08 V                  907 mVpp   795 mVpp   57.8 fF   3.74 mA
+ff, 85 C, 1.08 V                  927 mVpp   837 mVpp   58.0 fF   4.19 mA
+ss, fast passives, 85 C, 1.08 V   725 mVpp   631 mVpp   56.1 fF   3.44 mA
+================================= ========== ========== ========= ==========
+
+At typical and fast_cold the slave latch's data and cross devices dip 0.15
+to 0.25 V into triode at a clock crossing, because of the large swing. The
+divider divides there. The clock load rose from 45 to 58 fF a side, within
+the plan's 60 fF, and moved code 8 down by about 10 MHz.
+
+12 LO buffer
+============
+
+The buffer's input pair must switch fully at the divider's smallest swing.
+Two 22/0.2 um halves a side switch fully at 612 mVpp at slow_hot, below the
+divider's 725 mVpp at 5.5 GHz there. The loads stay at 240 Ohm (two 480 Ohm
+halves) and the tail is 33 bias units, 3.04 mA at typical, against the
+parts list's 150 Ohm and 2.2 mA, which give under 600 mVpp into 300 fF at
+slow_hot.
+
+The divider's output common mode is about 0.76 V, which left the buffer
+tail in triode at slow_hot (0.16 V, 2.2 of 3.2 mA). The bias unit was
+halved in density (10/0.5 um) to give the tail more headroom. The
+buffer_op bench also read its figures while vbn was still settling behind
+the larger tail gates, and now measures from 20 ns after enable. Table 4
+gives the buffer alone (buffer_op, signoff sim at each corner, schematic).
+
+=========== ======= ============ ============ ================
+Corner      Current Swing at     Swing at     Full-switching
+                    2484 MHz     2750 MHz     input level
+=========== ======= ============ ============ ================
+typical     3.04 mA 840 mVpp     782 mVpp     624 mVpp
+slow_cold   2.56 mA 832 mVpp     771 mVpp     533 mVpp
+slow_hot    2.63 mA 752 mVpp     697 mVpp     612 mVpp
+fast_cold   3.32 mA 890 mVpp     831 mVpp     624 mVpp
+=========== ======= ============ ============ ================
+
+The budget of 690 mVpp at slow_hot holds with little margin in the buffer
+alone (697 mVpp at 2750 MHz). In the whole circuit the buffers see the
+divider's larger swing and give 870 to 1000 mVpp at slow_hot.
+
+13 Quadrature by block
+======================
+
+A buffer offset Vos moves its output crossing by Vos / A radians, where A
+is the divider's amplitude at the buffer input (design review C4). The
+divider's swing at typical rose from about 815 to about 1250 mVpp, and
+every matched device is now two separate instances, because the kit draws
+one L and W error for an instance whatever its fingers. Table 5 gives the
+quadrature error over fixed-seed mismatch at typical on the schematic. The
+runs for one block used scratch configurations whose netlists set mm_ok=0
+on every MOS, rppd and cmim of the other cells, with 15 samples each
+(signoff sim of the quad bench).
+
+===================== ======= ============ ======== ============
+Mismatch in           Samples Phase sigma  Budget   Amplitude
+                                                    sigma
+===================== ======= ============ ======== ============
+every block           30      0.322 deg    0.45 deg 0.031 dB
+divider only          15      0.277 deg    0.30 deg 0.005 dB
+LO and fb buffers     15      0.189 deg    0.30 deg 0.032 dB
+VCO and bias only     not run              0.12 deg
+===================== ======= ============ ======== ============
+
+The two block sigmas account for the whole within the scatter of 15
+samples, so the VCO's share was not run alone. With every block, the 3
+sigma phase error is -0.95 to +0.98 degrees and the amplitude imbalance
+-0.10 to +0.09 dB. The 300-sample record in doc/results/quad300.txt is of
+the first cut and was not run again.
+
+14 Divider layout
+=================
+
+The divider is drawn by layout/divider.tcl from the kit's Magic device
+generators. A size table at its top holds every instance, and a placement
+list gives the rows: loads, data, cross, clock and bias, then the three
+MIM capacitors. The data, cross and clock rows interleave the halves of
+both latches ABBA, with dummies and substrate ties at the row ends. The
+loads are ABBA within each latch. make layout builds it in build/layout
+and adds the EXTBlock layer that Magic leaves off rppd. The cell is 51.2 by
+97.9 um (5014 um2), with 217 fF of wiring in all. Every MOS finger is its
+own instance in the extracted netlist, so the extracted divider draws its
+mismatch finger by finger.
+
+The failures met while drawing it were these.
+
+1. The generator's source and drain vias on the 0.5 um replica came within
+   0.175 um of its gate pad (Metal2 space). Sources and drains now stay on
+   Metal1 stripes with their own Via1 below the finger.
+2. At L = 0.13 um the generator leaves 0.08 um between neighbouring fingers'
+   gate pads (Metal1 space, 38 errors). Metal1 now fills across each
+   device's gate pads.
+3. Stubs of one net from the rows above and below a shared channel landed
+   0.1 to 0.15 um apart (Metal2 and Via2 space). Such landings are merged
+   into one Metal2 and Via2 area.
+4. Via pads stuck out of 0.2 um Metal3 tracks (notch). Tracks are 0.3 um.
+5. Q's stubs were longer than I's while Q's tracks lay further out in a
+   shared channel, which unbalanced the outputs. Tracks are ordered sources
+   first, then i_n, q_n, i_p, q_p.
+6. Magic exits with status 0 after an uncaught Tcl error, and KLayout in
+   batch ignores sys.exit, so a broken step looked like a pass. Magic runs
+   under a wrapper that exits 1 on any error, and the KLayout steps raise.
+
+Extraction costs swing. Table 6 gives the divide bench, clocked at
+4968 MHz at 0.65 V differential through 216 Ohm a side into the buffers'
+input pairs (signoff sim of signoff/divider.toml, extracted and with
+--schematic).
+
+=========== ========== ==========
+Corner      Extracted  Schematic
+=========== ========== ==========
+typical     1176 mVpp  1258 mVpp
+slow_cold   856 mVpp   952 mVpp
+slow_hot    757 mVpp   841 mVpp
+fast_cold   1392 mVpp  1462 mVpp
+=========== ========== ==========
+
+The first layout lost 122 mV at typical. Scratch runs of the extracted
+deck with parts of its capacitance removed put about 87 mV of the present
+82 mV loss on the output nets (23 to 24 fF each, about 9 fF of it inside
+the devices' own source and drain stripes) and about 25 mV on the clock
+gates.
