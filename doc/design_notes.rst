@@ -344,8 +344,8 @@ slow_hot    757 mVpp   841 mVpp
 fast_cold   1392 mVpp  1462 mVpp
 =========== ========== ==========
 
-The first layout lost 122 mV at typical. Scratch runs of the extracted
-deck with parts of its capacitance removed put about 87 mV of the present
-82 mV loss on the output nets (23 to 24 fF each, about 9 fF of it inside
-the devices' own source and drain stripes) and about 25 mV on the clock
-gates.
+The first layout lost 122 mV at typical. In scratch runs of the extracted
+deck at typical, removing the wiring capacitance of the output nets (23 to
+24 fF each, about 9 fF of it inside the devices' own source and drain
+stripes) recovered 87 mV, removing that of the clock gates 25 mV, and
+removing all of it gave 1307 mVpp, above the schematic.
