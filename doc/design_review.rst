@@ -4,8 +4,11 @@ RAGLO design review
 
 The plan was reviewed before any design work, with only the specification
 and the plan at hand. Each fault below was shown with a failing case, and
-the plan was fixed. A second reading of the plan added cases S1 to S3.
-Figures are from the schematic (no layout is drawn yet) and name their run.
+the plan was fixed. A second reading of the plan added cases S1 to S3. The
+first transistor-level cut was then reviewed from its netlists, benches,
+waveforms and a whole sign-off run (C1 to C7), and the revised plan read
+once more (T1 to T5). Each figure names its run and says whether the
+divider in it was the schematic or the extracted layout.
 
 1 Findings
 ==========
@@ -95,3 +98,109 @@ where it stands.
      - Upper half-span of at least 60 MHz before drift; trim_fail beyond 3 counts; a tie goes to the higher frequency.
      - range bench for the half-span; logic bench for trim_fail.
      - Upper half-span 108 to 120 MHz where measured. The count rule waits for raglo_trim.
+
+
+2 Review of the first circuit
+=============================
+
+The table gives each finding against the first cut, its repair in the
+second, and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 18 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - At slow_hot, code 8 and 0.6 V, the outputs swing 168 mVpp, and at the kept code's 0.2 V (5.19 GHz) the divider does not divide. Start-up and quadrature pass there only because neither bench looks at the swing.
+     - high
+     - Divider at L = 0.13 um, 380 Ohm loads, 3.3 to 5.8 mA, split matched devices. The lo and startup benches print the swing, with own rows of 600 mVpp.
+     - divider_op bench at 4884 and 5500 MHz; rows lo_swing_i, lo_swing_q, startup_swing_i, startup_swing_q at every corner; range rows at slow_hot.
+     - DIVIDER_C1_STATUS
+   * - C2
+     - With fast MOS at 1.08 V and 85 C the kept code swings 291 mVpp, and slow_cold has 4% margin.
+     - high
+     - Swing budget of 690 mVpp at 85 C and 1.08 V at every process.
+     - make crossings (doc/results/crossings.txt), lo and divider_op at tt, ss and ff at 85 C and 1.08 V.
+     - CROSS_C2_STATUS
+   * - C3
+     - With fast MOS at 1.08 V and 85 C the kept code tunes only 24 MHz below f(0.6 V), so band_low is missed. The varactor well on vdd moves the curve with the supply.
+     - high
+     - TANK_C3_FIX
+     - range bench at every corner and at the crossings; pushing bench and row supply_pushing.
+     - TANK_C3_STATUS
+   * - C4
+     - Quadrature 3 sigma 2.53 deg over 30 samples (sigma 0.88 deg over 300).
+     - high
+     - Divider swing of about 1250 mVpp at typical against the buffers' offsets; every matched device two separate instances.
+     - quad bench at typical; the budget by block in the design notes.
+     - QUAD_C4_STATUS
+   * - C5
+     - L of 0.3 um or more wherever matching matters put a pole near 0.9 GHz on each divider output.
+     - medium
+     - Short L in the divider's data, cross and clock devices; buffer input pair at 0.2 um; matching by width and separate instances.
+     - As C1 and C4.
+     - Done with C1 and C4.
+   * - C6
+     - The search's rule of 4 counts lets a code 16 MHz off pass.
+     - low
+     - trim_fail beyond 3 counts, ties toward the lower frequency (the higher code).
+     - Logic bench cases at 3 and 4 counts and a tie.
+     - The range bench breaks ties toward the higher code (tests of select_code). The count rule waits for raglo_trim.
+   * - C7
+     - The phase-noise estimate leaves out the noise of the varactors' rppd gate returns, about -121 dBc/Hz at 1 MHz by hand.
+     - medium
+     - The estimate adds the FM term of every resistor in the tank's bias network.
+     - pnoise bench.
+     - Open: the pnoise bench still gives the Leeson term alone. It belongs with the model's work.
+
+3 Review of the revised plan
+============================
+
+The table gives each finding against the revised plan and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 18 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - A tie at 27 C kept toward the higher frequency, then held at slow_cold, leaves f(1.0 V) at 2428 MHz.
+     - high
+     - Half-spans budgeted as need plus 14 MHz of trim error plus drift; ties go to the lower frequency.
+     - range bench at every corner and at the crossings; tests of select_code; logic bench tie case.
+     - TANK_T1_STATUS
+   * - T2
+     - A 500 mVpp divider output does not switch the first cut's buffer pair fully at slow_hot.
+     - high
+     - Divider output of 600 mVpp or more at every corner, above the buffer pair's full-switching level.
+     - divider row swing_top (extracted), own swing rows of lo and startup, buffer_op's full-switching level.
+     - Met. Extracted, swing_top is 757 to 1392 mVpp over the corners; the buffer pair switches fully at 612 mVpp at slow_hot against the divider's 725 mVpp at 5.5 GHz there (schematic).
+   * - T3
+     - Without a tail, three times the latch current at the same L triples the clock load on the tank.
+     - high
+     - Clock devices and replica at L = 0.13 um; clock load held to 60 fF a side.
+     - divider_op bench's clock load; lo_typical.
+     - Met: 56 to 58 fF a side over the corners and crossings (divider_op, schematic). LO_T3_STATUS
+   * - T4
+     - A sigma of 0.55 deg with a mean of 0.2 deg fails the 30-sample row in about one draw in four.
+     - medium
+     - Sigma budget of 0.45 deg, mean 0.2 deg.
+     - quad bench; the budget by block.
+     - QUAD_T4_STATUS
+   * - T5
+     - A divider row that reads only the phase would pass a divider whose outputs are a fifth of the swing needed.
+     - medium
+     - The divider's locked row is its swing at 4968 MHz, printed only while it divides by two.
+     - divider configuration, row swing_top.
+     - Met: the divide bench checks every output period against twice the clock period before it prints swing_mvpp.
