@@ -32,6 +32,12 @@ class SimulationFailed(Exception):
 # Code selection
 # -----------------------------------------------------------------------------
 
+def nearest(codes, frequency):
+    """The code nearest TARGET_MHZ. A tie goes to the higher code, the lower
+    frequency, as in raglo_trim, because the upper half-span is the larger."""
+    return min(codes, key=lambda code: (abs(frequency(code) - TARGET_MHZ), -code))
+
+
 def select_code(frequency):
     """Successive approximation toward TARGET_MHZ, then the nearer of the
     found code and its neighbour. frequency(code) gives MHz at 0.6 V; code 15
@@ -43,7 +49,7 @@ def select_code(frequency):
     neighbour = code + 1 if frequency(code) > TARGET_MHZ else code - 1
     if not 0 <= neighbour <= 15:
         return code
-    return min((code, neighbour), key=lambda c: (abs(frequency(c) - TARGET_MHZ), c))
+    return nearest((code, neighbour), frequency)
 
 
 # -----------------------------------------------------------------------------

@@ -14,7 +14,7 @@ SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
 sys.path.insert(0, str(SCRIPTS))
 
 from lo_figures import NotDividing, lo_figures  # noqa: E402
-from range_search import TARGET_MHZ, SimulationFailed, header_at, select_code  # noqa: E402
+from range_search import TARGET_MHZ, SimulationFailed, header_at, nearest, select_code  # noqa: E402
 from waveform import WaveformError  # noqa: E402
 
 F_VCO   = 4.884e9
@@ -219,6 +219,27 @@ def test_select_code_band_ends():
     assert select_code(frequency) == 15
     frequency, _ = band(TARGET_MHZ - 300)
     assert select_code(frequency) == 0
+
+
+@pytest.mark.parametrize("codes", [(8, 9), (9, 8)])
+def test_tie_goes_to_the_higher_code_in_both_orders(codes):
+    # Code 8 is 8 MHz above the target and code 9 8 MHz below it
+    frequency, _ = band(TARGET_MHZ + 8.0)
+    assert nearest(codes, frequency) == 9
+
+
+@pytest.mark.parametrize("codes", [(3, 4), (4, 3)])
+def test_nearer_code_beats_the_tie_rule_in_both_orders(codes):
+    # Code 3 is 1 MHz nearer, so the higher code does not win
+    frequency = {3: TARGET_MHZ + 7.0, 4: TARGET_MHZ - 8.0}.get
+    assert nearest(codes, frequency) == 3
+
+
+def test_select_code_breaks_a_tie_toward_the_lower_frequency():
+    frequency, _ = band(TARGET_MHZ + 8.0)
+    assert select_code(frequency) == 9
+    frequency, _ = band(TARGET_MHZ + 8.0 - 5 * 16)
+    assert select_code(frequency) == 4
 
 
 def test_select_code_keeps_the_nearer_in_both_orders():
