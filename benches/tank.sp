@@ -25,7 +25,11 @@ vb1   band1 0 {b1*vdd}
 vb2   band2 0 {b2*vdd}
 vb3   band3 0 {b3*vdd}
 
-xtank vdd 0 p n vtune band0 band1 band2 band3 tank
+* the core's bias diode, which the tank's gate return mirrors
+iref  ib    0 100u
+xdiode ib ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
+
+xtank vdd 0 p n vtune band0 band1 band2 band3 ib tank
 
 .tran 1p {3*tw}
 

@@ -4,7 +4,7 @@
 
 .subckt vco vdd vss p n vtune band0 band1 band2 band3 ib enb
 xcore vdd vss p n ib enb vco_core
-xtank vdd vss p n vtune band0 band1 band2 band3 tank
+xtank vdd vss p n vtune band0 band1 band2 band3 ib tank
 xind  p n vss raglo_ind
 
 * wire loads, tank rails between core, tank and inductor

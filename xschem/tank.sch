@@ -16,35 +16,51 @@ C {ipin.sym} -400 -560 0 0 {name=p6 lab=band0}
 C {ipin.sym} -400 -520 0 0 {name=p7 lab=band1}
 C {ipin.sym} -400 -480 0 0 {name=p8 lab=band2}
 C {ipin.sym} -400 -440 0 0 {name=p9 lab=band3}
+C {ipin.sym} -400 -400 0 0 {name=p10 lab=ib}
 T {varactor branches} 0 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -700 0 0 {name=CSP model=cap_cmim w=32.5e-6 l=32.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -700 0 0 {name=CSP model=cap_cmim w=46e-6 l=46e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -730 0 0 {name=l1 lab=p}
 C {lab_pin.sym} 0 -670 0 0 {name=l2 lab=mid_p}
-T {1.59 pF series cap, five times the varactor so the gate swings nearly the full tank} 40 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MVP l=0.2u w=280u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3.2 pF series cap; the gate swings with nearly the whole tank, which spreads the step over 0.2 to 1.0 V} 40 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MVP l=0.35u w=155u ng=31 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -590 0 1 {name=l3 lab=vtune}
 C {lab_pin.sym} -20 -560 0 0 {name=l4 lab=mid_p}
 C {lab_pin.sym} 20 -530 0 1 {name=l5 lab=vtune}
-C {lab_pin.sym} 20 -560 0 1 {name=l6 lab=vdd}
-T {inversion varactor, well on vdd lifts the step toward 0.6 V; L 0.2 um for Q} 60 -580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -560 0 1 {name=l6 lab=vtune}
+T {inversion varactor, well on vtune so the curve does not move with vdd; L 0.35 um for a wide C ratio} 60 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -420 0 0 {name=RMP w=0.5e-6 l=7.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -450 0 0 {name=l7 lab=mid_p}
-C {lab_pin.sym} 0 -390 0 0 {name=l8 lab=vss}
-T {4 kOhm gate return to 0 V; settles the varactor's self-bias in 9 ns at a 3% Q cost} 40 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -700 0 0 {name=CSN model=cap_cmim w=32.5e-6 l=32.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -390 0 0 {name=l8 lab=vret}
+T {4 kOhm gate return; settles the varactor's self-bias in 9 ns at a 3% Q cost} 40 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -700 0 0 {name=CSN model=cap_cmim w=46e-6 l=46e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -730 0 0 {name=l9 lab=n}
 C {lab_pin.sym} 700 -670 0 0 {name=l10 lab=mid_n}
 T {matches CSP} 740 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -560 0 0 {name=MVN l=0.2u w=280u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -560 0 0 {name=MVN l=0.35u w=155u ng=31 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -590 0 1 {name=l11 lab=vtune}
 C {lab_pin.sym} 680 -560 0 0 {name=l12 lab=mid_n}
 C {lab_pin.sym} 720 -530 0 1 {name=l13 lab=vtune}
-C {lab_pin.sym} 720 -560 0 1 {name=l14 lab=vdd}
+C {lab_pin.sym} 720 -560 0 1 {name=l14 lab=vtune}
 T {matches MVP} 760 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -420 0 0 {name=RMN w=0.5e-6 l=7.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -450 0 0 {name=l15 lab=mid_n}
-C {lab_pin.sym} 700 -390 0 0 {name=l16 lab=vss}
+C {lab_pin.sym} 700 -390 0 0 {name=l16 lab=vret}
 T {matches RMP} 740 -430 0 0 0.2 0.2 {}
+T {gate return level} 2100 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -700 0 0 {name=MR l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -730 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 2080 -700 0 0 {name=l32 lab=ib}
+C {lab_pin.sym} 2120 -670 0 1 {name=l33 lab=vret}
+C {lab_pin.sym} 2120 -700 0 1 {name=l34 lab=vdd}
+T {copy of the core's bias diode, 100 uA that does not follow vdd} 2160 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 -540 0 0 {name=RR w=1e-6 l=7.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 -570 0 0 {name=l35 lab=vret}
+C {lab_pin.sym} 2100 -510 0 0 {name=l36 lab=vss}
+T {about 0.2 V, which lifts the varactor step to put 0.6 V mid curve} 2140 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 -540 0 0 {name=CR model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -570 0 0 {name=l37 lab=vret}
+C {lab_pin.sym} 2400 -510 0 0 {name=l38 lab=vss}
+T {1.35 pF, shunts the 2f ripple of the midpoints} 2440 -550 0 0 0.2 0.2 {}
 T {switch bias at half supply} 1400 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1400 -380 0 0 {name=RHU w=0.5e-6 l=19.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -410 0 0 {name=l21 lab=vdd}
