@@ -18,25 +18,25 @@ C {ipin.sym} -400 -480 0 0 {name=p8 lab=band2}
 C {ipin.sym} -400 -440 0 0 {name=p9 lab=band3}
 C {ipin.sym} -400 -400 0 0 {name=p10 lab=ib}
 T {varactor branches} 0 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -700 0 0 {name=CSP model=cap_cmim w=46e-6 l=46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -700 0 0 {name=CSP model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -730 0 0 {name=l1 lab=p}
 C {lab_pin.sym} 0 -670 0 0 {name=l2 lab=mid_p}
-T {3.2 pF series cap; the gate swings with nearly the whole tank, which spreads the step over 0.2 to 1.0 V} 40 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MVP l=0.35u w=155u ng=31 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3.75 pF series cap; the gate swings with nearly the whole tank, which spreads the step over 0.2 to 1.0 V} 40 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MVP l=0.45u w=108u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -590 0 1 {name=l3 lab=vtune}
 C {lab_pin.sym} -20 -560 0 0 {name=l4 lab=mid_p}
 C {lab_pin.sym} 20 -530 0 1 {name=l5 lab=vtune}
 C {lab_pin.sym} 20 -560 0 1 {name=l6 lab=vtune}
-T {inversion varactor, well on vtune so the curve does not move with vdd; L 0.35 um for a wide C ratio} 60 -580 0 0 0.2 0.2 {}
+T {inversion varactor, well on vtune so the curve does not move with vdd; L 0.45 um, so overlap is a small share of C} 60 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -420 0 0 {name=RMP w=0.5e-6 l=7.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -450 0 0 {name=l7 lab=mid_p}
 C {lab_pin.sym} 0 -390 0 0 {name=l8 lab=vret}
 T {4 kOhm gate return; settles the varactor's self-bias in 9 ns at a 3% Q cost} 40 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -700 0 0 {name=CSN model=cap_cmim w=46e-6 l=46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -700 0 0 {name=CSN model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -730 0 0 {name=l9 lab=n}
 C {lab_pin.sym} 700 -670 0 0 {name=l10 lab=mid_n}
 T {matches CSP} 740 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -560 0 0 {name=MVN l=0.35u w=155u ng=31 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -560 0 0 {name=MVN l=0.45u w=108u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -590 0 1 {name=l11 lab=vtune}
 C {lab_pin.sym} 680 -560 0 0 {name=l12 lab=mid_n}
 C {lab_pin.sym} 720 -530 0 1 {name=l13 lab=vtune}
@@ -75,17 +75,17 @@ C {lab_pin.sym} 1700 -350 0 0 {name=l25 lab=half}
 C {lab_pin.sym} 1700 -290 0 0 {name=l26 lab=vss}
 T {500 fF, holds half against the switch nodes' ripple} 1740 -330 0 0 0.2 0.2 {}
 T {band array, code 15 is the lowest frequency} 0 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C0P model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C0P model=cap_cmim w=4.29e-6 l=4.29e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l100 lab=p}
 C {lab_pin.sym} 0 30 0 0 {name=l101 lab=sw0_p}
-T {unit, 25 fF for a 20 fF step} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M0S l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit, 28 fF for a 23 fF step; codes 1 to 14 then reach 2442 MHz at every process and passive corner} 40 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M0S l=0.13u w=9.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l102 lab=sw0_p}
 C {lab_pin.sym} -20 150 0 0 {name=l103 lab=band0}
 C {lab_pin.sym} 20 180 0 1 {name=l104 lab=sw0_n}
 C {lab_pin.sym} 20 150 0 1 {name=l105 lab=vss}
 T {differential switch, Q about 40 with the unit} 60 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C0N model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C0N model=cap_cmim w=4.29e-6 l=4.29e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l106 lab=sw0_n}
 C {lab_pin.sym} 0 330 0 0 {name=l107 lab=n}
 T {matches C0P} 40 290 0 0 0.2 0.2 {}
@@ -109,17 +109,17 @@ C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=R0N w=0.5e-6 l=77.6e-6 model=rppd body=vs
 C {lab_pin.sym} 0 870 0 0 {name=l118 lab=sw0_n}
 C {lab_pin.sym} 0 930 0 0 {name=l119 lab=half}
 T {matches R0P} 40 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C1P model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C1P model=cap_cmim w=6.11e-6 l=6.11e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l200 lab=p}
 C {lab_pin.sym} 500 30 0 0 {name=l201 lab=sw1_p}
 T {two units} 540 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 0 {name=M1S l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 0 {name=M1S l=0.13u w=18.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 120 0 1 {name=l202 lab=sw1_p}
 C {lab_pin.sym} 480 150 0 0 {name=l203 lab=band1}
 C {lab_pin.sym} 520 180 0 1 {name=l204 lab=sw1_n}
 C {lab_pin.sym} 520 150 0 1 {name=l205 lab=vss}
 T {two unit switches} 560 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 300 0 0 {name=C1N model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 300 0 0 {name=C1N model=cap_cmim w=6.11e-6 l=6.11e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 270 0 0 {name=l206 lab=sw1_n}
 C {lab_pin.sym} 500 330 0 0 {name=l207 lab=n}
 T {matches C1P} 540 290 0 0 0.2 0.2 {}
@@ -143,17 +143,17 @@ C {sg13g2_pr/rppd.sym} 500 900 0 0 {name=R1N w=0.5e-6 l=77.6e-6 model=rppd body=
 C {lab_pin.sym} 500 870 0 0 {name=l218 lab=sw1_n}
 C {lab_pin.sym} 500 930 0 0 {name=l219 lab=half}
 T {as R0P} 540 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C2P model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C2P model=cap_cmim w=8.69e-6 l=8.69e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l300 lab=p}
 C {lab_pin.sym} 1000 30 0 0 {name=l301 lab=sw2_p}
 T {four units} 1040 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=M2S l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=M2S l=0.13u w=36.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 1 {name=l302 lab=sw2_p}
 C {lab_pin.sym} 980 150 0 0 {name=l303 lab=band2}
 C {lab_pin.sym} 1020 180 0 1 {name=l304 lab=sw2_n}
 C {lab_pin.sym} 1020 150 0 1 {name=l305 lab=vss}
 T {four unit switches} 1060 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=C2N model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=C2N model=cap_cmim w=8.69e-6 l=8.69e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 270 0 0 {name=l306 lab=sw2_n}
 C {lab_pin.sym} 1000 330 0 0 {name=l307 lab=n}
 T {matches C2P} 1040 290 0 0 0.2 0.2 {}
@@ -177,17 +177,17 @@ C {sg13g2_pr/rppd.sym} 1000 900 0 0 {name=R2N w=0.5e-6 l=77.6e-6 model=rppd body
 C {lab_pin.sym} 1000 870 0 0 {name=l318 lab=sw2_n}
 C {lab_pin.sym} 1000 930 0 0 {name=l319 lab=half}
 T {as R0P} 1040 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=C3P model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=C3P model=cap_cmim w=12.33e-6 l=12.33e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l400 lab=p}
 C {lab_pin.sym} 1500 30 0 0 {name=l401 lab=sw3_p}
 T {eight units} 1540 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 150 0 0 {name=M3S l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 150 0 0 {name=M3S l=0.13u w=73.6u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 120 0 1 {name=l402 lab=sw3_p}
 C {lab_pin.sym} 1480 150 0 0 {name=l403 lab=band3}
 C {lab_pin.sym} 1520 180 0 1 {name=l404 lab=sw3_n}
 C {lab_pin.sym} 1520 150 0 1 {name=l405 lab=vss}
 T {eight unit switches} 1560 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=C3N model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=C3N model=cap_cmim w=12.33e-6 l=12.33e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 0 {name=l406 lab=sw3_n}
 C {lab_pin.sym} 1500 330 0 0 {name=l407 lab=n}
 T {matches C3P} 1540 290 0 0 0.2 0.2 {}
