@@ -75,7 +75,7 @@ C {lab_pin.sym} 1700 -350 0 0 {name=l25 lab=half}
 C {lab_pin.sym} 1700 -290 0 0 {name=l26 lab=vss}
 T {500 fF, holds half against the switch nodes' ripple} 1740 -330 0 0 0.2 0.2 {}
 T {band array, code 15 is the lowest frequency} 0 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C0P model=cap_cmim w=4.29e-6 l=4.29e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C0P model=cap_cmim w=4.58e-6 l=4.58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l100 lab=p}
 C {lab_pin.sym} 0 30 0 0 {name=l101 lab=sw0_p}
 T {unit, 28 fF for a 23 fF step; codes 1 to 14 then reach 2442 MHz at every process and passive corner} 40 -10 0 0 0.2 0.2 {}
@@ -85,7 +85,7 @@ C {lab_pin.sym} -20 150 0 0 {name=l103 lab=band0}
 C {lab_pin.sym} 20 180 0 1 {name=l104 lab=sw0_n}
 C {lab_pin.sym} 20 150 0 1 {name=l105 lab=vss}
 T {differential switch, Q about 40 with the unit} 60 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C0N model=cap_cmim w=4.29e-6 l=4.29e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C0N model=cap_cmim w=4.58e-6 l=4.58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l106 lab=sw0_n}
 C {lab_pin.sym} 0 330 0 0 {name=l107 lab=n}
 T {matches C0P} 40 290 0 0 0.2 0.2 {}
@@ -109,7 +109,7 @@ C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=R0N w=0.5e-6 l=77.6e-6 model=rppd body=vs
 C {lab_pin.sym} 0 870 0 0 {name=l118 lab=sw0_n}
 C {lab_pin.sym} 0 930 0 0 {name=l119 lab=half}
 T {matches R0P} 40 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C1P model=cap_cmim w=6.11e-6 l=6.11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C1P model=cap_cmim w=6.30e-6 l=6.30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l200 lab=p}
 C {lab_pin.sym} 500 30 0 0 {name=l201 lab=sw1_p}
 T {two units} 540 -10 0 0 0.2 0.2 {}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 480 150 0 0 {name=l203 lab=band1}
 C {lab_pin.sym} 520 180 0 1 {name=l204 lab=sw1_n}
 C {lab_pin.sym} 520 150 0 1 {name=l205 lab=vss}
 T {two unit switches} 560 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 300 0 0 {name=C1N model=cap_cmim w=6.11e-6 l=6.11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 300 0 0 {name=C1N model=cap_cmim w=6.30e-6 l=6.30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 270 0 0 {name=l206 lab=sw1_n}
 C {lab_pin.sym} 500 330 0 0 {name=l207 lab=n}
 T {matches C1P} 540 290 0 0 0.2 0.2 {}
@@ -143,7 +143,7 @@ C {sg13g2_pr/rppd.sym} 500 900 0 0 {name=R1N w=0.5e-6 l=77.6e-6 model=rppd body=
 C {lab_pin.sym} 500 870 0 0 {name=l218 lab=sw1_n}
 C {lab_pin.sym} 500 930 0 0 {name=l219 lab=half}
 T {as R0P} 540 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C2P model=cap_cmim w=8.69e-6 l=8.69e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C2P model=cap_cmim w=8.78e-6 l=8.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l300 lab=p}
 C {lab_pin.sym} 1000 30 0 0 {name=l301 lab=sw2_p}
 T {four units} 1040 -10 0 0 0.2 0.2 {}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 980 150 0 0 {name=l303 lab=band2}
 C {lab_pin.sym} 1020 180 0 1 {name=l304 lab=sw2_n}
 C {lab_pin.sym} 1020 150 0 1 {name=l305 lab=vss}
 T {four unit switches} 1060 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=C2N model=cap_cmim w=8.69e-6 l=8.69e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=C2N model=cap_cmim w=8.78e-6 l=8.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 270 0 0 {name=l306 lab=sw2_n}
 C {lab_pin.sym} 1000 330 0 0 {name=l307 lab=n}
 T {matches C2P} 1040 290 0 0 0.2 0.2 {}
