@@ -78,13 +78,13 @@ T {band array, code 15 is the lowest frequency} 0 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C0P model=cap_cmim w=4.58e-6 l=4.58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l100 lab=p}
 C {lab_pin.sym} 0 30 0 0 {name=l101 lab=sw0_p}
-T {unit, 28 fF for a 23 fF step; codes 1 to 14 then reach 2442 MHz at every process and passive corner} 40 -10 0 0 0.2 0.2 {}
+T {unit, 31 fF; bits 0 to 2 are sized to bit 3's weight as simulated, so the steps stay smooth across the MSB} 40 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M0S l=0.13u w=9.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l102 lab=sw0_p}
 C {lab_pin.sym} -20 150 0 0 {name=l103 lab=band0}
 C {lab_pin.sym} 20 180 0 1 {name=l104 lab=sw0_n}
 C {lab_pin.sym} 20 150 0 1 {name=l105 lab=vss}
-T {differential switch, Q about 40 with the unit} 60 130 0 0 0.2 0.2 {}
+T {differential switch, Q about 30 with the unit} 60 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C0N model=cap_cmim w=4.58e-6 l=4.58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l106 lab=sw0_n}
 C {lab_pin.sym} 0 330 0 0 {name=l107 lab=n}
