@@ -11,7 +11,7 @@ NETLISTS  := $(CELLS:%=build/%.spice)
 CONFIG    := signoff/raglo.toml
 CORNER    ?= typical
 
-.PHONY: all netlists layout layout-png test signoff check lo quad300 crossings clean
+.PHONY: all netlists layout layout-png test signoff check lo quad300 crossings headroom clean
 
 all: netlists
 
@@ -87,6 +87,18 @@ crossings: netlists
 	{ echo "Written by make crossings: signoff sim of benches/crossings.toml at its crossed corners, outside CI."; \
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) 2>&1; } > doc/results/crossings.txt; \
 	  status=$$?; cat doc/results/crossings.txt; exit $$status
+
+# Vds - Vdsat of every divider device at a clock crossing. The extracted
+# divider renumbers its devices, so this runs on the schematic. The result is
+# kept in doc/results/.
+headroom: netlists
+	mkdir -p doc/results
+	{ echo "Written by make headroom: signoff sim of the divider_op bench on the schematic at slow_cold and slow_hot."; \
+	  signoff sim $(CONFIG) divider_op --schematic --corner slow_cold,slow_hot --out build/headroom 2>&1 && \
+	  for corner in slow_cold slow_hot; do \
+	    echo "$$corner:"; grep vdsat_margin build/headroom/spec/divider_op/$$corner/run.log; \
+	  done; } > doc/results/headroom.txt; \
+	  status=$$?; cat doc/results/headroom.txt; exit $$status
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -80,6 +80,8 @@ cw_qn q_n vss 8f
 save v(clk_p) v(clk_n) i(vclkp) v(i_p) v(i_n) v(q_p) v(q_n) i(vdd) i(vddl)
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(xdiv.clock_gate_p)
 
+* The extracted divider renumbers its devices, so these read none in the
+* whole sign-off run; make headroom runs them on the schematic.
 * PSP reports Vds - Vdsat as the operating variable vsat
 save @n.xdiv.xm1a.nsg13_lv_nmos[vsat]  @n.xdiv.xm2a.nsg13_lv_nmos[vsat]
 save @n.xdiv.xm3a.nsg13_lv_nmos[vsat]  @n.xdiv.xm4a.nsg13_lv_nmos[vsat]

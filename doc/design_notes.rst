@@ -2,9 +2,11 @@
 RAGLO design notes
 ==============================
 
-The notes below keep each design failure met while building the first
-transistor-level cut of RAGLO, with its cause and fix. Figures come from the
-schematic (no layout is drawn yet) and name the run that made them. Runs
+The notes below keep each design failure met while building RAGLO, with its
+cause and fix. Sections 1 to 10 cover the first transistor-level cut, whose
+figures come from the schematic. Sections 11 to 16 cover the second cut,
+whose divider is drawn. Each figure names the run that made it and says
+whether the divider in it was the schematic or the extracted layout. Runs
 called "signoff run" are whole runs of ``signoff run signoff/raglo.toml``;
 runs called "signoff sim" are single benches.
 
@@ -166,8 +168,8 @@ degree, against the plan's 0.40.
   start-up bench injects the divider's own noise, and the measurements
   refuse outputs that swing less than 50 mVpp.
 
-10 CPU time
-===========
+10 CPU time of the first cut
+=============================
 
 Table 2 gives the CPU time of each bench in one whole signoff run on this
 machine's 8 cores (design review R8). Each time is the wall time of its
@@ -349,3 +351,109 @@ deck at typical, removing the wiring capacitance of the output nets (23 to
 24 fF each, about 9 fF of it inside the devices' own source and drain
 stripes) recovered 87 mV, removing that of the clock gates 25 mV, and
 removing all of it gave 1307 mVpp, above the schematic.
+
+15 Tank over supply
+===================
+
+With the varactor well on vdd, the tuning curve moved with the supply. At
+fast MOS, 85 C and 1.08 V the kept code tuned only 24 MHz below f(0.6 V),
+and band_low was missed (design review C3). The second tank puts source,
+drain and well on vtune, so the curve no longer follows vdd. The failures
+met on the way, each in signoff sim runs of the tank, lo and range benches
+on the schematic, were these.
+
+1. With the well on vtune alone, the inversion step fell to abs(Vth_p),
+   about 0.4 V, and left 31 MHz below f(0.6 V) at typical. The gate returns
+   now go to vret, about 0.19 V (0.16 to 0.23 V over the crossings), set by
+   a copy of the core's bias diode (100 uA from ibias, not from vdd) into an
+   rppd of about 1.9 kOhm. A 1.35 pF MIM shunts the midpoints' ripple at
+   twice the VCO frequency.
+2. The curve's centre follows Vth over process and temperature. With the
+   280/0.2 um varactor the lower half-span was 23 MHz at fast MOS and 85 C.
+   The varactor is now 108/0.45 um, so gate overlap is a smaller share of
+   its capacitance, behind a 3.75 pF series MIM (50 um square).
+3. At slow MOS with fast passives code 8 sits about 94 MHz above typical,
+   and the search first needed code 15, with none to spare. The band units
+   are 15% larger (31 fF).
+4. The bits' effective weights were 1 : 2.15 : 4.47 : 9.13, which gave a
+   25.1 MHz step from code 7 to 8. Bits 0 to 2 are sized to bit 3's weight
+   as simulated. The steps now run 16.2 to 23.5 MHz (VCO alone with a 55 fF
+   stand-in for the divider, typical), the largest, code 0 to 1, 1.47 times
+   the nominal 16 MHz.
+
+Most of the supply pushing comes from the core, not the tank. Its tail sits
+in triode and its current follows vdd, and a scratch VCO deck with a fixed
+MIM in place of the varactor pushed at about -200 MHz/V. The old well on
+vdd offset that near 0.6 V only, at the cost of the half-spans at the
+supply ends. The pushing bench gives -110.3 MHz/V at typical, code 8 and
+0.6 V between 1.14 and 1.26 V (signoff run), against -126.9 MHz/V for the
+first cut on the same bench.
+
+The wider varactor raised KVCO to about 615 MHz/V at the VCO, above the
+plan's 275 MHz/V. With about 23 MHz of supply drift at the held code, the
+half-span budgets need at least about 420 MHz/V, so the plan's figure can't
+be met with this core. A hand estimate puts the FM noise of vret and of the
+midpoint returns, through that KVCO, near -111.5 dBc/Hz at 1 MHz at the
+divided output, just outside the stretch row's -112. The pnoise bench does
+not yet add these terms (design review C7), so its figure reads better than
+this estimate.
+
+At 27 C and 1.2 V some code within 1 to 14 reaches 2442 MHz at 0.6 V at
+every process with either passive corner (scratch configurations of signoff
+sim, whole circuit with the first divider's 45 fF clock load). The binding
+case is slow MOS with fast passives, where code 14 gives 2438.6 MHz. The
+second divider's larger clock load moves it lower, so the margin grows.
+Fast MOS with slow passives gives 2502.9 MHz at code 1. The sf and fs
+corners keep more than 50 MHz of margin.
+
+16 Crossed corners
+==================
+
+make crossings runs every block's bench, the lo, startup and range benches
+at six crossed corners outside CI, with the divider extracted, and keeps
+the output in doc/results/crossings.txt. Every binding row holds at each
+of them. Table 7 gives the range bench there, with the code found at 27 C
+and 1.2 V on the corner's process.
+
+==================================== ==== ========= ========= =========
+Corner                               Code f(0.2 V)  f(1.0 V)  Swing I
+==================================== ==== ========= ========= =========
+ss, fast passives, -20 C, 1.08 V     13   2592 MHz  2340 MHz  995 mVpp
+ss, fast passives, 85 C, 1.08 V      13   2602 MHz  2352 MHz  819 mVpp
+ss, slow passives, -20 C, 1.32 V     10   2514 MHz  2301 MHz  1265 mVpp
+tt, 85 C, 1.08 V                     8    2599 MHz  2349 MHz  1002 mVpp
+ff, fast passives, 85 C, 1.08 V      4    2615 MHz  2371 MHz  1021 mVpp
+ff, slow passives, -20 C, 1.32 V     3    2540 MHz  2303 MHz  1341 mVpp
+==================================== ==== ========= ========= =========
+
+The tightest margins are band_high at slow MOS, -20 C and 1.32 V (30 MHz,
+where the held code drifts down with the supply) and band_low at fast MOS,
+85 C and 1.08 V (41 MHz). Start-up takes 14.8 to 24.7 ns, and the swings of
+the lo and startup benches stay above 817 mVpp. The rows that the locked
+file holds at fewer corners (lo_typical, core_capacitance, the inductor's
+Q) are printed there too and read as missed where their corner does not
+apply. The first cut failed at fast MOS, 85 C and 1.08 V (291 mVpp, and
+f(1.0 V) of 2428 MHz), the cases of design review C2 and C3.
+
+17 CPU time of the second cut
+=============================
+
+The whole run of signoff/raglo.toml on this design took 119.5 CPU-minutes
+(user time) and 38.7 minutes of wall time on 8 cores, while make crossings
+shared the machine. Table 8 gives each bench's share, from the wall time of
+its single-threaded runs in that run scaled to the total. The extracted
+divider makes each whole-circuit run about 2.3 times slower than the
+schematic (82 against 36 s for the lo bench at typical, signoff sim).
+signoff/divider.toml took 4.6 CPU-minutes.
+
+=================== ==== ============
+Bench               Runs CPU-minutes
+=================== ==== ============
+range               28   52
+quad                30   43
+startup             4    13
+divider_op          4    4
+lo                  4    3
+pushing             1    2
+buffer_op, pnoise   8    2
+=================== ==== ============

@@ -37,7 +37,7 @@ where it stands.
      - high
      - Well on vdd, series MIM five times the varactor, L of 0.2 um. Half-spans budgeted about 0.6 V.
      - tank bench at codes 0, 7, 15 and 0.2, 0.6, 1.0 V; range bench prints f at 0.2, 0.6 and 1.0 V.
-     - Met at typical, slow_cold and fast_cold (120 and 59 MHz half-spans at typical). Open at slow_hot, where the divider does not divide 5.19 GHz.
+     - Met at every corner in the second cut, with the well on vtune and the gate returns at 0.2 V (see C3).
    * - R3
      - A tail gate that slews through the RC ladder reaches 90% current after about 250 ns.
      - high
@@ -55,7 +55,7 @@ where it stands.
      - medium
      - Clock bias from a replica fed by the bias block through the bias-T rppd; no tail.
      - divider_op bench prints Vds - Vdsat of every divider device at a clock crossing, with row divider_ratio at every corner; lo and range benches.
-     - The clock devices work as switches in triode by design. The divider runs at every corner at code 8, but at slow_hot it does not divide 5.19 GHz (code 11, 0.2 V); attempts in the design notes.
+     - The clock devices work as switches in triode by design (-0.10 to 0 V). Every data, cross and replica device keeps 0.036 V or more at slow_cold and slow_hot (make headroom, schematic, doc/results/headroom.txt). The divider divides at every corner (see C1).
    * - R6
      - The inductor's Q stays 10 at 85 C.
      - medium
@@ -67,13 +67,13 @@ where it stands.
      - medium
      - Sigma budget of 0.40 degree, L of 0.3 um or more where matching matters.
      - quad bench, 30 samples; make quad300 for 300 samples.
-     - Open: 3 sigma of 2.53 degrees over 30 samples at typical (5.0 with the first divider loads). Over 300 samples (make quad300) the sigma is 0.88 degree and 3 sigma 2.67 degrees.
+     - Met in the second cut (see C4). The first cut gave 2.53 degrees; its 300-sample record (make quad300) was not run again on the second.
    * - R8
      - The CPU budget left out the range search, the model runs and the faults.
      - medium
      - CPU table with every bench.
      - CPU-minutes of each bench and the wall time of a whole run, in the design notes.
-     - Recorded: 51.5 CPU-minutes, 7.7 minutes on 8 cores.
+     - Recorded: 51.5 CPU-minutes for the first cut, 119.5 for the second with the divider extracted (design notes, sections 10 and 17).
    * - R9
      - With fb_div absent the trim keeps code 0 and raises trim_done.
      - low
@@ -121,25 +121,25 @@ second, and where it stands.
      - high
      - Divider at L = 0.13 um, 380 Ohm loads, 3.3 to 5.8 mA, split matched devices. The lo and startup benches print the swing, with own rows of 600 mVpp.
      - divider_op bench at 4884 and 5500 MHz; rows lo_swing_i, lo_swing_q, startup_swing_i, startup_swing_q at every corner; range rows at slow_hot.
-     - DIVIDER_C1_STATUS
+     - Met with the divider extracted (signoff run): lo swings 954 to 1281 mVpp, the start-up outputs 938 to 1284 mVpp and the trimmed code 922 to 1251 mVpp over the four corners; band_high and band_low are met at slow_hot (2603.5 and 2346.2 MHz). The divider divides 5.5 GHz at every corner (divider_op, schematic).
    * - C2
      - With fast MOS at 1.08 V and 85 C the kept code swings 291 mVpp, and slow_cold has 4% margin.
      - high
      - Swing budget of 690 mVpp at 85 C and 1.08 V at every process.
      - make crossings (doc/results/crossings.txt), lo and divider_op at tt, ss and ff at 85 C and 1.08 V.
-     - CROSS_C2_STATUS
+     - Met at every crossing (make crossings, divider extracted): the lo, startup and range swings stay at or above 817 mVpp, 819 mVpp at slow MOS with fast passives, 85 C and 1.08 V being the least.
    * - C3
      - With fast MOS at 1.08 V and 85 C the kept code tunes only 24 MHz below f(0.6 V), so band_low is missed. The varactor well on vdd moves the curve with the supply.
      - high
-     - TANK_C3_FIX
+     - Varactor source, drain and well on vtune; gate returns to a 0.2 V level from the bias current; varactor 108/0.45 um behind 3.75 pF. Half-spans over the whole supply range at each process and temperature.
      - range bench at every corner and at the crossings; pushing bench and row supply_pushing.
-     - TANK_C3_STATUS
+     - Met at every corner and crossing (signoff run and make crossings, divider extracted); the tightest margins are 30 MHz on band_high at ss, -20 C, 1.32 V and 41 MHz on band_low at ff, 85 C, 1.08 V. Pushing is -110.2 MHz/V (first cut -126.9 on the same bench), mostly from the core, whose tail follows vdd.
    * - C4
      - Quadrature 3 sigma 2.53 deg over 30 samples (sigma 0.88 deg over 300).
      - high
      - Divider swing of about 1250 mVpp at typical against the buffers' offsets; every matched device two separate instances.
      - quad bench at typical; the budget by block in the design notes.
-     - QUAD_C4_STATUS
+     - Met with the divider extracted (signoff run): -0.86 to +1.33 deg (mean and 3 sigma, 30 samples). On the schematic the sigma is 0.32 deg, of which the divider alone gives 0.28 and the buffers alone 0.19 (design notes, section 13).
    * - C5
      - L of 0.3 um or more wherever matching matters put a pole near 0.9 GHz on each divider output.
      - medium
@@ -179,7 +179,7 @@ The table gives each finding against the revised plan and where it stands.
      - high
      - Half-spans budgeted as need plus 14 MHz of trim error plus drift; ties go to the lower frequency.
      - range bench at every corner and at the crossings; tests of select_code; logic bench tie case.
-     - TANK_T1_STATUS
+     - Met: select_code breaks a tie toward the higher code (tests in both orders), and the range rows hold at every corner and crossing with the code held from 27 C and 1.2 V. The logic bench waits for raglo_trim.
    * - T2
      - A 500 mVpp divider output does not switch the first cut's buffer pair fully at slow_hot.
      - high
@@ -191,13 +191,13 @@ The table gives each finding against the revised plan and where it stands.
      - high
      - Clock devices and replica at L = 0.13 um; clock load held to 60 fF a side.
      - divider_op bench's clock load; lo_typical.
-     - Met: 56 to 58 fF a side over the corners and crossings (divider_op, schematic). LO_T3_STATUS
+     - Met: 56 to 58 fF a side over the corners and crossings (divider_op, schematic). Code 8 at 0.6 V sits at 2435.2 MHz at typical with the divider extracted (signoff run).
    * - T4
      - A sigma of 0.55 deg with a mean of 0.2 deg fails the 30-sample row in about one draw in four.
      - medium
      - Sigma budget of 0.45 deg, mean 0.2 deg.
      - quad bench; the budget by block.
-     - QUAD_T4_STATUS
+     - Met: sigma 0.32 deg on the schematic and a 3 sigma bound of 1.33 deg with the divider extracted. The nominal lag is 90.20 to 90.27 deg, a mean error of about 0.25 deg, just over the 0.2 deg budgeted, which the 3 sigma figure includes.
    * - T5
      - A divider row that reads only the phase would pass a divider whose outputs are a fifth of the swing needed.
      - medium
