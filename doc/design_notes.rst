@@ -444,7 +444,9 @@ shared the machine. Table 8 gives each bench's share, from the wall time of
 its single-threaded runs in that run scaled to the total. The extracted
 divider makes each whole-circuit run about 2.3 times slower than the
 schematic (82 against 36 s for the lo bench at typical, signoff sim).
-signoff/divider.toml took 4.6 CPU-minutes.
+signoff/divider.toml took 4.6 CPU-minutes. A whole .ci/run in a fresh
+clone, both configurations with the tests, took 16.8 minutes of wall time
+and 113.5 CPU-minutes on 8 cores with nothing else running.
 
 =================== ==== ============
 Bench               Runs CPU-minutes
