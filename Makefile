@@ -10,6 +10,7 @@ CELLS     := tank vco_core divider lo_buffer fb_buffer bias
 NETLISTS  := $(CELLS:%=build/%.spice)
 CONFIG    := signoff/raglo.toml
 CORNER    ?= typical
+comma     := ,
 
 .PHONY: all netlists layout layout-png test signoff check lo quad300 crossings headroom clean
 
@@ -68,37 +69,39 @@ bench-%: netlists
 
 lo: bench-lo
 
-# Quadrature over 300 mismatch samples at typical, about 160 CPU-minutes.
-# The result is kept in doc/results/, failures too.
-quad300: netlists
+# A recorded run: $(1) is the file under doc/results/, $(2) its first line,
+# $(3) the command. Failures are kept too, and the status is the command's.
+define record
 	mkdir -p doc/results
-	{ echo "Written by make quad300: signoff sim of the quad bench, 300 mismatch samples at typical, on the schematic."; \
-	  signoff sim $(CONFIG) quad --corner typical --samples 300 2>&1; } > doc/results/quad300.txt; \
-	  status=$$?; cat doc/results/quad300.txt; exit $$status
+	{ echo "$(2)"; $(3) 2>&1; } > doc/results/$(1); \
+	  status=$$?; cat doc/results/$(1); exit $$status
+endef
+
+# Quadrature over 300 mismatch samples at typical, about 160 CPU-minutes.
+quad300: netlists layout
+	$(call record,quad300.txt,Written by make quad300: signoff sim of the quad bench$(comma) 300 mismatch samples at typical.,\
+	  signoff sim $(CONFIG) quad --corner typical --samples 300)
 
 # Each block's shortest bench, the whole circuit and the range search at the
-# crossed corners, about 60 CPU-minutes. The result is kept in doc/results/,
-# failures too.
-CROSSINGS       := x_ss_bcs_cold,x_ss_bcs_hot,x_ss_cold_high,x_tt_hot_low,x_ff_hot_low,x_ff_wcs_cold
+# crossed corners, about 120 CPU-minutes.
+CROSSINGS        := x_ss_bcs_cold,x_ss_bcs_hot,x_ss_cold_high,x_tt_hot_low,x_ff_hot_low,x_ff_wcs_cold
 CROSSING_BENCHES := tank core_op inductor divider_op buffer_op lo startup range
 
-crossings: netlists
-	mkdir -p doc/results
-	{ echo "Written by make crossings: signoff sim of benches/crossings.toml at its crossed corners, outside CI."; \
-	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) 2>&1; } > doc/results/crossings.txt; \
-	  status=$$?; cat doc/results/crossings.txt; exit $$status
+crossings: netlists layout
+	$(call record,crossings.txt,Written by make crossings: signoff sim of benches/crossings.toml at its crossed corners$(comma) outside CI.,\
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS))
 
 # Vds - Vdsat of every divider device at a clock crossing. The extracted
-# divider renumbers its devices, so this runs on the schematic. The result is
-# kept in doc/results/.
+# divider renumbers its devices, so this runs on the schematic, and a corner
+# whose log holds no figure fails.
 headroom: netlists
-	mkdir -p doc/results
-	{ echo "Written by make headroom: signoff sim of the divider_op bench on the schematic at slow_cold and slow_hot."; \
-	  signoff sim $(CONFIG) divider_op --schematic --corner slow_cold,slow_hot --out build/headroom 2>&1 && \
-	  for corner in slow_cold slow_hot; do \
-	    echo "$$corner:"; grep vdsat_margin build/headroom/spec/divider_op/$$corner/run.log; \
-	  done; } > doc/results/headroom.txt; \
-	  status=$$?; cat doc/results/headroom.txt; exit $$status
+	$(call record,headroom.txt,Written by make headroom: signoff sim of the divider_op bench on the schematic at slow_cold and slow_hot.,\
+	  signoff sim $(CONFIG) divider_op --schematic --corner slow_cold$(comma)slow_hot --out build/headroom && { \
+	    missing=0; \
+	    for corner in slow_cold slow_hot; do \
+	      echo "$$corner:"; grep vdsat_margin build/headroom/spec/divider_op/$$corner/run.log || missing=1; \
+	    done; \
+	    test $$missing -eq 0; })
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -16,6 +16,8 @@ from pathlib import Path
 from lo_figures import NotDividing, lo_figures
 from waveform import WaveformError, read_table
 
+ROOT = Path(__file__).resolve().parent.parent
+
 TARGET_MHZ  = 2442.0
 SEARCH_TEMP = 27.0
 SEARCH_VDD  = 1.2
@@ -75,7 +77,9 @@ def deck(header, netlist, body, code, vtune):
 def simulate(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    # The lo deck and its fixture include files below $ROOT, as signoff's decks do.
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "ROOT": str(ROOT)})
     (folder / "run.log").write_text(done.stdout + done.stderr)
     trouble = re.findall(r"(?mi)^.*(?:error|timestep too small|aborted).*$", done.stdout + done.stderr)
     if done.returncode or trouble:
@@ -89,9 +93,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
-    root = Path(__file__).resolve().parent.parent
-    lines = (root / "benches" / "lo.sp").read_text().split("\n")[1:]
-    body = re.sub(r"(?m)^\.end\s*$", "", "\n".join(lines).replace("$ROOT", str(root)))
+    lines = (ROOT / "benches" / "lo.sp").read_text().split("\n")[1:]
+    body = re.sub(r"(?m)^\.end\s*$", "", "\n".join(lines))
 
     search_header = header_at(header, SEARCH_TEMP, SEARCH_VDD)
     found = {}
