@@ -56,20 +56,56 @@ cw_vbn vbn  vss 30f
 * Buffer loads, I and Q alike
 * -----------------------------------------------------------------------------
 
-xlo_i vdd vss i_p i_n lo_i_p lo_i_n vbn lo_buffer
-xlo_q vdd vss q_p q_n lo_q_p lo_q_n vbn lo_buffer
-xfb   vdd vss i_p i_n fb_p fb_n vbn fb_buffer
-xfb_d vdd vss q_p q_n dummy_p dummy_n vbn fb_buffer
+* Input pairs, loads and tails of lo_buffer (I and Q) and fb_buffer (I, and
+* its dummy on Q), each matched half a separate instance as drawn there.
 
-* mixer inputs, 300 fF per side, and 5 fF of wire to the macro edge
-cl_ip lo_i_p vss 305f
-cl_in lo_i_n vss 305f
-cl_qp lo_q_p vss 305f
-cl_qn lo_q_n vss 305f
-xc_fb_p    fb_p    vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
-xc_fb_n    fb_n    vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
-xc_dummy_p dummy_p vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
-xc_dummy_n dummy_n vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
+xlo_ipa lo_i_n i_p lo_tail_i vss sg13_lv_nmos w=22u l=0.2u ng=5 m=1
+xlo_ipb lo_i_n i_p lo_tail_i vss sg13_lv_nmos w=22u l=0.2u ng=5 m=1
+xlo_ina lo_i_p i_n lo_tail_i vss sg13_lv_nmos w=22u l=0.2u ng=5 m=1
+xlo_inb lo_i_p i_n lo_tail_i vss sg13_lv_nmos w=22u l=0.2u ng=5 m=1
+xrlo_ina vdd lo_i_n vss rppd w=4e-6 l=7.13e-6 m=1 b=0
+xrlo_inb vdd lo_i_n vss rppd w=4e-6 l=7.13e-6 m=1 b=0
+xrlo_ipa vdd lo_i_p vss rppd w=4e-6 l=7.13e-6 m=1 b=0
+xrlo_ipb vdd lo_i_p vss rppd w=4e-6 l=7.13e-6 m=1 b=0
+xmlo_i  lo_tail_i vbn vss vss sg13_lv_nmos w=330u l=0.5u ng=66 m=1
+cl_in   lo_i_n vss 305f
+cl_ip   lo_i_p vss 305f
+
+xfb_ipa fb_i_n i_p fb_tail_i vss sg13_lv_nmos w=3u l=0.3u ng=1 m=1
+xfb_ipb fb_i_n i_p fb_tail_i vss sg13_lv_nmos w=3u l=0.3u ng=1 m=1
+xfb_ina fb_i_p i_n fb_tail_i vss sg13_lv_nmos w=3u l=0.3u ng=1 m=1
+xfb_inb fb_i_p i_n fb_tail_i vss sg13_lv_nmos w=3u l=0.3u ng=1 m=1
+xrfb_ina vdd fb_i_n vss rppd w=2e-6 l=9.6e-6 m=1 b=0
+xrfb_inb vdd fb_i_n vss rppd w=2e-6 l=9.6e-6 m=1 b=0
+xrfb_ipa vdd fb_i_p vss rppd w=2e-6 l=9.6e-6 m=1 b=0
+xrfb_ipb vdd fb_i_p vss rppd w=2e-6 l=9.6e-6 m=1 b=0
+xmfb_i  fb_tail_i vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=12 m=1
+xcfb_in fb_i_n vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
+xcfb_ip fb_i_p vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
+
+xlo_qpa lo_q_n q_p lo_tail_q vss sg13_lv_nmos w=22u l=0.2u ng=5 m=1
+xlo_qpb lo_q_n q_p lo_tail_q vss sg13_lv_nmos w=22u l=0.2u ng=5 m=1
+xlo_qna lo_q_p q_n lo_tail_q vss sg13_lv_nmos w=22u l=0.2u ng=5 m=1
+xlo_qnb lo_q_p q_n lo_tail_q vss sg13_lv_nmos w=22u l=0.2u ng=5 m=1
+xrlo_qna vdd lo_q_n vss rppd w=4e-6 l=7.13e-6 m=1 b=0
+xrlo_qnb vdd lo_q_n vss rppd w=4e-6 l=7.13e-6 m=1 b=0
+xrlo_qpa vdd lo_q_p vss rppd w=4e-6 l=7.13e-6 m=1 b=0
+xrlo_qpb vdd lo_q_p vss rppd w=4e-6 l=7.13e-6 m=1 b=0
+xmlo_q  lo_tail_q vbn vss vss sg13_lv_nmos w=330u l=0.5u ng=66 m=1
+cl_qn   lo_q_n vss 305f
+cl_qp   lo_q_p vss 305f
+
+xfb_qpa fb_q_n q_p fb_tail_q vss sg13_lv_nmos w=3u l=0.3u ng=1 m=1
+xfb_qpb fb_q_n q_p fb_tail_q vss sg13_lv_nmos w=3u l=0.3u ng=1 m=1
+xfb_qna fb_q_p q_n fb_tail_q vss sg13_lv_nmos w=3u l=0.3u ng=1 m=1
+xfb_qnb fb_q_p q_n fb_tail_q vss sg13_lv_nmos w=3u l=0.3u ng=1 m=1
+xrfb_qna vdd fb_q_n vss rppd w=2e-6 l=9.6e-6 m=1 b=0
+xrfb_qnb vdd fb_q_n vss rppd w=2e-6 l=9.6e-6 m=1 b=0
+xrfb_qpa vdd fb_q_p vss rppd w=2e-6 l=9.6e-6 m=1 b=0
+xrfb_qpb vdd fb_q_p vss rppd w=2e-6 l=9.6e-6 m=1 b=0
+xmfb_q  fb_tail_q vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=12 m=1
+xcfb_qn fb_q_n vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
+xcfb_qp fb_q_p vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
 
 * wire to the buffers, about 80 um per output
 cw_ip  i_p vss 8f

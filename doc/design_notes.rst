@@ -333,9 +333,11 @@ The failures met while drawing it were these.
    under a wrapper that exits 1 on any error, and the KLayout steps raise.
 
 Extraction costs swing. Table 6 gives the divide bench, clocked at
-4968 MHz at 0.65 V differential through 216 Ohm a side into the buffers,
-which signoff/divider.toml lists as undrawn schematics (signoff sim of
-signoff/divider.toml, extracted and with --schematic).
+4968 MHz at 0.65 V differential through 216 Ohm a side into copies of the
+buffers' devices (signoff sim of signoff/divider.toml, extracted and with
+--schematic). The copies stand in the deck because signoff holds the row
+to a layout of every cell that its configuration lists, and the buffers
+are not drawn.
 
 =========== ========== ==========
 Corner      Extracted  Schematic
