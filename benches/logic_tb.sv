@@ -335,8 +335,11 @@ module trim_rig #(
       end
     end
     check(finished, $sformatf("trim_done within %0d cycles", limit));
-    if (finished)
+    if (finished) begin
+      $display("        %0s: trim_done %0d ref_clk cycles after the start, %0.2f us", NAME,
+               done_cycle - start_cycle, (done_cycle - start_cycle) * 62.5e-3);
       check(code_before == 4'd0, "trim_code changes only with trim_done");
+    end
   endtask
 
   // A search expected to end normally, against predict().
@@ -427,8 +430,7 @@ module logic_tb;
   // ---------------------------------------------------------------------------
 
   initial begin : nominal_case
-    int  nearest;
-    real search_us;
+    int nearest;
 
     nominal.prepare();
 
@@ -446,9 +448,7 @@ module logic_tb;
 
     nominal.start_search();
     nominal.expect_search("first search");
-    search_us = (nominal.done_cycle - nominal.start_cycle) * 62.5e-3;
-    $display("        nominal: search time %0d ref_clk cycles, %0.2f us",
-             nominal.done_cycle - nominal.start_cycle, search_us);
+    nominal.check(nominal.trim_code == nearest, "the kept code is the code nearest 2442 MHz");
 
     @(negedge nominal.ref_clk);
     nominal.trim = 1'b0;
