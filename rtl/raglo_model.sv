@@ -25,7 +25,7 @@ module raglo_model #(
   // Characterisation table from block simulations at one corner. Where it is
   // given, its inductor Q, load and per-code core and tank capacitances
   // replace the values above.
-  parameter string TABLE      = ""
+  parameter        TABLE      = ""
 ) (
   input  real        vtune,
   input  logic [3:0] band,
