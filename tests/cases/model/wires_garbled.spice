@@ -1,0 +1,2 @@
+* a wire load without its unit
+c_wire_p p vss 15
