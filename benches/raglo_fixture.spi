@@ -4,6 +4,7 @@
 
 .param code    = 8
 .param vtune_v = 0.6
+.param en_level = 1
 .param bit3    = {floor(code/8) - 2*floor(code/16)}
 .param bit2    = {floor(code/4) - 2*floor(code/8)}
 .param bit1    = {floor(code/2) - 2*floor(code/4)}
@@ -16,7 +17,7 @@ vdd    vdd     0 {vdd}
 ibias  vdd     ibias 100u
 vtsrc  vtsrc   0 {vtune_v}
 rtune  vtsrc   vtune 10k
-ven    ensrc   0 {vdd}
+ven    ensrc   0 {en_level*vdd}
 ren    ensrc   en 200
 vb3    b3src   0 {bit3*vdd}
 vb2    b2src   0 {bit2*vdd}
