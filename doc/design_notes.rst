@@ -461,3 +461,45 @@ lo                  4    3
 pushing             1    2
 buffer_op, pnoise   8    2
 =================== ==== ============
+
+18 Real-number model
+====================
+
+raglo_model gives the output frequency from the inductor and the sum of the
+capacitances per side on the VCO nodes. The model and trim benches build its
+table at their own corner from block runs alone (scripts/model_caps.py), and
+no whole-circuit frequency enters it. The inductor's Q comes from an .ac run
+of its model, the divider's clock load from the divider in place with its
+buffers, driven from a stiff source at the oscillation's frequency and
+amplitude, and the wire loads from the hand-written levels. The tank is
+driven differentially at 0.45 V a side and at 0.40 and 0.50 V on code 0 for
+its slope against amplitude. The core oscillates with the tank inductor
+against a reference tank, a capacitance and a loss equal to the tank's at
+that point, and the capacitance that its frequency needs, less the
+reference, is the core's (with the inductor's own). The tank is then read
+at the amplitude that the core reached.
+
+Three ways were tried before the model met the specification's 1%. Table 9
+gives them, each against the whole circuit at typical with the divider
+extracted.
+
+=============================================== ===================
+Capacitances                                    Model error
+=============================================== ===================
+core small-signal at balance, tank at 0.45 V    +1.3% at code 8
+core oscillating at one point (code 7, 0.6 V)   +1.1% at code 0, 0.2 V
+core and tank at each point's own amplitude     +0.22% worst of nine
+=============================================== ===================
+
+The first two missed because the core's and the varactors' large-signal
+capacitance grows with the amplitude, which is 0.87 to 0.95 V peak
+differential over the band at typical. The core's capacitance moves from
+787 fF at code 15 to 810 fF at code 0 at 0.6 V, and the tank at code 0 and
+0.2 V from 271 to 278 fF between 0.45 and 0.49 V a side. The model reads
+0.03 to 0.22% high at every point (model bench, signoff sim at typical),
+consistent with the harmonic shift of about 0.13% that a linear
+resonance leaves out.
+
+The trim bench characterises all 16 codes at 0.6 V in about 2.5
+CPU-minutes a corner, and the model bench the nine points in about 3
+beside its nine whole-circuit runs.
