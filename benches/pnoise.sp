@@ -1,15 +1,22 @@
 RAGLO phase-noise estimate at band code 8 and 0.6 V
 * =============================================================================
-* pnoise.sp  Leeson phase-noise estimate
+* pnoise.sp  Leeson and FM phase-noise estimate
 * =============================================================================
 *
-* An estimate from .noise, not a periodic noise analysis. The core is held at
-* its balance point, where .noise gives the differential noise current that
-* it feeds the tank. The resistor across it adds the tank's 4kT/Rp, with
-* Rp = Q w0 L for the stated Q of 10. With A the VCO's peak differential
-* amplitude, L(df) = S_i Rp^2 (f0 / (2 Q df))^2 / A^2, less 6 dB for the
-* divide-by-two. A, f and KVCO come from two transient runs of the macro, so
-* the VCO carries its real divider load.
+* An estimate from .noise, not a periodic noise analysis. At 1 MHz offset it
+* adds in power the Leeson term of the core and the FM terms of the tank's
+* bias network, each less 6 dB for the divide-by-two.
+*
+* Leeson: the core is held at its balance point, where .noise gives the
+* differential noise current that it feeds the tank. The resistor across it
+* adds the tank's 4kT/Rp, with Rp = Q w0 L for the stated Q of 10. With A the
+* VCO's peak differential amplitude,
+*   L(df) = S_i Rp^2 (f0 / (2 Q df))^2 / A^2.
+*
+* FM: a node of frequency sensitivity s (Hz/V) whose one-sided noise density
+* is S_v (V^2/Hz) at df gives L(df) = s^2 S_v / (2 df^2). S_v comes from
+* .noise on the macro at its operating point. A, f and KVCO come from two
+* transient runs of the macro, so the VCO carries its real divider load.
 
 .include $ROOT/benches/raglo_fixture.spi
 
@@ -33,6 +40,30 @@ xbal  vdd 0 p n ib_bal enb_bal vco_core
 hp    sense_p 0 vp 1
 hn    sense_n 0 vn 1
 rtank p       n {rp}
+
+* -----------------------------------------------------------------------------
+* Switch drain probes and the band FM sum
+* -----------------------------------------------------------------------------
+
+* Open except in the control block's AC runs.
+idrive   xdut.vco_n xdut.vco_p            dc 0 ac 0
+iprobe0p 0          xdut.xvco.xtank.sw0_p dc 0 ac 0
+iprobe0n 0          xdut.xvco.xtank.sw0_n dc 0 ac 0
+iprobe1p 0          xdut.xvco.xtank.sw1_p dc 0 ac 0
+iprobe1n 0          xdut.xvco.xtank.sw1_n dc 0 ac 0
+iprobe2p 0          xdut.xvco.xtank.sw2_p dc 0 ac 0
+iprobe2n 0          xdut.xvco.xtank.sw2_n dc 0 ac 0
+iprobe3p 0          xdut.xvco.xtank.sw3_p dc 0 ac 0
+iprobe3n 0          xdut.xvco.xtank.sw3_n dc 0 ac 0
+
+* Each drain weighted by its sensitivity in MHz/V, which the control block
+* sets. The source is noiseless and loads nothing, and .noise on its output
+* keeps the correlation of a resistor that reaches several drains.
+.param s0p = 0 s0n = 0 s1p = 0 s1n = 0 s2p = 0 s2n = 0 s3p = 0 s3n = 0
+bband band_fm 0 v = {s0p}*v(xdut.xvco.xtank.sw0_p) + {s0n}*v(xdut.xvco.xtank.sw0_n)
++                 + {s1p}*v(xdut.xvco.xtank.sw1_p) + {s1n}*v(xdut.xvco.xtank.sw1_n)
++                 + {s2p}*v(xdut.xvco.xtank.sw2_p) + {s2n}*v(xdut.xvco.xtank.sw2_n)
++                 + {s3p}*v(xdut.xvco.xtank.sw3_p) + {s3n}*v(xdut.xvco.xtank.sw3_n)
 
 * The fixture's kick holds vco_p and vco_n 0.4 V apart at the operating
 * point. The midpoints start 0.4 V apart as well, so the series MIMs hold no
@@ -73,7 +104,92 @@ let amp = (vpp + {$low_run}.vpp)/4
 let kvco_mhz_v = kvco/1e6
 let f_vco_mhz = f_vco/1e6
 let vpp_least = min(vpp, {$low_run}.vpp)
+let weight = f_vco*(2*pi*f_vco)^2*1.4e-9/8
 set vco_runs = $curplot
+
+* -----------------------------------------------------------------------------
+* Band array sensitivities
+* -----------------------------------------------------------------------------
+
+* A switch drain moves its side through the drain's capacitance C_x to
+* ground, in series with the bit's MIM. A side whose capacitance grows by dC
+* lowers f by f w^2 L dC / 8, and dC = k^2 dC_x, with k the drain's share of
+* its side's swing. Hence s = f w^2 L k^2 |dC_x/dV| / 8, with L = 1.4 nH.
+* k and dC_x/dV are small-signal, from AC runs at the operating point, with
+* the drain moved 2 uA either way by its probe.
+
+* drain shares of the swing
+alter idrive ac = 1
+ac lin 1 4.884e9 4.884e9
+set drive = $curplot
+alter idrive ac = 0
+
+* drain capacitance slopes
+foreach bit 0 1 2 3
+  foreach side p n
+    set drain = xdut.xvco.xtank.sw{$bit}_{$side}
+    set probe = iprobe{$bit}{$side}
+    alter $probe ac = 1
+
+    alter $probe dc = -2u
+    op
+    let level = v($drain)
+    set low_op = $curplot
+    ac lin 1 1e9 1e9
+    let cap_drain = imag(1/v($drain))/(2*pi*1e9)
+    set low_ac = $curplot
+
+    alter $probe dc = 2u
+    op
+    let level = v($drain)
+    set high_op = $curplot
+    ac lin 1 1e9 1e9
+    let cap_drain = imag(1/v($drain))/(2*pi*1e9)
+
+    alter $probe dc = 0
+    alter $probe ac = 0
+
+    let slope = (cap_drain - {$low_ac}.cap_drain)/({$high_op}.level - {$low_op}.level)
+    let share = real({$drive}.v($drain)/{$drive}.v(xdut.vco_{$side}))
+    let sens = {$vco_runs}.weight*share^2*abs(slope)/1e6
+    echo "fm_sw{$bit}_{$side}_mhz_v = $&sens"
+    alterparam s{$bit}{$side} = $&sens
+  end
+end
+reset
+
+* -----------------------------------------------------------------------------
+* Noise at the nodes that modulate the tank
+* -----------------------------------------------------------------------------
+
+alter vtsrc ac = 1
+
+* gate returns at their midpoints
+noise v(xdut.xvco.xtank.mid_p) vtsrc lin 1 1e6 1e6 1
+let vn_rmp = onoise_n.xdut.xvco.xtank.xrmp.nr1
+set mid_p_noise = $curplot
+
+noise v(xdut.xvco.xtank.mid_n) vtsrc lin 1 1e6 1e6 1
+let vn_rmn = onoise_n.xdut.xvco.xtank.xrmn.nr1
+set mid_n_noise = $curplot
+
+* All that moves vret except the two returns, which count at the midpoints:
+* RR, the mirror MR and, through MR's gate, the bias line it copies.
+noise v(xdut.xvco.xtank.vret) vtsrc lin 1 1e6 1e6 1
+let sv_rr = onoise_n.xdut.xvco.xtank.xrr.nr1^2
+let sv_mirror = onoise_n.xdut.xvco.xtank.xmr.nsg13_lv_pmos^2
+let sv_returns = onoise_n.xdut.xvco.xtank.xrmp.nr1^2 + onoise_n.xdut.xvco.xtank.xrmn.nr1^2
+let sv_vret = onoise_spectrum^2 - sv_returns
+let sv_reference = sv_vret - sv_rr - sv_mirror
+set vret_noise = $curplot
+
+* band array resistors, through the weighted sum
+noise v(band_fm) vtsrc lin 1 1e6 1e6 1
+let sf_band = 0
+foreach res r0p r0n r1p r1n r2p r2n r3p r3n rhu rhd
+  let sf_band = sf_band + (1e6*onoise_n.xdut.xvco.xtank.x{$res}.nr1)^2
+end
+set band_noise = $curplot
 
 * -----------------------------------------------------------------------------
 * Leeson term
@@ -88,24 +204,69 @@ let s_i = onoise_spectrum^2/4
 let in_pa = sqrt(s_i)*1e12
 
 * -----------------------------------------------------------------------------
-* Term at 1 MHz, at the divided output
+* Terms at 1 MHz, at the divided output
 * -----------------------------------------------------------------------------
 
+* A midpoint moves its own varactor exactly as vtune does, with the
+* opposite sign, and holds half of the tank's tuning: s = KVCO/2 for each of
+* RMP and RMN. vret moves both midpoints together: s = KVCO.
+let kvco = {$vco_runs}.kvco
 let amp = {$vco_runs}.amp
 let f_vco_mhz = {$vco_runs}.f_vco_mhz
 let kvco_mhz_v = {$vco_runs}.kvco_mhz_v
-let rp = 10*2*pi*4.884e9*1.4e-9
-let zmag = rp*(4.884e9/(2*10*1e6))
-let l1m_leeson_dbc = 10*log10(s_i*zmag^2/amp^2) - 20*log10(2)
-print f_vco_mhz kvco_mhz_v amp in_pa l1m_leeson_dbc
+let fm_midpoint_mhz_v = abs(kvco)/2/1e6
+let fm_vret_mhz_v = abs(kvco)/1e6
 
-* The figure stands only while the VCO runs in both runs.
+* noise densities
+let vn_rmp = {$mid_p_noise}.vn_rmp
+let vn_rmn = {$mid_n_noise}.vn_rmn
+let sv_vret = {$vret_noise}.sv_vret
+let vn_rmp_nv = vn_rmp*1e9
+let vn_rmn_nv = vn_rmn*1e9
+let vn_vret_nv = sqrt(sv_vret)*1e9
+let vn_vret_rr_nv = sqrt({$vret_noise}.sv_rr)*1e9
+let vn_vret_mirror_nv = sqrt({$vret_noise}.sv_mirror)*1e9
+let vn_vret_reference_nv = sqrt({$vret_noise}.sv_reference)*1e9
+
+* terms, at the VCO and then at the output
+let offset = 1e6
+let rp = 10*2*pi*4.884e9*1.4e-9
+let zmag = rp*(4.884e9/(2*10*offset))
+let divide = 20*log10(2)
+let lin_leeson = s_i*zmag^2/amp^2
+let lin_midpoint = (kvco/2)^2*(vn_rmp^2 + vn_rmn^2)/(2*offset^2)
+let lin_vret = kvco^2*sv_vret/(2*offset^2)
+let lin_vret_rr = kvco^2*{$vret_noise}.sv_rr/(2*offset^2)
+let lin_vret_mirror = kvco^2*{$vret_noise}.sv_mirror/(2*offset^2)
+let lin_vret_reference = kvco^2*{$vret_noise}.sv_reference/(2*offset^2)
+let lin_band = {$band_noise}.sf_band/(2*offset^2)
+
+let l1m_leeson_dbc = 10*log10(lin_leeson) - divide
+let l1m_fm_midpoint_dbc = 10*log10(lin_midpoint) - divide
+let l1m_fm_vret_dbc = 10*log10(lin_vret) - divide
+let l1m_fm_vret_rr_dbc = 10*log10(lin_vret_rr) - divide
+let l1m_fm_vret_mirror_dbc = 10*log10(lin_vret_mirror) - divide
+let l1m_fm_vret_reference_dbc = 10*log10(lin_vret_reference) - divide
+let l1m_fm_band_dbc = 10*log10(lin_band) - divide
+let l1m_total = 10*log10(lin_leeson + lin_midpoint + lin_vret + lin_band) - divide
+
+* figures
+print f_vco_mhz kvco_mhz_v fm_midpoint_mhz_v fm_vret_mhz_v
+print amp in_pa vn_rmp_nv vn_rmn_nv vn_vret_nv
+print vn_vret_rr_nv vn_vret_mirror_nv vn_vret_reference_nv
+print l1m_leeson_dbc l1m_fm_midpoint_dbc l1m_fm_vret_dbc l1m_fm_band_dbc
+print l1m_fm_vret_rr_dbc l1m_fm_vret_mirror_dbc l1m_fm_vret_reference_dbc
+
+* The total stands only while the VCO runs in both runs and the gate
+* returns make noise. The kit's rppd is an OSDI device, and one that fell
+* silent in .noise would leave the FM terms out without an error.
 let vpp_least = {$vco_runs}.vpp_least
-if vpp_least > 0.5
-  let l1m_dbc = l1m_leeson_dbc
+if (vpp_least > 0.5) & (vn_rmp_nv > 1) & (vn_rmn_nv > 1)
+  let l1m_dbc = l1m_total
   print l1m_dbc
 else
-  echo "pnoise: VCO stopped, least swing $&vpp_least V, no figure"
+  echo "pnoise: VCO stopped or gate returns silent, no total"
+  echo "least swing $&vpp_least V, returns $&vn_rmp_nv and $&vn_rmn_nv nV/rtHz"
 end
 .endc
 .end
