@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+# =============================================================================
+# tuning_curves.py  Model tuning curves of every band code
+# =============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+from model_caps import ExtractionFailed, extract, read_figures, run_icarus, write_table
+
+CODES  = range(16)
+TUNING = (0.2, 0.4, 0.6, 0.8, 1.0)
+
+
+def tenths(vtune):
+    return round(vtune * 10)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    table = folder / "model_table.txt"
+    points = [(code, vtune) for code in CODES for vtune in TUNING]
+
+    # one thread for each ngspice run
+    os.environ["OMP_NUM_THREADS"] = "1"
+
+    try:
+        q, load, rows = extract(folder / "blocks", header, netlist, points)
+        write_table(table, corner, q, load, rows)
+        names = [f"model_code{code}_v{tenths(vtune)}_mhz" for code, vtune in points]
+        model = read_figures(run_icarus(folder, "model_tb", ["rtl/raglo_model.sv", "benches/model_tb.sv"], table),
+                             names)
+    except ExtractionFailed as error:
+        print(f"tuning_curves: {error}", file=sys.stderr)
+        return 1
+
+    for code, vtune in points:
+        print(f"f_code{code}_v{tenths(vtune)}_mhz = {model[f'model_code{code}_v{tenths(vtune)}_mhz']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
