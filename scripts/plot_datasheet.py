@@ -43,7 +43,7 @@ class PlotError(Exception):
 # -----------------------------------------------------------------------------
 
 def curves_log(folder):
-    return Path(folder) / "spec" / "curves" / "typical" / "run.log"
+    return Path(folder) / "spec" / "curves" / "typical" / "command.log"
 
 
 def read_curves(path):
@@ -140,7 +140,8 @@ def figure_with_note(note, columns=1):
     return pyplot, figure, axes
 
 
-# A 256-colour palette keeps each file well under 100 kB.
+# Quantised to 256 colours, because the anti-aliased curves pass 100 kB
+# in full colour.
 def save(pyplot, figure, target):
     from io import BytesIO
     from PIL import Image, PngImagePlugin

@@ -47,7 +47,7 @@ def test_curves_code_and_tuning_not_swapped():
 
 def test_curves_missing_file(tmp_path):
     with pytest.raises(PlotError, match="make curves"):
-        read_curves(tmp_path / "run.log")
+        read_curves(tmp_path / "command.log")
 
 
 def test_curves_missing_point(tmp_path):
