@@ -112,7 +112,7 @@ headroom: netlists
 # -----------------------------------------------------------------------------
 
 # Model tuning curves of every code at typical, from block runs at that
-# corner, about 15 CPU-minutes. The folder is emptied first, so that a failed
+# corner, about 9 CPU-minutes. The folder is emptied first, so that a failed
 # run leaves no figures behind.
 curves: netlists layout
 	rm -rf build/curves
