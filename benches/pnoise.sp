@@ -174,13 +174,15 @@ let vn_rmn = onoise_n.xdut.xvco.xtank.xrmn.nr1
 set mid_n_noise = $curplot
 
 * All that moves vret except the two returns, which count at the midpoints:
-* RR, the mirror MR and, through MR's gate, the bias line it copies.
+* the filter RF1 and RF2, RR, the mirror MR and, through MR's gate, the bias
+* line it copies.
 noise v(xdut.xvco.xtank.vret) vtsrc lin 1 1e6 1e6 1
+let sv_filter = onoise_n.xdut.xvco.xtank.xrf1.nr1^2 + onoise_n.xdut.xvco.xtank.xrf2.nr1^2
 let sv_rr = onoise_n.xdut.xvco.xtank.xrr.nr1^2
 let sv_mirror = onoise_n.xdut.xvco.xtank.xmr.nsg13_lv_pmos^2
 let sv_returns = onoise_n.xdut.xvco.xtank.xrmp.nr1^2 + onoise_n.xdut.xvco.xtank.xrmn.nr1^2
 let sv_vret = onoise_spectrum^2 - sv_returns
-let sv_reference = sv_vret - sv_rr - sv_mirror
+let sv_reference = sv_vret - sv_filter - sv_rr - sv_mirror
 set vret_noise = $curplot
 
 * band array resistors, through the weighted sum
@@ -224,6 +226,7 @@ let sv_vret = {$vret_noise}.sv_vret
 let vn_rmp_nv = vn_rmp*1e9
 let vn_rmn_nv = vn_rmn*1e9
 let vn_vret_nv = sqrt(sv_vret)*1e9
+let vn_vret_filter_nv = sqrt({$vret_noise}.sv_filter)*1e9
 let vn_vret_rr_nv = sqrt({$vret_noise}.sv_rr)*1e9
 let vn_vret_mirror_nv = sqrt({$vret_noise}.sv_mirror)*1e9
 let vn_vret_reference_nv = sqrt({$vret_noise}.sv_reference)*1e9
@@ -236,6 +239,7 @@ let divide = 20*log10(2)
 let lin_leeson = s_i*zmag^2/amp^2
 let lin_midpoint = (kvco/2)^2*(vn_rmp^2 + vn_rmn^2)/(2*offset^2)
 let lin_vret = kvco^2*sv_vret/(2*offset^2)
+let lin_vret_filter = kvco^2*{$vret_noise}.sv_filter/(2*offset^2)
 let lin_vret_rr = kvco^2*{$vret_noise}.sv_rr/(2*offset^2)
 let lin_vret_mirror = kvco^2*{$vret_noise}.sv_mirror/(2*offset^2)
 let lin_vret_reference = kvco^2*{$vret_noise}.sv_reference/(2*offset^2)
@@ -244,6 +248,7 @@ let lin_band = {$band_noise}.sf_band/(2*offset^2)
 let l1m_leeson_dbc = 10*log10(lin_leeson) - divide
 let l1m_fm_midpoint_dbc = 10*log10(lin_midpoint) - divide
 let l1m_fm_vret_dbc = 10*log10(lin_vret) - divide
+let l1m_fm_vret_filter_dbc = 10*log10(lin_vret_filter) - divide
 let l1m_fm_vret_rr_dbc = 10*log10(lin_vret_rr) - divide
 let l1m_fm_vret_mirror_dbc = 10*log10(lin_vret_mirror) - divide
 let l1m_fm_vret_reference_dbc = 10*log10(lin_vret_reference) - divide
@@ -253,9 +258,9 @@ let l1m_total = 10*log10(lin_leeson + lin_midpoint + lin_vret + lin_band) - divi
 * figures
 print f_vco_mhz kvco_mhz_v fm_midpoint_mhz_v fm_vret_mhz_v
 print amp in_pa vn_rmp_nv vn_rmn_nv vn_vret_nv
-print vn_vret_rr_nv vn_vret_mirror_nv vn_vret_reference_nv
+print vn_vret_filter_nv vn_vret_rr_nv vn_vret_mirror_nv vn_vret_reference_nv
 print l1m_leeson_dbc l1m_fm_midpoint_dbc l1m_fm_vret_dbc l1m_fm_band_dbc
-print l1m_fm_vret_rr_dbc l1m_fm_vret_mirror_dbc l1m_fm_vret_reference_dbc
+print l1m_fm_vret_filter_dbc l1m_fm_vret_rr_dbc l1m_fm_vret_mirror_dbc l1m_fm_vret_reference_dbc
 
 * The total stands only while the VCO runs in both runs and the gate
 * returns make noise. The kit's rppd is an OSDI device, and one that fell

@@ -50,17 +50,32 @@ T {gate return level} 2100 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -700 0 0 {name=MR l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -730 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 2080 -700 0 0 {name=l32 lab=ib}
-C {lab_pin.sym} 2120 -670 0 1 {name=l33 lab=vret}
+C {lab_pin.sym} 2120 -670 0 1 {name=l33 lab=vlevel}
 C {lab_pin.sym} 2120 -700 0 1 {name=l34 lab=vdd}
 T {copy of the core's bias diode, 100 uA that does not follow vdd} 2160 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 -540 0 0 {name=RR w=1e-6 l=7.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 -570 0 0 {name=l35 lab=vret}
+C {lab_pin.sym} 2100 -570 0 0 {name=l35 lab=vlevel}
 C {lab_pin.sym} 2100 -510 0 0 {name=l36 lab=vss}
 T {about 0.2 V, which lifts the varactor step to put 0.6 V mid curve} 2140 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 -540 0 0 {name=CR model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -570 0 0 {name=l37 lab=vret}
+C {lab_pin.sym} 2400 -570 0 0 {name=l37 lab=vlevel}
 C {lab_pin.sym} 2400 -510 0 0 {name=l38 lab=vss}
 T {1.35 pF, shunts the 2f ripple of the midpoints} 2440 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2700 -700 0 0 {name=RF1 w=0.5e-6 l=384.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2700 -730 0 0 {name=l39 lab=vlevel}
+C {lab_pin.sym} 2700 -670 0 0 {name=l40 lab=level_mid}
+T {400 kOhm in two halves; with CF1 and CF2 a 4 us time constant, which keeps the mirror's and the bias line's noise off the varactor gates} 2740 -710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2700 -540 0 0 {name=RF2 w=0.5e-6 l=384.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2700 -570 0 0 {name=l41 lab=level_mid}
+C {lab_pin.sym} 2700 -510 0 0 {name=l42 lab=vret}
+C {sg13g2_pr/cap_cmim.sym} 3000 -540 0 0 {name=CF1 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 -570 0 0 {name=l43 lab=vret}
+C {lab_pin.sym} 3000 -510 0 0 {name=l44 lab=vss}
+T {10 pF to ground in two plates; no MOS capacitor, which would tie vret to vdd or sit in depletion at 0.2 V} 3040 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3300 -540 0 0 {name=CF2 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3300 -570 0 0 {name=l45 lab=vret}
+C {lab_pin.sym} 3300 -510 0 0 {name=l46 lab=vss}
+T {matches CF1} 3340 -550 0 0 0.2 0.2 {}
 T {switch bias at half supply} 1400 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1400 -380 0 0 {name=RHU w=0.5e-6 l=19.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -410 0 0 {name=l21 lab=vdd}
