@@ -12,7 +12,7 @@ CONFIG    := signoff/raglo.toml
 CORNER    ?= typical
 comma     := ,
 
-.PHONY: all netlists layout layout-png test signoff check lo logic quad300 crossings headroom clean
+.PHONY: all netlists layout layout-png test signoff check lo logic flow quad300 crossings headroom clean
 
 all: netlists
 
@@ -72,6 +72,11 @@ lo: bench-lo
 # Band-select logic testbench and reset test in Icarus, in a temporary folder.
 logic:
 	python3 scripts/logic_bench.py
+
+# Band-select logic through the stock OpenROAD flow in build/flow, with its
+# slack at the slow and fast corners and its routing violations.
+flow:
+	python3 scripts/flow_bench.py
 
 # A recorded run: $(1) is the file under doc/results/, $(2) its first line,
 # $(3) the command. Failures are kept too, and the status is the command's.
