@@ -6,8 +6,11 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 : "${FLOW_HOME:?FLOW_HOME must point at the ORFS flow folder}"
-: "${PDK_ROOT:?PDK_ROOT must point at the kits}"
-export PDK=ihp-sg13g2
+for tool in make openroad yosys; do
+  command -v $tool >/dev/null || { echo "flow.sh: missing tool $tool" >&2; exit 1; }
+done
+
+test -f rtl/raglo_trim.sv || { echo "flow.sh: missing rtl/raglo_trim.sv" >&2; exit 1; }
 
 root=$PWD
 work=$root/build/flow
