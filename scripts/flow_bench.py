@@ -155,7 +155,7 @@ def collect(work):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Run the flow and print its slack and routing figures.")
     parser.add_argument("--work", type=Path, default=WORK,
                         help="flow folder to read (default build/flow)")
     parser.add_argument("--no-run", action="store_true",
