@@ -174,8 +174,9 @@ let vn_rmn = onoise_n.xdut.xvco.xtank.xrmn.nr1
 set mid_n_noise = $curplot
 
 * All that moves vret except the two returns, which count at the midpoints:
-* the filter RF1 and RF2, RR, the mirror MR and, through MR's gate, the bias
-* line it copies.
+* the filter RF1 and RF2, RR, the mirror MR, and the rest (reference), which
+* holds the bias line through MR's gate and what reaches vret from the
+* midpoints.
 noise v(xdut.xvco.xtank.vret) vtsrc lin 1 1e6 1e6 1
 let sv_filter = onoise_n.xdut.xvco.xtank.xrf1.nr1^2 + onoise_n.xdut.xvco.xtank.xrf2.nr1^2
 let sv_rr = onoise_n.xdut.xvco.xtank.xrr.nr1^2

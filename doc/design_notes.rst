@@ -391,14 +391,12 @@ supply ends. The pushing bench gives -110.3 MHz/V at typical, code 8 and
 0.6 V between 1.14 and 1.26 V (signoff run), against -126.9 MHz/V for the
 first cut on the same bench.
 
-The wider varactor raised KVCO to about 615 MHz/V at the VCO, above the
+The wider varactor raised KVCO to about 615 MHz/V at the VCO as a mean
+over 0.2 to 1.0 V, and 662 to 1093 MHz/V at 0.6 V (pnoise bench), above the
 plan's 275 MHz/V. With about 23 MHz of supply drift at the held code, the
 half-span budgets need at least about 420 MHz/V, so the plan's figure can't
-be met with this core. A hand estimate puts the FM noise of vret and of the
-midpoint returns, through that KVCO, near -111.5 dBc/Hz at 1 MHz at the
-divided output, just outside the stretch row's -112. The pnoise bench does
-not yet add these terms (design review C7), so its figure reads better than
-this estimate.
+be met with this core. Section 19 gives what that KVCO costs in phase
+noise.
 
 At 27 C and 1.2 V some code within 1 to 14 reaches 2442 MHz at 0.6 V at
 every process with either passive corner (scratch configurations of signoff
@@ -503,3 +501,102 @@ resonance leaves out.
 The trim bench characterises all 16 codes at 0.6 V in about 2.5
 CPU-minutes a corner, and the model bench the nine points in about 3
 beside its nine whole-circuit runs.
+
+19 Phase-noise estimate
+=======================
+
+The pnoise bench adds the FM noise of the tank's bias network to the
+Leeson term of the core at 1 MHz offset at the divided output. It is an
+estimate on the schematic from .noise at the macro's operating point, with
+the divider extracted, and not a periodic noise analysis. KVCO, frequency
+and amplitude come from two 14 ns runs of the macro at band code 8 and
+0.55 and 0.65 V. Each gate return counts at its own midpoint with KVCO/2,
+everything that moves vret counts with KVCO, and the band array's resistors
+count at the switch drains through the drains' capacitance slope.
+
+The first estimate with these terms read -98.5 to -103.7 dBc/Hz over the
+corners (signoff sim of the pnoise bench), 8 to 14 dB short of the stretch
+row. At typical vret carried 28.9 nV/rtHz at 1 MHz, of which RR gave 5.5,
+the mirror MR 16.4 and the bias line on MR's gate 23.2, because vret's only
+pole, RR with CR, lay near 63 MHz. The gate return level now passes through
+a low-pass of 400 kOhm of rppd (two halves) and 10 pF of MIM (two plates of
+58 x 58 um) to ground before it reaches RMP and RMN. No DC current flows
+in it, so the tuning curves and every figure of the running circuit stay
+as they were (tank bench at typical, within 0.3 fF). A MOS capacitor was
+not used, since at 0.2 V it sits in depletion unless its body is tied to
+vdd, which would put the supply's noise on the gates.
+
+Table 10 gives the terms with the filter, from the whole signoff run of
+the final design.
+
+=========== ======= ====== ======= ====== ======
+Corner      KVCO    Leeson Gate    vret   Total
+            MHz/V   dBc/Hz returns dBc/Hz dBc/Hz
+=========== ======= ====== ======= ====== ======
+typical     -804    -121.8 -118.0  -121.5 -115.3
+slow_cold   -921    -123.5 -117.1  -124.1 -115.6
+slow_hot    -1095   -119.6 -114.1  -120.6 -112.3
+fast_cold   -662    -122.8 -120.9  -119.3 -116.0
+=========== ======= ====== ======= ====== ======
+
+A first filter of 200 kOhm gave -111.9 dBc/Hz at slow_hot, which is why
+the resistor was doubled. The band array's terms lie near -145 dBc/Hz. The
+gate returns now set the figure, and slow_hot keeps 0.3 dB of margin;
+halving them to about 2 kOhm with a larger series MIM would gain about
+1.7 dB. The filter's time constant of 4 us sets how long after ibias the
+frequency is final (datasheet, operating conditions); start-up itself does
+not wait for it. The bench's 10 kOhm tuning source, which stands in for the
+loop filter, would add about -109 dBc/Hz at typical and is not counted,
+because it is not part of the macro.
+
+20 Band-select logic and its flow
+=================================
+
+raglo_trim counts fb_div in its own domain and hands the count to ref_clk
+through a window request and an acknowledge, each through two flops. The
+first version held trim_done after trim fell, and the logic bench's second
+search found trim_done from the old search still high for three cycles
+after trim rose again. The results now clear once the synchronised trim is
+low, so the tester reads trim_code before it drops trim.
+
+A count of fb_div against a window of ref_clk is only phase-independent
+when the window holds a whole number of fb_div periods. The logic bench
+gives the parts that need an exact count a ref_clk a few ppm off 16 MHz
+for that reason, and checks every other case against both possible counts.
+A missing synchroniser stage changes no count in a zero-delay simulation,
+so the planted logic fault is a stale count taken without waiting for the
+acknowledge, which the cases with fb_div held low and stopping catch.
+
+The stock OpenROAD flow routes the logic in about 7.5 minutes on one
+thread with 601 cells (58 flip-flops) in a core of 140.6 x 136.1 um, with
+ref_clk at 62.5 ns and fb_div at 10 ns (100 MHz, over the 86 MHz that the
+VCO's top reaches). The two clocks are asynchronous, so no path between
+them is timed. The count is held for two ref_clk cycles before it is read,
+and the count-to-code path is about 4 ns at the slow corner in a session
+without the clock groups.
+
+21 CPU time with the model and the logic
+========================================
+
+The whole run of signoff/raglo.toml with the model, trim, logic and flow
+benches and three faults took 149.8 CPU-minutes (user time) and 26.1
+minutes of wall time on 8 cores, while make curves used one more core at
+the start. Table 11 gives each bench's wall time summed over its runs, from
+the run folders' file times, so a bench whose runs waited for a core reads
+high. The model bench runs three circuit runs at once, so its CPU time is
+about three times its wall time. The faults took 4.9 minutes of wall time.
+
+=================== ==== ============
+Bench               Runs Wall minutes
+=================== ==== ============
+quad                30   40.9
+range               4    38.1
+startup             4    22.0
+trim                4    12.4
+pnoise              4    8.7
+flow                1    7.2
+divider_op          4    6.4
+lo                  4    5.1
+model               1    4.3
+pushing, buffer_op  5    3.5
+=================== ==== ============

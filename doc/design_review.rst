@@ -73,13 +73,13 @@ where it stands.
      - medium
      - CPU table with every bench.
      - CPU-minutes of each bench and the wall time of a whole run, in the design notes.
-     - Recorded: 51.5 CPU-minutes for the first cut, 119.5 for the second with the divider extracted (design notes, sections 10 and 17).
+     - Recorded: 51.5 CPU-minutes for the first cut, 119.5 for the second with the divider extracted, and 149.8 with the model, trim, logic and flow benches and three faults, 26.1 minutes on 8 cores (design notes, sections 10, 17 and 21).
    * - R9
      - With fb_div absent the trim keeps code 0 and raises trim_done.
      - low
      - Watchdog and count checks set trim_fail beside trim_done.
      - Logic bench cases.
-     - Open: raglo_trim is not built.
+     - Met: the logic bench (logic.failures = 0, signoff run) ends with trim_fail and no stale count when fb_div is held low or stops after two windows, and at model offsets of +8% and -8%; reset inside a window and trim dropped mid-search abort the search. Planted fault trim_stale_count is caught by logic_bench.
    * - S1
      - The fused code loses the band edge over temperature, and a range bench that searches again at each corner hides it.
      - high
@@ -97,7 +97,7 @@ where it stands.
      - medium
      - Upper half-span of at least 60 MHz before drift; trim_fail beyond 3 counts; a tie goes to the higher frequency.
      - range bench for the half-span; logic bench for trim_fail.
-     - Upper half-span 108 to 120 MHz where measured. The count rule waits for raglo_trim.
+     - Upper half-span 108 to 120 MHz where measured. raglo_trim sets trim_fail beyond 3 counts, and ties go to the lower frequency (T1); the logic bench passes at kept counts of 607 and 613 and fails them at 606 and 614 (signoff run).
 
 
 2 Review of the first circuit
@@ -151,13 +151,13 @@ second, and where it stands.
      - low
      - trim_fail beyond 3 counts, ties toward the lower frequency (the higher code).
      - Logic bench cases at 3 and 4 counts and a tie.
-     - The range bench breaks ties toward the higher code (tests of select_code). The count rule waits for raglo_trim.
+     - Met: the logic bench's cases at 3 and 4 counts from 610 and its tie cases in both measuring orders (signoff run); the range bench breaks ties the same way (tests of select_code).
    * - C7
      - The phase-noise estimate leaves out the noise of the varactors' rppd gate returns, about -121 dBc/Hz at 1 MHz by hand.
      - medium
      - The estimate adds the FM term of every resistor in the tank's bias network.
      - pnoise bench.
-     - Open: the pnoise bench still gives the Leeson term alone. It belongs with the model's work.
+     - Done: the pnoise bench adds each term and prints it. It first read -98.5 to -103.7 dBc/Hz, the noise of the vret mirror and its bias line being the largest term, so vret now reaches the returns through a 400 kOhm, 10 pF low-pass (design notes, section 19). The estimate, on the schematic with the divider extracted, is in the datasheet.
 
 3 Review of the revised plan
 ============================
@@ -179,7 +179,7 @@ The table gives each finding against the revised plan and where it stands.
      - high
      - Half-spans budgeted as need plus 14 MHz of trim error plus drift; ties go to the lower frequency.
      - range bench at every corner and at the crossings; tests of select_code; logic bench tie case.
-     - Met: select_code breaks a tie toward the higher code (tests in both orders), and the range rows hold at every corner and crossing with the code held from 27 C and 1.2 V. The logic bench waits for raglo_trim.
+     - Met: raglo_trim and select_code break a tie toward the higher code (logic bench tie cases and tests, both orders), and the range rows hold at every corner and crossing with the code held from 27 C and 1.2 V.
    * - T2
      - A 500 mVpp divider output does not switch the first cut's buffer pair fully at slow_hot.
      - high

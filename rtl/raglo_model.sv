@@ -9,7 +9,9 @@ module raglo_model #(
   parameter real   L_TANK     = 1.4e-9,     // differential, H
   parameter real   Q_TANK     = 10.0,       // at the oscillation frequency
 
-  // capacitance per side to ground, F
+  // Capacitance per side to ground, F. These defaults are a sample part,
+  // about 3% above typical in frequency, on which the logic testbench builds
+  // its cases; the model and trim benches give a table from block runs.
   parameter real   C_CORE     = 707e-15,    // core at balance, with the inductor's own
   parameter real   C_LOAD     = 90e-15,     // divider clock input and wiring
   parameter real   C_TANK_0V2 = 271e-15,    // tank at code 0 against vtune

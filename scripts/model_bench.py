@@ -7,14 +7,12 @@
 # circuit runs the lo testbench at each point. Three circuit runs go at once,
 # each on one thread, beside the block runs.
 
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from lo_figures import NotDividing
-from model_caps import ExtractionFailed, extract, read_figures, run_icarus, write_table
+from model_caps import ExtractionFailed, bench_setting, extract, read_figures, run_icarus, write_table
 from range_search import ROOT, SimulationFailed, deck, simulate
 from waveform import WaveformError
 
@@ -32,10 +30,7 @@ def worst_error(pairs):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    folder, header, netlist, corner = bench_setting()
     lines = (ROOT / "benches" / "lo.sp").read_text().split("\n")[1:]
     body = re.sub(r"(?m)^\.end\s*$", "", "\n".join(lines))
     table = folder / "model_table.txt"

@@ -28,6 +28,13 @@ class ExtractionFailed(Exception):
     pass
 
 
+def bench_setting():
+    """Run folder, header text, cell netlist and corner name that signoff
+    gives a command bench."""
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+            os.environ["SIGNOFF_NETLIST"], os.environ.get("SIGNOFF_CORNER", "unnamed"))
+
+
 # -----------------------------------------------------------------------------
 # Arithmetic
 # -----------------------------------------------------------------------------

@@ -3,21 +3,16 @@
 # trim_bench.py  Band search on the model of the bench's corner
 # =============================================================================
 
-import os
 import sys
-from pathlib import Path
 
-from model_caps import ExtractionFailed, extract, read_figures, run_icarus, write_table
+from model_caps import ExtractionFailed, bench_setting, extract, read_figures, run_icarus, write_table
 
 CODES  = range(16)
 TUNING = 0.6
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    folder, header, netlist, corner = bench_setting()
     table = folder / "model_table.txt"
 
     try:

@@ -5,9 +5,8 @@
 
 import os
 import sys
-from pathlib import Path
 
-from model_caps import ExtractionFailed, extract, read_figures, run_icarus, write_table
+from model_caps import ExtractionFailed, bench_setting, extract, read_figures, run_icarus, write_table
 
 CODES  = range(16)
 TUNING = (0.2, 0.4, 0.6, 0.8, 1.0)
@@ -18,10 +17,7 @@ def tenths(vtune):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    folder, header, netlist, corner = bench_setting()
     table = folder / "model_table.txt"
     points = [(code, vtune) for code in CODES for vtune in TUNING]
 

@@ -1,0 +1,306 @@
+==============================
+RAGLO datasheet
+==============================
+
+RAGLO is a trimmed quadrature LO macro for a 2.4 GHz ISM direct-conversion
+radio on IHP SG13G2. An LC VCO runs at twice the carrier, 4824 to 4968 MHz,
+and a divide-by-two of two source-coupled latches gives I and Q at 2412 to
+2484 MHz into the mixers. A 4-bit switched-MIM array selects the band, and
+the logic block raglo_trim finds the code at production test, which is then
+fused. The macro runs from one supply of 1.08 to 1.32 V over -20 to 85 C.
+
+1 Function
+==========
+
+The VCO's tank holds inversion-mode sg13_lv pMOS varactors in series with
+MIM capacitors. Their source, drain and well are on vtune, and their gates
+return through rppd to a level of about 0.2 V that the bias current sets,
+so the tuning curve does not move with the supply. A complementary
+cross-coupled core with a pMOS tail source drives the tank, whose lumped
+inductor (1.4 nH, Q of 10 at 4.9 GHz) lies outside the drawn core. The
+tail's gate is filtered by two RC sections and stays charged while en is
+low, so enable only closes a switch at the tail's drain. The divider's
+clock inputs are AC-coupled from the tank. CML buffers drive the I and Q
+outputs, and a small buffer on I feeds the chip's PLL feedback divider
+while a copy of it loads Q.
+
+::
+
+   ibias, en --> bias ----------------------------------------------+
+                  |                                                 |
+   vtune -------> tank <-- band[3:0]                                |
+                  |                                                 |
+   inductor ===== vco_core --vco_p/n--> divider --I--+--> lo_buffer --> lo_i_p/n
+                                                     +--> fb_buffer --> fb_p/n
+                                                     |
+                                                     +-Q-+--> lo_buffer --> lo_q_p/n
+                                                         +--> fb_buffer (dummy load)
+
+   ref_clk, fb_div, trim, band_fuse[3:0], rst_n --> raglo_trim --> band[3:0],
+                                    trim_done, trim_fail, trim_code[3:0]
+
+2 Pins
+======
+
+The analog macro raglo and the logic block raglo_trim have the pins below.
+raglo_trim sits beside the macro and drives its band code.
+
+=============================== ========== ========= ==============================================
+Pin                             Block      Direction Description
+=============================== ========== ========= ==============================================
+vdd, vss                        raglo      supply    1.08 to 1.32 V
+vtune                           raglo      in        tuning voltage, 0.2 to 1.0 V, from the loop filter
+band[3:0]                       raglo      in        band code, binary; code 15 is the lowest frequency
+en                              raglo      in        enable, CMOS level, active high
+ibias                           raglo      in        bias current, 100 uA sunk into the macro
+lo_i_p, lo_i_n, lo_q_p, lo_q_n  raglo      out       differential I and Q; Q lags I by 90 degrees
+fb_p, fb_n                      raglo      out       CML tap of I for the chip's PLL feedback divider
+ref_clk                         raglo_trim in        16 MHz reference
+rst_n                           raglo_trim in        asynchronous reset, active low
+trim                            raglo_trim in        test mode; high runs the search
+fb_div                          raglo_trim in        feedback divider output, f_out / 32, asynchronous
+band_fuse[3:0]                  raglo_trim in        fused code, used while trim is low
+band[3:0]                       raglo_trim out       to the macro
+trim_done                       raglo_trim out       search finished
+trim_fail                       raglo_trim out       with trim_done, the search failed
+trim_code[3:0]                  raglo_trim out       the code to fuse
+=============================== ========== ========= ==============================================
+
+3 Operating conditions
+======================
+
+The macro is specified under the conditions below. ibias must flow for
+2 us before en rises, so that the tail's filter is charged. The gate
+return level settles through a 4 us low-pass, so the frequency is final
+20 us after ibias is applied, and a trim or a frequency measurement must
+not start earlier. Start-up itself does not wait for it.
+
+=========================== ===================================================
+Condition                   Value
+=========================== ===================================================
+Supply                      1.08 to 1.32 V
+Temperature                 -20 to 85 C
+ibias                       100 uA, applied 2 us before en and 20 us before a trim
+vtune                       0.2 to 1.0 V, from a source of 10 kOhm or less
+Output load                 300 fF per side on each of I and Q
+fb_p, fb_n load             the feedback divider's input, about 20 fF per side
+ref_clk                     16 MHz
+=========================== ===================================================
+
+4 Electrical characteristics
+============================
+
+Each figure below names the run that made it and whether it comes from
+the schematic, the extracted divider or the model. "Signoff run" is the
+whole run of signoff/raglo.toml on this design, which ends SIGNOFF PASS. In
+every transistor figure the divider is its extracted layout (capacitance
+only) and the other blocks are schematics with estimated wire loads. The
+band code at 0.2 and 1.0 V is the one the trim rule finds at 27 C and
+1.2 V on the corner's process, held at the corner's temperature and
+supply.
+
+The corners are those of the specification's limits. Slow corners use the
+kit's worst-case passives and fast_cold its best-case ones.
+
+=========== ======= ====== =====
+Corner      Process Supply Temp.
+=========== ======= ====== =====
+typical     tt      1.20 V 27 C
+slow_cold   ss      1.08 V -20 C
+slow_hot    ss      1.08 V 85 C
+fast_cold   ff      1.32 V -20 C
+=========== ======= ====== =====
+
+The figures at each corner are in the table below.
+
+=================================== ============== ======= ========= ======== ========= =========== ===================
+Parameter                           Limit          typical slow_cold slow_hot fast_cold Unit        Source
+=================================== ============== ======= ========= ======== ========= =========== ===================
+Trimmed code (27 C, 1.2 V)                         8       10        10       4                     signoff run, range
+Output at 0.2 V, trimmed code       2484 at least  2563.0  2593.5    2604.3   2540.4    MHz         signoff run, range
+Output at 1.0 V, trimmed code       2412 at most   2321.5  2335.4    2346.6   2307.9    MHz         signoff run, range
+Output swing I, trimmed code        600 at least   1184    1051      923      1251      mVpp        signoff run, range
+Output swing Q, trimmed code        600 at least   1183    1050      921      1249      mVpp        signoff run, range
+Output, code 8, 0.6 V               2412 to 2484   2436.2                                MHz         signoff run, lo
+Q lag behind I, code 8, 0.6 V       88 to 92       90.25   90.26     90.23    90.20     deg         signoff run, lo
+Start-up t90, I                     200 at most    17.4    22.4      25.4     14.0      ns          signoff run, startup
+Start-up t90, Q                     200 at most    17.5    22.1      25.1     14.1      ns          signoff run, startup
+Supply current, running             20 at most     14.42                                mA          signoff run, lo
+Idle current, en low                               279     245       249      314       uA          signoff sim, idle
+Supply pushing, code 8, 0.6 V                      -113.7                               MHz/V       signoff run, pushing
+KVCO at the VCO, code 8, 0.6 V                     804     921       1095     662       MHz/V       signoff run, pnoise
+Phase noise at 1 MHz, estimate      -112 (stretch) -115.3  -115.6    -112.3   -116.0    dBc/Hz      signoff run, pnoise
+Trim error, tuning 0.6 V            -20 to 20      -3.6    -0.4      -7.7     -9.6      MHz         model, signoff run, trim
+Trimmed code, model                                8       12        12       3                     model, signoff run, trim
+Model against transistors, worst    1 at most      0.21                                 %           signoff run, model
+=================================== ============== ======= ========= ======== ========= =========== ===================
+
+Over 30 fixed-seed mismatch samples at typical, the quadrature phase error
+lies within -0.59 and +1.35 degrees (mean and 3 sigma, against 2) and the
+amplitude imbalance within -0.11 and +0.11 dB (against 0.3), in the signoff
+run's quad bench. The drawn divider alone, clocked at 4968 MHz from a
+source no stronger than the VCO, extracted, gives a smaller output swing of
+1176 mVpp at typical, 856 at slow_cold, 757 at slow_hot and 1392 at
+fast_cold (signoff run of signoff/divider.toml, against 600 at least).
+
+The trim bench searches on the model at the corner's own temperature and
+supply, while the range bench searches on transistors at 27 C and 1.2 V on
+the corner's process and then holds the code, as a fused part does. The two
+codes differ for that reason at the slow and fast corners.
+
+The I/Q phase and amplitude errors are taken without any trim. The
+quadrature figures are the mean and 3 sigma over 30 fixed-seed mismatch
+samples of the VCO, the extracted divider and the buffers at typical, and
+include the nominal circuit's Q lag of about 0.25 degree beyond 90.
+
+The phase-noise figure is an estimate, not a periodic noise analysis. It
+adds the Leeson term of the core at its balance point, from .noise and the
+stated tank Q of 10, to the FM noise of every resistor in the tank's bias
+network, each from .noise at the macro's operating point times the
+frequency sensitivity of its node from two runs of the macro. It is a
+stretch figure and gates nothing.
+
+The idle current is the macro's vdd pin with en low, taken from a
+transient. It is the bias block, the VCO's tail filter and the gate return
+level, which stay on so that enable needs no settling.
+
+5 Band-select trim
+==================
+
+5.1 Procedure
+-------------
+
+raglo_trim counts fb_div, which the chip's feedback divider gives at f_out
+/ 32 with the loop open, over windows of 128 ref_clk cycles. A count of 610
+is 2440 to 2444 MHz, and one count is 4 MHz. Each code waits 8 cycles
+before its window. A successive approximation over the four bits is
+followed by one more window on the neighbouring code, and the code whose
+count is nearer 610 is kept. Two codes equally near 610 resolve toward the
+higher code, the lower frequency. trim_fail rises with trim_done when a
+window sees no fb_div edge, or when the kept count is more than 3 from 610.
+A normal search takes 698 ref_clk cycles (43.6 us) from trim rising to
+trim_done. With fb_div absent, trim_done and trim_fail rise after 203
+cycles (12.7 us). With trim low, band follows band_fuse.
+
+The tester steps are in the table below.
+
+==== ============================================================================
+Step Action
+==== ============================================================================
+1    Apply the supply and ibias, and release rst_n. Wait 20 us.
+2    Raise en. Hold vtune at 0.6 V and run ref_clk at 16 MHz, with the feedback
+     divider dividing fb_p, fb_n by 32 onto fb_div.
+3    Raise trim.
+4    Wait for trim_done, at most 60 us. A part without trim_done by then fails.
+5    Read trim_code and trim_fail while trim is still high; both clear when trim
+     falls. A part with trim_fail set is rejected.
+6    Fuse trim_code into band_fuse.
+7    Drop trim. band now follows band_fuse. Keep trim low for at least 3 ref_clk
+     cycles before any new search.
+==== ============================================================================
+
+5.2 Sequencer
+-------------
+
+The search sequencer has the states below. Reset or trim falling returns
+it to IDLE from any state.
+
+=========== ====================================================================
+State       Action
+=========== ====================================================================
+IDLE        band follows band_fuse; the search starts when the synchronised trim is high
+SETTLING    8 cycles with the code under test on band, then waits for a low acknowledge
+COUNTING    window of 128 cycles; the count runs in the fb_div domain
+RETURNING   takes the count once the acknowledge has risen and fallen; watchdog 64 cycles
+FINISHED    trim_done, trim_fail and trim_code held until trim falls
+=========== ====================================================================
+
+5.3 Logic implementation
+------------------------
+
+raglo_trim goes through the kit's stock OpenROAD flow (make flow). Its
+figures are in the table below, from the flow bench in the signoff run.
+
+============================== ================ ==========
+Figure                         Value            Limit
+============================== ================ ==========
+Setup slack, slow corner       7.526 ns         0 at least
+Hold slack, slow corner        0.296 ns         0 at least
+Setup slack, fast corner       8.970 ns         0 at least
+Hold slack, fast corner        0.125 ns         0 at least
+Routing violations             0                0
+Cells after routing            601
+Flip-flops                     58
+Core                           140.6 x 136.1 um
+============================== ================ ==========
+
+The slow corner is the kit's 1.08 V, 125 C Liberty and the fast corner its
+1.32 V, -40 C one, each timed alone with a 5% derate. ref_clk is
+constrained at 62.5 ns and fb_div at 10 ns. The two clocks are
+asynchronous and no path between them is timed, because every crossing
+goes through a two-flop synchroniser or is read only after a synchronised
+flag shows that the count has stopped.
+
+6 Stability and start-up
+========================
+
+No block has a feedback amplifier, so no loop needs a stability proof. The
+bias block mirrors ibias with plain current mirrors. The VCO and the
+divider are the self-starting blocks. Their start-up is shown by the
+startup rows at every corner, where t90 counts only once each output's
+period is twice the VCO's and the VCO has reached 90% of its final
+amplitude, starting from seeded noise at the tank's own level.
+
+7 Area
+======
+
+The divider is drawn and signed off alone (signoff/divider.toml, DRC clean
+and LVS matched). The other blocks are schematics, and their area is
+estimated from the device area in their netlists as 1.3 times the MIM area
+plus 5 times the MOS and rppd area. The same rule gives 2170 um2 for the
+divider against the 5014 um2 drawn, so blocks heavy in MOS devices may come
+out up to 2.3 times larger when drawn. The MIM capacitors dominate the tank
+and the core. The table below gives each part.
+
+======================================== ========== ==============================
+Part                                     Area (um2) Source
+======================================== ========== ==============================
+divider                                  5 014      drawn, 51.2 x 97.9 um
+tank with the vret filter                21 900     estimate
+vco_core with its RC filter              8 400      estimate
+two lo_buffer, two fb_buffer, bias       4 300      estimate
+wiring between blocks                    11 900     estimate, 30% of the above
+inductor, 1.4 nH differential            62 500     estimate, 250 x 250 um with ring
+whole macro                              114 000    estimate, 0.11 to 0.17 mm2
+raglo_trim, placed and routed            19 138     flow core, 140.6 x 136.1 um
+======================================== ========== ==============================
+
+8 Deviations from the parts list
+================================
+
+The circuit departs from the specification's parts list where the table
+below gives a reason.
+
+=========================== ======================== ==============================================
+Part                        Parts list               As built, and why
+=========================== ======================== ==============================================
+LO buffer load and tail     about 150 Ohm, 2.2 mA    240 Ohm, 3.0 mA. The listed values give under 600 mVpp at slow_hot into 300 fF.
+Varactor gate returns       rppd to ground           rppd to a 0.2 V level from the bias current, itself behind a 400 kOhm, 10 pF low-pass. The level puts 0.6 V near the middle of the tuning curve, and the low-pass keeps the level's noise off the varactors.
+Varactor well               not stated               on vtune, with source and drain, so the curve does not move with vdd.
+Divider tail                not stated               none; the clock pair sets the current, for headroom at 1.08 V.
+KVCO                        about 275 MHz/V (plan)   about 615 MHz/V mean at the VCO; the half-span budgets need 420 MHz/V or more.
+=========================== ======================== ==============================================
+
+9 Plots
+=======
+
+The plots below are drawn by make plots. The tuning curves come from the
+real-number model on block characterisation at typical (make curves). The
+swing and quadrature by corner come from the signoff run, on transistors
+with the divider extracted. The layout picture comes from make layout-png.
+
+.. image:: plots/tuning_typical.png
+
+.. image:: plots/swing_quadrature.png
+
+.. image:: divider_layout.png
