@@ -498,6 +498,19 @@ differential over the band at typical. The core's capacitance moves from
 consistent with the harmonic shift of about 0.13% that a linear
 resonance leaves out.
 
+make curves records the model's frequency of every code at 0.2 to 1.0 V at
+each corner (doc/results/curves.txt). The codes that cover 2412 to 2484 MHz
+from 0.2 to 1.0 V are 3 to 12 at typical, 7 to 14 at slow_cold, 7 to 15 at
+slow_hot and 0 to 7 at fast_cold. The band step at 0.6 V runs 16.0 to 23.2
+MHz at typical and 12.9 to 17.9 MHz at fast_cold, but reaches 29.4 MHz
+between codes 0 and 1 at slow_cold, where the frequency is highest. That
+is beyond the plan's 1.5 times the nominal 16 MHz. Near the codes that the
+search keeps there, the steps are 19 to 20 MHz, and at the production
+trim's 27 C and 1.2 V the range bench measures 16.1 to 20.8 MHz next to
+the kept code on transistors at every process, so the trim error and the
+3-count trim_fail rule hold. The large steps sit at codes that no part
+needs.
+
 The trim bench characterises all 16 codes at 0.6 V in about 2.5
 CPU-minutes a corner, and the model bench the nine points in about 3
 beside its nine whole-circuit runs.
