@@ -87,7 +87,8 @@ define record
 	  status=$$?; cat doc/results/$(1); exit $$status
 endef
 
-# Quadrature over 300 mismatch samples at typical, about 160 CPU-minutes.
+# Quadrature over 300 mismatch samples at typical, about 320 CPU-minutes
+# (41 minutes on 8 cores with the divider extracted).
 quad300: netlists layout
 	$(call record,quad300.txt,Written by make quad300: signoff sim of the quad bench$(comma) 300 mismatch samples at typical.,\
 	  signoff sim $(CONFIG) quad --corner typical --samples 300)

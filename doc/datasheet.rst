@@ -138,7 +138,9 @@ Model against transistors, worst    1 at most      0.21                         
 Over 30 fixed-seed mismatch samples at typical, the quadrature phase error
 lies within -0.59 and +1.35 degrees (mean and 3 sigma, against 2) and the
 amplitude imbalance within -0.11 and +0.11 dB (against 0.3), in the signoff
-run's quad bench. The drawn divider alone, clocked at 4968 MHz from a
+run's quad bench. Over 300 samples (make quad300) the phase sigma is 0.332
+degree and the amplitude sigma 0.031 dB, with 3 sigma bounds of -0.74 to
++1.25 degrees and -0.10 to +0.09 dB. The drawn divider alone, clocked at 4968 MHz from a
 source no stronger than the VCO, extracted, gives a smaller output swing of
 1176 mVpp at typical, 856 at slow_cold, 757 at slow_hot and 1392 at
 fast_cold (signoff run of signoff/divider.toml, against 600 at least).

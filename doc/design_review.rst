@@ -67,7 +67,7 @@ where it stands.
      - medium
      - Sigma budget of 0.40 degree, L of 0.3 um or more where matching matters.
      - quad bench, 30 samples; make quad300 for 300 samples.
-     - Met in the second cut (see C4). The first cut gave 2.53 degrees; its 300-sample record (make quad300) was not run again on the second.
+     - Met in the second cut (see C4). The first cut gave 2.53 degrees. On the final design, with the divider extracted, make quad300 gives a sigma of 0.332 degree and a 3 sigma bound of -0.74 to +1.25 degrees over 300 samples.
    * - R8
      - The CPU budget left out the range search, the model runs and the faults.
      - medium

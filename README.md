@@ -63,7 +63,8 @@ Over 30 fixed-seed mismatch samples at typical the quadrature error lies
 within -0.59 and +1.35 degrees (mean and 3 sigma, against 2) and the
 amplitude imbalance within -0.11 and +0.11 dB (against 0.3). The nominal
 circuit's Q lags I by 0.2 to 0.26 degree more than 90, which that figure
-includes. The phase-noise figure is an estimate from `.noise` and the
+includes. Over 300 samples (make quad300) the sigma is 0.332 degree, and
+the 3 sigma bounds are -0.74 to +1.25 degrees and -0.10 to +0.09 dB. The phase-noise figure is an estimate from `.noise` and the
 stated tank Q of 10, not a periodic noise analysis. It adds the Leeson term
 of the core to the FM noise of every resistor in the tank's bias network.
 The idle current comes from `signoff sim` of the idle bench at each corner.
@@ -113,7 +114,7 @@ whose results are kept in `doc/results/` are `make crossings` (every
 block's bench at the crossed corners, about 120 CPU-minutes), `make
 headroom` (the divider's Vds - Vdsat on the schematic), `make curves` (the
 model's tuning curves of every code at every corner, about 36 CPU-minutes)
-and `make quad300` (300 mismatch samples, last run on the first cut). The
+and `make quad300` (300 mismatch samples at typical, about 320 CPU-minutes). The
 datasheet plots in `doc/plots/` are drawn by `make plots`, which needs
 matplotlib, from make curves and the last whole sign-off run.
 
