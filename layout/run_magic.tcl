@@ -1,9 +1,14 @@
 # =============================================================================
-# run_magic.tcl  Runs divider.tcl in Magic and exits with its status
+# run_magic.tcl  Runs a cell's layout script and exits with its status
 # =============================================================================
 
-if {[catch {source ../../layout/divider.tcl} problem]} {
-    puts "divider.tcl failed: $problem\n$::errorInfo"
+# The cell is named by CELL in the environment (make layout sets it).
+
+if {[catch {
+    set cell $::env(CELL)
+    source [file join [file dirname [info script]] $cell.tcl]
+} problem]} {
+    puts "layout of [expr {[info exists cell] ? $cell : {an unnamed cell}}] failed: $problem\n$::errorInfo"
     exit 1
 }
 exit 0
