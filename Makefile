@@ -38,7 +38,7 @@ build/home/.xschem:
 # -----------------------------------------------------------------------------
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUTS := divider
+LAYOUTS := divider vco_core
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
@@ -149,7 +149,7 @@ plots:
 test:
 	python3 -m pytest -q tests
 
-CONFIGS := signoff/raglo.toml signoff/divider.toml
+CONFIGS := signoff/raglo.toml signoff/divider.toml signoff/vco_core.toml
 
 signoff: netlists layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
