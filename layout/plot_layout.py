@@ -1,5 +1,5 @@
 # =============================================================================
-# plot_layout.py  PNG of the divider layout for the datasheet
+# plot_layout.py  PNG of a cell layout for the datasheet
 # =============================================================================
 
 # Run by KLayout in batch: klayout -b -r plot_layout.py -rd source=A -rd target=B.
