@@ -611,10 +611,10 @@ dict for {key y} $track_y {
     set low [expr {[dict exists $rail_lowest $net] ? min([dict get $rail_lowest $net], $y) : $y}]
     dict set rail_lowest $net $low
 }
+set rail_bottom [expr {[tcl::mathfunc::min {*}[dict values $rail_lowest]] - 1.0}]
 dict for {net sign} $rails {
     set x [expr {$sign * $rail_offset}]
-    rect metal6 [expr {$x - $rail_width / 2.0}] [expr {[dict get $rail_lowest $net] - 1.0}] \
-        [expr {$x + $rail_width / 2.0}] 0
+    rect metal6 [expr {$x - $rail_width / 2.0}] $rail_bottom [expr {$x + $rail_width / 2.0}] 0
 }
 
 proc net_tracks {net} {
