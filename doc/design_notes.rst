@@ -615,3 +615,85 @@ lo                  4    5.1
 model               1    4.3
 pushing, buffer_op  5    3.5
 =================== ==== ============
+
+22 VCO core layout
+==================
+
+The core is drawn by layout/vco_core.tcl from the kit's Magic device
+generators, in the manner of the divider. Every MOS finger is 5 um wide. The
+nMOS pair lies at the top, then the pMOS pair in its own n-well on top, then
+the tail, the enable switch and the mirror diode in one n-well on vdd, and
+below them the filter's two rppd resistors and two MIM capacitors. Each pair
+is interleaved ABBA in units of two fingers, with a grounded dummy and a body
+tie at each row end. The pMOS devices have 23 fingers, so their row ends in
+one-finger units. Each pair row reads the same from the right with the two
+devices swapped, so p and n mirror about the cell's vertical centre line.
+The enable switch sits at the centre of the tail row, under the pMOS pair's
+sources, and shares the top track with them. Gates and drains reach
+horizontal Metal3 tracks through Metal2 stubs, and every p and n track
+climbs to a TopMetal1 rail. make layout builds the cell in build/layout
+beside the divider, and the divider's own output is unchanged. The cell is
+90.3 by 126.2 um (11393 um2), with 328 fF of wiring in all.
+
+Table 12 gives where the ports are. Coordinates are in um, with x = 0 on
+the p/n axis and y = 0 at the top edge, where the tank abuts.
+
+====== ========= ==============================================================
+Port   Layer     Place
+====== ========= ==============================================================
+p      TopMetal1 rail 4 um wide centred at x = -4, from y = 0 to -28.63
+n      TopMetal1 rail 4 um wide centred at x = +4, from y = 0 to -28.63
+vdd    TopMetal1 bar over the MIM top plates, y = -45.51 to -43.51
+vss    Metal3    track between the pairs, y = -12.25
+ib     Metal3    track below the pMOS pair, y = -29.63
+enb    Metal3    track above the filter, y = -40.01
+====== ========= ==============================================================
+
+The failures met while drawing it were these.
+
+1. The top cell was loaded before the device cells were generated, so the
+   last generated MIM cell stayed the edit cell. Magic refused to save it
+   under the top cell's name, printed an error and still wrote a GDS and
+   exited 0. The top cell is now loaded once every device cell exists.
+2. The enable switch's gate track was one stub wide (0.3 um), under the
+   Metal3 area rule (M3.d). Every track is at least 1 um long.
+3. The middle of the tail row and of the pMOS pair lay more than 20 um from
+   an n-well tie (LU.a, 7 errors). Ties now stand between the tail and the
+   switch and at the centre of the pMOS pair.
+4. The first extraction gave p 48.6 fF and n 57.2 fF to ground, because
+   only the n track lay beside the top track below the pMOS pair. p and n
+   now lie between two top tracks, which the two ends of the pMOS row join
+   on Metal4, and the two sides come within 0.3 fF of each other.
+5. Adjacent p and n tracks in three channels gave 22 fF between p and n,
+   which counts twice in the load on each side. A free track now keeps
+   them apart, which cut it to 15.5 fF and the p and n wiring per side
+   from 100 to 87 fF (ground plus twice the mutual capacitance).
+
+The extraction leaves each resistor body on a floating net that carries its
+capacitance to the substrate, as in the divider. This only touches the
+filter nodes.
+
+Table 13 gives the core_op bench on the extracted core and on its
+schematic (signoff sim of signoff/vco_core.toml, extracted and with
+--schematic). The negative conductance does not move, because only
+capacitance is extracted.
+
+=========== ========== ========== ========== ==========
+Corner      gneg ext.  gneg sch.  cside ext. cside sch.
+=========== ========== ========== ========== ==========
+typical     15.22 mS   15.22 mS   744.7 fF   706.9 fF
+slow_cold   9.404 mS   9.403 mS   701.7 fF   654.3 fF
+slow_hot    9.511 mS   9.511 mS   704.1 fF   655.0 fF
+fast_cold   20.75 mS   20.75 mS   778.8 fF   751.0 fF
+=========== ========== ========== ========== ==========
+
+The capacitance per side rises by 28 to 49 fF. In a scratch run at typical
+with the p and n wiring taken out of the extracted netlist, the devices
+alone gave 657 fF, 50 fF under the schematic, because the drawn fingers
+carry smaller junctions than the model's defaults for the same fingers.
+The wiring then adds about 87 fF a side, mostly the Metal1 source and drain
+stripes beside their neighbours and the Metal3 tracks. At slow_cold and
+slow_hot the extracted core exceeds the 700 fF per side that the budget
+allows by 1.7 and 4.1 fF, which the core_capacitance row will read once the
+core's layout is listed in signoff/raglo.toml. The whole run of
+signoff/vco_core.toml took 18.4 s of wall time and 35.2 CPU-seconds.
