@@ -629,7 +629,7 @@ tie at each row end. The pMOS devices have 23 fingers, so their row ends in
 one-finger units. Each pair row reads the same from the right with the two
 devices swapped, so p and n mirror about the cell's vertical centre line.
 The enable switch sits at the centre of the tail row, under the pMOS pair's
-sources, and shares the top track with them. Gates and drains reach
+sources. Gates and drains reach
 horizontal Metal3 tracks through Metal2 stubs, and every p and n track
 climbs to a TopMetal1 rail. make layout builds the cell in build/layout
 beside the divider, and the divider's own output is unchanged. The cell is
@@ -654,13 +654,14 @@ The failures met while drawing it were these.
 1. The top cell was loaded before the device cells were generated, so the
    last generated MIM cell stayed the edit cell. Magic refused to save it
    under the top cell's name, printed an error and still wrote a GDS and
-   exited 0. The top cell is now loaded once every device cell exists.
+   exited 0. The top cell is now loaded once every device cell exists, and
+   the script stops when the saved top cell is missing.
 2. The enable switch's gate track was one stub wide (0.3 um), under the
    Metal3 area rule (M3.d). Every track is at least 1 um long.
 3. The middle of the tail row and of the pMOS pair lay more than 20 um from
    an n-well tie (LU.a, 7 errors). Ties now stand between the tail and the
    switch and at the centre of the pMOS pair.
-4. The first extraction gave p 48.6 fF and n 57.2 fF to ground, because
+4. The first extraction gave p 48.6 fF and n 57.1 fF to ground, because
    only the n track lay beside the top track below the pMOS pair. p and n
    now lie between two top tracks, which the two ends of the pMOS row join
    on Metal4, and the two sides come within 0.3 fF of each other.

@@ -705,5 +705,8 @@ foreach net $ports {
 
 select top cell
 puts "vco_core bounds [box values]"
+# Magic only prints a failed save, so the file is checked
+file delete vco_core.mag
 save vco_core
+if {![file exists vco_core.mag]} { error "Magic did not save vco_core" }
 gds write vco_core_magic.gds
