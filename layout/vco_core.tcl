@@ -95,6 +95,7 @@ set strap_width  2.0
 set bar_height   2.0
 set tab_length   3.5
 set well_margin  0.5
+set drain_keep   1.0
 
 # -----------------------------------------------------------------------------
 # Device cells
@@ -137,6 +138,41 @@ proc mos_cell {kind width length fingers side} {
     }
     dict set cells $name [dict create kind mos bounds [bounds [all_rects $rects]] \
         stripes $stripes gate [bounds $pads] gate_metal1 [bounds $gate_metal1]]
+    return $name
+}
+
+# Copy of a MOS cell whose stripes of one parity (odd or even, counted from
+# the left) keep their contacts and Metal1 only over drain_keep um at the
+# stub's end. Used on the pair drains, because Metal1 there lies beside the
+# gates and sources and loads p and n. The drains then have fewer contacts.
+proc trimmed_cell {base parity} {
+    global cells drain_keep
+    set name ${base}_$parity
+    if {[dict exists $cells $name]} { return $name }
+    set info [dict get $cells $base]
+    set diffusion [expr {[string match core_nmos* $base] ? "ndiff" : "pdiff"}]
+    set up [string match *_up $base]
+    file copy -force $base.mag $name.mag
+    load $name -silent
+    set index 0
+    foreach stripe [dict get $info stripes] {
+        if {$index % 2 == ($parity eq "odd")} {
+            lassign $stripe x bottom top
+            if {$up} {
+                set y1 [expr {$bottom + $drain_keep}]; set y2 $top
+            } else {
+                set y1 $bottom; set y2 [expr {$top - $drain_keep}]
+            }
+            box values [snap [expr {$x - 0.13}]] [snap $y1] [snap [expr {$x + 0.13}]] [snap $y2]
+            erase ${diffusion}c
+            erase metal1
+            box values [snap [expr {$x - 0.08}]] [snap $y1] [snap [expr {$x + 0.08}]] [snap $y2]
+            paint $diffusion
+        }
+        incr index
+    }
+    save $name
+    dict set cells $name $info
     return $name
 }
 
@@ -348,9 +384,20 @@ if {[llength $channels] != [llength $rows] / 4} {
     error "[llength $channels] channels for [expr {[llength $rows] / 4}] rows"
 }
 
+# Drains on p and n are trimmed, with the parity that piece_terminals gives
+# them
 set layout {}
 foreach {row side body pieces} $rows {
     lassign [lay_row $pieces $side] items height
+    set items [lmap item $items {
+        lassign $item piece cell x0 y0
+        if {[dict get $cells $cell kind] eq "mos" && ![string match dummy:* $piece]
+                && [lindex [device [lindex [split $piece :] 0] nets] 0] in [dict keys $rails]} {
+            set count [llength [dict get $cells $cell stripes]]
+            set cell [trimmed_cell $cell [expr {$x0 > 0 && $count % 2 == 0 ? "even" : "odd"}]]
+        }
+        list $piece $cell $x0 $y0
+    }]
     lappend layout [dict create name $row side $side body $body items $items height $height]
 }
 load vco_core -silent
