@@ -52,15 +52,17 @@ set rows {
 
 # Tracks of the channels above, between and below the rows, top to bottom.
 # NET:above serves the row above only, NET:below the row below, a bare NET
-# both, and - leaves a track free. The p and n orders alternate so that their
-# stubs add up alike. A free track keeps p and n apart, because their mutual
-# capacitance counts twice in the load on each side. Below the pMOS pair, p
-# and n lie between two top tracks, so that each has ground beside it.
+# both, and - leaves a track free. Between the pairs, one p and one n track
+# take both the nMOS drains and the pMOS gates. A free track keeps p and n
+# apart from each other, because their mutual capacitance counts twice in
+# the load on each side, and from the vss and top tracks. Below the pMOS
+# pair, p and n lie between two top tracks, so that each has ground beside
+# it. The p and n orders are chosen so that their stubs add up alike.
 
 set channels {
   {n:below - p:below}
-  {n:above vss:above p:above p:below - n:below}
-  {top:above p:above - n:above top:below ib:below tail:below vdd:below}
+  {vss:above - p - n}
+  {top:above - p:above - n:above - top:below ib:below tail:below vdd:below}
   {enb:above ib tail_gate}
 }
 
