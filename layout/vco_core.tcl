@@ -475,8 +475,12 @@ foreach row $layout top $row_tops {
         box values $x0 $y0 $x0 $y0
         getcell $cell child 0 0
         lappend placed_items [list $piece $cell $x0 $y0]
+        # Gates are joined on Metal2. pMOS cells keep a Metal1 bar as well,
+        # because their gate pads at L = 0.2 um or less leave notches under
+        # the Metal1 space (M1.b).
         if {[dict get $cells $cell kind] eq "mos"} {
-            foreach layer {metal2 metal1} key {gate gate_metal1} {
+            set layers [expr {[string match core_nmos* $cell] ? {metal2} : {metal2 metal1}}]
+            foreach layer $layers key {gate gate_metal1} {
                 lassign [dict get $cells $cell $key] x1 y1 x2 y2
                 rect $layer [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]
             }
