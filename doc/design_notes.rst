@@ -629,11 +629,13 @@ tie at each row end. The pMOS devices have 23 fingers, so their row ends in
 one-finger units. Each pair row reads the same from the right with the two
 devices swapped, so p and n mirror about the cell's vertical centre line.
 The enable switch sits at the centre of the tail row, under the pMOS pair's
-sources. Gates and drains reach
-horizontal Metal3 tracks through Metal2 stubs, and every p and n track
-climbs to a TopMetal1 rail. make layout builds the cell in build/layout
-beside the divider, and the divider's own output is unchanged. The cell is
-90.3 by 126.2 um (11393 um2), with 328 fF of wiring in all.
+sources. Gates and drains reach horizontal Metal3 tracks through Metal2
+stubs, and every p and n track climbs to a TopMetal1 rail. Between the pairs
+one p and one n track take both the nMOS drains and the pMOS gates. The pair
+drains keep their contacts and Metal1 only over the 1 um next to their stubs.
+make layout builds the cell in build/layout beside the divider, and the
+divider's own output is unchanged. The cell is 90.3 by 127.2 um (11483 um2),
+with 289 fF of wiring in all.
 
 Table 12 gives where the ports are. Coordinates are in um, with x = 0 on
 the p/n axis and y = 0 at the top edge, where the tank abuts.
@@ -643,10 +645,10 @@ Port   Layer     Place
 ====== ========= ==============================================================
 p      TopMetal1 rail 4 um wide centred at x = -4, from y = 0 to -28.63
 n      TopMetal1 rail 4 um wide centred at x = +4, from y = 0 to -28.63
-vdd    TopMetal1 bar over the MIM top plates, y = -45.51 to -43.51
-vss    Metal3    track between the pairs, y = -12.25
-ib     Metal3    track below the pMOS pair, y = -29.63
-enb    Metal3    track above the filter, y = -40.01
+vdd    TopMetal1 bar over the MIM top plates, y = -46.51 to -44.51
+vss    Metal3    track between the pairs, y = -11.25
+ib     Metal3    track below the pMOS pair, y = -30.63
+enb    Metal3    track above the filter, y = -41.01
 ====== ========= ==============================================================
 
 The failures met while drawing it were these.
@@ -669,12 +671,47 @@ The failures met while drawing it were these.
    which counts twice in the load on each side. A free track now keeps
    them apart, which cut it to 15.5 fF and the p and n wiring per side
    from 100 to 87 fF (ground plus twice the mutual capacitance).
+6. Without their Metal1 gate bar, the pMOS pads at L = 0.2 um left notches
+   of 0.15 um (M1.b, 49 errors). Only the nMOS gates are joined on Metal2
+   alone.
 
 The extraction leaves each resistor body on a floating net that carries its
 capacitance to the substrate, as in the divider. This only touches the
 filter nodes.
 
-Table 13 gives the core_op bench on the extracted core and on its
+The first drawn core carried 87 fF of wiring a side, and its extracted
+capacitance per side came to 701.7 fF at slow_cold, above the 700 fF that
+the core_capacitance row allows. Each fF on p and n lowers the VCO by
+about 0.8 MHz at the output. The largest part of the wiring sat in the
+Metal1 drain stripes, which run the full finger width beside the gates of
+the other side and beside the source stripes. Table 13 gives each change in the
+order it was made, with the wiring per side on p and n and the capacitance
+per side at slow_cold (signoff sim of core_op on the extracted core).
+
+================================================ ============== ========
+Change                                           Wiring p / n   cside
+================================================ ============== ========
+First drawn core                                 87.3 / 87.6 fF 701.7 fF
+Pair drain contacts and Metal1 kept over 1 um    65.3 / 65.7 fF 679.7 fF
+Free tracks between p, n and the top tracks      63.8 / 64.1 fF 678.1 fF
+One p and one n track between the pairs, off vss 61.1 / 62.2 fF 675.5 fF
+nMOS gates joined on Metal2 alone                60.6 / 61.6 fF 675.0 fF
+================================================ ============== ========
+
+The drain trim gains about 4.7 fF a side for each um of contact taken
+away. It leaves each pair drain with 3 of its 14 contacts and makes the
+drain current run along the silicided diffusion to them. This series
+resistance is not in the capacitance-only extraction, so 1 um was kept
+rather than the 0.6 um that gave a further 1.9 fF. A second free track
+between p and n in the two shared channels gave 0.7 fF but spread the two
+sides to 1.4 fF apart, and a free track between the n track and the pMOS
+row cost 0.6 fF, so neither was kept. The p wiring is now 1.0 fF under the
+n wiring, because the track next to the pMOS pair sees its n-well, which
+is the top net. In a scratch run of the core_op deck that reads the
+current in vn, the capacitance per side on n came out 0.6 fF above that
+on p at slow_cold and at slow_hot.
+
+Table 14 gives the core_op bench on the extracted core and on its
 schematic (signoff sim of signoff/vco_core.toml, extracted and with
 --schematic). The negative conductance does not move, because only
 capacitance is extracted.
@@ -682,19 +719,18 @@ capacitance is extracted.
 =========== ========== ========== ========== ==========
 Corner      gneg ext.  gneg sch.  cside ext. cside sch.
 =========== ========== ========== ========== ==========
-typical     15.22 mS   15.22 mS   744.7 fF   706.9 fF
-slow_cold   9.404 mS   9.403 mS   701.7 fF   654.3 fF
-slow_hot    9.511 mS   9.511 mS   704.1 fF   655.0 fF
-fast_cold   20.75 mS   20.75 mS   778.8 fF   751.0 fF
+typical     15.22 mS   15.22 mS   718.0 fF   706.9 fF
+slow_cold   9.403 mS   9.403 mS   675.0 fF   654.3 fF
+slow_hot    9.511 mS   9.511 mS   677.4 fF   655.0 fF
+fast_cold   20.75 mS   20.75 mS   752.1 fF   751.0 fF
 =========== ========== ========== ========== ==========
 
-The capacitance per side rises by 28 to 49 fF. In a scratch run at typical
-with the p and n wiring taken out of the extracted netlist, the devices
-alone gave 657 fF, 50 fF under the schematic, because the drawn fingers
-carry smaller junctions than the model's defaults for the same fingers.
-The wiring then adds about 87 fF a side, mostly the Metal1 source and drain
-stripes beside their neighbours and the Metal3 tracks. At slow_cold and
-slow_hot the extracted core exceeds the 700 fF per side that the budget
-allows by 1.7 and 4.1 fF, which the core_capacitance row will read once the
-core's layout is listed in signoff/raglo.toml. The whole run of
-signoff/vco_core.toml took 18.4 s of wall time and 35.2 CPU-seconds.
+In a scratch run at slow_cold with the p and n wiring taken out of the
+extracted netlist, the devices alone gave 614 fF a side, 40 fF under the
+schematic, because the drawn fingers carry smaller junctions than the
+model's defaults for the same fingers. The wiring then adds about 61 fF a
+side. The extracted core stays 25.0 fF (slow_cold) and 22.6 fF (slow_hot)
+inside the 700 fF per side that the budget allows, which the
+core_capacitance row will read once the core's layout is listed in
+signoff/raglo.toml. The whole run of signoff/vco_core.toml took 15.4 s of
+wall time and 30.2 CPU-seconds.
