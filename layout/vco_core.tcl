@@ -479,8 +479,9 @@ foreach row $layout top $row_tops {
         # because their gate pads at L = 0.2 um or less leave notches under
         # the Metal1 space (M1.b).
         if {[dict get $cells $cell kind] eq "mos"} {
-            set layers [expr {[string match core_nmos* $cell] ? {metal2} : {metal2 metal1}}]
-            foreach layer $layers key {gate gate_metal1} {
+            set bars {metal2 gate}
+            if {![string match core_nmos* $cell]} { lappend bars metal1 gate_metal1 }
+            foreach {layer key} $bars {
                 lassign [dict get $cells $cell $key] x1 y1 x2 y2
                 rect $layer [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]
             }
