@@ -20,21 +20,31 @@ module model_tb;
 
   int    file;
   int    code;
+  int    last_code;
   real   vtune_at;
-  real   core_ff;
-  real   tank_ff;
+  real   last_vtune;
+  real   amplitude;
+  real   c_ff;
+  real   g_ms;
   string line;
 
+  // every code and vtune of the tank rows, once
   initial begin
-    en = 1'b1;
+    en         = 1'b1;
+    last_code  = -1;
+    last_vtune = -1.0;
     file = $fopen(TABLE, "r");
     if (file == 0) $fatal(1, "model_tb: can't open %s", TABLE);
     while ($fgets(line, file) > 0) begin
-      if ($sscanf(line, "point %d %f %f %f", code, vtune_at, core_ff, tank_ff) != 4) continue;
+      if ($sscanf(line, "tank %d %f %f %f %f", code, vtune_at, amplitude, c_ff, g_ms) != 5) continue;
+      if (code == last_code && vtune_at == last_vtune) continue;
+      last_code  = code;
+      last_vtune = vtune_at;
       band  = code;
       vtune = vtune_at;
       #1;
       $display("model_code%0d_v%0d_mhz = %.3f", code, $rtoi(vtune_at * 10 + 0.5), f_out_mhz);
+      $display("model_code%0d_v%0d_amplitude_v = %.4f", code, $rtoi(vtune_at * 10 + 0.5), model.amplitude);
     end
     $fclose(file);
     $finish;

@@ -11,7 +11,7 @@ module raglo_model #(
 
   // Capacitance per side to ground, F. These defaults are a sample part,
   // about 3% above typical in frequency, on which the logic testbench builds
-  // its cases; the model and trim benches give a table from block runs.
+  // its cases. It is a linear resonance of fixed capacitances.
   parameter real   C_CORE     = 707e-15,    // core at balance, with the inductor's own
   parameter real   C_LOAD     = 90e-15,     // divider clock input and wiring
   parameter real   C_TANK_0V2 = 271e-15,    // tank at code 0 against vtune
@@ -24,9 +24,8 @@ module raglo_model #(
   parameter real   C_BIT2     = 97e-15,
   parameter real   C_BIT3     = 190e-15,
 
-  // Characterisation table from block simulations at one corner. Where it is
-  // given, its inductor Q, load and per-code core and tank capacitances
-  // replace the values above.
+  // Characterisation table from block runs at one corner. Where it is given,
+  // the oscillation is solved from the blocks' large-signal admittances.
   parameter        TABLE      = ""
 ) (
   input  real        vtune,
@@ -36,127 +35,251 @@ module raglo_model #(
   output logic       fb_div
 );
 
-  localparam real PI     = 3.14159265358979;
-  localparam int  POINTS = 5;               // tuning grid 0.2 to 1.0 V
-  localparam real V_LOW  = 0.2;
-  localparam real V_STEP = 0.2;
+  localparam real PI       = 3.14159265358979;
+  localparam int  POINTS   = 5;             // tuning grid 0.2 to 1.0 V
+  localparam real V_LOW    = 0.2;
+  localparam real V_STEP   = 0.2;
+  localparam int  ROWS     = 64;            // per block curve
+  localparam int  TANK_ROWS = 16 * POINTS * 8;
+  localparam int  ITERATE  = 50;
 
-  real q_tank;
-  real c_load;
-  real c_core;
-  real c_tank;
-  real c_side;
-  real f_vco;
+  // ---------------------------------------------------------------------------
+  // Characterisation
+  // ---------------------------------------------------------------------------
+
+  // Curves per side against amplitude (V peak of the fundamental):
+  // capacitance (F) and conductance (S). The inductor's is its susceptance
+  // and conductance against frequency (Hz). TANK holds the present code and
+  // vtune, taken from the tank rows.
+  localparam int INDUCTOR = 0;
+  localparam int CORE     = 1;
+  localparam int LOAD     = 2;
+  localparam int TANK     = 3;
+
+  int  size   [0:3];
+  real x_at   [0:3][0:ROWS-1];
+  real c_at   [0:3][0:ROWS-1];
+  real g_at   [0:3][0:ROWS-1];
+  real c_wire;
+
+  int  tank_rows;
+  int  tank_code  [0:TANK_ROWS-1];
+  int  tank_point [0:TANK_ROWS-1];
+  real tank_a     [0:TANK_ROWS-1];
+  real tank_c     [0:TANK_ROWS-1];
+  real tank_g     [0:TANK_ROWS-1];
+
   bit  ready;
 
-  real core_ff [0:15][0:POINTS-1];
-  real tank_ff [0:15][0:POINTS-1];
-  bit  present [0:15][0:POINTS-1];
-
-  // ---------------------------------------------------------------------------
-  // Table
-  // ---------------------------------------------------------------------------
-
   initial begin
-    q_tank = Q_TANK;
-    c_load = C_LOAD;
-    foreach (present[code, point]) present[code][point] = 0;
+    foreach (size[curve]) size[curve] = 0;
+    c_wire    = 0.0;
+    tank_rows = 0;
     if (TABLE != "") read_table();
     ready = 1;
   end
+
+  task automatic append(input int curve, input real x, input real c, input real g, input string line);
+    if (size[curve] == ROWS) $fatal(1, "raglo_model: more than %0d rows in %s: %s", ROWS, TABLE, line);
+    if (size[curve] > 0 && x <= x_at[curve][size[curve] - 1])
+      $fatal(1, "raglo_model: rows out of order in %s: %s", TABLE, line);
+    x_at[curve][size[curve]] = x;
+    c_at[curve][size[curve]] = c;
+    g_at[curve][size[curve]] = g;
+    size[curve]++;
+  endtask
 
   task automatic read_table();
     int    file;
     int    code;
     int    point;
-    real   value_a;
-    real   value_b;
     real   vtune_at;
+    real   x;
+    real   c;
+    real   g;
     string line;
     file = $fopen(TABLE, "r");
     if (file == 0) $fatal(1, "raglo_model: can't open %s", TABLE);
     while ($fgets(line, file) > 0) begin
       if (line.len() < 2 || line[0] == "#") continue;
-      if ($sscanf(line, "point %d %f %f %f", code, vtune_at, value_a, value_b) == 4) begin
+      if ($sscanf(line, "tank %d %f %f %f %f", code, vtune_at, x, c, g) == 5) begin
         point = $rtoi((vtune_at - V_LOW) / V_STEP + 0.5);
         if (code < 0 || code > 15 || point < 0 || point >= POINTS
             || vtune_at < V_LOW + point * V_STEP - 1e-3 || vtune_at > V_LOW + point * V_STEP + 1e-3)
           $fatal(1, "raglo_model: point off the grid in %s: %s", TABLE, line);
-        core_ff[code][point] = value_a;
-        tank_ff[code][point] = value_b;
-        present[code][point] = 1;
-      end else if ($sscanf(line, "inductor %f", value_a) == 1) begin
-        q_tank = value_a;
-      end else if ($sscanf(line, "load %f", value_a) == 1) begin
-        c_load = value_a * 1e-15;
+        if (tank_rows == TANK_ROWS) $fatal(1, "raglo_model: too many tank rows in %s", TABLE);
+        tank_code[tank_rows]  = code;
+        tank_point[tank_rows] = point;
+        tank_a[tank_rows]     = x;
+        tank_c[tank_rows]     = c * 1e-15;
+        tank_g[tank_rows]     = g * 1e-3;
+        tank_rows++;
+      end else if ($sscanf(line, "core %f %f %f", x, c, g) == 3) begin
+        append(CORE, x, c * 1e-15, g * 1e-3, line);
+      end else if ($sscanf(line, "load %f %f %f", x, c, g) == 3) begin
+        append(LOAD, x, c * 1e-15, g * 1e-3, line);
+      end else if ($sscanf(line, "inductor %f %f %f", x, g, c) == 3) begin
+        append(INDUCTOR, x * 1e9, c * 1e-3, g * 1e-3, line);
+      end else if ($sscanf(line, "wire %f", c) == 1) begin
+        c_wire = c * 1e-15;
       end else begin
         $fatal(1, "raglo_model: unread line in %s: %s", TABLE, line);
       end
     end
     $fclose(file);
+    if (size[INDUCTOR] < 2 || size[CORE] < 2 || size[LOAD] < 2 || tank_rows == 0)
+      $fatal(1, "raglo_model: %s lacks the inductor, core, load or tank", TABLE);
   endtask
 
   // ---------------------------------------------------------------------------
-  // Capacitances
+  // Interpolation
   // ---------------------------------------------------------------------------
 
-  // varactor branch, linear between the tuning points
-  function automatic real tank_default(input real v);
+  function automatic real between(input real x, input real x0, input real x1, input real y0, input real y1);
+    return y0 + (x - x0) / (x1 - x0) * (y1 - y0);
+  endfunction
+
+  // linear in x; a curve is never read beyond its ends
+  function automatic real read_curve(input int curve, input real x, input bit conductance);
+    int last;
+    int index;
+    last = size[curve] - 1;
+    if (x < x_at[curve][0] - 1e-9 || x > x_at[curve][last] + 1e-9)
+      $fatal(1, "raglo_model: %g outside the characterised %g to %g", x, x_at[curve][0], x_at[curve][last]);
+    index = 0;
+    while (index < last - 1 && x > x_at[curve][index + 1]) index++;
+    return conductance ? between(x, x_at[curve][index], x_at[curve][index + 1], g_at[curve][index], g_at[curve][index + 1])
+                       : between(x, x_at[curve][index], x_at[curve][index + 1], c_at[curve][index], c_at[curve][index + 1]);
+  endfunction
+
+  // The tank of one code and vtune, linear between the nearest tuning
+  // points characterised, which must share one amplitude grid.
+  task automatic select_tank(input int code, input real v);
+    int  below;
+    int  above;
+    int  index;
+    real weight;
+    below = -1;
+    above = -1;
+    for (int row = 0; row < tank_rows; row++) begin
+      if (tank_code[row] != code) continue;
+      if (V_LOW + tank_point[row] * V_STEP <= v + 1e-6 && tank_point[row] > below) below = tank_point[row];
+      if (V_LOW + tank_point[row] * V_STEP >= v - 1e-6 && (above < 0 || tank_point[row] < above))
+        above = tank_point[row];
+    end
+    if (below < 0 && above < 0) $fatal(1, "raglo_model: no tank rows for code %0d", code);
+    if (below < 0) below = above;
+    if (above < 0) above = below;
+
+    size[TANK] = 0;
+    for (int row = 0; row < tank_rows; row++)
+      if (tank_code[row] == code && tank_point[row] == below)
+        append(TANK, tank_a[row], tank_c[row], tank_g[row], "tank rows");
+
+    weight = (above == below) ? 0.0 : (v - V_LOW - below * V_STEP) / ((above - below) * V_STEP);
+    index  = 0;
+    for (int row = 0; row < tank_rows; row++)
+      if (tank_code[row] == code && tank_point[row] == above) begin
+        if (index >= size[TANK] || tank_a[row] != x_at[TANK][index])
+          $fatal(1, "raglo_model: code %0d has unequal amplitude grids", code);
+        c_at[TANK][index] = c_at[TANK][index] + weight * (tank_c[row] - c_at[TANK][index]);
+        g_at[TANK][index] = g_at[TANK][index] + weight * (tank_g[row] - g_at[TANK][index]);
+        index++;
+      end
+    if (index != size[TANK] || size[TANK] < 2)
+      $fatal(1, "raglo_model: code %0d has unequal or short amplitude grids", code);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Oscillation
+  // ---------------------------------------------------------------------------
+
+  // capacitance and loss per side at amplitude a, with the inductor apart
+  function automatic real c_side(input real a);
+    return read_curve(CORE, a, 0) + read_curve(TANK, a, 0) + read_curve(LOAD, a, 0) + c_wire;
+  endfunction
+
+  function automatic real g_side(input real a);
+    return read_curve(CORE, a, 1) + read_curve(TANK, a, 1) + read_curve(LOAD, a, 1);
+  endfunction
+
+  // resonance: b_ind(f) + 2 pi f C = 0, where the inductor's susceptance
+  // rises through zero above its self-resonance only
+  function automatic real resonance(input real c);
+    real low;
+    real high;
+    real f;
+    low  = x_at[INDUCTOR][0];
+    high = x_at[INDUCTOR][size[INDUCTOR] - 1];
+    if (read_curve(INDUCTOR, low, 0) + 2.0 * PI * low * c > 0.0
+        || read_curve(INDUCTOR, high, 0) + 2.0 * PI * high * c < 0.0)
+      $fatal(1, "raglo_model: %g F per side resonates outside the inductor's table", c);
+    repeat (ITERATE) begin
+      f = (low + high) / 2.0;
+      if (read_curve(INDUCTOR, f, 0) + 2.0 * PI * f * c < 0.0) low = f;
+      else high = f;
+    end
+    return (low + high) / 2.0;
+  endfunction
+
+  // net conductance per side at amplitude a, at that amplitude's resonance
+  function automatic real g_net(input real a);
+    return g_side(a) + read_curve(INDUCTOR, resonance(c_side(a)), 1);
+  endfunction
+
+  // energy balance: the core's negative conductance meets every loss
+  function automatic real balance();
+    real low;
+    real high;
+    real a;
+    low  = 0.0;
+    high = 1.0e9;
+    foreach (size[curve])
+      if (curve != INDUCTOR) begin
+        if (x_at[curve][0] > low) low = x_at[curve][0];
+        if (x_at[curve][size[curve] - 1] < high) high = x_at[curve][size[curve] - 1];
+      end
+    if (g_net(low) >= 0.0) $fatal(1, "raglo_model: no growth at %g V, the smallest amplitude characterised", low);
+    if (g_net(high) <= 0.0) $fatal(1, "raglo_model: still growing at %g V, the largest amplitude characterised", high);
+    repeat (ITERATE) begin
+      a = (low + high) / 2.0;
+      if (g_net(a) < 0.0) low = a;
+      else high = a;
+    end
+    return (low + high) / 2.0;
+  endfunction
+
+  // linear resonance of the sample part, with the inductor's series loss
+  function automatic real sample_resonance(input int code, input real v);
+    real grid [0:POINTS-1];
     real position;
     int  index;
-    real grid [0:POINTS-1];
+    real c;
     grid = '{C_TANK_0V2, C_TANK_0V4, C_TANK_0V6, C_TANK_0V8, C_TANK_1V0};
     position = (v - V_LOW) / V_STEP;
     if (position < 0.0) position = 0.0;
     if (position > POINTS - 1) position = POINTS - 1;
     index = (position >= POINTS - 1) ? POINTS - 2 : $rtoi(position);
-    return grid[index] + (position - index) * (grid[index + 1] - grid[index]);
+    c = C_CORE + C_LOAD + grid[index] + (position - index) * (grid[index + 1] - grid[index])
+      + code[0] * C_BIT0 + code[1] * C_BIT1 + code[2] * C_BIT2 + code[3] * C_BIT3;
+    return 1.0 / (2.0 * PI * $sqrt(L_TANK * c / 2.0)) * $sqrt(1.0 - 1.0 / (Q_TANK * Q_TANK));
   endfunction
 
-  // table entries of one code, linear between the nearest tuning points held
-  function automatic real from_table(input int code, input real v, input bit core);
-    int  below;
-    int  above;
-    real v_below;
-    real v_above;
-    real at_below;
-    real at_above;
-    below = -1;
-    above = -1;
-    for (int point = 0; point < POINTS; point++) begin
-      if (present[code][point] && V_LOW + point * V_STEP <= v + 1e-6) below = point;
-      if (present[code][point] && V_LOW + point * V_STEP >= v - 1e-6 && above < 0) above = point;
-    end
-    if (below < 0 && above < 0) $fatal(1, "raglo_model: no table entry for code %0d", code);
-    if (below < 0) below = above;
-    if (above < 0) above = below;
-    at_below = core ? core_ff[code][below] : tank_ff[code][below];
-    at_above = core ? core_ff[code][above] : tank_ff[code][above];
-    if (above == below) return at_below * 1e-15;
-    v_below = V_LOW + below * V_STEP;
-    v_above = V_LOW + above * V_STEP;
-    return (at_below + (v - v_below) / (v_above - v_below) * (at_above - at_below)) * 1e-15;
-  endfunction
+  real amplitude;        // V peak per side
+  real f_vco;
 
-  // ---------------------------------------------------------------------------
-  // Frequency
-  // ---------------------------------------------------------------------------
-
-  // resonance of the tank with the inductor's series loss
   always @* begin
     if (!ready) begin
-      c_core = 0.0;
-      c_tank = 0.0;
+      amplitude = 0.0;
+      f_vco     = 0.0;
     end else if (TABLE != "") begin
-      c_core = from_table(band, vtune, 1);
-      c_tank = from_table(band, vtune, 0);
+      select_tank(band, vtune);
+      amplitude = balance();
+      f_vco     = resonance(c_side(amplitude));
     end else begin
-      c_core = C_CORE;
-      c_tank = tank_default(vtune)
-             + band[0] * C_BIT0 + band[1] * C_BIT1 + band[2] * C_BIT2 + band[3] * C_BIT3;
+      amplitude = 0.0;
+      f_vco     = sample_resonance(band, vtune);
     end
-    c_side = c_core + c_load + c_tank;
-    f_vco  = 1.0 / (2.0 * PI * $sqrt(L_TANK * c_side / 2.0)) * $sqrt(1.0 - 1.0 / (q_tank * q_tank));
     f_out_mhz = (en && ready) ? f_vco / 2.0 / 1.0e6 : 0.0;
   end
 

@@ -1,23 +1,25 @@
 #!/usr/bin/env python3
 # =============================================================================
-# model_bench.py  Model against the whole circuit at nine points
+# model_bench.py  Model against the whole circuit, compared and held out
 # =============================================================================
 #
 # The model's table comes from block runs alone (model_caps.py); the whole
-# circuit runs the lo testbench at each point. Three circuit runs go at once,
-# each on one thread, beside the block runs.
+# circuit runs the lo testbench at each point. Every ngspice run, block or
+# circuit, takes one of three workers.
 
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from lo_figures import NotDividing
-from model_caps import ExtractionFailed, bench_setting, extract, read_figures, run_icarus, write_table
+from model_caps import (ExtractionFailed, bench_setting, collect_blocks, read_figures, run_icarus, submit_blocks,
+                        write_table)
 from range_search import ROOT, SimulationFailed, deck, simulate
 from waveform import WaveformError
 
-POINTS  = [(code, vtune) for code in (0, 7, 15) for vtune in (0.2, 0.6, 1.0)]
-WORKERS = 3
+COMPARED = [(code, vtune) for code in (0, 7, 15) for vtune in (0.2, 0.6, 1.0)]
+HELD_OUT = [(code, vtune) for code in (3, 11) for vtune in (0.4, 0.8)]
+WORKERS  = 3
 
 
 def worst_error(pairs):
@@ -29,11 +31,16 @@ def worst_error(pairs):
     return max(errors, key=abs)
 
 
+def name(code, vtune):
+    return f"code{code}_v{round(vtune * 10)}"
+
+
 def main():
     folder, header, netlist, corner = bench_setting()
     lines = (ROOT / "benches" / "lo.sp").read_text().split("\n")[1:]
     body = re.sub(r"(?m)^\.end\s*$", "", "\n".join(lines))
-    table = folder / "model_table.txt"
+    table_path = folder / "model_table.txt"
+    points = COMPARED + HELD_OUT
 
     def circuit(point):
         code, vtune = point
@@ -42,12 +49,14 @@ def main():
 
     try:
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            runs = [pool.submit(circuit, point) for point in POINTS]
-            q, load, rows = extract(folder / "blocks", header, netlist, POINTS)
-            write_table(table, corner, q, load, rows)
-            model = read_figures(run_icarus(folder, "model_tb", ["rtl/raglo_model.sv", "benches/model_tb.sv"], table),
-                                 [f"model_code{code}_v{round(vtune * 10)}_mhz" for code, vtune in POINTS])
-            measured = [run.result() for run in runs]
+            blocks = submit_blocks(folder / "blocks", header, netlist, points, pool)
+            runs = {point: pool.submit(circuit, point) for point in points}
+            table = collect_blocks(blocks)
+            write_table(table_path, corner, table)
+            model = read_figures(run_icarus(folder, "model_tb", ["rtl/raglo_model.sv", "benches/model_tb.sv"],
+                                            table_path),
+                                 [f"model_{name(*point)}_mhz" for point in points])
+            measured = {point: run.result() for point, run in runs.items()}
     except NotDividing as error:
         print(f"model_bench: {error.reason}; the error is not printed", file=sys.stderr)
         return 0
@@ -55,15 +64,18 @@ def main():
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
-    pairs = []
-    for (code, vtune), f_circuit in zip(POINTS, measured):
-        f_model = model[f"model_code{code}_v{round(vtune * 10)}_mhz"]
-        pairs.append((f_model, f_circuit))
-        tag = f"code{code}_v{round(vtune * 10)}"
-        print(f"model_{tag}_mhz = {f_model:.2f}")
-        print(f"circuit_{tag}_mhz = {f_circuit:.2f}")
-    print(f"error_pct = {abs(worst_error(pairs)):.3f}")
-    print(f"signed_error_pct = {worst_error(pairs):.3f}")
+    pairs = {}
+    for point in points:
+        pairs[point] = (model[f"model_{name(*point)}_mhz"], measured[point])
+        print(f"model_{name(*point)}_mhz = {pairs[point][0]:.2f}")
+        print(f"circuit_{name(*point)}_mhz = {pairs[point][1]:.2f}")
+
+    compared = worst_error([pairs[point] for point in COMPARED])
+    held_out = worst_error([pairs[point] for point in HELD_OUT])
+    print(f"error_pct = {abs(compared):.3f}")
+    print(f"signed_error_pct = {compared:.3f}")
+    print(f"heldout_error_pct = {abs(held_out):.3f}")
+    print(f"signed_heldout_error_pct = {held_out:.3f}")
     return 0
 
 

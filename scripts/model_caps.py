@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 # =============================================================================
-# model_caps.py  Block capacitances for the real-number model
+# model_caps.py  Block characterisation for the real-number model
 # =============================================================================
 #
-# Every figure comes from block runs at the bench's corner: the inductor
-# alone, the divider's clock input, the tank driven at the oscillation
-# amplitude and the core oscillating at balance against a reference tank.
-# No whole-circuit frequency enters the table.
+# Every figure comes from block runs at the bench's corner: the inductor's
+# admittance against frequency, and the core, the tank and the divider's
+# clock input driven by a large sine against amplitude. The model solves the
+# oscillation from these alone, so no oscillating core or whole circuit
+# enters the table.
 
 import math
 import os
@@ -16,12 +17,24 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-L_TANK     = 1.4e-9
-F_START    = 4.884e9
-AMPLITUDES = (0.40, 0.50)            # per side, V; the tank is read at both
-REFERENCE  = (7, 0.6)                # sets the divider's drive level
-CORE_STOP  = 25e-9
-CORE_FROM  = 15e-9
+F_DRIVE    = 4.884e9                     # VCO at code 8, 0.6 V
+INDUCTOR_F = (4.0e9, 6.0e9, 41)          # first, last, points
+
+# amplitude grids, V peak of the fundamental per side
+CORE_AMPLITUDES = tuple(round(0.20 + 0.05 * step, 2) for step in range(11))
+TANK_AMPLITUDES = (0.25, 0.35, 0.45, 0.55, 0.65)
+LOAD_AMPLITUDES = (0.25, 0.45, 0.65)
+
+# The core's common mode is left free, as in the VCO, and loaded by this
+# much per side, about the varactor branch, the divider and the wires that
+# also load it there. Its differential part is taken off again.
+CORE_COMMON_LOAD = 300e-15
+
+TANK_COMMON = 0.45
+
+# Every block deck places the tank through this line, which follows the
+# tank cell's port list.
+TANK_INSTANCE = "xtank vdd 0 p n vtune band0 band1 band2 band3 ib tank"
 
 
 class ExtractionFailed(Exception):
@@ -39,17 +52,14 @@ def bench_setting():
 # Arithmetic
 # -----------------------------------------------------------------------------
 
-def side_capacitance(frequency, q):
-    """Capacitance per side that resonates with L_TANK at frequency, with the
-    inductor's series loss: f = sqrt(1 - 1/Q^2) / (2 pi sqrt(L C / 2))."""
-    if frequency <= 0 or q <= 1:
-        raise ExtractionFailed(f"no resonance at {frequency} Hz with Q = {q}")
-    return 2.0 * (1.0 - 1.0 / q**2) / ((2 * math.pi * frequency) ** 2 * L_TANK)
-
-
-def model_frequency(c_side, q):
-    """Output frequency (Hz) of the VCO divided by two, as raglo_model gives it."""
-    return math.sqrt(1.0 - 1.0 / q**2) / (2 * math.pi * math.sqrt(L_TANK * c_side / 2.0)) / 2.0
+def fundamental(in_phase, quadrature, amplitude, frequency, span):
+    """Capacitance and conductance per side of a side driven by
+    amplitude * sin(wt), from the integrals over span of its current times
+    cos(wt) and sin(wt). span holds whole periods."""
+    if amplitude <= 0 or frequency <= 0 or span <= 0:
+        raise ExtractionFailed(f"no drive: {amplitude} V at {frequency} Hz over {span} s")
+    omega = 2 * math.pi * frequency
+    return 2 * in_phase / (omega * amplitude * span), 2 * quadrature / (amplitude * span)
 
 
 def wire_capacitance(sources):
@@ -78,6 +88,29 @@ def read_figures(text, names):
     return figures
 
 
+def read_rows(text, name, count, width):
+    """Rows name_0 to name_<count-1>, each 'name_N = v1 v2 ...' with width
+    numbers, in order."""
+    rows = []
+    for index in range(count):
+        found = re.findall(rf"(?m)^{re.escape(name)}_{index}\s*=(.*)$", text)
+        if not found:
+            raise ExtractionFailed(f"no row {name}_{index} in the run's output")
+        fields = found[-1].split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ExtractionFailed(f"row {name}_{index} reads {found[-1].strip()!r}") from None
+        if len(values) != width:
+            raise ExtractionFailed(f"row {name}_{index} holds {len(values)} numbers, not {width}")
+        rows.append(tuple(values))
+    return rows
+
+
+def tag(code, vtune, amplitude):
+    return f"c{code}_v{round(vtune * 10)}_a{round(amplitude * 100)}"
+
+
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
@@ -95,174 +128,165 @@ def run(folder, name, text):
     return output
 
 
-def inductor_q(folder, header):
+def projections(name, drive, amplitude, periods_from, periods_to):
+    """Control lines that echo the integrals of -i(drive) against cos and sin
+    of the drive frequency, as name_qc and name_qs."""
+    start, stop = periods_from / F_DRIVE, periods_to / F_DRIVE
+    return [f"let ic = -i({drive})*cos(w*time)", f"let is = -i({drive})*sin(w*time)",
+            f"meas tran qc integ ic from={start:.9g} to={stop:.9g}",
+            f"meas tran qs integ is from={start:.9g} to={stop:.9g}",
+            f'echo "{name}_qc = $&qc"', f'echo "{name}_qs = $&qs"']
+
+
+def admittance(figures, name, amplitude, periods):
+    return fundamental(figures[f"{name}_qc"], figures[f"{name}_qs"], amplitude, F_DRIVE, periods / F_DRIVE)
+
+
+def inductor_admittance(folder, header):
+    """The inductor's admittance per side, (frequency, G, B), differential
+    drive."""
+    first, last, count = INDUCTOR_F
     text = f"""* inductor alone
 {header}
 xind p n 0 raglo_ind
 vp p 0 dc 0 ac 0.5
 vn n 0 dc 0 ac 0.5 180
 .control
-ac lin 1 {F_START:g} {F_START:g}
-let z = 1/(-i(vp))
-let q = mean(imag(z)/real(z))
-echo "q = $&q"
+ac lin {count} {first:g} {last:g}
+let y = -i(vp)/0.5
+let index = 0
+while index < {count}
+  let f_at = real(frequency[index])
+  let g_at = real(y[index])
+  let b_at = imag(y[index])
+  echo "inductor_$&index = $&f_at $&g_at $&b_at"
+  let index = index + 1
+end
 .endc
 .end
 """
-    return read_figures(run(folder, "inductor", text), ["q"])["q"]
+    return read_rows(run(folder, "inductor", text), "inductor", count, 3)
 
 
-def tank_figures(folder, header, netlist, points, frequency):
-    """C and G per side of the tank at each (code, vtune), driven
-    differentially about 0.45 V. Code 0 is driven at both amplitudes for the
-    slope against amplitude at each vtune, which the band array leaves alone;
-    the other codes at their mean. Returns functions of the amplitude."""
-    period = 1.0 / frequency
-    middle = sum(AMPLITUDES) / 2
-    runs = []
-    for code in sorted({code for code, _ in points} | {0}):
-        for vtune in sorted({v for _, v in points}):
-            if (code, vtune) in points or code == 0:
-                for amplitude in (AMPLITUDES if code == 0 else (middle,)):
-                    runs.append((code, vtune, amplitude))
-    lines = ["* tank at the oscillation amplitude", header, f'.include "{netlist}"',
-             f".param freq = {frequency:.6g}", ".param vamp = 0.45",
-             ".param b0 = 0 b1 = 0 b2 = 0 b3 = 0",
+def core_admittance(folder, header, netlist):
+    """The core per side, (amplitude, C, G), driven differentially with its
+    common mode free."""
+    lines = ["* core driven at its balance point", header, f'.include "{netlist}"',
+             ".param vamp = 0.45",
+             "vdd  vdd 0 {vdd}", "venb enb 0 0", "iref ib  0 100u",
+             "xcore vdd 0 p n ib enb vco_core",
+             f"ccp p 0 {CORE_COMMON_LOAD:g}", f"ccn n 0 {CORE_COMMON_LOAD:g}",
+             f"vd p n sin(0 {{2*vamp}} {F_DRIVE:g} 0 0 0)",
+             f".tran 2p {30 / F_DRIVE:.6g} 0 2p",
+             ".control", f"let w = {2 * math.pi * F_DRIVE:.9g}"]
+    for amplitude in CORE_AMPLITUDES:
+        lines += [f"alterparam vamp = {amplitude}", "reset", "run"]
+        lines += projections(f"core_a{round(amplitude * 100)}", "vd", amplitude, 15, 30)
+    lines += [".endc", ".end", ""]
+    output = run(folder, "core", "\n".join(lines))
+    names = [f"core_a{round(amplitude * 100)}_{kind}" for amplitude in CORE_AMPLITUDES for kind in ("qc", "qs")]
+    figures = read_figures(output, names)
+    rows = []
+    for amplitude in CORE_AMPLITUDES:
+        c, g = admittance(figures, f"core_a{round(amplitude * 100)}", amplitude, 15)
+        rows.append((amplitude, c - CORE_COMMON_LOAD, g))
+    return rows
+
+
+def tank_admittance(folder, header, netlist, points, name="tank"):
+    """The tank per side at each (code, vtune), {point: [(amplitude, C, G)]},
+    driven differentially."""
+    lines = [f"* tank driven at {len(points)} points", header, f'.include "{netlist}"',
+             ".param vamp = 0.45", ".param b0 = 0 b1 = 0 b2 = 0 b3 = 0",
              "vdd vdd 0 {vdd}", "vtune vtune 0 0.6",
-             "vp p 0 sin(0.45 {vamp} {freq} 0 0 0)",
-             "vn n 0 sin(0.45 {vamp} {freq} 0 0 180)",
+             f"vp p 0 sin({TANK_COMMON} {{vamp}} {F_DRIVE:g} 0 0 0)",
+             f"vn n 0 sin({TANK_COMMON} {{vamp}} {F_DRIVE:g} 0 0 180)",
              "vb0 band0 0 {b0*vdd}", "vb1 band1 0 {b1*vdd}",
              "vb2 band2 0 {b2*vdd}", "vb3 band3 0 {b3*vdd}",
              "* the core's bias diode, which the tank's gate return mirrors",
              "iref ib 0 100u",
              "xdiode ib ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1",
-             "xtank vdd 0 p n vtune band0 band1 band2 band3 ib tank",
-             f".tran 2p {30 * period:.6g} 0 2p",
-             ".control",
-             f"let w = {2 * math.pi * frequency:.9g}",
-             f"let tstart = {20 * period:.9g}",
-             f"let tend = {30 * period:.9g}"]
-    names = []
-    for code, vtune, amplitude in runs:
-        tag = f"c{code}_v{round(vtune * 10)}_a{round(amplitude * 100)}"
-        names += [f"ctank_{tag}", f"gtank_{tag}"]
-        lines += [f"alterparam b{bit} = {(code >> bit) & 1}" for bit in range(4)]
-        lines += [f"alterparam vamp = {amplitude}", "reset",
-                  f"alter vtune dc = {vtune}", "run",
-                  "let ic = -i(vp)*cos(w*time)", "let is = -i(vp)*sin(w*time)",
-                  "meas tran qc integ ic from=$&tstart to=$&tend",
-                  "meas tran qs integ is from=$&tstart to=$&tend",
-                  f"let ctank = 2*qc/(w*{amplitude}*(tend-tstart))",
-                  f"let gtank = 2*qs/({amplitude}*(tend-tstart))",
-                  f'echo "ctank_{tag} = $&ctank"', f'echo "gtank_{tag} = $&gtank"']
-    lines += [".endc", ".end", ""]
-    figures = read_figures(run(folder, "tank", "\n".join(lines)), names)
-
-    def value(kind, code, vtune, amplitude):
-        return figures[f"{kind}tank_c{code}_v{round(vtune * 10)}_a{round(amplitude * 100)}"]
-
-    result = {}
+             TANK_INSTANCE,
+             f".tran 2p {30 / F_DRIVE:.6g} 0 2p",
+             ".control", f"let w = {2 * math.pi * F_DRIVE:.9g}"]
     for code, vtune in points:
-        entry = {}
-        for kind in ("c", "g"):
-            low, high = (value(kind, 0, vtune, amplitude) for amplitude in AMPLITUDES)
-            slope = (high - low) / (AMPLITUDES[1] - AMPLITUDES[0])
-            base = (low + high) / 2 if code == 0 else value(kind, code, vtune, middle)
-            entry[kind] = (lambda amplitude, base=base, slope=slope: base + slope * (amplitude - middle))
-        result[(code, vtune)] = entry
-    return result
-
-
-def core_balance(folder, header, netlist, references):
-    """The core oscillating with the tank inductor against each reference, a
-    capacitance per side and a differential loss. Gives the frequency and the
-    differential peak amplitude of each."""
-    lines = ["* core at balance against reference tanks", header, f'.include "{netlist}"',
-             ".param cref = 700f", ".param rloss = 5k",
-             "vdd vdd 0 {vdd}", "venb enb 0 0", "iref ib 0 100u",
-             "xcore vdd 0 p n ib enb vco_core",
-             "xind p n 0 raglo_ind",
-             "* reference tank: the rest of the tank as a capacitance and a loss",
-             "crp p 0 {cref}", "crn n 0 {cref}", "rloss p n {rloss}",
-             ".ic v(p)=0.7 v(n)=0.3",
-             f".tran 1p {CORE_STOP:g} 0 2p",
-             ".control"]
-    for index, (c_ref, r_loss) in enumerate(references):
-        lines += [f"alterparam cref = {c_ref:.6g}", f"alterparam rloss = {r_loss:.6g}", "reset", "run",
-                  "let vd = v(p) - v(n)",
-                  f"meas tran t_first when vd=0 rise=1 td={CORE_FROM:g}",
-                  f"meas tran t_last when vd=0 rise=31 td={CORE_FROM:g}",
-                  "let fvco = 30/(t_last - t_first)",
-                  f"meas tran vmax max vd from={CORE_FROM:g} to={CORE_STOP:g}",
-                  f"meas tran vmin min vd from={CORE_FROM:g} to={CORE_STOP:g}",
-                  "let apeak = (vmax - vmin)/2",
-                  f'echo "fvco_{index} = $&fvco"', f'echo "apeak_{index} = $&apeak"']
+        lines += [f"alterparam b{bit} = {(code >> bit) & 1}" for bit in range(4)]
+        for amplitude in TANK_AMPLITUDES:
+            lines += [f"alterparam vamp = {amplitude}", "reset", f"alter vtune dc = {vtune}", "run"]
+            lines += projections(f"tank_{tag(code, vtune, amplitude)}", "vp", amplitude, 20, 30)
     lines += [".endc", ".end", ""]
-    names = [f"{kind}_{index}" for index in range(len(references)) for kind in ("fvco", "apeak")]
-    figures = read_figures(run(folder, "core", "\n".join(lines)), names)
-    return [(figures[f"fvco_{index}"], figures[f"apeak_{index}"]) for index in range(len(references))]
+    output = run(folder, name, "\n".join(lines))
+    names = [f"tank_{tag(code, vtune, amplitude)}_{kind}"
+             for code, vtune in points for amplitude in TANK_AMPLITUDES for kind in ("qc", "qs")]
+    figures = read_figures(output, names)
+    return {(code, vtune): [(amplitude, *admittance(figures, f"tank_{tag(code, vtune, amplitude)}", amplitude, 10))
+                            for amplitude in TANK_AMPLITUDES]
+            for code, vtune in points}
 
 
-def divider_load(folder, header, netlist, frequency, amplitude):
-    """Clock load per side of the divider in place, with its buffers, driven
-    at the oscillation's frequency and amplitude from a stiff source."""
+def load_admittance(folder, header, netlist):
+    """The divider's clock input per side in place, with its buffers, driven
+    from a stiff source, (amplitude, C, G)."""
     body = (ROOT / "benches" / "divider_op.sp").read_text().split("\n", 1)[1]
-    body = re.sub(r"(?m)^\.end\s*$", "", body)
-    # the headroom figures read none on an extracted divider
-    body = re.sub(r"(?m)^.*vdsat_margin.*$", "", body)
-    text = "\n".join(["* divider clock load", header, f'.include "{netlist}"', body,
-                      f".param fin = {frequency:.6g}", f".param amp = {amplitude:.4g}",
-                      ".param rsrc = 1", ".end", ""])
-    return read_figures(run(folder, "divider", text), ["clock_load_ff"])["clock_load_ff"] * 1e-15
+    circuit = body.split("\n.control", 1)[0]
+    if circuit == body:
+        raise ExtractionFailed("benches/divider_op.sp has no .control block")
+    lines = ["* divider clock load", header, f'.include "{netlist}"', circuit,
+             f".param fin = {F_DRIVE:g}", ".param rsrc = 1",
+             ".control", "save v(clk_p) i(vclkp)", f"let w = {2 * math.pi * F_DRIVE:.9g}"]
+    for amplitude in LOAD_AMPLITUDES:
+        lines += [f"alterparam amp = {amplitude}", "reset", "tran 2p 6n 0 2p"]
+        lines += projections(f"load_a{round(amplitude * 100)}", "vclkp", amplitude, 15, 29)
+    lines += [".endc", ".end", ""]
+    output = run(folder, "divider", "\n".join(lines))
+    names = [f"load_a{round(amplitude * 100)}_{kind}" for amplitude in LOAD_AMPLITUDES for kind in ("qc", "qs")]
+    figures = read_figures(output, names)
+    return [(amplitude, *admittance(figures, f"load_a{round(amplitude * 100)}", amplitude, 14))
+            for amplitude in LOAD_AMPLITUDES]
 
 
 # -----------------------------------------------------------------------------
 # Table
 # -----------------------------------------------------------------------------
 
-def extract(folder, header, netlist, points):
-    """Inductor Q, load per side and, for each (code, vtune), the core's and
-    the tank's capacitance per side at that point's own amplitude."""
+def submit_blocks(folder, header, netlist, points, pool):
+    """Every block run of the characterisation at the bench's corner,
+    submitted to pool, with the tank split into three runs."""
     folder = Path(folder)
-    q = inductor_q(folder, header)
-    wires = wire_capacitance([(ROOT / "spice" / "vco.spice", "c_wire_p"),
-                              (ROOT / "spice" / "raglo.spice", "c_wire_clk_p")])
-    wanted = sorted(set(points) | {REFERENCE})
-    tank = tank_figures(folder, header, netlist, wanted, F_START)
-
-    # first pass at the reference point sets the divider's drive
-    guess = 60e-15
-    reference_tank = tank[REFERENCE]
-    c_ref = reference_tank["c"](0.45) + guess + wires
-    r_loss = 2.0 / reference_tank["g"](0.45)
-    (f_ref, a_ref), = core_balance(folder / "reference", header, netlist, [(c_ref, r_loss)])
-    load = divider_load(folder, header, netlist, f_ref, a_ref / 2) + wires
-
-    # each point against its own reference tank
-    references = []
-    for point in wanted:
-        c_tank = tank[point]["c"](a_ref / 2)
-        g_tank = tank[point]["g"](a_ref / 2)
-        references.append((c_tank + load, 2.0 / g_tank))
-    balance = core_balance(folder, header, netlist, references)
-
-    rows = []
-    for point, (c_ref, _), (f_vco, a_peak) in zip(wanted, references, balance):
-        c_core = side_capacitance(f_vco, q) - c_ref
-        c_tank = tank[point]["c"](a_peak / 2)
-        if point in points:
-            rows.append((point[0], point[1], c_core, c_tank, a_peak))
-    return q, load, rows
+    points = sorted(set(points))
+    shares = [points[index::3] for index in range(3) if points[index::3]]
+    return {"inductor": [pool.submit(inductor_admittance, folder, header)],
+            "core": [pool.submit(core_admittance, folder, header, netlist)],
+            "tank": [pool.submit(tank_admittance, folder, header, netlist, share, f"tank{index}")
+                     for index, share in enumerate(shares)],
+            "load": [pool.submit(load_admittance, folder, header, netlist)]}
 
 
-def write_table(path, corner, q, load, rows):
+def collect_blocks(runs):
+    """The table of the block runs that submit_blocks started."""
+    tank = {}
+    for part in runs["tank"]:
+        tank.update(part.result())
+    wire = wire_capacitance([(ROOT / "spice" / "vco.spice", "c_wire_p"),
+                             (ROOT / "spice" / "raglo.spice", "c_wire_clk_p")])
+    return {"inductor": runs["inductor"][0].result(), "core": runs["core"][0].result(),
+            "load": runs["load"][0].result(), "wire": wire, "tank": tank}
+
+
+def write_table(path, corner, table):
     lines = [f"# Written by scripts/model_caps.py at corner {corner} from block runs.",
-             "# Capacitances per side in fF, core with the inductor's own.",
-             f"inductor {q:.5f}",
-             f"load {load * 1e15:.3f}",
-             "# point code vtune c_core c_tank (amplitude, V peak differential)"]
-    for code, vtune, c_core, c_tank, amplitude in rows:
-        lines.append(f"point {code} {vtune:.1f} {c_core * 1e15:.3f} {c_tank * 1e15:.3f}  # {amplitude:.3f}")
+             "# Per side: amplitude in V peak, capacitance in fF, conductance and",
+             "# susceptance in mS, frequency in GHz.",
+             f"wire {table['wire'] * 1e15:.3f}",
+             "# inductor  frequency  conductance  susceptance"]
+    lines += [f"inductor {f / 1e9:.4f} {g * 1e3:.6f} {b * 1e3:.6f}" for f, g, b in table["inductor"]]
+    lines.append("# core  amplitude  capacitance  conductance")
+    lines += [f"core {a:.3f} {c * 1e15:.3f} {g * 1e3:.6f}" for a, c, g in table["core"]]
+    lines.append("# load  amplitude  capacitance  conductance")
+    lines += [f"load {a:.3f} {c * 1e15:.3f} {g * 1e3:.6f}" for a, c, g in table["load"]]
+    lines.append("# tank  code  vtune  amplitude  capacitance  conductance")
+    for (code, vtune), rows in sorted(table["tank"].items()):
+        lines += [f"tank {code} {vtune:.1f} {a:.3f} {c * 1e15:.3f} {g * 1e3:.6f}" for a, c, g in rows]
     Path(path).write_text("\n".join(lines) + "\n")
 
 

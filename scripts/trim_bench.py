@@ -4,11 +4,14 @@
 # =============================================================================
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
-from model_caps import ExtractionFailed, bench_setting, extract, read_figures, run_icarus, write_table
+from model_caps import (ExtractionFailed, bench_setting, collect_blocks, read_figures, run_icarus, submit_blocks,
+                        write_table)
 
-CODES  = range(16)
-TUNING = 0.6
+CODES   = range(16)
+TUNING  = 0.6
+WORKERS = 3
 
 
 def main():
@@ -16,8 +19,9 @@ def main():
     table = folder / "model_table.txt"
 
     try:
-        q, load, rows = extract(folder / "blocks", header, netlist, [(code, TUNING) for code in CODES])
-        write_table(table, corner, q, load, rows)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            blocks = submit_blocks(folder / "blocks", header, netlist, [(code, TUNING) for code in CODES], pool)
+            write_table(table, corner, collect_blocks(blocks))
         model = read_figures(run_icarus(folder, "model_tb", ["rtl/raglo_model.sv", "benches/model_tb.sv"], table),
                              [f"model_code{code}_v6_mhz" for code in CODES])
         search = read_figures(run_icarus(folder, "trim_tb",

@@ -5,11 +5,14 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
-from model_caps import ExtractionFailed, bench_setting, extract, read_figures, run_icarus, write_table
+from model_caps import (ExtractionFailed, bench_setting, collect_blocks, read_figures, run_icarus, submit_blocks,
+                        write_table)
 
-CODES  = range(16)
-TUNING = (0.2, 0.4, 0.6, 0.8, 1.0)
+CODES   = range(16)
+TUNING  = (0.2, 0.4, 0.6, 0.8, 1.0)
+WORKERS = 3
 
 
 def tenths(vtune):
@@ -25,8 +28,8 @@ def main():
     os.environ["OMP_NUM_THREADS"] = "1"
 
     try:
-        q, load, rows = extract(folder / "blocks", header, netlist, points)
-        write_table(table, corner, q, load, rows)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            write_table(table, corner, collect_blocks(submit_blocks(folder / "blocks", header, netlist, points, pool)))
         names = [f"model_code{code}_v{tenths(vtune)}_mhz" for code, vtune in points]
         model = read_figures(run_icarus(folder, "model_tb", ["rtl/raglo_model.sv", "benches/model_tb.sv"], table),
                              names)

@@ -13,30 +13,47 @@ SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
 sys.path.insert(0, str(SCRIPTS))
 
 from model_bench import worst_error  # noqa: E402
-from model_caps import (ExtractionFailed, model_frequency, read_figures,  # noqa: E402
-                        run_icarus, side_capacitance, wire_capacitance)
+from model_caps import (ExtractionFailed, fundamental, projections, read_figures, read_rows,  # noqa: E402
+                        run, run_icarus, wire_capacitance, F_DRIVE)
 
 MODEL_TB = ["rtl/raglo_model.sv", "benches/model_tb.sv"]
 
 
+def resonance_mhz(c_side_ff, l_side=0.7e-9):
+    """Output frequency of the test table's lossless 0.7 nH a side."""
+    return 1.0 / (2 * math.pi * math.sqrt(l_side * c_side_ff * 1e-15)) / 2.0 / 1e6
+
+
 # -----------------------------------------------------------------------------
-# Resonance arithmetic
+# Fundamental of a driven side
 # -----------------------------------------------------------------------------
 
-def test_side_capacitance_known_answer():
-    # 2 (1 - 1/Q^2) / ((2 pi f)^2 L) at 4.884 GHz, Q = 10, L = 1.4 nH
-    assert side_capacitance(4.884e9, 10.0) == pytest.approx(1.50183e-12, rel=1e-4)
+def test_fundamental_known_answer():
+    # i = G A sin + w C A cos over 10 periods: integrals G A T/2 and w C A T/2
+    frequency, amplitude, span = 5e9, 0.4, 2e-9
+    omega = 2 * math.pi * frequency
+    c, g = 700e-15, -5e-3
+    in_phase = omega * c * amplitude * span / 2
+    quadrature = g * amplitude * span / 2
+    assert fundamental(in_phase, quadrature, amplitude, frequency, span) == pytest.approx((c, g), rel=1e-9)
 
 
-def test_model_frequency_inverts_side_capacitance():
-    assert model_frequency(side_capacitance(4.9e9, 9.0), 9.0) == pytest.approx(2.45e9, rel=1e-9)
-
-
-def test_side_capacitance_without_resonance_fails():
+def test_fundamental_without_drive_fails():
     with pytest.raises(ExtractionFailed):
-        side_capacitance(0.0, 10.0)
+        fundamental(1e-21, 1e-21, 0.0, 5e9, 2e-9)
     with pytest.raises(ExtractionFailed):
-        side_capacitance(4.9e9, 1.0)
+        fundamental(1e-21, 1e-21, 0.4, 5e9, 0.0)
+
+
+def test_projections_read_an_rc_side(tmp_path):
+    # 500 fF and 1 kOhm driven from a grounded sine, as the tank's sides are
+    lines = ["* rc side", "vp p 0 sin(0.45 0.4 4.884e9 0 0 0)", "r1 p 0 1k", "c1 p 0 500f",
+             f".tran 1p {30 / F_DRIVE:.6g} 0 1p", ".control", f"let w = {2 * math.pi * F_DRIVE:.9g}", "run"]
+    lines += projections("side", "vp", 0.4, 20, 30) + [".endc", ".end", ""]
+    figures = read_figures(run(tmp_path, "rc", "\n".join(lines)), ["side_qc", "side_qs"])
+    c, g = fundamental(figures["side_qc"], figures["side_qs"], 0.4, F_DRIVE, 10 / F_DRIVE)
+    assert c == pytest.approx(500e-15, rel=0.01)
+    assert g == pytest.approx(1e-3, rel=0.01)
 
 
 # -----------------------------------------------------------------------------
@@ -67,6 +84,20 @@ def test_read_figures_missing_or_garbled_fails():
         read_figures("q = 1.2.3\n", ["q"])
 
 
+def test_read_rows_in_order():
+    text = "inductor_1 = 4.1e9 2e-3 -5e-2\ninductor_0 = 4e9 1e-3 -6e-2\n"
+    assert read_rows(text, "inductor", 2, 3) == [(4e9, 1e-3, -6e-2), (4.1e9, 2e-3, -5e-2)]
+
+
+def test_read_rows_missing_short_or_garbled_fails():
+    with pytest.raises(ExtractionFailed):
+        read_rows("inductor_0 = 4e9 1e-3 -6e-2\n", "inductor", 2, 3)
+    with pytest.raises(ExtractionFailed):
+        read_rows("inductor_0 = 4e9 1e-3\n", "inductor", 1, 3)
+    with pytest.raises(ExtractionFailed):
+        read_rows("inductor_0 = 4e9 1e-3 nan?\n", "inductor", 1, 3)
+
+
 # -----------------------------------------------------------------------------
 # Comparison
 # -----------------------------------------------------------------------------
@@ -76,6 +107,7 @@ def test_worst_error_keeps_sign_in_both_orders():
     assert worst_error(pairs) == pytest.approx(-3.0)
     assert worst_error(pairs[::-1]) == pytest.approx(-3.0)
     assert worst_error([(2484.0, 2400.0), (2400.0, 2410.0)]) == pytest.approx(3.5)
+    assert worst_error([(2400.0, 2410.0), (2484.0, 2400.0)]) == pytest.approx(3.5)
 
 
 def test_worst_error_without_points_fails():
@@ -84,23 +116,29 @@ def test_worst_error_without_points_fails():
 
 
 # -----------------------------------------------------------------------------
-# SystemVerilog model against the same arithmetic
+# SystemVerilog model on a table of round values
 # -----------------------------------------------------------------------------
 
-def test_model_matches_resonance_arithmetic(tmp_path):
+# The core's conductance is -8 mS + 20 mS/V (A - 0.2 V) and its capacitance
+# 700 fF + 200 fF/V (A - 0.2 V). Against 2 mS of losses (inductor 1, load
+# 0.5, tank 0.5) the balance is at 0.50 V and 760 fF. Code 0's tank loses
+# 1.5 mS, which moves it to 0.45 V and 750 fF.
+
+def test_model_solves_balance_and_resonance(tmp_path):
     output = run_icarus(tmp_path, "model_tb", MODEL_TB, CASES / "table.txt")
-    figures = read_figures(output, ["model_code7_v6_mhz", "model_code7_v10_mhz", "model_code0_v2_mhz"])
-    for name, c_tank in (("model_code7_v6_mhz", 600), ("model_code7_v10_mhz", 700), ("model_code0_v2_mhz", 200)):
-        expected = model_frequency((800 + 100 + c_tank) * 1e-15, 10.0) / 1e6
-        assert figures[name] == pytest.approx(expected, abs=0.01)
-    # 1.5 pF per side, 1.4 nH: about 2443.5 MHz out, with Q = 10,, not the VCO's 4866
-    assert figures["model_code7_v6_mhz"] == pytest.approx(2443.5, abs=1.0)
+    names = [f"model_code{code}_{point}" for code, point in ((7, "v6"), (7, "v10"), (0, "v2"))]
+    figures = read_figures(output, [f"{name}_{kind}" for name in names for kind in ("mhz", "amplitude_v")])
+    assert figures["model_code7_v6_amplitude_v"] == pytest.approx(0.50, abs=1e-4)
+    assert figures["model_code0_v2_amplitude_v"] == pytest.approx(0.45, abs=1e-4)
+    for name, c_side in (("model_code7_v6", 760 + 600 + 60 + 25), ("model_code7_v10", 760 + 700 + 60 + 25),
+                         ("model_code0_v2", 750 + 300 + 60 + 25)):
+        assert figures[f"{name}_mhz"] == pytest.approx(resonance_mhz(c_side), abs=0.3)
+    # 1.445 pF a side with 0.7 nH: 5.00 GHz at the VCO, 2502 MHz out
+    assert figures["model_code7_v6_mhz"] == pytest.approx(2502.1, abs=0.5)
 
 
 def test_model_interpolates_between_tuning_points(tmp_path):
-    table = tmp_path / "table.txt"
-    table.write_text((CASES / "table.txt").read_text())
-    (tmp_path / "probe_tb.sv").write_text(f"""
+    (tmp_path / "probe_tb.sv").write_text("""
 `timescale 1ns / 1fs
 module probe_tb;
   parameter TABLE = "";
@@ -109,9 +147,9 @@ module probe_tb;
   initial begin #1; $display("f_mhz = %.4f", f); $finish; end
 endmodule
 """)
-    output = run_icarus(tmp_path, "probe_tb", ["rtl/raglo_model.sv", str(tmp_path / "probe_tb.sv")], table)
-    expected = model_frequency((800 + 100 + 650) * 1e-15, 10.0) / 1e6
-    assert read_figures(output, ["f_mhz"])["f_mhz"] == pytest.approx(expected, abs=0.01)
+    output = run_icarus(tmp_path, "probe_tb", ["rtl/raglo_model.sv", str(tmp_path / "probe_tb.sv")],
+                        CASES / "table.txt")
+    assert read_figures(output, ["f_mhz"])["f_mhz"] == pytest.approx(resonance_mhz(760 + 650 + 60 + 25), abs=0.3)
 
 
 def test_model_refuses_a_garbled_or_missing_table(tmp_path):
@@ -119,3 +157,8 @@ def test_model_refuses_a_garbled_or_missing_table(tmp_path):
         run_icarus(tmp_path, "model_tb", MODEL_TB, CASES / "table_garbled.txt")
     with pytest.raises(ExtractionFailed):
         run_icarus(tmp_path, "model_tb", MODEL_TB, CASES / "no_such_table.txt")
+
+
+def test_model_refuses_a_core_that_cannot_oscillate(tmp_path):
+    with pytest.raises(ExtractionFailed):
+        run_icarus(tmp_path, "model_tb", MODEL_TB, CASES / "table_no_growth.txt")

@@ -28,10 +28,13 @@ def bench(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "typical")
     monkeypatch.setenv("OMP_NUM_THREADS", "1")
 
-    def extract(folder, header, netlist, points):
-        return 10.0, 90e-15, [(code, vtune, 800e-15, 300e-15, 0.9) for code, vtune in points]
+    def collect_blocks(points):
+        return {"inductor": [(4.9e9, 0.4e-3, -46e-3)], "core": [(0.45, 730e-15, -5e-3)],
+                "load": [(0.45, 64e-15, 0.2e-3)], "wire": 25e-15,
+                "tank": {point: [(0.45, 300e-15, 0.5e-3)] for point in points}}
 
-    monkeypatch.setattr(tuning_curves, "extract", extract)
+    monkeypatch.setattr(tuning_curves, "submit_blocks", lambda folder, header, netlist, points, pool: points)
+    monkeypatch.setattr(tuning_curves, "collect_blocks", collect_blocks)
     return tmp_path
 
 
@@ -51,7 +54,7 @@ def test_known_answer(bench, monkeypatch, capsys):
     assert "f_code2_v4_mhz = 2630.00" in printed
     assert "f_code4_v2_mhz = 2620.00" in printed
     table = (bench / "model_table.txt").read_text()
-    assert "point 15 1.0 800.000 300.000" in table
+    assert "tank 15 1.0 0.450 300.000 0.500000" in table
 
 
 def test_missing_model_point(bench, monkeypatch, capsys):
@@ -61,9 +64,9 @@ def test_missing_model_point(bench, monkeypatch, capsys):
 
 
 def test_failed_extraction(bench, monkeypatch, capsys):
-    def extract(*arguments):
+    def collect_blocks(*arguments):
         raise ExtractionFailed("ngspice failed in tank")
 
-    monkeypatch.setattr(tuning_curves, "extract", extract)
+    monkeypatch.setattr(tuning_curves, "collect_blocks", collect_blocks)
     assert tuning_curves.main() == 1
     assert "ngspice failed" in capsys.readouterr().err
