@@ -130,9 +130,10 @@ Idle current, en low                               279     245       249      31
 Supply pushing, code 8, 0.6 V                      -113.7                               MHz/V       signoff run, pushing
 KVCO at the VCO, code 8, 0.6 V                     804     921       1095     662       MHz/V       signoff run, pnoise
 Phase noise at 1 MHz, estimate      -112 (stretch) -115.3  -115.6    -112.3   -116.0    dBc/Hz      signoff run, pnoise
-Trim error, tuning 0.6 V            -20 to 20      -3.6    -0.4      -7.7     -9.6      MHz         model, signoff run, trim
-Trimmed code, model                                8       12        12       3                     model, signoff run, trim
-Model against transistors, worst    1 at most      0.21                                 %           signoff run, model
+Trim error, tuning 0.6 V            -20 to 20      +5.26   +5.38     -4.52    -1.68     MHz         model, signoff sim, trim
+Trimmed code, model                                8       12        12       4                     model, signoff sim, trim
+Model against transistors, worst    1 at most      0.79                                 %           signoff sim, model
+Model, held-out points, worst       1 at most      0.53                                 %           signoff sim, model
 =================================== ============== ======= ========= ======== ========= =========== ===================
 
 Over 30 fixed-seed mismatch samples at typical, the quadrature phase error

@@ -465,57 +465,125 @@ buffer_op, pnoise   8    2
 18 Real-number model
 ====================
 
-raglo_model gives the output frequency from the inductor and the sum of the
-capacitances per side on the VCO nodes. The model and trim benches build its
-table at their own corner from block runs alone (scripts/model_caps.py), and
-no whole-circuit frequency enters it. The inductor's Q comes from an .ac run
-of its model, the divider's clock load from the divider in place with its
-buffers, driven from a stiff source at the oscillation's frequency and
-amplitude, and the wire loads from the hand-written levels. The tank is
-driven differentially at 0.45 V a side and at 0.40 and 0.50 V on code 0 for
-its slope against amplitude. The core oscillates with the tank inductor
-against a reference tank, a capacitance and a loss equal to the tank's at
-that point, and the capacitance that its frequency needs, less the
-reference, is the core's (with the inductor's own). The tank is then read
-at the amplitude that the core reached.
+raglo_model solves the oscillation from the large-signal admittance per
+side of each block against amplitude. The amplitude is where the core's
+negative conductance meets the losses of the tank, the divider's clock
+input and the inductor, and the frequency is where the inductor's
+susceptance cancels 2 pi f C at that amplitude, C being the sum of the
+core, the tank, the clock input and the wires. Each block is driven at
+4884 MHz by a sine whose fundamental has amplitude A per side, and the
+fundamental of its current gives C(A) and G(A). The model and trim benches
+build the table at their own corner from the block runs below
+(scripts/model_caps.py), so no oscillating core and no whole-circuit
+frequency enters it. Without a table the model falls back to a linear
+resonance of fixed capacitances, the sample part of the logic testbench.
 
-Three ways were tried before the model met the specification's 1%. Table 9
-gives them, each against the whole circuit at typical with the divider
-extracted.
+Table 9 lists the block runs.
 
-=============================================== ===================
-Capacitances                                    Model error
-=============================================== ===================
-core small-signal at balance, tank at 0.45 V    +1.3% at code 8
-core oscillating at one point (code 7, 0.6 V)   +1.1% at code 0, 0.2 V
-core and tank at each point's own amplitude     +0.22% worst of nine
-=============================================== ===================
+=================== ============================================= ==========================
+Block               Drive                                         Grid
+=================== ============================================= ==========================
+inductor            .ac of its model, differential                4.0 to 6.0 GHz, 41 points
+vco_core            floating source across p and n at balance,    0.20 to 0.70 V, 0.05 V steps
+                    common mode free and loaded by 300 fF a side
+tank                one source a side about 0.45 V, vtune stiff,  0.20 to 0.70 V, 0.1 V steps,
+                    the core's bias diode on ib                   each code and vtune needed
+divider clock input divider, buffers and loads of the divider_op  0.20, 0.45 and 0.70 V
+                    bench, from a 1 Ohm source
+wires               c_wire_p and c_wire_clk_p of the levels       25 fF
+=================== ============================================= ==========================
 
-The first two missed because the core's and the varactors' large-signal
-capacitance grows with the amplitude, which is 0.87 to 0.95 V peak
-differential over the band at typical. The core's capacitance moves from
-787 fF at code 15 to 810 fF at code 0 at 0.6 V, and the tank at code 0 and
-0.2 V from 271 to 278 fF between 0.45 and 0.49 V a side. The model reads
-0.03 to 0.22% high at every point (model bench, signoff sim at typical),
-consistent with the harmonic shift of about 0.13% that a linear
-resonance leaves out.
+The core's common mode is left free because in the VCO it falls as the
+swing grows (0.44 to 0.53 V at typical over the grid with the drive held
+differential). The model interpolates linearly in amplitude, in frequency
+and between the tuning points held for a code, and stops with an error
+outside the grids or where no balance exists.
+
+The model bench compares the model with the whole circuit (the lo
+testbench on the schematic with the divider extracted) at the nine points
+of the specification and at codes 3 and 11 at 0.4 and 0.8 V, which are held
+out. Table 10 gives the attempt so far.
+
+======= ========================================== ========= ========= ========= =========
+Attempt Model                                      typical   typical   slow_hot  slow_hot
+                                                   nine (%)  held out  nine (%)  held out
+======= ========================================== ========= ========= ========= =========
+1       describing function of every block as      +0.792    +0.526    +1.120    +0.868
+        above, signoff sim of the model bench
+======= ========================================== ========= ========= ========= =========
+
+Table 11 gives each point of those runs in MHz at the output. Held-out
+points are marked with an asterisk.
+
+========= ======= ======= ======= ======= ======= =======
+Point     typical                 slow_hot
+--------- ----------------------- -----------------------
+Code, V   model   circuit error % model   circuit error %
+========= ======= ======= ======= ======= ======= =======
+0, 0.2    2770.1  2748.3  +0.79   2898.4  2882.2  +0.56
+0, 0.6    2612.1  2599.4  +0.49   2726.5  2696.3  +1.12
+0, 1.0    2475.2  2460.0  +0.62   2561.9  2553.5  +0.33
+7, 0.2    2598.2  2582.9  +0.59   2685.1  2678.3  +0.25
+7, 0.6    2464.2  2453.9  +0.42   2544.6  2518.0  +1.05
+7, 1.0    2347.5  2336.5  +0.47   2406.7  2402.8  +0.17
+15, 0.2   2440.1  2428.1  +0.49   2493.4  2490.5  +0.12
+15, 0.6   2325.4  2316.3  +0.40   2377.2  2351.3  +1.10
+15, 1.0   2225.9  2217.8  +0.37   2260.4  2258.3  +0.09
+3, 0.4 *  2629.0  2615.4  +0.52   2747.5  2723.8  +0.87
+3, 0.8 *  2460.9  2448.0  +0.53   2535.8  2517.5  +0.72
+11, 0.4 * 2465.3  2453.9  +0.47   2548.2  2528.6  +0.78
+11, 0.8 * 2320.1  2309.4  +0.46   2364.1  2350.7  +0.57
+========= ======= ======= ======= ======= ======= =======
+
+The model reads high at every point, by 0.37 to 0.79% at typical, and at
+slow_hot by 0.1 to 0.6% at 0.2 and 1.0 V but by 1.1% at 0.6 V. A
+diagnostic ngspice run at slow_hot, code 7 and 0.6 V, with a zero-volt source in
+series with each block in a copy of the VCO level, gave the blocks'
+admittances in the running circuit at 0.328 V a side. The core read 640.9
+fF and -5.81 mS against 638 fF and -6.04 mS from its table, the clock input
+65.4 fF against 65.2 fF, and the tank 625.2 fF against 595.7 fF. The whole
+error at that point is the tank's. At 0.6 V the varactors sit on their
+inversion step at slow_hot, and in the circuit their tuning node carries
+about 110 mV peak to peak at twice the VCO frequency through the bench's 10
+kOhm source, while the waveform holds 1 to 1.5% of second and third
+harmonic. Replaying the circuit's waveforms onto the tank alone moved its
+capacitance between 574 and 650 fF depending on how vtune was held, so the
+sine drive misses the tank's environment there. The next attempt is to
+drive the tank with vtune through the 10 kOhm source and with the core's
+common mode at twice the frequency, taken from the core's own run once per
+corner.
+
+Table 12 gives the trim bench on this model at every corner (signoff sim
+of the trim bench, model).
+
+=========== ==== ========== ==========
+Corner      Code Kept (MHz) Error (MHz)
+=========== ==== ========== ==========
+typical     8    2447.3     +5.26
+slow_cold   12   2447.4     +5.38
+slow_hot    12   2437.5     -4.52
+fast_cold   4    2440.3     -1.68
+=========== ==== ========== ==========
+
+The model bench took 11.3 CPU-minutes (user time) and 4.3 minutes of wall
+time at typical with its three workers, of which the block runs are about
+2.5 CPU-minutes. The trim bench characterises all 16 codes at 0.6 V in 2.7
+to 3.0 CPU-minutes and 1.2 minutes of wall time a corner.
 
 make curves records the model's frequency of every code at 0.2 to 1.0 V at
-each corner (doc/results/curves.txt). The codes that cover 2412 to 2484 MHz
-from 0.2 to 1.0 V are 3 to 12 at typical, 7 to 14 at slow_cold, 7 to 15 at
-slow_hot and 0 to 7 at fast_cold. The band step at 0.6 V runs 16.0 to 23.2
-MHz at typical and 12.9 to 17.9 MHz at fast_cold, but reaches 29.4 MHz
-between codes 0 and 1 at slow_cold, where the frequency is highest. That
-is beyond the plan's 1.5 times the nominal 16 MHz. Near the codes that the
-search keeps there, the steps are 19 to 20 MHz, and at the production
-trim's 27 C and 1.2 V the range bench measures 16.1 to 20.8 MHz next to
-the kept code on transistors at every process, so the trim error and the
-3-count trim_fail rule hold. The large steps sit at codes that no part
-needs.
-
-The trim bench characterises all 16 codes at 0.6 V in about 2.5
-CPU-minutes a corner, and the model bench the nine points in about 3
-beside its nine whole-circuit runs.
+each corner (doc/results/curves.txt). That record was made with the
+earlier model, whose core capacitance came from an oscillation of the core
+at each point, and has not been renewed. In it the codes that cover 2412 to
+2484 MHz from 0.2 to 1.0 V are 3 to 12 at typical, 7 to 14 at slow_cold, 7
+to 15 at slow_hot and 0 to 7 at fast_cold. The band step at 0.6 V runs 16.0
+to 23.2 MHz at typical and 12.9 to 17.9 MHz at fast_cold, but reaches 29.4
+MHz between codes 0 and 1 at slow_cold, where the frequency is highest.
+That is beyond the plan's 1.5 times the nominal 16 MHz. Near the codes
+that the search keeps there, the steps are 19 to 20 MHz, and at the
+production trim's 27 C and 1.2 V the range bench measures 16.1 to 20.8 MHz
+next to the kept code on transistors at every process, so the trim error
+and the 3-count trim_fail rule hold. The large steps sit at codes that no
+part needs.
 
 19 Phase-noise estimate
 =======================
@@ -541,7 +609,7 @@ as they were (tank bench at typical, within 0.3 fF). A MOS capacitor was
 not used, since at 0.2 V it sits in depletion unless its body is tied to
 vdd, which would put the supply's noise on the gates.
 
-Table 10 gives the terms with the filter, from the whole signoff run of
+Table 13 gives the terms with the filter, from the whole signoff run of
 the final design.
 
 =========== ======= ====== ======= ====== ======
@@ -596,7 +664,7 @@ without the clock groups.
 The whole run of signoff/raglo.toml with the model, trim, logic and flow
 benches and three faults took 149.8 CPU-minutes (user time) and 26.1
 minutes of wall time on 8 cores, while make curves used one more core at
-the start. Table 11 gives each bench's wall time summed over its runs, from
+the start. Table 14 gives each bench's wall time summed over its runs, from
 the run folders' file times, so a bench whose runs waited for a core reads
 high. The model bench runs three circuit runs at once, so its CPU time is
 about three times its wall time. The faults took 4.9 minutes of wall time.

@@ -35,13 +35,13 @@ module raglo_model #(
   output logic       fb_div
 );
 
-  localparam real PI       = 3.14159265358979;
-  localparam int  POINTS   = 5;             // tuning grid 0.2 to 1.0 V
-  localparam real V_LOW    = 0.2;
-  localparam real V_STEP   = 0.2;
-  localparam int  ROWS     = 64;            // per block curve
+  localparam real PI        = 3.14159265358979;
+  localparam int  POINTS    = 5;                 // tuning grid 0.2 to 1.0 V
+  localparam real V_LOW     = 0.2;
+  localparam real V_STEP    = 0.2;
+  localparam int  ROWS      = 64;                // per block curve
   localparam int  TANK_ROWS = 16 * POINTS * 8;
-  localparam int  ITERATE  = 50;
+  localparam int  ITERATE   = 50;                // bisection steps
 
   // ---------------------------------------------------------------------------
   // Characterisation

@@ -47,22 +47,23 @@ def main():
         text = deck(header, netlist, body, code, vtune)
         return simulate(folder / f"circuit_code{code}_{vtune:g}V", text)["f_out_mhz"]
 
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
     try:
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            blocks = submit_blocks(folder / "blocks", header, netlist, points, pool)
-            runs = {point: pool.submit(circuit, point) for point in points}
-            table = collect_blocks(blocks)
-            write_table(table_path, corner, table)
-            model = read_figures(run_icarus(folder, "model_tb", ["rtl/raglo_model.sv", "benches/model_tb.sv"],
-                                            table_path),
-                                 [f"model_{name(*point)}_mhz" for point in points])
-            measured = {point: run.result() for point, run in runs.items()}
+        blocks = submit_blocks(folder / "blocks", header, netlist, points, pool)
+        runs = {point: pool.submit(circuit, point) for point in points}
+        write_table(table_path, corner, collect_blocks(blocks))
+        model = read_figures(run_icarus(folder, "model_tb", ["rtl/raglo_model.sv", "benches/model_tb.sv"], table_path),
+                             [f"model_{name(*point)}_mhz" for point in points])
+        measured = {point: run.result() for point, run in runs.items()}
     except NotDividing as error:
         print(f"model_bench: {error.reason}; the error is not printed", file=sys.stderr)
         return 0
     except (ExtractionFailed, SimulationFailed, WaveformError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
+    finally:
+        # a failed run drops the circuit runs still queued
+        pool.shutdown(wait=True, cancel_futures=True)
 
     pairs = {}
     for point in points:

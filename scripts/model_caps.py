@@ -22,8 +22,8 @@ INDUCTOR_F = (4.0e9, 6.0e9, 41)          # first, last, points
 
 # amplitude grids, V peak of the fundamental per side
 CORE_AMPLITUDES = tuple(round(0.20 + 0.05 * step, 2) for step in range(11))
-TANK_AMPLITUDES = (0.25, 0.35, 0.45, 0.55, 0.65)
-LOAD_AMPLITUDES = (0.25, 0.45, 0.65)
+TANK_AMPLITUDES = (0.20, 0.30, 0.40, 0.50, 0.60, 0.70)
+LOAD_AMPLITUDES = (0.20, 0.45, 0.70)
 
 # The core's common mode is left free, as in the VCO, and loaded by this
 # much per side, about the varactor branch, the divider and the wires that

@@ -30,8 +30,8 @@ midpoints return through rppd to a 0.2 V level derived from the bias
 current and filtered by 400 kOhm and 10 pF. The tuning curve therefore does
 not move with the supply, while the band array moves the centre. The logic
 block raglo_trim, in SystemVerilog, finds the band code at production test,
-and the real-number model raglo_model gives the output frequency from the
-block capacitances. The datasheet is doc/datasheet.rst.
+and the real-number model raglo_model solves the output frequency and
+amplitude from the blocks' large-signal admittances. The datasheet is doc/datasheet.rst.
 
 ## 1 Results
 
@@ -39,8 +39,10 @@ The table gives the main figures at the four locked corners. The divider
 is the extracted layout (capacitance only) in every transistor figure; the
 other blocks are schematics. Each figure comes from one whole run
 `signoff run signoff/raglo.toml` on this design, which ends SIGNOFF PASS,
-except the trim error, which is on the model with capacitances from block
-runs at each corner.
+except the trim error and the model's agreement. These come from single
+runs of the trim and model benches (signoff sim) after the model was
+changed to solve the oscillation from block admittances (design notes,
+section 18), and the trim error is on the model.
 
 | Figure | Specification | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -53,8 +55,9 @@ runs at each corner.
 | Output swing, trimmed code, Q (mVpp) | 600 at least | 1183 | 1050 | 921 | 1249 |
 | Start-up t90, I (ns) | 200 at most | 17.4 | 22.4 | 25.4 | 14.0 |
 | Start-up t90, Q (ns) | 200 at most | 17.5 | 22.1 | 25.1 | 14.1 |
-| Trim error at 0.6 V, model (MHz) | -20 to 20 | -3.6 | -0.4 | -7.7 | -9.6 |
-| Model against transistors, worst of nine (%) | 1 at most, typical | 0.21 | | | |
+| Trim error at 0.6 V, model (MHz) | -20 to 20 | +5.26 | +5.38 | -4.52 | -1.68 |
+| Model against transistors, worst of nine (%) | 1 at most, typical | 0.79 | | | |
+| Model against transistors, held-out points (%) | 1 at most, typical | 0.53 | | | |
 | Supply pushing, code 8 (MHz/V) | | -113.7 | | | |
 | Idle current, en low (uA) | | 279 | 245 | 249 | 314 |
 | Phase noise at 1 MHz, estimate (dBc/Hz) | -112 (stretch) | -115.3 | -115.6 | -112.3 | -116.0 |
