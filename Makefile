@@ -13,7 +13,7 @@ CORNER    ?= typical
 comma     := ,
 space     := $(subst ,, )
 
-.PHONY: all netlists layout layout-png test signoff check lo logic flow quad300 crossings headroom curves plots clean
+.PHONY: all netlists layout layout-png test signoff check lo logic flow quad300 crossings headroom curves plots settle slow-nodes clean
 
 all: netlists
 
@@ -68,7 +68,8 @@ doc/%_layout.png: build/layout/%.gds
 # Benches
 # -----------------------------------------------------------------------------
 
-bench-%: netlists
+# Every view that signoff/raglo.toml names, netlists and layouts alike.
+bench-%: netlists layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 lo: bench-lo
@@ -104,6 +105,20 @@ CROSSING_BENCHES := tank core_op inductor divider_op buffer_op lo startup range
 crossings: netlists layout
 	$(call record,crossings.txt,Written by make crossings: signoff sim of benches/crossings.toml at its crossed corners$(comma) outside CI.,\
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS))
+
+# Output frequency 1 us after en against its settled value at every corner;
+# CI runs slow_hot alone. About 50 CPU-minutes a corner.
+SETTLE_CORNERS := typical,slow_cold,slow_hot,fast_cold
+
+settle: netlists layout
+	$(call record,settle.txt,Written by make settle: signoff sim of the settle bench at the four corners$(comma) divider extracted.,\
+	  signoff sim $(CONFIG) settle --corner $(SETTLE_CORNERS))
+
+# The slow nodes of the lo deck, on which every short whole-circuit bench
+# runs, over its window and 30 ns beyond, at the four corners.
+slow-nodes: netlists layout
+	$(call record,slow_nodes.txt,Written by make slow-nodes: signoff sim of benches/records.toml slow_nodes at the four corners$(comma) divider extracted.,\
+	  signoff sim benches/records.toml slow_nodes --corner $(SETTLE_CORNERS))
 
 # Vds - Vdsat of every divider device at a clock crossing. The extracted
 # divider renumbers its devices, so this runs on the schematic, and a corner

@@ -6,14 +6,14 @@ RAGLO idle with en low
 .include $ROOT/benches/raglo_fixture.spi
 .param en_level = 0
 
-.save v(xdut.vco_p) v(xdut.vco_n) v(lo_i_p) v(lo_i_n) i(vdd)
+.save v(ind_p) v(ind_n) v(lo_i_p) v(lo_i_n) i(vdd)
 
 * Taken from a transient, because a failed operating point would pass for
 * one silently. The bench's ibias source draws its 100 uA from the same
 * supply, and is taken off so that the figure is the macro's own vdd pin.
 .control
 tran 10p 40n 0 10p
-let vco = v(xdut.vco_p) - v(xdut.vco_n)
+let vco = v(ind_p) - v(ind_n)
 let lo_i = v(lo_i_p) - v(lo_i_n)
 meas tran idd_avg avg i(vdd) from=30n to=40n
 meas tran vco_pp pp vco from=30n to=40n

@@ -46,7 +46,7 @@ rtank p       n {rp}
 * -----------------------------------------------------------------------------
 
 * Open except in the control block's AC runs.
-idrive   xdut.vco_n xdut.vco_p            dc 0 ac 0
+idrive   ind_n      ind_p                 dc 0 ac 0
 iprobe0p 0          xdut.xvco.xtank.sw0_p dc 0 ac 0
 iprobe0n 0          xdut.xvco.xtank.sw0_n dc 0 ac 0
 iprobe1p 0          xdut.xvco.xtank.sw1_p dc 0 ac 0
@@ -69,6 +69,7 @@ bband band_fm 0 v = {s0p}*v(xdut.xvco.xtank.sw0_p) + {s0n}*v(xdut.xvco.xtank.sw0
 * point. The midpoints start 0.4 V apart as well, so the series MIMs hold no
 * differential charge for the 17 ns gate returns to bleed off.
 .ic v(xdut.xvco.xtank.mid_p)=0.4 v(xdut.xvco.xtank.mid_n)=0
+.ic v(xdut.xvco.xtank.fmid_p)=0.4 v(xdut.xvco.xtank.fmid_n)=0
 
 .control
 * -----------------------------------------------------------------------------
@@ -79,12 +80,12 @@ bband band_fm 0 v = {s0p}*v(xdut.xvco.xtank.sw0_p) + {s0n}*v(xdut.xvco.xtank.sw0
 * so KVCO is taken against the measured drop across the varactors, vtune less
 * the mean midpoint, over the same 25 cycles. In steady state the drop
 * follows vtune exactly. f falls as vtune rises, so KVCO is negative.
-save v(xdut.vco_p) v(xdut.vco_n) v(vtune)
+save v(ind_p) v(ind_n) v(vtune)
 save v(xdut.xvco.xtank.mid_p) v(xdut.xvco.xtank.mid_n)
 foreach tune 0.55 0.65
   alter vtsrc dc = $tune
   tran 1p 14n 0 2p
-  let vco = v(xdut.vco_p) - v(xdut.vco_n)
+  let vco = v(ind_p) - v(ind_n)
   let drop = v(vtune) - (v(xdut.xvco.xtank.mid_p) + v(xdut.xvco.xtank.mid_n))/2
   meas tran t_first when vco=0 rise=1 from=8n
   meas tran t_last when vco=0 rise=26 from=8n
@@ -93,17 +94,39 @@ foreach tune 0.55 0.65
   let freq = 25/(t_last - t_first)
   if $tune = 0.55
     set low_run = $curplot
+  else
+    set high_run = $curplot
   end
 end
+alter vtsrc dc = 0.6
+
+* the fine pair's slope, against the drop across the fine varactors
+save v(vfine) v(xdut.xvco.xtank.fmid_p) v(xdut.xvco.xtank.fmid_n)
+foreach tune 0.55 0.65
+  alter vfsrc dc = $tune
+  tran 1p 14n 0 2p
+  let vco = v(ind_p) - v(ind_n)
+  let drop = v(vfine) - (v(xdut.xvco.xtank.fmid_p) + v(xdut.xvco.xtank.fmid_n))/2
+  meas tran t_first when vco=0 rise=1 from=8n
+  meas tran t_last when vco=0 rise=26 from=8n
+  meas tran drop_avg avg drop from=$&t_first to=$&t_last
+  let freq = 25/(t_last - t_first)
+  if $tune = 0.55
+    set fine_low_run = $curplot
+  end
+end
+alter vfsrc dc = 0.6
+let kvco_fine = (freq - {$fine_low_run}.freq)/(drop_avg - {$fine_low_run}.drop_avg)
+set fine_runs = $curplot
 delete all
 
 * slope, centre frequency, amplitude
-let kvco = (freq - {$low_run}.freq)/(drop_avg - {$low_run}.drop_avg)
-let f_vco = (freq + {$low_run}.freq)/2
-let amp = (vpp + {$low_run}.vpp)/4
+let kvco = ({$low_run}.freq - {$high_run}.freq)/({$low_run}.drop_avg - {$high_run}.drop_avg)
+let f_vco = ({$high_run}.freq + {$low_run}.freq)/2
+let amp = ({$high_run}.vpp + {$low_run}.vpp)/4
 let kvco_mhz_v = kvco/1e6
 let f_vco_mhz = f_vco/1e6
-let vpp_least = min(vpp, {$low_run}.vpp)
+let vpp_least = min({$high_run}.vpp, {$low_run}.vpp)
 let weight = f_vco*(2*pi*f_vco)^2*1.4e-9/8
 set vco_runs = $curplot
 
@@ -150,7 +173,7 @@ foreach bit 0 1 2 3
     alter $probe ac = 0
 
     let slope = (cap_drain - {$low_ac}.cap_drain)/({$high_op}.level - {$low_op}.level)
-    let share = real({$drive}.v($drain)/{$drive}.v(xdut.vco_{$side}))
+    let share = real({$drive}.v($drain)/{$drive}.v(ind_{$side}))
     let sens = {$vco_runs}.weight*share^2*abs(slope)/1e6
     echo "fm_sw{$bit}_{$side}_mhz_v = $&sens"
     alterparam s{$bit}{$side} = $&sens
@@ -173,18 +196,38 @@ noise v(xdut.xvco.xtank.mid_n) vtsrc lin 1 1e6 1e6 1
 let vn_rmn = onoise_n.xdut.xvco.xtank.xrmn.nr1
 set mid_n_noise = $curplot
 
-* All that moves vret except the two returns, which count at the midpoints:
-* the filter RF1 and RF2, RR, the mirror MR, and the rest (reference), which
-* holds the bias line through MR's gate and what reaches vret from the
-* midpoints.
-noise v(xdut.xvco.xtank.vret) vtsrc lin 1 1e6 1e6 1
+* fine returns at their midpoints
+noise v(xdut.xvco.xtank.fmid_p) vtsrc lin 1 1e6 1e6 1
+let vn_rfp = onoise_n.xdut.xvco.xtank.xrfp.nr1
+set fmid_p_noise = $curplot
+
+noise v(xdut.xvco.xtank.fmid_n) vtsrc lin 1 1e6 1e6 1
+let vn_rfn = onoise_n.xdut.xvco.xtank.xrfn.nr1
+set fmid_n_noise = $curplot
+
+* All that moves vgate, the returns' common node, except the four returns,
+* which count at their midpoints: the filter RF1 and RF2, RR, the mirror MR,
+* the return switch MSS, and the rest (reference), which holds the bias line
+* through MR's gate and what reaches vgate from the midpoints.
+noise v(xdut.xvco.xtank.vgate) vtsrc lin 1 1e6 1e6 1
 let sv_filter = onoise_n.xdut.xvco.xtank.xrf1.nr1^2 + onoise_n.xdut.xvco.xtank.xrf2.nr1^2
 let sv_rr = onoise_n.xdut.xvco.xtank.xrr.nr1^2
 let sv_mirror = onoise_n.xdut.xvco.xtank.xmr.nsg13_lv_pmos^2
+let sv_switch = onoise_n.xdut.xvco.xtank.xmss.nsg13_lv_nmos^2
 let sv_returns = onoise_n.xdut.xvco.xtank.xrmp.nr1^2 + onoise_n.xdut.xvco.xtank.xrmn.nr1^2
+let sv_returns = sv_returns + onoise_n.xdut.xvco.xtank.xrfp.nr1^2 + onoise_n.xdut.xvco.xtank.xrfn.nr1^2
 let sv_vret = onoise_spectrum^2 - sv_returns
-let sv_reference = sv_vret - sv_filter - sv_rr - sv_mirror
+let sv_reference = sv_vret - sv_filter - sv_rr - sv_mirror - sv_switch
 set vret_noise = $curplot
+
+* The tuning sources, a condition of use and not part of the macro: each
+* input's bench source of 10 kOhm, at the tuning node.
+noise v(vtune) vtsrc lin 1 1e6 1e6 1
+let sv_vtune = onoise_spectrum^2
+set vtune_noise = $curplot
+noise v(vfine) vtsrc lin 1 1e6 1e6 1
+let sv_vfine = onoise_spectrum^2
+set vfine_noise = $curplot
 
 * band array resistors, through the weighted sum
 noise v(band_fm) vtsrc lin 1 1e6 1e6 1
@@ -217,8 +260,10 @@ let kvco = {$vco_runs}.kvco
 let amp = {$vco_runs}.amp
 let f_vco_mhz = {$vco_runs}.f_vco_mhz
 let kvco_mhz_v = {$vco_runs}.kvco_mhz_v
+let kvco_fine = {$vco_runs}.kvco_fine
+let kvco_fine_mhz_v = kvco_fine/1e6
 let fm_midpoint_mhz_v = abs(kvco)/2/1e6
-let fm_vret_mhz_v = abs(kvco)/1e6
+let fm_vret_mhz_v = (abs(kvco) + abs(kvco_fine))/1e6
 
 * noise densities
 let vn_rmp = {$mid_p_noise}.vn_rmp
@@ -231,6 +276,9 @@ let vn_vret_filter_nv = sqrt({$vret_noise}.sv_filter)*1e9
 let vn_vret_rr_nv = sqrt({$vret_noise}.sv_rr)*1e9
 let vn_vret_mirror_nv = sqrt({$vret_noise}.sv_mirror)*1e9
 let vn_vret_reference_nv = sqrt({$vret_noise}.sv_reference)*1e9
+let vn_vret_switch_nv = sqrt({$vret_noise}.sv_switch)*1e9
+let vn_rfp_nv = {$fmid_p_noise}.vn_rfp*1e9
+let vn_rfn_nv = {$fmid_n_noise}.vn_rfn*1e9
 
 * terms, at the VCO and then at the output
 let offset = 1e6
@@ -239,11 +287,16 @@ let zmag = rp*(4.884e9/(2*10*offset))
 let divide = 20*log10(2)
 let lin_leeson = s_i*zmag^2/amp^2
 let lin_midpoint = (kvco/2)^2*(vn_rmp^2 + vn_rmn^2)/(2*offset^2)
-let lin_vret = kvco^2*sv_vret/(2*offset^2)
-let lin_vret_filter = kvco^2*{$vret_noise}.sv_filter/(2*offset^2)
-let lin_vret_rr = kvco^2*{$vret_noise}.sv_rr/(2*offset^2)
-let lin_vret_mirror = kvco^2*{$vret_noise}.sv_mirror/(2*offset^2)
-let lin_vret_reference = kvco^2*{$vret_noise}.sv_reference/(2*offset^2)
+let lin_fine_midpoint = (kvco_fine/2)^2*({$fmid_p_noise}.vn_rfp^2 + {$fmid_n_noise}.vn_rfn^2)/(2*offset^2)
+let kvco_gate = abs(kvco) + abs(kvco_fine)
+let lin_vret = kvco_gate^2*sv_vret/(2*offset^2)
+let lin_vret_filter = kvco_gate^2*{$vret_noise}.sv_filter/(2*offset^2)
+let lin_vret_rr = kvco_gate^2*{$vret_noise}.sv_rr/(2*offset^2)
+let lin_vret_mirror = kvco_gate^2*{$vret_noise}.sv_mirror/(2*offset^2)
+let lin_vret_switch = kvco_gate^2*{$vret_noise}.sv_switch/(2*offset^2)
+let lin_vret_reference = kvco_gate^2*{$vret_noise}.sv_reference/(2*offset^2)
+let lin_vtune_source = kvco^2*{$vtune_noise}.sv_vtune/(2*offset^2)
+let lin_vfine_source = kvco_fine^2*{$vfine_noise}.sv_vfine/(2*offset^2)
 let lin_band = {$band_noise}.sf_band/(2*offset^2)
 
 let l1m_leeson_dbc = 10*log10(lin_leeson) - divide
@@ -253,15 +306,20 @@ let l1m_fm_vret_filter_dbc = 10*log10(lin_vret_filter) - divide
 let l1m_fm_vret_rr_dbc = 10*log10(lin_vret_rr) - divide
 let l1m_fm_vret_mirror_dbc = 10*log10(lin_vret_mirror) - divide
 let l1m_fm_vret_reference_dbc = 10*log10(lin_vret_reference) - divide
+let l1m_fm_vret_switch_dbc = 10*log10(lin_vret_switch) - divide
+let l1m_fm_fine_midpoint_dbc = 10*log10(lin_fine_midpoint) - divide
+let l1m_vtune_10k_dbc = 10*log10(lin_vtune_source) - divide
+let l1m_vfine_10k_dbc = 10*log10(lin_vfine_source) - divide
 let l1m_fm_band_dbc = 10*log10(lin_band) - divide
-let l1m_total = 10*log10(lin_leeson + lin_midpoint + lin_vret + lin_band) - divide
+let l1m_total = 10*log10(lin_leeson + lin_midpoint + lin_fine_midpoint + lin_vret + lin_band) - divide
 
 * figures
-print f_vco_mhz kvco_mhz_v fm_midpoint_mhz_v fm_vret_mhz_v
-print amp in_pa vn_rmp_nv vn_rmn_nv vn_vret_nv
-print vn_vret_filter_nv vn_vret_rr_nv vn_vret_mirror_nv vn_vret_reference_nv
-print l1m_leeson_dbc l1m_fm_midpoint_dbc l1m_fm_vret_dbc l1m_fm_band_dbc
-print l1m_fm_vret_filter_dbc l1m_fm_vret_rr_dbc l1m_fm_vret_mirror_dbc l1m_fm_vret_reference_dbc
+print f_vco_mhz kvco_mhz_v kvco_fine_mhz_v fm_midpoint_mhz_v fm_vret_mhz_v
+print amp in_pa vn_rmp_nv vn_rmn_nv vn_rfp_nv vn_rfn_nv vn_vret_nv
+print vn_vret_filter_nv vn_vret_rr_nv vn_vret_mirror_nv vn_vret_switch_nv vn_vret_reference_nv
+print l1m_leeson_dbc l1m_fm_midpoint_dbc l1m_fm_fine_midpoint_dbc l1m_fm_vret_dbc l1m_fm_band_dbc
+print l1m_fm_vret_filter_dbc l1m_fm_vret_rr_dbc l1m_fm_vret_mirror_dbc l1m_fm_vret_switch_dbc
+print l1m_fm_vret_reference_dbc l1m_vtune_10k_dbc l1m_vfine_10k_dbc
 
 * The total stands only while the VCO runs in both runs and the gate
 * returns make noise. The kit's rppd is an OSDI device, and one that fell

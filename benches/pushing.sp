@@ -5,7 +5,7 @@ RAGLO supply pushing at band code 8 and 0.6 V
 
 .include $ROOT/benches/raglo_fixture.spi
 
-.save v(lo_i_p) v(lo_i_n) v(xdut.vco_p) v(xdut.vco_n)
+.save v(lo_i_p) v(lo_i_n) v(ind_p) v(ind_n)
 
 * -----------------------------------------------------------------------------
 * Two supplies, 24 output and 48 VCO cycles from 18 ns each
@@ -14,9 +14,14 @@ RAGLO supply pushing at band code 8 and 0.6 V
 foreach supply 1.14 1.26
   alterparam vdd = $supply
   reset
+  tran 1p 5n 0 2p
+  let cm = (v(ind_p) + v(ind_n))/2
+  meas tran kick_cm_v avg cm from=3n to=5n
+  alterparam kick_cm = $&kick_cm_v
+  reset
   tran 1p 30n 0 2p
   let lo_i = v(lo_i_p) - v(lo_i_n)
-  let vco = v(xdut.vco_p) - v(xdut.vco_n)
+  let vco = v(ind_p) - v(ind_n)
   meas tran i_first when lo_i=0 rise=1 from=18n
   meas tran i_last when lo_i=0 rise=25 from=18n
   meas tran v_first when vco=0 rise=1 from=18n
@@ -29,11 +34,11 @@ foreach supply 1.14 1.26
 end
 
 * The figure stands only while both runs divide by two at full swing.
-* The 1.14 V run is the first plot, tran1.
-let f_low_supply_mhz = tran1.f_out
+* The 1.14 V run is the second plot, tran2.
+let f_low_supply_mhz = tran2.f_out
 let f_high_supply_mhz = f_out
-let ratio_error = max(tran1.ratio_error, ratio_error)
-let swing_least = min(tran1.swing, swing)
+let ratio_error = max(tran2.ratio_error, ratio_error)
+let swing_least = min(tran2.swing, swing)
 if (ratio_error < 1e-3) & (swing_least > 600)
   let pushing_mhz_v = (f_high_supply_mhz - f_low_supply_mhz)/0.12
   echo "f_low_supply_mhz = $&f_low_supply_mhz"

@@ -5,6 +5,7 @@ RAGLO start-up from enable
 
 .param code    = 8
 .param vtune_v = 0.6
+.param vfine_v = 0.6
 .param bit3    = {floor(code/8) - 2*floor(code/16)}
 .param bit2    = {floor(code/4) - 2*floor(code/8)}
 .param bit1    = {floor(code/2) - 2*floor(code/4)}
@@ -28,6 +29,8 @@ vdd    vdd     0 {vdd}
 ibias  vdd     ibias 100u
 vtsrc  vtsrc   0 {vtune_v}
 rtune  vtsrc   vtune 10k
+vfsrc  vfsrc   0 {vfine_v}
+rfine  vfsrc   vfine 10k
 ven    ensrc   0 pulse(0 {vdd} 2n 50p 50p 1 2)
 ren    ensrc   en 200
 vb3    b3src   0 pulse(0 {bit3*vdd} 0.5n 50p 50p 1 2)
@@ -43,7 +46,10 @@ rb0    b0src   band0 200
 * Macro, loads and tank noise
 * -----------------------------------------------------------------------------
 .include $ROOT/spice/raglo.spice
-xdut vdd 0 vtune band3 band2 band1 band0 en ibias lo_i_p lo_i_n lo_q_p lo_q_n fb_p fb_n raglo
+xdut vdd 0 vtune vfine band3 band2 band1 band0 en ibias lo_i_p lo_i_n lo_q_p lo_q_n fb_p fb_n
++ ind_p ind_n raglo
+.include $ROOT/spice/wires.spice
+xind ind_p ind_n 0 raglo_ind
 
 cl_ip lo_i_p 0 300f
 cl_in lo_i_n 0 300f
@@ -52,17 +58,17 @@ cl_qn lo_q_n 0 300f
 xcl_fp fb_p 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1
 xcl_fn fb_n 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1
 
-inoise xdut.vco_p xdut.vco_n dc 0 trrandom(2 10p 0 {noise_rms} 0)
+inoise ind_p ind_n dc 0 trrandom(2 10p 0 {noise_rms} 0)
 idnoise xdut.i_p xdut.i_n dc 0 trrandom(2 10p 0 {divider_noise_rms} 0)
 
-.save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(xdut.vco_p) v(xdut.vco_n)
+.save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(ind_p) v(ind_n)
 .save @n.xdut.xvco.xcore.xmt.nsg13_lv_pmos[ids]
 
 .control
 tran 1p 80n 0 2p
 let lo_i = v(lo_i_p) - v(lo_i_n)
 let lo_q = v(lo_q_p) - v(lo_q_n)
-let vco = v(xdut.vco_p) - v(xdut.vco_n)
+let vco = v(ind_p) - v(ind_n)
 let tail = abs(@n.xdut.xvco.xcore.xmt.nsg13_lv_pmos[ids])
 set wr_singlescale
 set wr_vecnames

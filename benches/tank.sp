@@ -18,6 +18,8 @@ VCO tank driven at the oscillation amplitude
 * -----------------------------------------------------------------------------
 vdd   vdd   0 {vdd}
 vtune vtune 0 0.6
+vfine vfine 0 0.6
+ven   en    0 {vdd}
 vp    p     0 sin({vcm} {vamp} {freq} 0 0 0)
 vn    n     0 sin({vcm} {vamp} {freq} 0 0 180)
 vb0   band0 0 {b0*vdd}
@@ -29,7 +31,7 @@ vb3   band3 0 {b3*vdd}
 iref  ib    0 100u
 xdiode ib ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
 
-xtank vdd 0 p n vtune band0 band1 band2 band3 ib tank
+xtank vdd 0 p n vtune vfine band0 band1 band2 band3 ib en tank
 
 .tran 1p {3*tw}
 

@@ -34,7 +34,7 @@ TANK_COMMON = 0.45
 
 # Every block deck places the tank through this line, which follows the
 # tank cell's port list.
-TANK_INSTANCE = "xtank vdd 0 p n vtune band0 band1 band2 band3 ib tank"
+TANK_INSTANCE = "xtank vdd 0 p n vtune vfine band0 band1 band2 band3 ib en tank"
 
 
 class ExtractionFailed(Exception):
@@ -64,7 +64,7 @@ def fundamental(in_phase, quadrature, amplitude, frequency, span):
 
 def wire_capacitance(sources):
     """Estimated wire capacitance per side on the VCO nodes, summed from the
-    hand-written levels: c_wire_p in the VCO and c_wire_clk_p in the macro."""
+    named capacitors of the wire-load files, such as c_wire_p and c_wire_clk_p."""
     total = 0.0
     for path, name in sources:
         text = Path(path).read_text()
@@ -198,7 +198,7 @@ def tank_admittance(folder, header, netlist, points, name="tank"):
     driven differentially."""
     lines = [f"* tank driven at {len(points)} points", header, f'.include "{netlist}"',
              ".param vamp = 0.45", ".param b0 = 0 b1 = 0 b2 = 0 b3 = 0",
-             "vdd vdd 0 {vdd}", "vtune vtune 0 0.6",
+             "vdd vdd 0 {vdd}", "vtune vtune 0 0.6", "vfine vfine 0 0.6", "ven en 0 {vdd}",
              f"vp p 0 sin({TANK_COMMON} {{vamp}} {F_DRIVE:g} 0 0 0)",
              f"vn n 0 sin({TANK_COMMON} {{vamp}} {F_DRIVE:g} 0 0 180)",
              "vb0 band0 0 {b0*vdd}", "vb1 band1 0 {b1*vdd}",
@@ -267,8 +267,8 @@ def collect_blocks(runs):
     tank = {}
     for part in runs["tank"]:
         tank.update(part.result())
-    wire = wire_capacitance([(ROOT / "spice" / "vco.spice", "c_wire_p"),
-                             (ROOT / "spice" / "raglo.spice", "c_wire_clk_p")])
+    wire = wire_capacitance([(ROOT / "spice" / "wires.spice", "c_wire_p"),
+                             (ROOT / "spice" / "wires.spice", "c_wire_clk_p")])
     return {"inductor": runs["inductor"][0].result(), "core": runs["core"][0].result(),
             "load": runs["load"][0].result(), "wire": wire, "tank": tank}
 

@@ -67,11 +67,15 @@ def header_at(header, temp, vdd):
     return text
 
 
-def deck(header, netlist, body, code, vtune):
-    body = re.sub(r"(?m)^tran .*$", f"tran 1p {STOP_NS}n 0 2p", body)
-    return "\n".join([f"* range run, code {code}, tuning {vtune} V", header,
-                      f'.include "{netlist}"', body,
-                      f".param code = {code}", f".param vtune_v = {vtune}", ".end", ""])
+def deck(header, netlist, body, code, vtune, vfine=0.6):
+    """The lo deck at a band code and tuning voltages. Only its main run is
+    set to STOP_NS; the short first run that finds the kick's level stays."""
+    body, runs = re.subn(r"(?m)^tran 1p 30n 0 2p$", f"tran 1p {STOP_NS}n 0 2p", body)
+    if runs != 1:
+        raise SimulationFailed(f"the lo deck holds {runs} main runs, not one")
+    return "\n".join([f"* run at code {code}, tuning {vtune} V, fine tuning {vfine} V", header,
+                      f'.include "{netlist}"', body, f".param code = {code}",
+                      f".param vtune_v = {vtune}", f".param vfine_v = {vfine}", ".end", ""])
 
 
 def simulate(folder, text):

@@ -1,14 +1,9 @@
 * =============================================================================
-* vco.spice  LC VCO: core, tank and inductor
+* vco.spice  LC VCO: core and tank
 * =============================================================================
 
-.subckt vco vdd vss p n vtune band0 band1 band2 band3 ib enb
+* The tank inductor lies outside the macro and is attached at p and n.
+.subckt vco vdd vss p n vtune vfine band0 band1 band2 band3 ib enb en
 xcore vdd vss p n ib enb vco_core
-xtank vdd vss p n vtune band0 band1 band2 band3 ib tank
-xind  p n vss raglo_ind
-
-* wire loads, tank rails between core, tank and inductor
-* (about 150 um of TopMetal1 pair each side, 0.1 fF/um)
-c_wire_p p vss 15f
-c_wire_n n vss 15f
+xtank vdd vss p n vtune vfine band0 band1 band2 band3 ib en tank
 .ends vco

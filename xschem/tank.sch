@@ -12,17 +12,19 @@ C {iopin.sym} -400 -720 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -680 0 0 {name=p3 lab=p}
 C {iopin.sym} -400 -640 0 0 {name=p4 lab=n}
 C {ipin.sym} -400 -600 0 0 {name=p5 lab=vtune}
+C {ipin.sym} -400 -360 0 0 {name=p11 lab=vfine}
 C {ipin.sym} -400 -560 0 0 {name=p6 lab=band0}
 C {ipin.sym} -400 -520 0 0 {name=p7 lab=band1}
 C {ipin.sym} -400 -480 0 0 {name=p8 lab=band2}
 C {ipin.sym} -400 -440 0 0 {name=p9 lab=band3}
 C {ipin.sym} -400 -400 0 0 {name=p10 lab=ib}
+C {ipin.sym} -400 -320 0 0 {name=p12 lab=en}
 T {varactor branches} 0 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -700 0 0 {name=CSP model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -700 0 0 {name=CSP model=cap_cmim w=44.2e-6 l=44.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -730 0 0 {name=l1 lab=p}
 C {lab_pin.sym} 0 -670 0 0 {name=l2 lab=mid_p}
-T {3.75 pF series cap; the gate swings with nearly the whole tank, which spreads the step over 0.2 to 1.0 V} 40 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MVP l=0.45u w=108u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.9 pF series cap, 5.3 times the varactor, so the gate swings with nearly the whole tank and the step spreads over 0.2 to 1.0 V} 40 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MVP l=0.45u w=84u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -590 0 1 {name=l3 lab=vtune}
 C {lab_pin.sym} -20 -560 0 0 {name=l4 lab=mid_p}
 C {lab_pin.sym} 20 -530 0 1 {name=l5 lab=vtune}
@@ -30,13 +32,13 @@ C {lab_pin.sym} 20 -560 0 1 {name=l6 lab=vtune}
 T {inversion varactor, well on vtune so the curve does not move with vdd; L 0.45 um, so overlap is a small share of C} 60 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -420 0 0 {name=RMP w=0.5e-6 l=7.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -450 0 0 {name=l7 lab=mid_p}
-C {lab_pin.sym} 0 -390 0 0 {name=l8 lab=vret}
+C {lab_pin.sym} 0 -390 0 0 {name=l8 lab=vgate}
 T {4 kOhm gate return; settles the varactor's self-bias in 9 ns at a 3% Q cost} 40 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -700 0 0 {name=CSN model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -700 0 0 {name=CSN model=cap_cmim w=44.2e-6 l=44.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -730 0 0 {name=l9 lab=n}
 C {lab_pin.sym} 700 -670 0 0 {name=l10 lab=mid_n}
 T {matches CSP} 740 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -560 0 0 {name=MVN l=0.45u w=108u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -560 0 0 {name=MVN l=0.45u w=84u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -590 0 1 {name=l11 lab=vtune}
 C {lab_pin.sym} 680 -560 0 0 {name=l12 lab=mid_n}
 C {lab_pin.sym} 720 -530 0 1 {name=l13 lab=vtune}
@@ -44,7 +46,7 @@ C {lab_pin.sym} 720 -560 0 1 {name=l14 lab=vtune}
 T {matches MVP} 760 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -420 0 0 {name=RMN w=0.5e-6 l=7.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -450 0 0 {name=l15 lab=mid_n}
-C {lab_pin.sym} 700 -390 0 0 {name=l16 lab=vret}
+C {lab_pin.sym} 700 -390 0 0 {name=l16 lab=vgate}
 T {matches RMP} 740 -430 0 0 0.2 0.2 {}
 T {gate return level} 2100 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -700 0 0 {name=MR l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -62,7 +64,7 @@ C {lab_pin.sym} 2400 -570 0 0 {name=l37 lab=vlevel}
 C {lab_pin.sym} 2400 -510 0 0 {name=l38 lab=vss}
 T {1.35 pF, shunts the 2f ripple of the midpoints} 2440 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2700 -700 0 0 {name=RF1 w=0.5e-6 l=384.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 -730 0 0 {name=l39 lab=vlevel}
+C {lab_pin.sym} 2700 -730 0 0 {name=l39 lab=filter_in}
 C {lab_pin.sym} 2700 -670 0 0 {name=l40 lab=level_mid}
 T {400 kOhm in two halves; with CF1 and CF2 a 4 us time constant, which keeps the mirror's and the bias line's noise off the varactor gates} 2740 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2700 -540 0 0 {name=RF2 w=0.5e-6 l=384.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -101,8 +103,8 @@ C {lab_pin.sym} 20 180 0 1 {name=l104 lab=sw0_n}
 C {lab_pin.sym} 20 150 0 1 {name=l105 lab=vss}
 T {differential switch, Q about 30 with the unit} 60 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C0N model=cap_cmim w=4.58e-6 l=4.58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 270 0 0 {name=l106 lab=sw0_n}
-C {lab_pin.sym} 0 330 0 0 {name=l107 lab=n}
+C {lab_pin.sym} 0 270 0 0 {name=l106 lab=n}
+C {lab_pin.sym} 0 330 0 0 {name=l107 lab=sw0_n}
 T {matches C0P} 40 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=M0P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 420 0 1 {name=l108 lab=sw0_p}
@@ -135,8 +137,8 @@ C {lab_pin.sym} 520 180 0 1 {name=l204 lab=sw1_n}
 C {lab_pin.sym} 520 150 0 1 {name=l205 lab=vss}
 T {two unit switches} 560 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 300 0 0 {name=C1N model=cap_cmim w=6.30e-6 l=6.30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 270 0 0 {name=l206 lab=sw1_n}
-C {lab_pin.sym} 500 330 0 0 {name=l207 lab=n}
+C {lab_pin.sym} 500 270 0 0 {name=l206 lab=n}
+C {lab_pin.sym} 500 330 0 0 {name=l207 lab=sw1_n}
 T {matches C1P} 540 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 450 0 0 {name=M1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 420 0 1 {name=l208 lab=sw1_p}
@@ -169,8 +171,8 @@ C {lab_pin.sym} 1020 180 0 1 {name=l304 lab=sw2_n}
 C {lab_pin.sym} 1020 150 0 1 {name=l305 lab=vss}
 T {four unit switches} 1060 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=C2N model=cap_cmim w=8.78e-6 l=8.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 270 0 0 {name=l306 lab=sw2_n}
-C {lab_pin.sym} 1000 330 0 0 {name=l307 lab=n}
+C {lab_pin.sym} 1000 270 0 0 {name=l306 lab=n}
+C {lab_pin.sym} 1000 330 0 0 {name=l307 lab=sw2_n}
 T {matches C2P} 1040 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=M2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 420 0 1 {name=l308 lab=sw2_p}
@@ -203,8 +205,8 @@ C {lab_pin.sym} 1520 180 0 1 {name=l404 lab=sw3_n}
 C {lab_pin.sym} 1520 150 0 1 {name=l405 lab=vss}
 T {eight unit switches} 1560 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=C3N model=cap_cmim w=12.33e-6 l=12.33e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 270 0 0 {name=l406 lab=sw3_n}
-C {lab_pin.sym} 1500 330 0 0 {name=l407 lab=n}
+C {lab_pin.sym} 1500 270 0 0 {name=l406 lab=n}
+C {lab_pin.sym} 1500 330 0 0 {name=l407 lab=sw3_n}
 T {matches C3P} 1540 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 450 0 0 {name=M3P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 420 0 1 {name=l408 lab=sw3_p}
@@ -226,3 +228,127 @@ C {sg13g2_pr/rppd.sym} 1500 900 0 0 {name=R3N w=0.5e-6 l=77.6e-6 model=rppd body
 C {lab_pin.sym} 1500 870 0 0 {name=l418 lab=sw3_n}
 C {lab_pin.sym} 1500 930 0 0 {name=l419 lab=half}
 T {as R0P} 1540 890 0 0 0.2 0.2 {}
+T {fine varactor pair on vfine} 3600 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 -700 0 0 {name=CFP model=cap_cmim w=18.37e-6 l=18.37e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 -730 0 0 {name=l901 lab=p}
+C {lab_pin.sym} 3600 -670 0 0 {name=l902 lab=fmid_p}
+T {0.51 pF, the same ratio to its varactor as CSP, so the fine pair has the main pair's shape} 3640 -710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -560 0 0 {name=MFP l=0.45u w=14.6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -590 0 1 {name=l903 lab=vfine}
+C {lab_pin.sym} 3580 -560 0 0 {name=l904 lab=fmid_p}
+C {lab_pin.sym} 3620 -530 0 1 {name=l905 lab=vfine}
+C {lab_pin.sym} 3620 -560 0 1 {name=l906 lab=vfine}
+T {sized for 40 to 70 MHz/V at every corner; source, drain and well on vfine} 3660 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 -420 0 0 {name=RFP w=0.5e-6 l=30.36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 -450 0 0 {name=l907 lab=fmid_p}
+C {lab_pin.sym} 3600 -390 0 0 {name=l908 lab=vgate}
+T {16 kOhm, settles with the main returns; its noise reaches the VCO at the fine KVCO only} 3640 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4300 -700 0 0 {name=CFN model=cap_cmim w=18.37e-6 l=18.37e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4300 -730 0 0 {name=l909 lab=n}
+C {lab_pin.sym} 4300 -670 0 0 {name=l910 lab=fmid_n}
+T {matches CFP, top plate on the rail as on the p side} 4340 -710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -560 0 0 {name=MFN l=0.45u w=14.6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4320 -590 0 1 {name=l911 lab=vfine}
+C {lab_pin.sym} 4280 -560 0 0 {name=l912 lab=fmid_n}
+C {lab_pin.sym} 4320 -530 0 1 {name=l913 lab=vfine}
+C {lab_pin.sym} 4320 -560 0 1 {name=l914 lab=vfine}
+T {matches MFP} 4360 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4300 -420 0 0 {name=RFN w=0.5e-6 l=30.36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4300 -450 0 0 {name=l915 lab=fmid_n}
+C {lab_pin.sym} 4300 -390 0 0 {name=l916 lab=vgate}
+T {matches RFP} 4340 -430 0 0 0.2 0.2 {}
+T {return switches} 5000 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -700 0 0 {name=MSS l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5020 -730 0 1 {name=l917 lab=vgate}
+C {lab_pin.sym} 4980 -700 0 0 {name=l918 lab=settled}
+C {lab_pin.sym} 5020 -670 0 1 {name=l919 lab=vret}
+C {lab_pin.sym} 5020 -700 0 1 {name=l920 lab=vss}
+T {returns to the filtered level once settled; wide, because its noise is not filtered} 5060 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -550 0 0 {name=MSF l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5020 -580 0 1 {name=l921 lab=vgate}
+C {lab_pin.sym} 4980 -550 0 0 {name=l922 lab=fast}
+C {lab_pin.sym} 5020 -520 0 1 {name=l923 lab=vlevel}
+C {lab_pin.sym} 5020 -550 0 1 {name=l924 lab=vss}
+T {returns to the unfiltered level while disabled and for about 600 ns after en} 5060 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -400 0 0 {name=MSH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5020 -430 0 1 {name=l925 lab=vlevel}
+C {lab_pin.sym} 4980 -400 0 0 {name=l926 lab=track}
+C {lab_pin.sym} 5020 -370 0 1 {name=l927 lab=filter_in}
+C {lab_pin.sym} 5020 -400 0 1 {name=l928 lab=vss}
+T {opens the filter while the enable step settles, so CF keeps the settled level} 5060 -420 0 0 0.2 0.2 {}
+T {settle timer} 5800 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 5800 -700 0 0 {name=RD1 w=0.5e-6 l=279e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5800 -730 0 0 {name=l929 lab=en}
+C {lab_pin.sym} 5800 -670 0 0 {name=l930 lab=delay_mid}
+T {145 kOhm} 5840 -710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5800 -560 0 0 {name=RD2 w=0.5e-6 l=279e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5800 -590 0 0 {name=l931 lab=delay_mid}
+C {lab_pin.sym} 5800 -530 0 0 {name=l932 lab=delay}
+T {290 kOhm in all with RD1} 5840 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5800 -420 0 0 {name=CD model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5800 -450 0 0 {name=l933 lab=delay}
+C {lab_pin.sym} 5800 -390 0 0 {name=l934 lab=vss}
+T {3 pF; with RD1 and RD2 about 600 ns to the inverter threshold} 5840 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6300 -700 0 0 {name=MP1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6320 -730 0 1 {name=l935 lab=vdd}
+C {lab_pin.sym} 6280 -700 0 0 {name=l936 lab=delay}
+C {lab_pin.sym} 6320 -670 0 1 {name=l937 lab=delay_b}
+C {lab_pin.sym} 6320 -700 0 1 {name=l938 lab=vdd}
+T {long L, because the input ramps slowly} 6360 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 -560 0 0 {name=MN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6320 -590 0 1 {name=l939 lab=delay_b}
+C {lab_pin.sym} 6280 -560 0 0 {name=l940 lab=delay}
+C {lab_pin.sym} 6320 -530 0 1 {name=l941 lab=vss}
+C {lab_pin.sym} 6320 -560 0 1 {name=l942 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6800 -700 0 0 {name=MPA1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6820 -730 0 1 {name=l943 lab=vdd}
+C {lab_pin.sym} 6780 -700 0 0 {name=l944 lab=en}
+C {lab_pin.sym} 6820 -670 0 1 {name=l945 lab=fast}
+C {lab_pin.sym} 6820 -700 0 1 {name=l946 lab=vdd}
+T {fast = not (en and delay)} 6860 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6800 -560 0 0 {name=MPA2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6820 -590 0 1 {name=l947 lab=vdd}
+C {lab_pin.sym} 6780 -560 0 0 {name=l948 lab=delay}
+C {lab_pin.sym} 6820 -530 0 1 {name=l949 lab=fast}
+C {lab_pin.sym} 6820 -560 0 1 {name=l950 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 -420 0 0 {name=MNA1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6820 -450 0 1 {name=l951 lab=fast}
+C {lab_pin.sym} 6780 -420 0 0 {name=l952 lab=en}
+C {lab_pin.sym} 6820 -390 0 1 {name=l953 lab=stack_a}
+C {lab_pin.sym} 6820 -420 0 1 {name=l954 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 -280 0 0 {name=MNA2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6820 -310 0 1 {name=l955 lab=stack_a}
+C {lab_pin.sym} 6780 -280 0 0 {name=l956 lab=delay}
+C {lab_pin.sym} 6820 -250 0 1 {name=l957 lab=vss}
+C {lab_pin.sym} 6820 -280 0 1 {name=l958 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7300 -700 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7320 -730 0 1 {name=l959 lab=vdd}
+C {lab_pin.sym} 7280 -700 0 0 {name=l960 lab=fast}
+C {lab_pin.sym} 7320 -670 0 1 {name=l961 lab=settled}
+C {lab_pin.sym} 7320 -700 0 1 {name=l962 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7300 -560 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7320 -590 0 1 {name=l963 lab=settled}
+C {lab_pin.sym} 7280 -560 0 0 {name=l964 lab=fast}
+C {lab_pin.sym} 7320 -530 0 1 {name=l965 lab=vss}
+C {lab_pin.sym} 7320 -560 0 1 {name=l966 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7800 -700 0 0 {name=MPB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7820 -730 0 1 {name=l967 lab=vdd}
+C {lab_pin.sym} 7780 -700 0 0 {name=l968 lab=en}
+C {lab_pin.sym} 7820 -670 0 1 {name=l969 lab=track}
+C {lab_pin.sym} 7820 -700 0 1 {name=l970 lab=vdd}
+T {track = not (en and not delay)} 7860 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7800 -560 0 0 {name=MPB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7820 -590 0 1 {name=l971 lab=vdd}
+C {lab_pin.sym} 7780 -560 0 0 {name=l972 lab=delay_b}
+C {lab_pin.sym} 7820 -530 0 1 {name=l973 lab=track}
+C {lab_pin.sym} 7820 -560 0 1 {name=l974 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7800 -420 0 0 {name=MNB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7820 -450 0 1 {name=l975 lab=track}
+C {lab_pin.sym} 7780 -420 0 0 {name=l976 lab=en}
+C {lab_pin.sym} 7820 -390 0 1 {name=l977 lab=stack_b}
+C {lab_pin.sym} 7820 -420 0 1 {name=l978 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7800 -280 0 0 {name=MNB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7820 -310 0 1 {name=l979 lab=stack_b}
+C {lab_pin.sym} 7780 -280 0 0 {name=l980 lab=delay_b}
+C {lab_pin.sym} 7820 -250 0 1 {name=l981 lab=vss}
+C {lab_pin.sym} 7820 -280 0 1 {name=l982 lab=vss}
