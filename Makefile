@@ -38,7 +38,7 @@ build/home/.xschem:
 # -----------------------------------------------------------------------------
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUTS := divider vco_core
+LAYOUTS := divider vco_core tank
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
