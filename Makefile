@@ -44,9 +44,10 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # Magic runs each script in a folder of its own under build/layout, where it
 # saves the device cells. It leaves by exit 1 on any Tcl error, because a bare
-# error would drop it into its prompt and end with status 0.
+# error would drop it into its prompt and end with status 0. The old GDS is
+# removed first, so that a failed run leaves none for signoff to judge.
 build/layout/%.gds: layout/%.tcl layout/shapes.tcl layout/run_magic.tcl layout/finish_gds.py
-	rm -rf build/layout/$*
+	rm -rf build/layout/$* $@
 	mkdir -p build/layout/$*
 	cd build/layout/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  ../../../layout/run_magic.tcl > magic.log 2>&1 \
@@ -149,7 +150,7 @@ plots:
 test:
 	python3 -m pytest -q tests
 
-CONFIGS := signoff/raglo.toml signoff/divider.toml signoff/vco_core.toml
+CONFIGS := signoff/raglo.toml signoff/divider.toml signoff/vco_core.toml signoff/tank.toml
 
 signoff: netlists layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
