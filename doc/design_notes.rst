@@ -698,3 +698,108 @@ slow_hot the extracted core exceeds the 700 fF per side that the budget
 allows by 1.7 and 4.1 fF, which the core_capacitance row will read once the
 core's layout is listed in signoff/raglo.toml. The whole run of
 signoff/vco_core.toml took 18.4 s of wall time and 35.2 CPU-seconds.
+
+23 Tank layout
+==============
+
+The tank is drawn by layout/tank.tcl from the kit's Magic device generators,
+in the manner of the core. Every size is in the device table at the top of
+the script, and the placement list names devices only, so a new size moves
+the rows and tracks without other edits. Rows are stacked from the bottom
+edge, where the core abuts, and each row is centred on the p/n axis. The RF
+rows are mirror rows: the script draws the left half and places its mirror
+image on the right with every P device and _p net exchanged for its N
+partner, so both sides are equal by construction, and every MIM keeps one
+orientation. The band units come first in binary order, each as a device row
+under its two MIMs, with the series switch split into two halves on either
+side of the axis, the pull-downs beside it and the bias resistors outside.
+The fine pair and then the main pair follow, each as varactors in an n-well
+on their own tuning net under the series MIMs. Above the RF rows lie the
+return switches and the settle timer's nMOS, the long resistors, the mirror
+and the timer's pMOS in an n-well on vdd, the MIMs of the half-supply
+divider, the return level and the timer, and the filter's two MIMs.
+
+Every MIM on p or n lies with its inner edge 2 um from the axis, so the
+TopMetal1 rails (4 um wide, centred at x = -4 and +4 um as in the core)
+pass over the MIMs' top plates and join them directly. p and n have no other
+wiring. Bottom plates drop a Metal5 tab to a Metal3 track in the channel
+below. Stubs on Metal2 join devices to the tracks, and a net on tracks in
+several channels, or a port, gets a Metal4 trunk beyond the widest row (one
+on each side for the nets of the mirror rows). The resistors of the RF rows
+lie along their rows in one piece. RF1, RF2, RD1 and RD2 are drawn as 5, 5,
+3 and 3 straight segments in series, which LVS merges. The cell is 210.8 by
+457.1 um (96337 um2), with 1169 fF of wiring in all.
+
+Table 14 gives where the ports are. Coordinates are in um, with x = 0 on the
+p/n axis and y = 0 at the bottom edge, where the core abuts.
+
+====== ========= ==============================================================
+Port   Layer     Place
+====== ========= ==============================================================
+p      TopMetal1 rail 4 um wide centred at x = -4, from y = 0 to 189.84
+n      TopMetal1 rail 4 um wide centred at x = +4, from y = 0 to 189.84
+band0  Metal4    left trunk, x = -88.89, top at y = 1.3
+band1  Metal4    left trunk, x = -90.09, top at y = 21.83
+band2  Metal4    left trunk, x = -91.29, top at y = 44.08
+band3  Metal4    left trunk, x = -92.49, top at y = 68.81
+vfine  Metal4    left trunk, x = -100.89, top at y = 97.09
+vtune  Metal4    left trunk, x = -105.69, top at y = 129.75
+vdd    Metal4    left trunk, x = -99.69, top at y = 320.95
+en     Metal4    left trunk, x = -94.89, top at y = 336.33
+ib     Metal4    right trunk, x = +97.29, top at y = 338.33
+vss    Metal4    left trunk, x = -104.49, top at y = 393.43
+====== ========= ==============================================================
+
+The failures met while drawing it were these.
+
+1. The series switch's stripes alternate between its two nodes on both sides
+   of the axis, so sw_p and sw_n cannot each keep to one side and share a
+   level with the other. Such a pair gets a level each, and the two swap
+   their order from one bit to the next.
+2. The first extraction made the tank bench about 100 times slower than the
+   schematic. The RF rows' resistors were drawn in segments of about 4 um,
+   whose 200 or so joints coupled to the switch and varactor nodes. In
+   scratch ngspice runs a 2 ns transient took 241 s extracted, 12 s with the
+   extracted devices alone and 2.5 s on the schematic. Those resistors now
+   lie along their rows in one piece, and the long resistors use segments of
+   up to 100 um, which brought the extracted run to 7.4 s.
+3. Magic's wrapper named a generated cell as the failing one, because the
+   script's loops reused the wrapper's variable cell. The top-level loops
+   now use their own names.
+4. A failed make layout left the previous GDS in place, and signoff judged
+   it. The rule now removes the GDS before Magic runs.
+5. The extracted tank exceeds the tank_capacitance row (Table 15). The
+   drawing adds 99 fF a side at code 0 and typical, and 92 fF at fast_cold,
+   against 68 and 37 fF of room under 540 fF. The whole run of
+   signoff/tank.toml ends SIGNOFF FAIL on this row alone, with 571.4, 531.4,
+   555.3 and 595.4 fF at typical, slow_cold, slow_hot and fast_cold.
+
+Table 15 gives the tank bench's capacitance per side at vtune = 0.6 V
+(signoff sim of signoff/tank.toml at each corner, extracted and with
+--schematic).
+
+=========== ========= ========== ========== ==========
+Corner      Netlist   Code 0     Code 7     Code 15
+=========== ========= ========== ========== ==========
+typical     extracted 571.4 fF   715.6 fF   878.3 fF
+typical     schematic 472.1 fF   642.6 fF   832.8 fF
+fast_cold   extracted 595.4 fF   722.0 fF   864.7 fF
+fast_cold   schematic 503.3 fF   654.6 fF   823.3 fF
+=========== ========= ========== ========== ==========
+
+The added capacitance falls from code 0 to code 15, because the switches
+that are on short the coupling across them. Scratch small-signal runs at
+4884 MHz, code 0 and typical, each with one group of the extracted
+capacitors taken out, gave these shares per side: 37 fF between the drain
+and source stripes of the band switches, 11 fF from the switch nodes to
+other nets, 32 fF on the main varactor nodes (the 50 um MIMs' bottom plates
+to the substrate and the varactors' gate pads beside their source and drain
+stripes), 6 fF on the fine pair's nodes and 33 fF on p and n themselves
+(15 fF from each rail to ground and 7 fF between the rails, which counts
+twice). The devices alone, with their drawn junctions, come 29 fF under the
+schematic. Moving the MIMs' inner edges from 0.6 to 2 um off the axis cut
+the coupling between p and n from 8.5 to 7.1 fF. The rest is set by the
+schematic's switch fingers and MIM sizes rather than by the wiring, so the
+row needs the re-centred tank or a retuned limit. The whole run of
+signoff/tank.toml took 5 min 57 s of wall time and 11.6 CPU-minutes on two
+cores.
