@@ -15,7 +15,8 @@ RAGLO phase-noise estimate at band code 8 and 0.6 V
 *
 * FM: a node of frequency sensitivity s (Hz/V) whose one-sided noise density
 * is S_v (V^2/Hz) at df gives L(df) = s^2 S_v / (2 df^2). S_v comes from
-* .noise on the macro at its operating point. A, f and KVCO come from two
+* .noise on the macro at its operating point, through weighted sums of the
+* nodes, so correlated sources count once. A, f and KVCO come from two
 * transient runs of the macro, so the VCO carries its real divider load.
 
 .include $ROOT/benches/raglo_fixture.spi
@@ -60,6 +61,17 @@ iprobe3n 0          xdut.xvco.xtank.sw3_n dc 0 ac 0
 * sets. The source is noiseless and loads nothing, and .noise on its output
 * keeps the correlation of a resistor that reaches several drains.
 .param s0p = 0 s0n = 0 s1p = 0 s1n = 0 s2p = 0 s2n = 0 s3p = 0 s3n = 0
+
+* The varactors' gates, each weighted by its sensitivity in MHz/V: a
+* midpoint moves its own varactor as the tuning input does, with the
+* opposite sign, and holds half of that input's tuning, so s = KVCO/2 for a
+* main midpoint and KVCO_fine/2 for a fine one. What moves every midpoint
+* together, the return level vlevel, then counts with KVCO + KVCO_fine. The
+* sum works on node voltages alone, so it holds for the extracted tank,
+* whose devices are renumbered.
+.param sm = 0 sf = 0
+bgate gate_fm 0 v = {sm}*(v(xdut.xvco.xtank.mid_p) + v(xdut.xvco.xtank.mid_n))
++                 + {sf}*(v(xdut.xvco.xtank.fmid_p) + v(xdut.xvco.xtank.fmid_n))
 bband band_fm 0 v = {s0p}*v(xdut.xvco.xtank.sw0_p) + {s0n}*v(xdut.xvco.xtank.sw0_n)
 +                 + {s1p}*v(xdut.xvco.xtank.sw1_p) + {s1n}*v(xdut.xvco.xtank.sw1_n)
 +                 + {s2p}*v(xdut.xvco.xtank.sw2_p) + {s2n}*v(xdut.xvco.xtank.sw2_n)
@@ -179,6 +191,10 @@ foreach bit 0 1 2 3
     alterparam s{$bit}{$side} = $&sens
   end
 end
+let sm_mhz_v = abs({$vco_runs}.kvco)/2e6
+let sf_mhz_v = abs({$vco_runs}.kvco_fine)/2e6
+alterparam sm = $&sm_mhz_v
+alterparam sf = $&sf_mhz_v
 reset
 
 * -----------------------------------------------------------------------------
@@ -187,38 +203,18 @@ reset
 
 alter vtsrc ac = 1
 
-* gate returns at their midpoints
+* every varactor gate, through the weighted sum, in MHz/rtHz
+noise v(gate_fm) vtsrc lin 1 1e6 1e6 1
+let sf_gate = (1e6*onoise_spectrum)^2
+set gate_noise = $curplot
+
+* the return level and a midpoint alone, for the record
+noise v(xdut.xvco.xtank.vlevel) vtsrc lin 1 1e6 1e6 1
+let sv_level = onoise_spectrum^2
+set level_noise = $curplot
 noise v(xdut.xvco.xtank.mid_p) vtsrc lin 1 1e6 1e6 1
-let vn_rmp = onoise_n.xdut.xvco.xtank.xrmp.nr1
-set mid_p_noise = $curplot
-
-noise v(xdut.xvco.xtank.mid_n) vtsrc lin 1 1e6 1e6 1
-let vn_rmn = onoise_n.xdut.xvco.xtank.xrmn.nr1
-set mid_n_noise = $curplot
-
-* fine returns at their midpoints
-noise v(xdut.xvco.xtank.fmid_p) vtsrc lin 1 1e6 1e6 1
-let vn_rfp = onoise_n.xdut.xvco.xtank.xrfp.nr1
-set fmid_p_noise = $curplot
-
-noise v(xdut.xvco.xtank.fmid_n) vtsrc lin 1 1e6 1e6 1
-let vn_rfn = onoise_n.xdut.xvco.xtank.xrfn.nr1
-set fmid_n_noise = $curplot
-
-* All that moves vgate, the returns' common node, except the four returns,
-* which count at their midpoints: the filter RF1 and RF2, RR, the mirror MR,
-* the return switch MSS, and the rest (reference), which holds the bias line
-* through MR's gate and what reaches vgate from the midpoints.
-noise v(xdut.xvco.xtank.vgate) vtsrc lin 1 1e6 1e6 1
-let sv_filter = onoise_n.xdut.xvco.xtank.xrf1.nr1^2 + onoise_n.xdut.xvco.xtank.xrf2.nr1^2
-let sv_rr = onoise_n.xdut.xvco.xtank.xrr.nr1^2
-let sv_mirror = onoise_n.xdut.xvco.xtank.xmr.nsg13_lv_pmos^2
-let sv_switch = onoise_n.xdut.xvco.xtank.xmss.nsg13_lv_nmos^2
-let sv_returns = onoise_n.xdut.xvco.xtank.xrmp.nr1^2 + onoise_n.xdut.xvco.xtank.xrmn.nr1^2
-let sv_returns = sv_returns + onoise_n.xdut.xvco.xtank.xrfp.nr1^2 + onoise_n.xdut.xvco.xtank.xrfn.nr1^2
-let sv_vret = onoise_spectrum^2 - sv_returns
-let sv_reference = sv_vret - sv_filter - sv_rr - sv_mirror - sv_switch
-set vret_noise = $curplot
+let sv_mid = onoise_spectrum^2
+set mid_noise = $curplot
 
 * The tuning sources, a condition of use and not part of the macro: each
 * input's bench source of 10 kOhm, at the tuning node.
@@ -229,12 +225,9 @@ noise v(vfine) vtsrc lin 1 1e6 1e6 1
 let sv_vfine = onoise_spectrum^2
 set vfine_noise = $curplot
 
-* band array resistors, through the weighted sum
+* band array, through its weighted sum
 noise v(band_fm) vtsrc lin 1 1e6 1e6 1
-let sf_band = 0
-foreach res r0p r0n r1p r1n r2p r2n r3p r3n rhu rhd
-  let sf_band = sf_band + (1e6*onoise_n.xdut.xvco.xtank.x{$res}.nr1)^2
-end
+let sf_band = (1e6*onoise_spectrum)^2
 set band_noise = $curplot
 
 * -----------------------------------------------------------------------------
@@ -253,32 +246,16 @@ let in_pa = sqrt(s_i)*1e12
 * Terms at 1 MHz, at the divided output
 * -----------------------------------------------------------------------------
 
-* A midpoint moves its own varactor exactly as vtune does, with the
-* opposite sign, and holds half of the tank's tuning: s = KVCO/2 for each of
-* RMP and RMN. vret moves both midpoints together: s = KVCO.
 let kvco = {$vco_runs}.kvco
+let kvco_fine = {$vco_runs}.kvco_fine
 let amp = {$vco_runs}.amp
 let f_vco_mhz = {$vco_runs}.f_vco_mhz
 let kvco_mhz_v = {$vco_runs}.kvco_mhz_v
-let kvco_fine = {$vco_runs}.kvco_fine
 let kvco_fine_mhz_v = kvco_fine/1e6
-let fm_midpoint_mhz_v = abs(kvco)/2/1e6
-let fm_vret_mhz_v = (abs(kvco) + abs(kvco_fine))/1e6
 
 * noise densities
-let vn_rmp = {$mid_p_noise}.vn_rmp
-let vn_rmn = {$mid_n_noise}.vn_rmn
-let sv_vret = {$vret_noise}.sv_vret
-let vn_rmp_nv = vn_rmp*1e9
-let vn_rmn_nv = vn_rmn*1e9
-let vn_vret_nv = sqrt(sv_vret)*1e9
-let vn_vret_filter_nv = sqrt({$vret_noise}.sv_filter)*1e9
-let vn_vret_rr_nv = sqrt({$vret_noise}.sv_rr)*1e9
-let vn_vret_mirror_nv = sqrt({$vret_noise}.sv_mirror)*1e9
-let vn_vret_reference_nv = sqrt({$vret_noise}.sv_reference)*1e9
-let vn_vret_switch_nv = sqrt({$vret_noise}.sv_switch)*1e9
-let vn_rfp_nv = {$fmid_p_noise}.vn_rfp*1e9
-let vn_rfn_nv = {$fmid_n_noise}.vn_rfn*1e9
+let vn_level_nv = sqrt({$level_noise}.sv_level)*1e9
+let vn_mid_nv = sqrt({$mid_noise}.sv_mid)*1e9
 
 * terms, at the VCO and then at the output
 let offset = 1e6
@@ -286,51 +263,32 @@ let rp = 10*2*pi*4.884e9*1.4e-9
 let zmag = rp*(4.884e9/(2*10*offset))
 let divide = 20*log10(2)
 let lin_leeson = s_i*zmag^2/amp^2
-let lin_midpoint = (kvco/2)^2*(vn_rmp^2 + vn_rmn^2)/(2*offset^2)
-let lin_fine_midpoint = (kvco_fine/2)^2*({$fmid_p_noise}.vn_rfp^2 + {$fmid_n_noise}.vn_rfn^2)/(2*offset^2)
-let kvco_gate = abs(kvco) + abs(kvco_fine)
-let lin_vret = kvco_gate^2*sv_vret/(2*offset^2)
-let lin_vret_filter = kvco_gate^2*{$vret_noise}.sv_filter/(2*offset^2)
-let lin_vret_rr = kvco_gate^2*{$vret_noise}.sv_rr/(2*offset^2)
-let lin_vret_mirror = kvco_gate^2*{$vret_noise}.sv_mirror/(2*offset^2)
-let lin_vret_switch = kvco_gate^2*{$vret_noise}.sv_switch/(2*offset^2)
-let lin_vret_reference = kvco_gate^2*{$vret_noise}.sv_reference/(2*offset^2)
+let lin_gate = {$gate_noise}.sf_gate/(2*offset^2)
+let lin_band = {$band_noise}.sf_band/(2*offset^2)
 let lin_vtune_source = kvco^2*{$vtune_noise}.sv_vtune/(2*offset^2)
 let lin_vfine_source = kvco_fine^2*{$vfine_noise}.sv_vfine/(2*offset^2)
-let lin_band = {$band_noise}.sf_band/(2*offset^2)
 
 let l1m_leeson_dbc = 10*log10(lin_leeson) - divide
-let l1m_fm_midpoint_dbc = 10*log10(lin_midpoint) - divide
-let l1m_fm_vret_dbc = 10*log10(lin_vret) - divide
-let l1m_fm_vret_filter_dbc = 10*log10(lin_vret_filter) - divide
-let l1m_fm_vret_rr_dbc = 10*log10(lin_vret_rr) - divide
-let l1m_fm_vret_mirror_dbc = 10*log10(lin_vret_mirror) - divide
-let l1m_fm_vret_reference_dbc = 10*log10(lin_vret_reference) - divide
-let l1m_fm_vret_switch_dbc = 10*log10(lin_vret_switch) - divide
-let l1m_fm_fine_midpoint_dbc = 10*log10(lin_fine_midpoint) - divide
+let l1m_fm_gate_dbc = 10*log10(lin_gate) - divide
+let l1m_fm_band_dbc = 10*log10(lin_band) - divide
 let l1m_vtune_10k_dbc = 10*log10(lin_vtune_source) - divide
 let l1m_vfine_10k_dbc = 10*log10(lin_vfine_source) - divide
-let l1m_fm_band_dbc = 10*log10(lin_band) - divide
-let l1m_total = 10*log10(lin_leeson + lin_midpoint + lin_fine_midpoint + lin_vret + lin_band) - divide
+let l1m_total = 10*log10(lin_leeson + lin_gate + lin_band) - divide
 
 * figures
-print f_vco_mhz kvco_mhz_v kvco_fine_mhz_v fm_midpoint_mhz_v fm_vret_mhz_v
-print amp in_pa vn_rmp_nv vn_rmn_nv vn_rfp_nv vn_rfn_nv vn_vret_nv
-print vn_vret_filter_nv vn_vret_rr_nv vn_vret_mirror_nv vn_vret_switch_nv vn_vret_reference_nv
-print l1m_leeson_dbc l1m_fm_midpoint_dbc l1m_fm_fine_midpoint_dbc l1m_fm_vret_dbc l1m_fm_band_dbc
-print l1m_fm_vret_filter_dbc l1m_fm_vret_rr_dbc l1m_fm_vret_mirror_dbc l1m_fm_vret_switch_dbc
-print l1m_fm_vret_reference_dbc l1m_vtune_10k_dbc l1m_vfine_10k_dbc
+print f_vco_mhz kvco_mhz_v kvco_fine_mhz_v amp in_pa vn_level_nv vn_mid_nv
+print l1m_leeson_dbc l1m_fm_gate_dbc l1m_fm_band_dbc l1m_vtune_10k_dbc l1m_vfine_10k_dbc
 
-* The total stands only while the VCO runs in both runs and the gate
-* returns make noise. The kit's rppd is an OSDI device, and one that fell
-* silent in .noise would leave the FM terms out without an error.
+* The total stands only while the VCO runs in both runs and a midpoint makes
+* noise. The kit's rppd is an OSDI device, and returns that fell silent in
+* .noise would leave the gate term out without an error.
 let vpp_least = {$vco_runs}.vpp_least
-if (vpp_least > 0.5) & (vn_rmp_nv > 1) & (vn_rmn_nv > 1)
+if (vpp_least > 0.5) & (vn_mid_nv > 1)
   let l1m_dbc = l1m_total
   print l1m_dbc
 else
-  echo "pnoise: VCO stopped or gate returns silent, no total"
-  echo "least swing $&vpp_least V, returns $&vn_rmp_nv and $&vn_rmn_nv nV/rtHz"
+  echo "pnoise: VCO stopped or midpoints silent, no total"
+  echo "least swing $&vpp_least V, midpoint $&vn_mid_nv nV/rtHz"
 end
 .endc
 .end

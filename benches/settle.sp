@@ -56,7 +56,7 @@ inoise ind_p ind_n dc 0 trrandom(2 10p 0 {noise_rms} 0)
 idnoise xdut.i_p xdut.i_n dc 0 trrandom(2 10p 0 {divider_noise_rms} 0)
 
 .save v(lo_i_p) v(lo_i_n) v(ind_p) v(ind_n)
-.save v(xdut.xvco.xtank.vret) v(xdut.xvco.xtank.vgate) v(xdut.xvco.xtank.vlevel)
+.save v(xdut.xvco.xtank.ib_filt) v(xdut.xvco.xtank.vlevel)
 .save v(xdut.xvco.xcore.tail_gate) v(xdut.xvco.xcore.filt) v(vtune) v(vfine)
 
 * A 1.1 us run at the lo deck's tolerances takes about an hour. Both windows
@@ -69,8 +69,8 @@ idnoise xdut.i_p xdut.i_n dc 0 trrandom(2 10p 0 {divider_noise_rms} 0)
 tran 1p 1102n 0 10p
 let lo_i = v(lo_i_p) - v(lo_i_n)
 let vco = v(ind_p) - v(ind_n)
-let vret = v(xdut.xvco.xtank.vret)
-let vgate = v(xdut.xvco.xtank.vgate)
+let level = v(xdut.xvco.xtank.vlevel)
+let mirror = v(xdut.xvco.xtank.ib_filt)
 let tail = v(xdut.xvco.xcore.tail_gate)
 let filt = v(xdut.xvco.xcore.filt)
 
@@ -81,8 +81,8 @@ meas tran v_first_early when vco=0 rise=1 from=1002n
 meas tran v_last_early when vco=0 rise=97 from=1002n
 meas tran top_early max lo_i from=1002n to=$&i_last_early
 meas tran bottom_early min lo_i from=1002n to=$&i_last_early
-meas tran vret_early avg vret from=1002n to=$&i_last_early
-meas tran vgate_early avg vgate from=1002n to=$&i_last_early
+meas tran level_early avg level from=1002n to=$&i_last_early
+meas tran mirror_early avg mirror from=1002n to=$&i_last_early
 meas tran tail_early avg tail from=1002n to=$&i_last_early
 meas tran filt_early avg filt from=1002n to=$&i_last_early
 let f_early = 48/(i_last_early - i_first_early)/1e6
@@ -96,8 +96,8 @@ meas tran v_first_late when vco=0 rise=1 from=1080n
 meas tran v_last_late when vco=0 rise=97 from=1080n
 meas tran top_late max lo_i from=1080n to=$&i_last_late
 meas tran bottom_late min lo_i from=1080n to=$&i_last_late
-meas tran vret_late avg vret from=1080n to=$&i_last_late
-meas tran vgate_late avg vgate from=1080n to=$&i_last_late
+meas tran level_late avg level from=1080n to=$&i_last_late
+meas tran mirror_late avg mirror from=1080n to=$&i_last_late
 meas tran tail_late avg tail from=1080n to=$&i_last_late
 meas tran filt_late avg filt from=1080n to=$&i_last_late
 let f_late = 48/(i_last_late - i_first_late)/1e6
@@ -108,11 +108,11 @@ let swing_late = (top_late - bottom_late)*1e3
 foreach start 50 100 200 400 600 800
   meas tran first when lo_i=0 rise=1 from={$start}e-9
   meas tran last when lo_i=0 rise=25 from={$start}e-9
-  meas tran gate_at find vgate at={$start}e-9
+  meas tran level_at find level at={$start}e-9
   let f_at = 24/(last - first)/1e6
-  let gate_mv = gate_at*1e3
+  let level_now_mv = level_at*1e3
   echo "f_{$start}ns_mhz = $&f_at"
-  echo "vgate_{$start}ns_mv = $&gate_mv"
+  echo "level_{$start}ns_mv = $&level_now_mv"
 end
 
 * The figures stand only while both windows divide by two at full swing, and
@@ -121,13 +121,13 @@ let ratio_error = max(ratio_early, ratio_late)
 let swing_least = min(swing_early, swing_late)
 if (ratio_error < 1e-3) & (swing_least > 600)
   let error_mhz = f_early - f_late
-  let drift_uv = 1e6*max(max(abs(vret_late - vret_early), abs(vgate_late - vgate_early)), max(abs(tail_late - tail_early), abs(filt_late - filt_early)))
-  let vret_mv = vret_late*1e3
+  let drift_uv = 1e6*max(max(abs(level_late - level_early), abs(mirror_late - mirror_early)), max(abs(tail_late - tail_early), abs(filt_late - filt_early)))
+  let level_mv = level_late*1e3
   echo "f_1us_mhz = $&f_early"
   echo "f_ref_mhz = $&f_late"
   echo "error_mhz = $&error_mhz"
   echo "slow_drift_uv = $&drift_uv"
-  echo "vret_mv = $&vret_mv"
+  echo "level_mv = $&level_mv"
   echo "swing_mvpp = $&swing_least"
 else
   echo "settle: not dividing by two at full swing, no figure"

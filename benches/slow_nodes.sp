@@ -1,12 +1,12 @@
 RAGLO slow nodes in the lo deck
 * =============================================================================
-* slow_nodes.sp  Gate return, midpoints and tail filter over the lo window
+* slow_nodes.sp  Return level, midpoints and bias filters over the lo window
 * =============================================================================
 
 .include $ROOT/benches/raglo_fixture.spi
 
 .save v(lo_i_p) v(lo_i_n) v(ind_p) v(ind_n) v(vtune) v(vfine)
-.save v(xdut.xvco.xtank.vret) v(xdut.xvco.xtank.vgate) v(xdut.xvco.xtank.vlevel)
+.save v(xdut.xvco.xtank.ib_filt) v(xdut.xvco.xtank.vlevel)
 .save v(xdut.xvco.xtank.mid_p) v(xdut.xvco.xtank.mid_n)
 .save v(xdut.xvco.xcore.tail_gate) v(xdut.xvco.xcore.filt)
 
@@ -22,8 +22,8 @@ reset
 tran 1p 60n 0 2p
 let lo_i = v(lo_i_p) - v(lo_i_n)
 let mid = (v(xdut.xvco.xtank.mid_p) + v(xdut.xvco.xtank.mid_n))/2
-let vret = v(xdut.xvco.xtank.vret)
-let vlevel = v(xdut.xvco.xtank.vlevel)
+let level = v(xdut.xvco.xtank.vlevel)
+let mirror = v(xdut.xvco.xtank.ib_filt)
 let tail = v(xdut.xvco.xcore.tail_gate)
 let filt = v(xdut.xvco.xcore.filt)
 let vt = v(vtune)
@@ -31,7 +31,7 @@ let vf = v(vfine)
 
 * each node at the operating point, and its means over 2 ns at the window's
 * two ends and at 60 ns
-foreach node vret mid tail filt vt vf
+foreach node level mirror mid tail filt vt vf
   meas tran {$node}_op find {$node} at=0
   meas tran {$node}_start avg {$node} from=17n to=19n
   meas tran {$node}_end avg {$node} from=29n to=31n
@@ -40,9 +40,6 @@ foreach node vret mid tail filt vt vf
   let {$node}_after_uv = 1e6*({$node}_late - {$node}_end)
   print {$node}_move_uv {$node}_after_uv
 end
-meas tran vlevel_late avg vlevel from=58n to=60n
-let vret_offset_uv = 1e6*(vret_late - vlevel_late)
-print vret_offset_uv
 
 * output frequency over the lo window and 30 ns later
 meas tran i_first when lo_i=0 rise=1 from=18n

@@ -752,7 +752,7 @@ capacitance per side came to 701.7 fF at slow_cold, above the 700 fF that
 the core_capacitance row allows. Each fF on p and n lowers the VCO by
 about 0.8 MHz at the output. The largest part of the wiring sat in the
 Metal1 drain stripes, which run the full finger width beside the gates of
-the other side and beside the source stripes. Table 13 gives each change in the
+the other side and beside the source stripes. Table 15 gives each change in the
 order it was made, with the wiring per side on p and n and the capacitance
 per side at slow_cold (signoff sim of core_op on the extracted core).
 
@@ -779,7 +779,7 @@ is the top net. In a scratch run of the core_op deck that reads the
 current in vn, the capacitance per side on n came out 0.6 fF above that
 on p at slow_cold and at slow_hot.
 
-Table 14 gives the core_op bench on the extracted core and on its
+Table 16 gives the core_op bench on the extracted core and on its
 schematic (signoff sim of signoff/vco_core.toml, extracted and with
 --schematic). The negative conductance does not move, because only
 capacitance is extracted.
@@ -799,7 +799,7 @@ schematic, because the drawn fingers carry smaller junctions than the
 model's defaults for the same fingers. The wiring then adds about 61 fF a
 side. The extracted core stays 25.0 fF (slow_cold) and 22.6 fF (slow_hot)
 inside the 700 fF per side that the budget allows, which the
-core_capacitance row will read once the core's layout is listed in
+core_capacitance row reads now that the core's layout is listed in
 signoff/raglo.toml. The whole run of signoff/vco_core.toml took 15.4 s of
 wall time and 30.2 CPU-seconds.
 
@@ -834,7 +834,7 @@ lie along their rows in one piece. RF1, RF2, RD1 and RD2 are drawn as 5, 5,
 3 and 3 straight segments in series, which LVS merges. The cell is 210.8 by
 457.1 um (96337 um2), with 1169 fF of wiring in all.
 
-Table 14 gives where the ports are. Coordinates are in um, with x = 0 on the
+Table 17 gives where the ports are. Coordinates are in um, with x = 0 on the
 p/n axis and y = 0 at the bottom edge, where the core abuts.
 
 ====== ========= ==============================================================
@@ -872,23 +872,25 @@ The failures met while drawing it were these.
    now use their own names.
 4. A failed make layout left the previous GDS in place, and signoff judged
    it. The rule now removes the GDS before Magic runs.
-5. The extracted tank exceeds the tank_capacitance row (Table 15). The
-   drawing adds 99 fF a side at code 0 and typical, and 92 fF at fast_cold,
-   against 68 and 37 fF of room under 540 fF. The whole run of
-   signoff/tank.toml ends SIGNOFF FAIL on this row alone, with 571.4, 531.4,
-   555.3 and 595.4 fF at typical, slow_cold, slow_hot and fast_cold.
+5. The first drawing, of the tank before it was re-centred, exceeded the
+   tank_capacitance row's first limit of 540 fF. The drawing adds 97 fF a
+   side at code 0 and typical and 91 fF at fast_cold, about twice the plan's
+   estimate, so the tank was re-centred with its own parasitics (section
+   26). The row now holds the extracted tank to 493 fF at code 0 and 0.6 V,
+   the most that still lets code 0 reach 2472 MHz at fast_cold with the
+   drawn core and divider.
 
-Table 15 gives the tank bench's capacitance per side at vtune = 0.6 V
-(signoff sim of signoff/tank.toml at each corner, extracted and with
---schematic).
+Table 18 gives the tank bench's capacitance per side at vtune = 0.6 V on
+the re-centred tank, extracted from the whole run of signoff/tank.toml and
+on the schematic from signoff sim with --schematic.
 
 =========== ========= ========== ========== ==========
 Corner      Netlist   Code 0     Code 7     Code 15
 =========== ========= ========== ========== ==========
-typical     extracted 571.4 fF   715.6 fF   878.3 fF
-typical     schematic 472.1 fF   642.6 fF   832.8 fF
-fast_cold   extracted 595.4 fF   722.0 fF   864.7 fF
-fast_cold   schematic 503.3 fF   654.6 fF   823.3 fF
+typical     extracted 457.7 fF   601.9 fF   764.6 fF
+typical     schematic 360.7 fF   531.1 fF   721.3 fF
+fast_cold   extracted 473.2 fF   599.8 fF   742.5 fF
+fast_cold   schematic 382.2 fF   533.6 fF   702.2 fF
 =========== ========= ========== ========== ==========
 
 The added capacitance falls from code 0 to code 15, because the switches
@@ -900,10 +902,121 @@ other nets, 32 fF on the main varactor nodes (the 50 um MIMs' bottom plates
 to the substrate and the varactors' gate pads beside their source and drain
 stripes), 6 fF on the fine pair's nodes and 33 fF on p and n themselves
 (15 fF from each rail to ground and 7 fF between the rails, which counts
-twice). The devices alone, with their drawn junctions, come 29 fF under the
-schematic. Moving the MIMs' inner edges from 0.6 to 2 um off the axis cut
-the coupling between p and n from 8.5 to 7.1 fF. The rest is set by the
-schematic's switch fingers and MIM sizes rather than by the wiring, so the
-row needs the re-centred tank or a retuned limit. The whole run of
-signoff/tank.toml took 5 min 57 s of wall time and 11.6 CPU-minutes on two
-cores.
+twice). These shares were taken on the first drawing, with the 50 um
+series MIMs. The devices alone, with their drawn junctions, come 29 fF under
+the schematic. Moving the MIMs' inner edges from 0.6 to 2 um off the axis
+cut the coupling between p and n from 8.5 to 7.1 fF. The rest is set by the
+switch fingers and MIM sizes rather than by the wiring. The whole run of
+signoff/tank.toml on the re-centred tank took 7 min 34 s of wall time and
+16.0 CPU-minutes, and ends SIGNOFF PASS with the layout fault caught.
+
+24 Settling after enable
+========================
+
+Raising en lifted the tank's common mode by about 0.44 V, and the step
+reached the varactors' midpoints through the series MIMs and went into the
+400 kOhm, 10 pF filter that held the gate-return level. The output then
+sat 55 to 113 MHz high and settled over microseconds (design review D1).
+
+The first repair kept the filter and bypassed it around enable. The gate
+returns joined at one node, and a settle timer in the tank (290 kOhm into
+3 pF, about 600 ns to an inverter's threshold) held that node on the
+unfiltered level and opened the filter's input from en until the timer ran
+out, then returned the node to the filter, which had kept its charge. In a
+tank-only transient at slow_hot (scratch ngspice run, schematic) the filter
+moved by 0.5 mV across the whole sequence. The settle bench at slow_hot
+then met 4 MHz (0.5 MHz from 1.0 to 1.08 us), but its reference was not
+settled: once the filter was back, the level fell at about 12 mV/us. A
+probe of the same run (scratch deck with a raw file, signoff sim at
+slow_hot, divider and core extracted) showed why. While the VCO runs, the
+varactors draw a DC current of about 0.2 uA from their gate returns and
+pass it to the tuning input, whose node sat 2 mV above its source behind
+the bench's 10 kOhm. Through 400 kOhm that current moves the return level
+by tens of millivolts, and the filter's time constant sets how long it
+takes. The short benches, which start from an operating point where no
+such current flows, read the frequency before any of this had happened.
+
+The return level now carries no resistance of that size. The mirror MR
+runs ten copies of the core's bias diode, 1 mA, into RR of 192 Ohm, and the
+noise filter (400 kOhm and 20 pF to vdd) sits on MR's gate, where no DC
+flows. The leakage then moves the level by under 0.1 mV, and the enable
+step leaves the midpoints through 4 kOhm and RR in about 15 ns. An nMOS
+switch passes MR's current only while en is high, so the idle current is
+unchanged, and the timer and return switches are gone. The mirror gives
+the filter's own noise a gain of gm RR, about 1.6, so the filter needs
+20 pF where 10 pF served at the output. The macro draws 1 mA more while it
+runs.
+
+Table 19 gives the settle bench (signoff sim at slow_hot in CI, make settle
+at the other corners, divider, core and tank extracted).
+
+SETTLE_TABLE
+
+The short benches start from the operating point with the VCO held by a
+kick, and a kick centred away from the running common mode moved the
+series MIMs' charge when the oscillation settled. Each deck now finds the
+running common mode in a first 5 ns run and centres the kick there. make
+slow-nodes records the return level, the mirror's filtered gate, a
+midpoint, the tail filter and both tuning inputs over the lo deck's window
+and 30 ns beyond it at every corner (doc/results/slow_nodes.txt).
+
+SLOWNODES_TEXT
+
+25 Fine tuning input
+====================
+
+A fine varactor pair on vfine sits beside the main pair and returns like
+it: an inversion-mode pMOS with source, drain and well on vfine behind a
+series MIM of the same ratio, its gate returned through 16 kOhm. Its slope
+must stay within 40 to 70 MHz/V at 0.6 V at every corner, and the rows
+also ask for 20 MHz each way within 0.3 to 0.9 V. Three attempts were made
+at both.
+
+1. A copy of one eighth of the main pair gave 49.0 MHz/V, 11.9 MHz up and
+   14.0 MHz down at typical, and 40.8 MHz/V, 10.6 and 11.6 MHz at
+   fast_cold (tank_fine, signoff sim, schematic).
+2. The large-signal capacitance of the fine branch against vfine was taken
+   for four variants: returned to the 0.2 V level or to ground, with the
+   well on vfine or on vdd, at the oscillation's amplitude (scratch ngspice
+   runs of one branch at each corner). Returning to ground shifts the curve
+   by exactly 0.2 V, and the well on vdd lifts the step. Over every mix of
+   the four with non-negative weights, the largest range each way is 0.87
+   of 0.3 V times the slope at 0.6 V, reached by the plain branch, because
+   the swing spreads the inversion step into a hump centred near 0.6 V.
+   With the slope held to 70 MHz/V the range is then at most 18.3 MHz.
+3. The pair was sized at 1.08 times the copy, so that slow_hot, where the
+   slope is steepest, stays inside 70 MHz/V. Table 20 gives the result.
+
+FINE_TABLE
+
+Both range rows therefore stay open with these figures. A wider range
+would need two varactor branches whose steps lie about 0.6 V apart, which
+needs a second return level with its own filter.
+
+26 Re-centring for the fine pair and the drawn VCO
+==================================================
+
+The fine pair adds about 45 fF a side at 0.6 V (tank bench, typical), the
+drawn core 11 to 21 fF over its schematic, and the drawn tank 91 to 97 fF
+at code 0, falling to about 40 fF at code 15 because switches that are on
+short the coupling across them. Together they would have taken code 0 at
+fast_cold to about 2400 MHz. The main varactor branch was scaled twice: to
+84/0.45 um behind 2.9 pF, with an estimate of 50 fF a side for the drawn
+tank, and then to 72/0.45 um behind 2.5 pF once the tank was drawn. The
+scaling lowers the main KVCO by a third, which also lowers the gate
+returns' noise. The estimated wire loads of the tank rails (15 fF a side)
+went with the drawings, because the drawn cells carry their own rails.
+
+RECENTRE_TEXT
+
+27 Clock load of the extracted divider
+======================================
+
+The extracted divider loads each tank node with 64.4 to 65.9 fF through its
+bias-T, against 56 to 58 fF for its schematic and 60 fF in the plan's
+budget (divider_op bench, signoff run of the second cut). The excess of
+about 6 fF a side lowers the output by about 5 MHz. It is part of every
+whole-circuit figure, which simulates the extracted divider, and of the
+re-centring above.
+
+CPU_SECTION

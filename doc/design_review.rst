@@ -204,3 +204,135 @@ The table gives each finding against the revised plan and where it stands.
      - The divider's locked row is its swing at 4968 MHz, printed only while it divides by two.
      - divider configuration, row swing_top.
      - Met: the divide bench checks every output period against twice the clock period before it prints swing_mvpp.
+
+4 Review of the signed-off macro
+================================
+
+The macro that ended SIGNOFF PASS was read again as netlists, benches and
+waveforms, with a whole sign-off run on a clean clone and three single runs
+with extra probes. The table gives each finding and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 18 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - Raising en lifts the tank's common mode by about 0.44 V, and the step reaches the 400 kOhm, 10 pF gate-return filter through the series MIMs. The output sits 55 to 113 MHz high after start-up and settles with a time constant of about 7 us.
+     - high
+     - The gate returns join at vgate. A settle timer in the tank holds vgate on the unfiltered level and opens the filter's input from en for about 600 ns, then returns vgate to the filter, which kept its charge.
+     - settle bench, rows settle_frequency and settle_reference at slow_hot; make settle at every corner; pnoise bench counts the return switch.
+     - SETTLE_STATUS
+   * - D2
+     - Every whole-circuit frequency is read while the gate-return level is still pulled by the fixture's kick, about +9 MHz at typical.
+     - medium
+     - The short benches centre their kick on the running VCO's common mode, found in a first 5 ns run, so the series MIMs start with their running charge.
+     - make slow-nodes (the lo deck's slow nodes over its window at every corner, doc/results/slow_nodes.txt).
+     - SLOWNODES_STATUS
+   * - D3
+     - The model's core capacitance was fitted at each compared point, so model_agreement passed by construction.
+     - medium
+     - The core is characterised once per corner against amplitude, and the model finds each point's amplitude and frequency from the inductor, the core, the tank and the divider's clock input.
+     - model bench with held-out codes 3 and 11 at 0.4 and 0.8 V, row model_heldout.
+     - MODEL_STATUS
+   * - D4
+     - The phase-noise estimate takes vtune as noiseless, while a 10 kOhm tuning source gives about -109 dBc/Hz at typical.
+     - low
+     - The datasheet states the condition beside the figure and gives the tuning sources' own terms.
+     - pnoise bench prints the terms of 10 kOhm sources on vtune and vfine.
+     - Done: the datasheet gives both terms beside the estimate (section 4).
+   * - D5
+     - The review table quoted older runs' figures as the sign-off's, and the extracted clock load of 64.4 to 65.9 fF went unrecorded.
+     - low
+     - Every figure names its run; the clock load's excess is recorded.
+     - Review of the records.
+     - Done: the figures in this table name their runs, and the clock load is recorded with its effect in the design notes (section 24).
+   * - D6
+     - make lo failed on a fresh clone, because bench targets did not depend on the layouts that the configuration names.
+     - medium
+     - Bench targets depend on the netlists and every layout; CI runs make lo in its clean tree before the tests.
+     - .ci/run.
+     - Done: .ci/run runs make lo first in its fresh clone.
+
+5 Review of the plan for the drawn macro and the loop
+=====================================================
+
+Sections 7 and 9 of the plan were read twice before any of it was built.
+The table gives each finding and where it stands. The loop's own items
+stand as not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 18 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - P1
+     - A loop on vtune keeps only 38 to 43 degrees of margin with the third pole.
+     - high
+     - The loop tunes a fine varactor of 40 to 70 MHz/V.
+     - synth_model's bandwidth and margin.
+     - Fine pair built (rows fine_kvco, tank_fine bench); the loop is not built yet.
+   * - P2
+     - At the coarse KVCO the filter's resistors dominate the noise.
+     - high
+     - Two tuning paths, the pump on vfine.
+     - synth_model's noise sum; tank_fine bench.
+     - Fine pair built; the loop is not built yet.
+   * - P3
+     - synth_agree as first written could not pass.
+     - high
+     - Frequency offset from a short open-loop run, then 6 cycles compared.
+     - synth_agree.
+     - Not built yet.
+   * - P4
+     - CI was already near 30 minutes before the drawn blocks and the loop.
+     - high
+     - A CPU table for every configuration with measured figures; longest runs first; the rest as recorded make targets.
+     - The design notes' CPU table and the CI wall time.
+     - CPU_STATUS
+   * - P5
+     - The assembled macro's LVS would fail on the ideal wire loads, the inductor's network and the n-side band MIMs' orientation.
+     - medium
+     - Kit devices only in the macro's netlist, wire loads in a file of their own, ports ind_p and ind_n, one MIM orientation.
+     - The assembled macro's configuration.
+     - Netlist done: spice/raglo.spice holds kit devices only, spice/wires.spice the estimates, the benches attach the inductor, and every band MIM puts its top plate on the rail (tank LVS matched). The assembled macro is not drawn yet.
+   * - N1
+     - The slow path's zero sits at f_int Kc / Kf, and a MOS capacitor moves it.
+     - high
+     - Zero at 3 kHz or less; capacitance within 20% over vtune.
+     - coarse bench; synth_model.
+     - Not built yet.
+   * - N2
+     - The fine pair and the drawn tank lower code 0 below 2472 MHz at fast_cold.
+     - high
+     - The tank is re-centred; rows reach_high and reach_low at every corner.
+     - tank_fine bench; trim bench at every corner.
+     - REACH_STATUS
+   * - N3
+     - 40 to 60 MHz/V gives at most 18 MHz each way over 0.3 to 0.9 V.
+     - medium
+     - Slope 40 to 70 MHz/V and 20 MHz each way.
+     - tank_fine bench.
+     - FINE_STATUS
+   * - N4
+     - The CPU table left out the settle bench and the extraction slowdown.
+     - high
+     - settle in CI at slow_hot only, every corner as a recorded make target; measured CPU table.
+     - The design notes' CPU table.
+     - CPU_STATUS
+   * - N5
+     - A 2 ns lock test waits about 100 us.
+     - medium
+     - Lock on counted edges with the phase error within 4 ns.
+     - synth_model's lock time.
+     - Not built yet.

@@ -14,18 +14,18 @@ source [file join [file dirname [info script]] shapes.tcl]
 # and bottom plate.
 
 set devices {
-  CSP   cmim  50     50     1   {p          mid_p}
-  CSN   cmim  50     50     1   {n          mid_n}
-  MVP   pmos  108    0.45   22  {vtune      mid_p      vtune      vtune}
-  MVN   pmos  108    0.45   22  {vtune      mid_n      vtune      vtune}
-  RMP   rppd  0.5    7.59   1   {mid_p      vgate}
-  RMN   rppd  0.5    7.59   1   {mid_n      vgate}
-  CFP   cmim  17.68  17.68  1   {p          fmid_p}
-  CFN   cmim  17.68  17.68  1   {n          fmid_n}
-  MFP   pmos  13.5   0.45   3   {vfine      fmid_p     vfine      vfine}
-  MFN   pmos  13.5   0.45   3   {vfine      fmid_n     vfine      vfine}
-  RFP   rppd  0.5    30.36  1   {fmid_p     vgate}
-  RFN   rppd  0.5    30.36  1   {fmid_n     vgate}
+  CSP   cmim  41.0   41.0   1   {p          mid_p}
+  CSN   cmim  41.0   41.0   1   {n          mid_n}
+  MVP   pmos  72     0.45   15  {vtune      mid_p      vtune      vtune}
+  MVN   pmos  72     0.45   15  {vtune      mid_n      vtune      vtune}
+  RMP   rppd  0.5    7.59   1   {mid_p      vlevel}
+  RMN   rppd  0.5    7.59   1   {mid_n      vlevel}
+  CFP   cmim  18.37  18.37  1   {p          fmid_p}
+  CFN   cmim  18.37  18.37  1   {n          fmid_n}
+  MFP   pmos  14.6   0.45   3   {vfine      fmid_p     vfine      vfine}
+  MFN   pmos  14.6   0.45   3   {vfine      fmid_n     vfine      vfine}
+  RFP   rppd  0.5    30.36  1   {fmid_p     vlevel}
+  RFN   rppd  0.5    30.36  1   {fmid_n     vlevel}
   C0P   cmim  4.58   4.58   1   {p          sw0_p}
   C0N   cmim  4.58   4.58   1   {n          sw0_n}
   M0S   nmos  9.2    0.13   2   {sw0_p      band0      sw0_n      vss}
@@ -54,34 +54,19 @@ set devices {
   M3N   nmos  0.5    0.13   1   {sw3_n      band3      vss        vss}
   R3P   rppd  0.5    77.6   1   {sw3_p      half}
   R3N   rppd  0.5    77.6   1   {sw3_n      half}
-  MR    pmos  10     0.5    2   {vlevel     ib         vdd        vdd}
-  RR    rppd  1      7.2    1   {vlevel     vss}
+  MR    pmos  100    0.5    20  {mirror_out ib_filt    vdd        vdd}
+  RR    rppd  9.9    7.2    1   {vlevel     vss}
   CR    cmim  30     30     1   {vlevel     vss}
-  RF1   rppd  0.5    384.6  1   {filter_in  level_mid}
-  RF2   rppd  0.5    384.6  1   {level_mid  vret}
-  CF1   cmim  58     58     1   {vret       vss}
-  CF2   cmim  58     58     1   {vret       vss}
+  RF1   rppd  0.5    384.6  1   {ib         level_mid}
+  RF2   rppd  0.5    384.6  1   {level_mid  ib_filt}
+  CF1   cmim  58     58     1   {ib_filt    vdd}
+  CF2   cmim  58     58     1   {ib_filt    vdd}
+  CF3   cmim  58     58     1   {ib_filt    vdd}
+  CF4   cmim  58     58     1   {ib_filt    vdd}
   RHU   rppd  0.5    19.19  1   {vdd        half}
   RHD   rppd  0.5    19.19  1   {half       vss}
   CH    cmim  18.2   18.2   1   {half       vss}
-  MSS   nmos  10     0.13   2   {vgate      settled    vret       vss}
-  MSF   nmos  4      0.13   1   {vgate      fast       vlevel     vss}
-  MSH   nmos  1      0.13   1   {vlevel     track      filter_in  vss}
-  RD1   rppd  0.5    279    1   {en         delay_mid}
-  RD2   rppd  0.5    279    1   {delay_mid  delay}
-  CD    cmim  45     45     1   {delay      vss}
-  MP1   pmos  1      0.5    1   {delay_b    delay      vdd        vdd}
-  MN1   nmos  0.5    0.5    1   {delay_b    delay      vss        vss}
-  MPA1  pmos  1      0.5    1   {fast       en         vdd        vdd}
-  MPA2  pmos  1      0.5    1   {fast       delay      vdd        vdd}
-  MNA1  nmos  1      0.5    1   {fast       en         stack_a    vss}
-  MNA2  nmos  1      0.5    1   {stack_a    delay      vss        vss}
-  MP2   pmos  1      0.13   1   {settled    fast       vdd        vdd}
-  MN2   nmos  0.5    0.13   1   {settled    fast       vss        vss}
-  MPB1  pmos  1      0.13   1   {track      en         vdd        vdd}
-  MPB2  pmos  1      0.13   1   {track      delay_b    vdd        vdd}
-  MNB1  nmos  1      0.13   1   {track      en         stack_b    vss}
-  MNB2  nmos  1      0.13   1   {stack_b    delay_b    vss        vss}
+  MNE   nmos  20     0.13   4   {mirror_out en         vlevel     vss}
 }
 
 # -----------------------------------------------------------------------------
@@ -101,8 +86,8 @@ set devices {
 
 # The RF area comes first: the band units in binary order, each as its
 # switch row under its two MIMs, then the fine pair and the main pair.
-# Above it lie the return switches and the settle timer, the long resistors,
-# the mirror and the timer's pMOS, and the filter's MIMs.
+# Above it lie the mirror's enable switch, the long resistors, the mirror
+# and the filter's MIMs.
 
 set rows {
   unit0_devices  mirror  down  vss    {M0S:half M0P tap R0P:across}
@@ -117,11 +102,11 @@ set rows {
   fine_plates    mirror  -     -      {CFP}
   main_devices   mirror  up    vtune  {tap MVP tap RMP:across}
   main_plates    mirror  -     -      {CSP}
-  switches       plain   down  vss    {tap MSS MSF MSH MN1 MNA1 MNA2 MN2 MNB1 MNB2 tap}
-  resistors      plain   -     vss    {RF1 RF2:flip RD1 RD2:flip RHU RHD:flip RR}
-  mirror_logic   plain   up    vdd    {tap MR MP1 MPA1 MPA2 MP2 MPB1 MPB2 tap}
-  level_plates   plain   -     -      {CH CR CD}
-  filter_plates  plain   -     -      {CF1 CF2}
+  switches       plain   down  vss    {tap MNE tap}
+  resistors      plain   -     vss    {RF1 RF2:flip RHU RHD:flip RR}
+  mirror_logic   plain   up    vdd    {tap MR tap}
+  level_plates   plain   -     -      {CH CR}
+  filter_plates  plain   -     -      {CF1 CF2 CF3 CF4}
 }
 
 set ports {vdd vss p n vtune vfine band0 band1 band2 band3 ib en}

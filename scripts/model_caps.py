@@ -64,7 +64,7 @@ def fundamental(in_phase, quadrature, amplitude, frequency, span):
 
 def wire_capacitance(sources):
     """Estimated wire capacitance per side on the VCO nodes, summed from the
-    named capacitors of the wire-load files, such as c_wire_p and c_wire_clk_p."""
+    named capacitors of the wire-load files, such as c_wire_clk_p."""
     total = 0.0
     for path, name in sources:
         text = Path(path).read_text()
@@ -267,8 +267,7 @@ def collect_blocks(runs):
     tank = {}
     for part in runs["tank"]:
         tank.update(part.result())
-    wire = wire_capacitance([(ROOT / "spice" / "wires.spice", "c_wire_p"),
-                             (ROOT / "spice" / "wires.spice", "c_wire_clk_p")])
+    wire = wire_capacitance([(ROOT / "spice" / "wires.spice", "c_wire_clk_p")])
     return {"inductor": runs["inductor"][0].result(), "core": runs["core"][0].result(),
             "load": runs["load"][0].result(), "wire": wire, "tank": tank}
 

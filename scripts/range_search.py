@@ -11,6 +11,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from lo_figures import NotDividing, lo_figures
@@ -113,8 +114,10 @@ def main():
     try:
         code = select_code(frequency)
         print(f"code = {code}")
-        held = {vtune: simulate(folder / f"held_{vtune:g}V", deck(header, netlist, body, code, vtune))
-                for vtune in TUNING}
+        with ThreadPoolExecutor(max_workers=len(TUNING)) as pool:
+            runs = {vtune: pool.submit(simulate, folder / f"held_{vtune:g}V", deck(header, netlist, body, code, vtune))
+                    for vtune in TUNING}
+            held = {vtune: run.result() for vtune, run in runs.items()}
     except NotDividing as error:
         print(f"range_search: {error.reason}; the range is not printed", file=sys.stderr)
         return 0

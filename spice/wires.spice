@@ -4,12 +4,8 @@
 
 * Loads on the nets between cells of the instance xdut, for the benches that
 * simulate the macro's schematic levels. The tank nodes are the macro's ports
-* ind_p and ind_n.
-
-* tank rails between core, tank and inductor, about 150 um of TopMetal1 pair,
-* and the tank's own drawn parasitics until its layout is simulated
-c_wire_p     ind_p      0 50f
-c_wire_n     ind_n      0 50f
+* ind_p and ind_n. The drawn tank and core carry their own rails, which abut,
+* so only the clock route to the divider is estimated there.
 
 * VCO to divider clock inputs, about 100 um each side
 c_wire_clk_p ind_p      0 10f

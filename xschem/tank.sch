@@ -20,25 +20,25 @@ C {ipin.sym} -400 -440 0 0 {name=p9 lab=band3}
 C {ipin.sym} -400 -400 0 0 {name=p10 lab=ib}
 C {ipin.sym} -400 -320 0 0 {name=p12 lab=en}
 T {varactor branches} 0 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -700 0 0 {name=CSP model=cap_cmim w=44.2e-6 l=44.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -700 0 0 {name=CSP model=cap_cmim w=41.0e-6 l=41.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -730 0 0 {name=l1 lab=p}
 C {lab_pin.sym} 0 -670 0 0 {name=l2 lab=mid_p}
-T {2.9 pF series cap, 5.3 times the varactor, so the gate swings with nearly the whole tank and the step spreads over 0.2 to 1.0 V} 40 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MVP l=0.45u w=84u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.5 pF series cap, scaled with MVP, so the gate swings with nearly the whole tank and the step spreads over 0.2 to 1.0 V} 40 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MVP l=0.45u w=72u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -590 0 1 {name=l3 lab=vtune}
 C {lab_pin.sym} -20 -560 0 0 {name=l4 lab=mid_p}
 C {lab_pin.sym} 20 -530 0 1 {name=l5 lab=vtune}
 C {lab_pin.sym} 20 -560 0 1 {name=l6 lab=vtune}
-T {inversion varactor, well on vtune so the curve does not move with vdd; L 0.45 um, so overlap is a small share of C} 60 -580 0 0 0.2 0.2 {}
+T {inversion varactor, well on vtune so the curve does not move with vdd; L 0.45 um, so overlap is a small share of C; width re-centres the band for the fine pair and the drawn tank and core} 60 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -420 0 0 {name=RMP w=0.5e-6 l=7.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -450 0 0 {name=l7 lab=mid_p}
-C {lab_pin.sym} 0 -390 0 0 {name=l8 lab=vgate}
-T {4 kOhm gate return; settles the varactor's self-bias in 9 ns at a 3% Q cost} 40 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -700 0 0 {name=CSN model=cap_cmim w=44.2e-6 l=44.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -390 0 0 {name=l8 lab=vlevel}
+T {4 kOhm gate return; settles the varactor's self-bias and the enable step in about 15 ns at a 3% Q cost} 40 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -700 0 0 {name=CSN model=cap_cmim w=41.0e-6 l=41.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -730 0 0 {name=l9 lab=n}
 C {lab_pin.sym} 700 -670 0 0 {name=l10 lab=mid_n}
 T {matches CSP} 740 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -560 0 0 {name=MVN l=0.45u w=84u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -560 0 0 {name=MVN l=0.45u w=72u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -590 0 1 {name=l11 lab=vtune}
 C {lab_pin.sym} 680 -560 0 0 {name=l12 lab=mid_n}
 C {lab_pin.sym} 720 -530 0 1 {name=l13 lab=vtune}
@@ -46,37 +46,37 @@ C {lab_pin.sym} 720 -560 0 1 {name=l14 lab=vtune}
 T {matches MVP} 760 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -420 0 0 {name=RMN w=0.5e-6 l=7.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -450 0 0 {name=l15 lab=mid_n}
-C {lab_pin.sym} 700 -390 0 0 {name=l16 lab=vgate}
+C {lab_pin.sym} 700 -390 0 0 {name=l16 lab=vlevel}
 T {matches RMP} 740 -430 0 0 0.2 0.2 {}
 T {gate return level} 2100 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -700 0 0 {name=MR l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -700 0 0 {name=MR l=0.5u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -730 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 2080 -700 0 0 {name=l32 lab=ib}
-C {lab_pin.sym} 2120 -670 0 1 {name=l33 lab=vlevel}
+C {lab_pin.sym} 2080 -700 0 0 {name=l32 lab=ib_filt}
+C {lab_pin.sym} 2120 -670 0 1 {name=l33 lab=mirror_out}
 C {lab_pin.sym} 2120 -700 0 1 {name=l34 lab=vdd}
-T {copy of the core's bias diode, 100 uA that does not follow vdd} 2160 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 -540 0 0 {name=RR w=1e-6 l=7.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {ten copies of the core's bias diode from the filtered gate, 1 mA that does not follow vdd} 2160 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 -540 0 0 {name=RR w=9.9e-6 l=7.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -570 0 0 {name=l35 lab=vlevel}
 C {lab_pin.sym} 2100 -510 0 0 {name=l36 lab=vss}
-T {about 0.2 V, which lifts the varactor step to put 0.6 V mid curve} 2140 -550 0 0 0.2 0.2 {}
+T {about 0.2 V at 192 Ohm, which lifts the varactor step to put 0.6 V mid curve; low, so the varactor gates' leakage of up to 0.2 uA moves it by under 0.1 mV} 2140 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 -540 0 0 {name=CR model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -570 0 0 {name=l37 lab=vlevel}
 C {lab_pin.sym} 2400 -510 0 0 {name=l38 lab=vss}
 T {1.35 pF, shunts the 2f ripple of the midpoints} 2440 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2700 -700 0 0 {name=RF1 w=0.5e-6 l=384.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 -730 0 0 {name=l39 lab=filter_in}
+C {lab_pin.sym} 2700 -730 0 0 {name=l39 lab=ib}
 C {lab_pin.sym} 2700 -670 0 0 {name=l40 lab=level_mid}
-T {400 kOhm in two halves; with CF1 and CF2 a 4 us time constant, which keeps the mirror's and the bias line's noise off the varactor gates} 2740 -710 0 0 0.2 0.2 {}
+T {400 kOhm in two halves; with CF1 to CF4 an 8 us time constant on MR's gate, which keeps the bias line's noise off the return level; no DC flows in it} 2740 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2700 -540 0 0 {name=RF2 w=0.5e-6 l=384.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 -570 0 0 {name=l41 lab=level_mid}
-C {lab_pin.sym} 2700 -510 0 0 {name=l42 lab=vret}
+C {lab_pin.sym} 2700 -510 0 0 {name=l42 lab=ib_filt}
 C {sg13g2_pr/cap_cmim.sym} 3000 -540 0 0 {name=CF1 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3000 -570 0 0 {name=l43 lab=vret}
-C {lab_pin.sym} 3000 -510 0 0 {name=l44 lab=vss}
-T {10 pF to ground in two plates; no MOS capacitor, which would tie vret to vdd or sit in depletion at 0.2 V} 3040 -550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3000 -570 0 0 {name=l43 lab=ib_filt}
+C {lab_pin.sym} 3000 -510 0 0 {name=l44 lab=vdd}
+T {20 pF to vdd, MR's source, in four plates; the mirror multiplies the filter's own noise by gm RR, about 1.6} 3040 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3300 -540 0 0 {name=CF2 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3300 -570 0 0 {name=l45 lab=vret}
-C {lab_pin.sym} 3300 -510 0 0 {name=l46 lab=vss}
+C {lab_pin.sym} 3300 -570 0 0 {name=l45 lab=ib_filt}
+C {lab_pin.sym} 3300 -510 0 0 {name=l46 lab=vdd}
 T {matches CF1} 3340 -550 0 0 0.2 0.2 {}
 T {switch bias at half supply} 1400 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1400 -380 0 0 {name=RHU w=0.5e-6 l=19.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -241,7 +241,7 @@ C {lab_pin.sym} 3620 -560 0 1 {name=l906 lab=vfine}
 T {sized for 40 to 70 MHz/V at every corner; source, drain and well on vfine} 3660 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 -420 0 0 {name=RFP w=0.5e-6 l=30.36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 -450 0 0 {name=l907 lab=fmid_p}
-C {lab_pin.sym} 3600 -390 0 0 {name=l908 lab=vgate}
+C {lab_pin.sym} 3600 -390 0 0 {name=l908 lab=vlevel}
 T {16 kOhm, settles with the main returns; its noise reaches the VCO at the fine KVCO only} 3640 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4300 -700 0 0 {name=CFN model=cap_cmim w=18.37e-6 l=18.37e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4300 -730 0 0 {name=l909 lab=n}
@@ -255,100 +255,20 @@ C {lab_pin.sym} 4320 -560 0 1 {name=l914 lab=vfine}
 T {matches MFP} 4360 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4300 -420 0 0 {name=RFN w=0.5e-6 l=30.36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4300 -450 0 0 {name=l915 lab=fmid_n}
-C {lab_pin.sym} 4300 -390 0 0 {name=l916 lab=vgate}
+C {lab_pin.sym} 4300 -390 0 0 {name=l916 lab=vlevel}
 T {matches RFP} 4340 -430 0 0 0.2 0.2 {}
-T {return switches} 5000 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -700 0 0 {name=MSS l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5020 -730 0 1 {name=l917 lab=vgate}
-C {lab_pin.sym} 4980 -700 0 0 {name=l918 lab=settled}
-C {lab_pin.sym} 5020 -670 0 1 {name=l919 lab=vret}
-C {lab_pin.sym} 5020 -700 0 1 {name=l920 lab=vss}
-T {returns to the filtered level once settled; wide, because its noise is not filtered} 5060 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -550 0 0 {name=MSF l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5020 -580 0 1 {name=l921 lab=vgate}
-C {lab_pin.sym} 4980 -550 0 0 {name=l922 lab=fast}
-C {lab_pin.sym} 5020 -520 0 1 {name=l923 lab=vlevel}
-C {lab_pin.sym} 5020 -550 0 1 {name=l924 lab=vss}
-T {returns to the unfiltered level while disabled and for about 600 ns after en} 5060 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -400 0 0 {name=MSH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5020 -430 0 1 {name=l925 lab=vlevel}
-C {lab_pin.sym} 4980 -400 0 0 {name=l926 lab=track}
-C {lab_pin.sym} 5020 -370 0 1 {name=l927 lab=filter_in}
-C {lab_pin.sym} 5020 -400 0 1 {name=l928 lab=vss}
-T {opens the filter while the enable step settles, so CF keeps the settled level} 5060 -420 0 0 0.2 0.2 {}
-T {settle timer} 5800 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 5800 -700 0 0 {name=RD1 w=0.5e-6 l=279e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5800 -730 0 0 {name=l929 lab=en}
-C {lab_pin.sym} 5800 -670 0 0 {name=l930 lab=delay_mid}
-T {145 kOhm} 5840 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5800 -560 0 0 {name=RD2 w=0.5e-6 l=279e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5800 -590 0 0 {name=l931 lab=delay_mid}
-C {lab_pin.sym} 5800 -530 0 0 {name=l932 lab=delay}
-T {290 kOhm in all with RD1} 5840 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5800 -420 0 0 {name=CD model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5800 -450 0 0 {name=l933 lab=delay}
-C {lab_pin.sym} 5800 -390 0 0 {name=l934 lab=vss}
-T {3 pF; with RD1 and RD2 about 600 ns to the inverter threshold} 5840 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6300 -700 0 0 {name=MP1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6320 -730 0 1 {name=l935 lab=vdd}
-C {lab_pin.sym} 6280 -700 0 0 {name=l936 lab=delay}
-C {lab_pin.sym} 6320 -670 0 1 {name=l937 lab=delay_b}
-C {lab_pin.sym} 6320 -700 0 1 {name=l938 lab=vdd}
-T {long L, because the input ramps slowly} 6360 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6300 -560 0 0 {name=MN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6320 -590 0 1 {name=l939 lab=delay_b}
-C {lab_pin.sym} 6280 -560 0 0 {name=l940 lab=delay}
-C {lab_pin.sym} 6320 -530 0 1 {name=l941 lab=vss}
-C {lab_pin.sym} 6320 -560 0 1 {name=l942 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6800 -700 0 0 {name=MPA1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6820 -730 0 1 {name=l943 lab=vdd}
-C {lab_pin.sym} 6780 -700 0 0 {name=l944 lab=en}
-C {lab_pin.sym} 6820 -670 0 1 {name=l945 lab=fast}
-C {lab_pin.sym} 6820 -700 0 1 {name=l946 lab=vdd}
-T {fast = not (en and delay)} 6860 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6800 -560 0 0 {name=MPA2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6820 -590 0 1 {name=l947 lab=vdd}
-C {lab_pin.sym} 6780 -560 0 0 {name=l948 lab=delay}
-C {lab_pin.sym} 6820 -530 0 1 {name=l949 lab=fast}
-C {lab_pin.sym} 6820 -560 0 1 {name=l950 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6800 -420 0 0 {name=MNA1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6820 -450 0 1 {name=l951 lab=fast}
-C {lab_pin.sym} 6780 -420 0 0 {name=l952 lab=en}
-C {lab_pin.sym} 6820 -390 0 1 {name=l953 lab=stack_a}
-C {lab_pin.sym} 6820 -420 0 1 {name=l954 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6800 -280 0 0 {name=MNA2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6820 -310 0 1 {name=l955 lab=stack_a}
-C {lab_pin.sym} 6780 -280 0 0 {name=l956 lab=delay}
-C {lab_pin.sym} 6820 -250 0 1 {name=l957 lab=vss}
-C {lab_pin.sym} 6820 -280 0 1 {name=l958 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7300 -700 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7320 -730 0 1 {name=l959 lab=vdd}
-C {lab_pin.sym} 7280 -700 0 0 {name=l960 lab=fast}
-C {lab_pin.sym} 7320 -670 0 1 {name=l961 lab=settled}
-C {lab_pin.sym} 7320 -700 0 1 {name=l962 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7300 -560 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7320 -590 0 1 {name=l963 lab=settled}
-C {lab_pin.sym} 7280 -560 0 0 {name=l964 lab=fast}
-C {lab_pin.sym} 7320 -530 0 1 {name=l965 lab=vss}
-C {lab_pin.sym} 7320 -560 0 1 {name=l966 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7800 -700 0 0 {name=MPB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7820 -730 0 1 {name=l967 lab=vdd}
-C {lab_pin.sym} 7780 -700 0 0 {name=l968 lab=en}
-C {lab_pin.sym} 7820 -670 0 1 {name=l969 lab=track}
-C {lab_pin.sym} 7820 -700 0 1 {name=l970 lab=vdd}
-T {track = not (en and not delay)} 7860 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7800 -560 0 0 {name=MPB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7820 -590 0 1 {name=l971 lab=vdd}
-C {lab_pin.sym} 7780 -560 0 0 {name=l972 lab=delay_b}
-C {lab_pin.sym} 7820 -530 0 1 {name=l973 lab=track}
-C {lab_pin.sym} 7820 -560 0 1 {name=l974 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7800 -420 0 0 {name=MNB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7820 -450 0 1 {name=l975 lab=track}
-C {lab_pin.sym} 7780 -420 0 0 {name=l976 lab=en}
-C {lab_pin.sym} 7820 -390 0 1 {name=l977 lab=stack_b}
-C {lab_pin.sym} 7820 -420 0 1 {name=l978 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7800 -280 0 0 {name=MNB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7820 -310 0 1 {name=l979 lab=stack_b}
-C {lab_pin.sym} 7780 -280 0 0 {name=l980 lab=delay_b}
-C {lab_pin.sym} 7820 -250 0 1 {name=l981 lab=vss}
-C {lab_pin.sym} 7820 -280 0 1 {name=l982 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3600 -540 0 0 {name=CF3 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 -570 0 0 {name=l1201 lab=ib_filt}
+C {lab_pin.sym} 3600 -510 0 0 {name=l1202 lab=vdd}
+T {matches CF1} 3640 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3900 -540 0 0 {name=CF4 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3900 -570 0 0 {name=l1203 lab=ib_filt}
+C {lab_pin.sym} 3900 -510 0 0 {name=l1204 lab=vdd}
+T {matches CF1} 3940 -550 0 0 0.2 0.2 {}
+T {return level enable} 5000 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -700 0 0 {name=MNE l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5020 -730 0 1 {name=l1205 lab=mirror_out}
+C {lab_pin.sym} 4980 -700 0 0 {name=l1206 lab=en}
+C {lab_pin.sym} 5020 -670 0 1 {name=l1207 lab=vlevel}
+C {lab_pin.sym} 5020 -700 0 1 {name=l1208 lab=vss}
+T {passes MR's 1 mA to RR while en is high, so none is spent while disabled; nMOS, because it passes 0.2 V} 5060 -720 0 0 0.2 0.2 {}
