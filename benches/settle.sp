@@ -121,12 +121,16 @@ let ratio_error = max(ratio_early, ratio_late)
 let swing_least = min(swing_early, swing_late)
 if (ratio_error < 1e-3) & (swing_least > 600)
   let error_mhz = f_early - f_late
-  let drift_uv = 1e6*max(max(abs(level_late - level_early), abs(mirror_late - mirror_early)), max(abs(tail_late - tail_early), abs(filt_late - filt_early)))
+  let mirror_drift_uv = 1e6*abs(mirror_late - mirror_early)
+  let level_drift_uv = 1e6*abs(level_late - level_early)
+  let tail_drift_uv = 1e6*max(abs(tail_late - tail_early), abs(filt_late - filt_early))
   let level_mv = level_late*1e3
   echo "f_1us_mhz = $&f_early"
   echo "f_ref_mhz = $&f_late"
   echo "error_mhz = $&error_mhz"
-  echo "slow_drift_uv = $&drift_uv"
+  echo "mirror_drift_uv = $&mirror_drift_uv"
+  echo "level_drift_uv = $&level_drift_uv"
+  echo "tail_drift_uv = $&tail_drift_uv"
   echo "level_mv = $&level_mv"
   echo "swing_mvpp = $&swing_least"
 else

@@ -15,9 +15,13 @@ fused. The macro runs from one supply of 1.08 to 1.32 V over -20 to 85 C.
 The VCO's tank holds inversion-mode sg13_lv pMOS varactors in series with
 MIM capacitors. Their source, drain and well are on vtune, and their gates
 return through rppd to a level of about 0.2 V that the bias current sets,
-so the tuning curve does not move with the supply. A complementary
+so the tuning curve does not move with the supply. That level is held by a
+3 mA mirror into 64 Ohm whose gate is filtered, so neither the enable step
+nor the varactors' gate leakage can move it for long. A smaller pair of the
+same kind on vfine gives the synthesizer loop a fine tuning input. A complementary
 cross-coupled core with a pMOS tail source drives the tank, whose lumped
-inductor (1.4 nH, Q of 10 at 4.9 GHz) lies outside the drawn core. The
+inductor (1.4 nH, Q of 10 at 4.9 GHz) lies outside the macro and is
+attached at ind_p and ind_n. The
 tail's gate is filtered by two RC sections and stays charged while en is
 low, so enable only closes a switch at the tail's drain. The divider's
 clock inputs are AC-coupled from the tank. CML buffers drive the I and Q
@@ -28,9 +32,9 @@ while a copy of it loads Q.
 
    ibias, en --> bias ----------------------------------------------+
                   |                                                 |
-   vtune -------> tank <-- band[3:0]                                |
+   vtune, vfine > tank <-- band[3:0]                                |
                   |                                                 |
-   inductor ===== vco_core --vco_p/n--> divider --I--+--> lo_buffer --> lo_i_p/n
+   ind_p/n ====== vco_core --vco_p/n--> divider --I--+--> lo_buffer --> lo_i_p/n
                                                      +--> fb_buffer --> fb_p/n
                                                      |
                                                      +-Q-+--> lo_buffer --> lo_q_p/n
@@ -49,7 +53,9 @@ raglo_trim sits beside the macro and drives its band code.
 Pin                             Block      Direction Description
 =============================== ========== ========= ==============================================
 vdd, vss                        raglo      supply    1.08 to 1.32 V
-vtune                           raglo      in        tuning voltage, 0.2 to 1.0 V, from the loop filter
+vtune                           raglo      in        coarse tuning voltage, 0.2 to 1.0 V
+vfine                           raglo      in        fine tuning voltage, 0.3 to 0.9 V, from the loop filter; 0.6 V without the loop
+ind_p, ind_n                    raglo      inout     tank terminals for the inductor, which lies outside the macro
 band[3:0]                       raglo      in        band code, binary; code 15 is the lowest frequency
 en                              raglo      in        enable, CMOS level, active high
 ibias                           raglo      in        bias current, 100 uA sunk into the macro
@@ -70,18 +76,21 @@ trim_code[3:0]                  raglo_trim out       the code to fuse
 ======================
 
 The macro is specified under the conditions below. ibias must flow for
-2 us before en rises, so that the tail's filter is charged. The gate
-return level settles through a 4 us low-pass, so the frequency is final
-20 us after ibias is applied, and a trim or a frequency measurement must
-not start earlier. Start-up itself does not wait for it.
+2 us before en rises, so that the tail's filter is charged, and for 50 us
+before a trim or a frequency measurement, so that the return level's
+mirror gate, filtered with a time constant of 8 us, has settled. From 1 us
+after en the output lies within one trim count (4 MHz) of its settled
+frequency.
 
 =========================== ===================================================
 Condition                   Value
 =========================== ===================================================
 Supply                      1.08 to 1.32 V
 Temperature                 -20 to 85 C
-ibias                       100 uA, applied 2 us before en and 20 us before a trim
+ibias                       100 uA, applied 2 us before en and 50 us before a trim
+en                          1 us before a trim or a frequency measurement
 vtune                       0.2 to 1.0 V, from a source of 10 kOhm or less
+vfine                       0.3 to 0.9 V, from a source of 10 kOhm or less
 Output load                 300 fF per side on each of I and Q
 fb_p, fb_n load             the feedback divider's input, about 20 fF per side
 ref_clk                     16 MHz
@@ -190,10 +199,10 @@ The tester steps are in the table below.
 ==== ============================================================================
 Step Action
 ==== ============================================================================
-1    Apply the supply and ibias, and release rst_n. Wait 20 us.
-2    Raise en. Hold vtune at 0.6 V and run ref_clk at 16 MHz, with the feedback
-     divider dividing fb_p, fb_n by 32 onto fb_div.
-3    Raise trim.
+1    Apply the supply and ibias, and release rst_n. Wait 50 us.
+2    Raise en. Hold vtune and vfine at 0.6 V and run ref_clk at 16 MHz, with the
+     feedback divider dividing fb_p, fb_n by 32 onto fb_div.
+3    Wait 1 us after en, then raise trim.
 4    Wait for trim_done, at most 60 us. A part without trim_done by then fails.
 5    Read trim_code and trim_fail while trim is still high; both clear when trim
      falls. A part with trim_fail set is rejected.

@@ -936,16 +936,33 @@ by tens of millivolts, and the filter's time constant sets how long it
 takes. The short benches, which start from an operating point where no
 such current flows, read the frequency before any of this had happened.
 
-The return level now carries no resistance of that size. The mirror MR
-runs ten copies of the core's bias diode, 1 mA, into RR of 192 Ohm, and the
+The return level now carries no resistance of that size. The mirror MR runs
+thirty copies of the core's bias diode, 3 mA, into RR of 64 Ohm, and the
 noise filter (400 kOhm and 20 pF to vdd) sits on MR's gate, where no DC
-flows. The leakage then moves the level by under 0.1 mV, and the enable
-step leaves the midpoints through 4 kOhm and RR in about 15 ns. An nMOS
-switch passes MR's current only while en is high, so the idle current is
-unchanged, and the timer and return switches are gone. The mirror gives
-the filter's own noise a gain of gm RR, about 1.6, so the filter needs
-20 pF where 10 pF served at the output. The macro draws 1 mA more while it
-runs.
+flows. The leakage then moves the level by well under 0.1 mV, and the
+enable step leaves the midpoints through 4 kOhm in about 15 ns. An nMOS
+switch, MNE, passes MR's current only while en is high, so the idle current
+is unchanged, and the timer and return switches are gone. Three failures
+were met on the way.
+
+1. With 1 mA into 192 Ohm and the filter at 10 pF, the phase-noise estimate
+   read -111.1 dBc/Hz at slow_hot (pnoise, signoff sim). The mirror gives
+   the filter's own noise a gain of gm RR, about 1.6, and its own drain
+   noise reaches the level through RR. Doubling the filter to 20 pF gave
+   -111.5 dBc/Hz, so most of the level's 6.2 nV/rtHz came from MR itself.
+   At a given level that noise falls as one over the square root of the
+   current, and 3 mA into 64 Ohm was taken.
+2. A pMOS switch at MR's drain, gated by an inverted en, could not pass
+   0.2 V and sat in saturation, which left MR 0.36 V of Vsd at typical. MNE
+   is an nMOS with en on its gate.
+3. When MNE closes, MR's drain falls by about 0.8 V and its gate-drain
+   capacitance kicked the filtered gate by -8.2 mV at slow_hot, which moves
+   the level by about 8 mV and the output by about 4 MHz for several
+   microseconds (tank-only transient, scratch ngspice run). A cascode on
+   MR's drain did not help, because with no current its drain still rises
+   to vdd. CK, 210 fF from en to the filtered gate, cancels the kick to
+   -0.52, +0.83, +0.08 and -1.37 mV at typical, slow_cold, slow_hot and
+   fast_cold.
 
 Table 19 gives the settle bench (signoff sim at slow_hot in CI, make settle
 at the other corners, divider, core and tank extracted).

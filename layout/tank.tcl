@@ -54,9 +54,10 @@ set devices {
   M3N   nmos  0.5    0.13   1   {sw3_n      band3      vss        vss}
   R3P   rppd  0.5    77.6   1   {sw3_p      half}
   R3N   rppd  0.5    77.6   1   {sw3_n      half}
-  MR    pmos  100    0.5    20  {mirror_out ib_filt    vdd        vdd}
-  RR    rppd  9.9    7.2    1   {vlevel     vss}
+  MR    pmos  300    0.5    60  {mirror_out ib_filt    vdd        vdd}
+  RR    rppd  29.7   7.2    1   {vlevel     vss}
   CR    cmim  30     30     1   {vlevel     vss}
+  CK    cmim  11.8   11.8   1   {en         ib_filt}
   RF1   rppd  0.5    384.6  1   {ib         level_mid}
   RF2   rppd  0.5    384.6  1   {level_mid  ib_filt}
   CF1   cmim  58     58     1   {ib_filt    vdd}
@@ -66,7 +67,7 @@ set devices {
   RHU   rppd  0.5    19.19  1   {vdd        half}
   RHD   rppd  0.5    19.19  1   {half       vss}
   CH    cmim  18.2   18.2   1   {half       vss}
-  MNE   nmos  20     0.13   4   {mirror_out en         vlevel     vss}
+  MNE   nmos  60     0.13   12  {mirror_out en         vlevel     vss}
 }
 
 # -----------------------------------------------------------------------------
@@ -104,8 +105,8 @@ set rows {
   main_plates    mirror  -     -      {CSP}
   switches       plain   down  vss    {tap MNE tap}
   resistors      plain   -     vss    {RF1 RF2:flip RHU RHD:flip RR}
-  mirror_logic   plain   up    vdd    {tap MR tap}
-  level_plates   plain   -     -      {CH CR}
+  mirror_logic   plain   up    vdd    {tap MR:half tap MR:half tap}
+  level_plates   plain   -     -      {CH CR CK}
   filter_plates  plain   -     -      {CF1 CF2 CF3 CF4}
 }
 
