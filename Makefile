@@ -112,13 +112,13 @@ crossings: netlists layout
 SETTLE_CORNERS := typical,slow_cold,slow_hot,fast_cold
 
 settle: netlists layout
-	$(call record,settle.txt,Written by make settle: signoff sim of the settle bench at the four corners$(comma) divider extracted.,\
+	$(call record,settle.txt,Written by make settle: signoff sim of the settle bench at the four corners$(comma) tank$(comma) core and divider extracted.,\
 	  signoff sim $(CONFIG) settle --corner $(SETTLE_CORNERS))
 
 # The slow nodes of the lo deck, on which every short whole-circuit bench
 # runs, over its window and 30 ns beyond, at the four corners.
 slow-nodes: netlists layout
-	$(call record,slow_nodes.txt,Written by make slow-nodes: signoff sim of benches/records.toml slow_nodes at the four corners$(comma) divider extracted.,\
+	$(call record,slow_nodes.txt,Written by make slow-nodes: signoff sim of benches/records.toml slow_nodes at the four corners$(comma) tank$(comma) core and divider extracted.,\
 	  signoff sim benches/records.toml slow_nodes --corner $(SETTLE_CORNERS))
 
 # Vds - Vdsat of every divider device at a clock crossing. The extracted

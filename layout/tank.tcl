@@ -3,6 +3,7 @@
 # =============================================================================
 
 source [file join [file dirname [info script]] shapes.tcl]
+set cell_prefix tank
 
 # -----------------------------------------------------------------------------
 # Devices
@@ -182,55 +183,6 @@ proc mos_cell {kind width length fingers side} {
     }
     dict set cells $name [dict create kind mos bounds [bounds [all_rects $rects]] \
         stripes $stripes gate [bounds $pads] gate_metal1 [bounds $gate_metal1]]
-    return $name
-}
-
-proc rppd_cell {width length} {
-    global cells
-    set name [string map {. p} "tank_rppd_${width}_$length"]
-    if {[dict exists $cells $name]} { return $name }
-    generate $name rppd [list w $width l $length m 1 nx 1 bar 0 guard 0 doports 0]
-    set rects [cell_rects $name]
-    set top {}; set bottom {}
-    foreach r [concat [dict get $rects via1] [dict get $rects metal2]] {
-        if {[lindex $r 1] > 0} { lappend top $r } else { lappend bottom $r }
-    }
-    dict set cells $name [dict create kind rppd bounds [bounds [all_rects $rects]] \
-        top [bounds $top] bottom [bounds $bottom]]
-    return $name
-}
-
-proc cmim_cell {width length} {
-    global cells
-    set name [string map {. p} "tank_cmim_${width}_$length"]
-    if {[dict exists $cells $name]} { return $name }
-    generate $name cap_cmim [list w $width l $length nx 1 ny 1 doports 0]
-    set rects [cell_rects $name]
-    dict set cells $name [dict create kind cmim bounds [bounds [all_rects $rects]] \
-        bottom [bounds [dict get $rects metal5]] top [bounds [dict get $rects mimcapcontact]]]
-    return $name
-}
-
-# Body tie, one column as tall as its row: substrate (p) or n-well (n)
-proc tie_cell {type height} {
-    global cells
-    set name [string map {. p} "tank_tie_${type}_$height"]
-    if {[dict exists $cells $name]} { return $name }
-    load $name -silent
-    set half [expr {$height / 2.0}]
-    set reach [expr {$half - 0.5}]
-    box values -0.15 [snap [expr {-$reach}]] 0.15 [snap $reach]
-    if {$type eq "p"} {
-        sg13g2::subconn_draw
-    } else {
-        paint nsc
-        rect nsd -0.22 [expr {-$reach - 0.07}] 0.22 [expr {$reach + 0.07}]
-        rect metal1 -0.15 [expr {-$reach - 0.05}] 0.15 [expr {$reach + 0.05}]
-    }
-    rect via1 -0.1 [expr {-$reach + 0.03}] 0.1 [expr {$reach - 0.03}]
-    rect metal2 -0.1 [expr {-$half}] 0.1 $half
-    save $name
-    dict set cells $name [dict create kind tie bounds [list -0.22 [expr {-$half}] 0.22 $half]]
     return $name
 }
 
