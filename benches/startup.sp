@@ -61,15 +61,19 @@ xcl_fn fb_n 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1
 inoise ind_p ind_n dc 0 trrandom(2 10p 0 {noise_rms} 0)
 idnoise xdut.i_p xdut.i_n dc 0 trrandom(2 10p 0 {divider_noise_rms} 0)
 
-.save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(ind_p) v(ind_n)
-.save @n.xdut.xvco.xcore.xmt.nsg13_lv_pmos[ids]
+.save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(ind_p) v(ind_n) v(en)
+.save v(xdut.xvco.xcore.tail) v(xdut.xvco.xcore.top)
 
 .control
 tran 1p 80n 0 2p
 let lo_i = v(lo_i_p) - v(lo_i_n)
 let lo_q = v(lo_q_p) - v(lo_q_n)
 let vco = v(ind_p) - v(ind_n)
-let tail = abs(@n.xdut.xvco.xcore.xmt.nsg13_lv_pmos[ids])
+* The drop across the enable switch stands in for the tail current: the
+* switch sits in deep triode once en is high, so the drop follows the
+* current, and the extracted core keeps its nets' names but not its devices'.
+* Before en the switch is open and carries nothing, so the drop counts as 0.
+let tail = (v(xdut.xvco.xcore.tail) - v(xdut.xvco.xcore.top)) * (v(en) gt 0.6)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt lo_i lo_q vco tail

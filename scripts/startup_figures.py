@@ -149,7 +149,7 @@ def main(argv=None):
     parser.add_argument("--vco", required=True, metavar="COLUMN",
                         help="differential VCO output")
     parser.add_argument("--tail", required=True, metavar="COLUMN",
-                        help="VCO tail current in A, positive")
+                        help="VCO tail current, or a quantity that follows it, positive")
     args = parser.parse_args(argv)
 
     try:
