@@ -70,10 +70,13 @@ let lo_i = v(lo_i_p) - v(lo_i_n)
 let lo_q = v(lo_q_p) - v(lo_q_n)
 let vco = v(ind_p) - v(ind_n)
 * The drop across the enable switch stands in for the tail current: the
-* switch sits in deep triode once en is high, so the drop follows the
-* current, and the extracted core keeps its nets' names but not its devices'.
-* Before en the switch is open and carries nothing, so the drop counts as 0.
-let tail = (v(xdut.xvco.xcore.tail) - v(xdut.xvco.xcore.top)) * (v(en) gt 0.6)
+* switch sits in deep triode once the tank's common mode is up, so the drop
+* follows the current, and the extracted core keeps its nets' names but not
+* its devices'. Before en the switch is open, and for the first nanosecond
+* after it the drop is the tank's common mode still rising, not a current,
+* so a drop over 0.2 V counts as none.
+let drop = v(xdut.xvco.xcore.tail) - v(xdut.xvco.xcore.top)
+let tail = drop * (v(en) gt 0.6) * (drop lt 0.2)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt lo_i lo_q vco tail

@@ -99,14 +99,17 @@ ref_clk                     16 MHz
 4 Electrical characteristics
 ============================
 
-Each figure below names the run that made it and whether it comes from
-the schematic, the extracted divider or the model. "Signoff run" is the
-whole run of signoff/raglo.toml on this design, which ends SIGNOFF PASS. In
-every transistor figure the divider is its extracted layout (capacitance
-only) and the other blocks are schematics with estimated wire loads. The
-band code at 0.2 and 1.0 V is the one the trim rule finds at 27 C and
-1.2 V on the corner's process, held at the corner's temperature and
-supply.
+Each figure below names the run that made it. "CI run" is one whole run of
+make check in a fresh clone of this design, of which the benches that had
+finished when this record was written are given; n/a marks a figure that
+was not available. Its start-up bench failed on a device name that the
+extracted core does not keep and was corrected after the run; its figures
+at fast_cold come from a single run of the corrected bench (signoff sim). In every transistor
+figure the tank, the VCO core and the divider are their extracted layouts
+(capacitance only), and the buffers and the bias block are schematics with
+estimated wire loads. The band code at 0.2 and 1.0 V is the one the trim
+rule finds at 27 C and 1.2 V on the corner's process, held at the corner's
+temperature and supply.
 
 The corners are those of the specification's limits. Slow corners use the
 kit's worst-case passives and fast_cold its best-case ones.
@@ -120,61 +123,71 @@ slow_hot    ss      1.08 V 85 C
 fast_cold   ff      1.32 V -20 C
 =========== ======= ====== =====
 
-The figures at each corner are in the table below.
+The figures at each corner are in the table below. The fine range rows are
+open (design notes, section 25).
 
-=================================== ============== ======= ========= ======== ========= =========== ===================
-Parameter                           Limit          typical slow_cold slow_hot fast_cold Unit        Source
-=================================== ============== ======= ========= ======== ========= =========== ===================
-Trimmed code (27 C, 1.2 V)                         8       10        10       4                     signoff run, range
-Output at 0.2 V, trimmed code       2484 at least  2563.0  2593.5    2604.3   2540.4    MHz         signoff run, range
-Output at 1.0 V, trimmed code       2412 at most   2321.5  2335.4    2346.6   2307.9    MHz         signoff run, range
-Output swing I, trimmed code        600 at least   1184    1051      923      1251      mVpp        signoff run, range
-Output swing Q, trimmed code        600 at least   1183    1050      921      1249      mVpp        signoff run, range
-Output, code 8, 0.6 V               2412 to 2484   2436.2                                MHz         signoff run, lo
-Q lag behind I, code 8, 0.6 V       88 to 92       90.25   90.26     90.23    90.20     deg         signoff run, lo
-Start-up t90, I                     200 at most    17.4    22.4      25.4     14.0      ns          signoff run, startup
-Start-up t90, Q                     200 at most    17.5    22.1      25.1     14.1      ns          signoff run, startup
-Supply current, running             20 at most     14.42                                mA          signoff run, lo
-Idle current, en low                               279     245       249      314       uA          signoff sim, idle
-Supply pushing, code 8, 0.6 V                      -113.7                               MHz/V       signoff run, pushing
-KVCO at the VCO, code 8, 0.6 V                     804     921       1095     662       MHz/V       signoff run, pnoise
-Phase noise at 1 MHz, estimate      -112 (stretch) -115.3  -115.6    -112.3   -116.0    dBc/Hz      signoff run, pnoise
-Trim error, tuning 0.6 V            -20 to 20      +5.26   +5.38     -4.52    -1.68     MHz         model, signoff sim, trim
-Trimmed code, model                                8       12        12       4                     model, signoff sim, trim
-Model against transistors, worst    1 at most      0.79                                 %           signoff sim, model
-Model, held-out points, worst       1 at most      0.53                                 %           signoff sim, model
-=================================== ============== ======= ========= ======== ========= =========== ===================
+=================================== ============== ======== ========= ======== ========= ====== ====================
+Parameter                           Limit          typical  slow_cold slow_hot fast_cold Unit   Source
+=================================== ============== ======== ========= ======== ========= ====== ====================
+Trimmed code (27 C, 1.2 V)                         8        11        11       5                CI run, range
+Output at 0.2 V, trimmed code       2484 at least  2522.1   2520.8    2526.8   2488.9    MHz    CI run, range
+Output at 1.0 V, trimmed code       2412 at most   2371.2   2366.5    2371.7   2345.9    MHz    CI run, range
+Output swing I, trimmed code        600 at least   1192.4   1072.1    941.5    1259.4    mVpp   CI run, range
+Output swing Q, trimmed code        600 at least   1191.2   1071.1    939.2    1257.8    mVpp   CI run, range
+Output, code 8, 0.6 V               2412 to 2484   2449.1                                MHz    CI run, lo
+Q lag behind I, code 8, 0.6 V       88 to 92       90.02    90.02     89.99    90.01     deg    CI run, lo
+Start-up t90, I                     200 at most    n/a      n/a       n/a      14.19     ns     signoff sim, startup
+Start-up t90, Q                     200 at most    n/a      n/a       n/a      14.29     ns     signoff sim, startup
+Output 1 us after en less settled   -4 to 4                           n/a                MHz    CI run, settle
+Supply current, running             20 at most     17.39                                 mA     CI run, lo
+Idle current, en low                400 at most    175.2    152.2     154.0    200.4     uA     CI run, idle
+Supply pushing, code 8, 0.6 V       -200 to 200    -170.2                                MHz/V  CI run, pushing
+KVCO at the VCO, code 8, 0.6 V                     -496.7   -554.9    -672.1   -417.2    MHz/V  CI run, pnoise
+Fine slope, vfine 0.5 to 0.7 V      40 to 70       49.61    54.84     66.27    41.53     MHz/V  CI run, tank_fine
+Fine range, vfine 0.6 to 0.3 V      20 at least    12.29    12.11     14.56    10.97     MHz    CI run, tank_fine
+Fine range, vfine 0.6 to 0.9 V      20 at least    14.06    16.79     16.12    12.10     MHz    CI run, tank_fine
+Code 0, vtune and vfine 0.6 V       2472 at least  2586.7   2678.0    2676.0   2488.9    MHz    CI run, tank_fine
+Code 15, vtune and vfine 0.6 V      2424 at most   2345.2   2391.0    2382.2   2294.7    MHz    CI run, tank_fine
+Phase noise at 1 MHz, estimate      -112 (stretch) -116.2   -116.1    -113.0   -118.2    dBc/Hz CI run, pnoise
+Trim error, tuning 0.6 V            -20 to 20      -8.59    -1.96     -9.04    -6.69     MHz    model, CI run, trim
+Model against transistors, worst    1 at most      0.323                                 %      CI run, model
+Model, held-out points, worst       1 at most      0.108                                 %      CI run, model
+=================================== ============== ======== ========= ======== ========= ====== ====================
 
 Over 30 fixed-seed mismatch samples at typical, the quadrature phase error
-lies within -0.59 and +1.35 degrees (mean and 3 sigma, against 2) and the
-amplitude imbalance within -0.11 and +0.11 dB (against 0.3), in the signoff
-run's quad bench. Over 300 samples (make quad300) the phase sigma is 0.332
-degree and the amplitude sigma 0.031 dB, with 3 sigma bounds of -0.74 to
-+1.25 degrees and -0.10 to +0.09 dB. The drawn divider alone, clocked at 4968 MHz from a
+lies within -1.41 and +1.39 degrees (mean and 3 sample sigma of the 30 samples' printed figures, against 2) and the
+amplitude imbalance within -0.12 and +0.11 dB (against 0.3), in the CI run's
+quad bench. The record of 300 samples (make quad300) predates the drawn VCO
+and was not rerun. The drawn divider alone, clocked at 4968 MHz from a
 source no stronger than the VCO, extracted, gives a smaller output swing of
 1176 mVpp at typical, 856 at slow_cold, 757 at slow_hot and 1392 at
-fast_cold (signoff run of signoff/divider.toml, against 600 at least).
+fast_cold (the second cut's whole run of signoff/divider.toml, against 600 at least; the divider has not changed since, and this session's CI run did not reach it).
 
 The trim bench searches on the model at the corner's own temperature and
 supply, while the range bench searches on transistors at 27 C and 1.2 V on
 the corner's process and then holds the code, as a fused part does. The two
-codes differ for that reason at the slow and fast corners.
+codes can differ for that reason at the slow and fast corners.
 
 The I/Q phase and amplitude errors are taken without any trim. The
 quadrature figures are the mean and 3 sigma over 30 fixed-seed mismatch
 samples of the VCO, the extracted divider and the buffers at typical, and
-include the nominal circuit's Q lag of about 0.25 degree beyond 90.
+include the nominal circuit's Q lag beyond 90 degrees.
 
 The phase-noise figure is an estimate, not a periodic noise analysis. It
 adds the Leeson term of the core at its balance point, from .noise and the
-stated tank Q of 10, to the FM noise of every resistor in the tank's bias
-network, each from .noise at the macro's operating point times the
-frequency sensitivity of its node from two runs of the macro. It is a
-stretch figure and gates nothing.
+stated tank Q of 10, to the FM noise of every varactor gate and of the band
+array, from .noise at the macro's operating point through sums of the nodes
+weighted by their frequency sensitivity, which two runs of the macro give.
+The sources that drive vtune and vfine are not counted. A 10 kOhm source on
+vtune adds -112.9 dBc/Hz at typical and -109.5 at slow_hot on its own, and
+on vfine -126.8 and -123.5; the loop filter that drives vfine must keep
+its noise below that of such a source. It is a stretch figure and gates
+nothing.
 
 The idle current is the macro's vdd pin with en low, taken from a
-transient. It is the bias block, the VCO's tail filter and the gate return
-level, which stay on so that enable needs no settling.
+transient. It is the bias block and the VCO's tail filter, which stay on so
+that enable needs no settling. The return level's 3 mA flow only while en
+is high.
 
 5 Band-select trim
 ==================
@@ -257,7 +270,8 @@ flag shows that the count has stopped.
 ========================
 
 No block has a feedback amplifier, so no loop needs a stability proof. The
-bias block mirrors ibias with plain current mirrors. The VCO and the
+bias block mirrors ibias with plain current mirrors, and the tank's return
+level is a mirror into a resistor. The VCO and the
 divider are the self-starting blocks. Their start-up is shown by the
 startup rows at every corner, where t90 counts only once each output's
 period is twice the VCO's and the VCO has reached 90% of its final
@@ -266,24 +280,24 @@ amplitude, starting from seeded noise at the tank's own level.
 7 Area
 ======
 
-The divider is drawn and signed off alone (signoff/divider.toml, DRC clean
-and LVS matched). The other blocks are schematics, and their area is
-estimated from the device area in their netlists as 1.3 times the MIM area
-plus 5 times the MOS and rppd area. The same rule gives 2170 um2 for the
-divider against the 5014 um2 drawn, so blocks heavy in MOS devices may come
-out up to 2.3 times larger when drawn. The MIM capacitors dominate the tank
-and the core. The table below gives each part.
+The divider, the VCO core and the tank are drawn and signed off alone (DRC
+clean and LVS matched, signoff run of each configuration with --only
+drc,lvs on the final layouts; their whole runs were not reached by this
+session's CI run). The buffers
+and the bias block are schematics, and their area is estimated from the
+device area in their netlists as 1.3 times the MIM area plus 5 times the
+MOS and rppd area. The table below gives each part.
 
 ======================================== ========== ==============================
 Part                                     Area (um2) Source
 ======================================== ========== ==============================
-divider                                  5 014      drawn, 51.2 x 97.9 um
-tank with the vret filter                21 900     estimate
-vco_core with its RC filter              8 400      estimate
+divider                                  5 014      drawn
+vco_core with its RC filter              11 483     drawn
+tank with the return level and filter    106 233     drawn
 two lo_buffer, two fb_buffer, bias       4 300      estimate
-wiring between blocks                    11 900     estimate, 30% of the above
+wiring between blocks                    25 000     estimate, 20% of the above
 inductor, 1.4 nH differential            62 500     estimate, 250 x 250 um with ring
-whole macro                              114 000    estimate, 0.11 to 0.17 mm2
+whole macro                              215 000    estimate, with the inductor
 raglo_trim, placed and routed            19 138     flow core, 140.6 x 136.1 um
 ======================================== ========== ==============================
 
@@ -297,10 +311,11 @@ below gives a reason.
 Part                        Parts list               As built, and why
 =========================== ======================== ==============================================
 LO buffer load and tail     about 150 Ohm, 2.2 mA    240 Ohm, 3.0 mA. The listed values give under 600 mVpp at slow_hot into 300 fF.
-Varactor gate returns       rppd to ground           rppd to a 0.2 V level from the bias current, itself behind a 400 kOhm, 10 pF low-pass. The level puts 0.6 V near the middle of the tuning curve, and the low-pass keeps the level's noise off the varactors.
+Varactor gate returns       rppd to ground           rppd to a 0.2 V level, 3 mA from a mirror of the bias current into 64 Ohm, whose gate is behind a 400 kOhm, 20 pF low-pass. The level puts 0.6 V near the middle of the tuning curve, and the low-pass keeps the bias line's noise off the varactors.
 Varactor well               not stated               on vtune, with source and drain, so the curve does not move with vdd.
 Divider tail                not stated               none; the clock pair sets the current, for headroom at 1.08 V.
-KVCO                        about 275 MHz/V (plan)   about 615 MHz/V mean at the VCO; the half-span budgets need 420 MHz/V or more.
+KVCO                        about 275 MHz/V (plan)   417.2 to 672.1 MHz/V at the VCO at 0.6 V over the corners; the half-span budgets need 420 MHz/V or more.
+Fine tuning range           20 MHz each way (plan)   11 to 16 MHz each way at 40 to 70 MHz/V; the varactor's large-signal curve allows at most 0.87 of 0.3 V times the slope.
 =========================== ======================== ==============================================
 
 9 Plots
@@ -309,10 +324,15 @@ KVCO                        about 275 MHz/V (plan)   about 615 MHz/V mean at the
 The plots below are drawn by make plots. The tuning curves come from the
 real-number model on block characterisation at typical (make curves). The
 swing and quadrature by corner come from the signoff run, on transistors
-with the divider extracted. The layout picture comes from make layout-png.
+with the divider extracted, before the VCO was drawn; make plots was not
+rerun on this design. The layout pictures come from make layout-png.
 
 .. image:: plots/tuning_typical.png
 
 .. image:: plots/swing_quadrature.png
 
 .. image:: divider_layout.png
+
+.. image:: vco_core_layout.png
+
+.. image:: tank_layout.png

@@ -565,8 +565,16 @@ slow_hot    12   2437.5     -4.52
 fast_cold   4    2440.3     -1.68
 =========== ==== ========== ==========
 
+The figures above were taken on the tank and core schematics with the
+first gate-return level. On the final design, with the tank, the core and
+the divider drawn, the model reads 0.323% high at worst over the nine
+points and 0.108% at the held-out points (model bench, signoff sim at
+typical), and the CI run gives 0.323% and 0.108%. The trim
+error there is -8.59, -1.96, -9.04 and -6.69 MHz at typical, slow_cold,
+slow_hot and fast_cold (CI run).
+
 The model bench took 11.3 CPU-minutes (user time) and 4.3 minutes of wall
-time at typical with its three workers, of which the block runs are about
+time at typical with its three workers on the schematic tank and core, of which the block runs are about
 2.5 CPU-minutes. The trim bench characterises all 16 codes at 0.6 V in 2.7
 to 3.0 CPU-minutes and 1.2 minutes of wall time a corner.
 
@@ -711,12 +719,18 @@ the p/n axis and y = 0 at the top edge, where the tank abuts.
 ====== ========= ==============================================================
 Port   Layer     Place
 ====== ========= ==============================================================
-p      TopMetal1 rail 4 um wide centred at x = -4, from y = 0 to -28.63
-n      TopMetal1 rail 4 um wide centred at x = +4, from y = 0 to -28.63
-vdd    TopMetal1 bar over the MIM top plates, y = -46.51 to -44.51
-vss    Metal3    track between the pairs, y = -11.25
-ib     Metal3    track below the pMOS pair, y = -30.63
-enb    Metal3    track above the filter, y = -41.01
+p      TopMetal1 rail 4 um wide centred at x = -4 from the bottom edge
+n      TopMetal1 rail 4 um wide centred at x = +4 from the bottom edge
+band0  Metal4    left trunk, x = -121.6, label at y = 1.0
+band1  Metal4    left trunk, x = -122.8, label at y = 21.53
+band2  Metal4    left trunk, x = -124.0, label at y = 43.78
+band3  Metal4    left trunk, x = -125.2, label at y = 68.51
+vfine  Metal4    left trunk, x = -131.2, label at y = 96.79
+vtune  Metal4    left trunk, x = -134.8, label at y = 130.51
+vss    Metal4    left trunk, x = -133.6, label at y = 291.9
+en     Metal4    left trunk, x = -126.4, label at y = 327.0
+vdd    Metal4    left trunk, x = -130.0, label at y = 331.0
+ib     Metal4    right trunk, x = +127.6, label at y = 277.52
 ====== ========= ==============================================================
 
 The failures met while drawing it were these.
@@ -819,9 +833,9 @@ under its two MIMs, with the series switch split into two halves on either
 side of the axis, the pull-downs beside it and the bias resistors outside.
 The fine pair and then the main pair follow, each as varactors in an n-well
 on their own tuning net under the series MIMs. Above the RF rows lie the
-return switches and the settle timer's nMOS, the long resistors, the mirror
-and the timer's pMOS in an n-well on vdd, the MIMs of the half-supply
-divider, the return level and the timer, and the filter's two MIMs.
+return level's enable switch, the long resistors, the mirror MR in an
+n-well on vdd, the MIMs of the half-supply divider, the return level and
+the enable kick's cancellation, and the mirror gate filter's four MIMs.
 
 Every MIM on p or n lies with its inner edge 2 um from the axis, so the
 TopMetal1 rails (4 um wide, centred at x = -4 and +4 um as in the core)
@@ -830,9 +844,8 @@ wiring. Bottom plates drop a Metal5 tab to a Metal3 track in the channel
 below. Stubs on Metal2 join devices to the tracks, and a net on tracks in
 several channels, or a port, gets a Metal4 trunk beyond the widest row (one
 on each side for the nets of the mirror rows). The resistors of the RF rows
-lie along their rows in one piece. RF1, RF2, RD1 and RD2 are drawn as 5, 5,
-3 and 3 straight segments in series, which LVS merges. The cell is 210.8 by
-457.1 um (96337 um2), with 1169 fF of wiring in all.
+lie along their rows in one piece. RF1 and RF2 are drawn as 5 straight
+segments each in series, which LVS merges. The cell is 106 233 um2.
 
 Table 17 gives where the ports are. Coordinates are in um, with x = 0 on the
 p/n axis and y = 0 at the bottom edge, where the core abuts.
@@ -964,10 +977,25 @@ were met on the way.
    -0.52, +0.83, +0.08 and -1.37 mV at typical, slow_cold, slow_hot and
    fast_cold.
 
-Table 19 gives the settle bench (signoff sim at slow_hot in CI, make settle
-at the other corners, divider, core and tank extracted).
+Table 19 gives the settle bench with the divider, the core and the tank
+extracted. Its run at slow_hot in this session's CI run had not finished
+when this record was written. The macro draws 3 mA more while
+it runs.
 
-SETTLE_TABLE
+=========== ============ ============ ============ ===================
+Corner      1 us after   Settled less Gate filter  Source
+            en (MHz)     1 us (MHz)   move (uV)
+=========== ============ ============ ============ ===================
+slow_hot    running                                CI run, not finished
+typical     not run                                make settle
+slow_cold   not run                                make settle
+fast_cold   not run                                make settle
+=========== ============ ============ ============ ===================
+
+The other corners' runs take over an hour each with the VCO drawn and were
+not made in this cut, so doc/results holds no settle record yet. The
+tank-only enable transients above give the remaining kick on the filtered
+gate at every corner.
 
 The short benches start from the operating point with the VCO held by a
 kick, and a kick centred away from the running common mode moved the
@@ -977,7 +1005,24 @@ slow-nodes records the return level, the mirror's filtered gate, a
 midpoint, the tail filter and both tuning inputs over the lo deck's window
 and 30 ns beyond it at every corner (doc/results/slow_nodes.txt).
 
-SLOWNODES_TEXT
+Table 22 gives the largest move over the window, from 18 to 30 ns, and the
+output frequency over the window against the same count 30 ns later (make
+slow-nodes, tank, core and divider extracted). The return level and the
+mirror's gate barely move. The midpoints, the tail filter and the tuning
+inputs still settle from the kick by up to 3.2 mV (vtune at fast_cold,
+behind its 10 kOhm), but the frequency 30 ns later lies within 0.75 MHz
+at every corner.
+
+=========== ======== ======== ======== ======== ======== ========= =========
+Corner      Level    Mirror   Midpoint Tail     vtune    f window  f 30 ns
+            (uV)     gate(uV) (uV)     filter   (uV)     (MHz)     later
+                                       (uV)                        (MHz)
+=========== ======== ======== ======== ======== ======== ========= =========
+typical     -39.9    0.3      -169     -199     -594     2449.13   2449.01
+slow_cold   6.9      0.9      230      414      779      2513.30   2513.63
+slow_hot    30.6     1.1      639      192      192      2508.18   2508.76
+fast_cold   -8.8     0.9      -515     -254     3244     2379.23   2378.48
+=========== ======== ======== ======== ======== ======== ========= =========
 
 25 Fine tuning input
 ====================
@@ -1004,7 +1049,15 @@ at both.
 3. The pair was sized at 1.08 times the copy, so that slow_hot, where the
    slope is steepest, stays inside 70 MHz/V. Table 20 gives the result.
 
-FINE_TABLE
+=========== ========== ========== ========== ===================
+Corner      Slope      Up, 0.6 to Down, 0.6  Source
+            (MHz/V)    0.3 V      to 0.9 V
+=========== ========== ========== ========== ===================
+typical     49.61      12.29      14.06      CI run, tank_fine
+slow_cold   54.84      12.11      16.79      CI run, tank_fine
+slow_hot    66.27      14.56      16.12      CI run, tank_fine
+fast_cold   41.53      10.97      12.10      CI run, tank_fine
+=========== ========== ========== ========== ===================
 
 Both range rows therefore stay open with these figures. A wider range
 would need two varactor branches whose steps lie about 0.6 V apart, which
@@ -1024,7 +1077,19 @@ scaling lowers the main KVCO by a third, which also lowers the gate
 returns' noise. The estimated wire loads of the tank rails (15 fF a side)
 went with the drawings, because the drawn cells carry their own rails.
 
-RECENTRE_TEXT
+Table 21 gives the band's reach at each corner's own temperature and
+supply with both tuning inputs at 0.6 V, and code 8 (CI run, tank_fine and
+lo). The trim and range rows hold at every corner with the re-centred tank
+(README, section 1).
+
+=========== ============ ============ ============
+Corner      Code 0 (MHz) Code 8 (MHz) Code 15 (MHz)
+=========== ============ ============ ============
+typical     2586.7       2449.1       2345.2
+slow_cold   2678.0       2513.3       2391.0
+slow_hot    2676.0       2508.2       2382.2
+fast_cold   2488.9       2379.2       2294.7
+=========== ============ ============ ============
 
 27 Clock load of the extracted divider
 ======================================
@@ -1036,4 +1101,63 @@ about 6 fF a side lowers the output by about 5 MHz. It is part of every
 whole-circuit figure, which simulates the extracted divider, and of the
 re-centring above.
 
-CPU_SECTION
+28 CPU time with the drawn VCO
+==============================
+
+Drawing the tank and the core made every whole-circuit run about twice as
+slow again, because the extracted cells carry each finger as its own
+device: the core has 148 MOS instances where its schematic has 9, and the
+tank 92 where its schematic has 39. A lo run of 35 ns takes about 3 minutes
+on one thread, and the settle bench's 1.1 us about an hour and a half on a
+loaded machine. Table 23 gives the CI run's benches, each as the wall time
+of its runs summed (run folders' file times, so runs that waited for a core
+read high), and each configuration's whole run.
+
+================== ==== ================
+Bench              Runs Wall minutes
+================== ==== ================
+quad               30   128.5
+range              4    101.3
+startup            4    70.9
+tank_fine          4    70.9
+trim               4    63.6
+pnoise             4    63.5
+model              1    34.6
+lo                 4    18.6
+pushing            1    12.3
+flow               1    7.3
+idle               4    3.7
+divider_op         4    3.5
+buffer_op, others  13   1.5
+settle             1    over 35, running
+================== ==== ================
+
+The whole .ci/run had run for over 95 minutes on 8 cores, against the aim
+of 30 minutes, when this record was written, with the settle bench, the
+faults and the three drawn cells' configurations still to come. Its total
+CPU time was not measured, since the run had not ended. The configurations
+of the drawn cells alone took 7.6 minutes (tank), 0.3 minute (vco_core)
+and about 2 minutes (divider) of wall time in earlier whole runs. The settle bench alone is a single
+run of over an hour, and the quad, range and tank_fine benches hold most of
+the rest. A netlist of the drawn cells with their parallel fingers merged
+would bring the whole-circuit runs back to about the speed of the
+schematic, at the cost of the finger-by-finger mismatch that the quad
+bench draws in the divider; it was not done in this cut.
+
+29 Benches on the drawn cells
+=============================
+
+The extracted cells keep their nets' names but not their devices', so two
+benches that named devices failed once the tank and the core were drawn.
+
+1. The phase-noise bench summed each return resistor's own noise by name.
+   It now weights the varactor gates' node voltages by their sensitivities
+   in one sum, and the band array's switch drains in another, so .noise
+   counts correlated sources once and needs no device names.
+2. The start-up bench read the tail current from the tail device, and
+   failed at every corner in the CI run. It now reads the drop across the
+   enable switch, which sits in deep triode once the tank's common mode is
+   up, and counts a drop over 0.2 V, the first nanosecond after en while the
+   common mode rises, as no current. At fast_cold the tail then reaches 90%
+   0.49 ns after en and 13.7 ns before the outputs' t90 (signoff sim of the
+   corrected bench); the other corners were not rerun.

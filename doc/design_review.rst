@@ -7,8 +7,11 @@ and the plan at hand. Each fault below was shown with a failing case, and
 the plan was fixed. A second reading of the plan added cases S1 to S3. The
 first transistor-level cut was then reviewed from its netlists, benches,
 waveforms and a whole sign-off run (C1 to C7), and the revised plan read
-once more (T1 to T5). Each figure names its run and says whether the
-divider in it was the schematic or the extracted layout.
+once more (T1 to T5), the signed-off macro read again (D1 to D6) and the
+plan for the drawn macro and the loop read twice (P1 to P5, N1 to N5).
+Each figure names its run and says whether the blocks in it were
+schematics or extracted layouts. "CI run" is the whole run of make check in
+a fresh clone of this design.
 
 1 Findings
 ==========
@@ -43,7 +46,7 @@ where it stands.
      - high
      - Filter stays charged while en is low; en closes a wide pMOS switch at the tail drain.
      - startup bench and row startup_tail_first.
-     - Met: the tail reaches 90% 13.5 to 56.7 ns before t90 at every corner; t90 is 22.3 ns at typical and 63.8 ns at slow_hot.
+     - Met in the second cut at every corner. With the VCO drawn the start-up bench takes the tail current from the drop across the enable switch; at fast_cold the tail reaches 90% 13.7 ns before t90 (signoff sim of the corrected bench); the other corners were not rerun after the correction.
    * - R4
      - A free-running divider passes the start-up and lo benches with a dead VCO.
      - medium
@@ -133,13 +136,13 @@ second, and where it stands.
      - high
      - Varactor source, drain and well on vtune; gate returns to a 0.2 V level from the bias current; varactor 108/0.45 um behind 3.75 pF. Half-spans over the whole supply range at each process and temperature.
      - range bench at every corner and at the crossings; pushing bench and row supply_pushing.
-     - Met at every corner and crossing (signoff run and make crossings, divider extracted); the tightest margins are 30 MHz on band_high at ss, -20 C, 1.32 V and 41 MHz on band_low at ff, 85 C, 1.08 V. Pushing is -110.2 MHz/V (first cut -126.9 on the same bench), mostly from the core, whose tail follows vdd.
+     - Met at every corner in the CI run with the VCO and divider drawn; the crossings were met by the second cut's design (make crossings, not rerun on this design). Pushing is -170.2 MHz/V at typical (CI run; first cut -126.9 on the same bench), mostly from the core, whose tail follows vdd.
    * - C4
      - Quadrature 3 sigma 2.53 deg over 30 samples (sigma 0.88 deg over 300).
      - high
      - Divider swing of about 1250 mVpp at typical against the buffers' offsets; every matched device two separate instances.
      - quad bench at typical; the budget by block in the design notes.
-     - Met with the divider extracted (signoff run): -0.86 to +1.33 deg (mean and 3 sigma, 30 samples). On the schematic the sigma is 0.32 deg, of which the divider alone gives 0.28 and the buffers alone 0.19 (design notes, section 13).
+     - Met with the VCO and divider drawn (CI run): -1.41 to +1.39 deg (mean and 3 sample sigma, 30 samples). On the schematic the sigma is 0.32 deg, of which the divider alone gives 0.28 and the buffers alone 0.19 (design notes, section 13).
    * - C5
      - L of 0.3 um or more wherever matching matters put a pole near 0.9 GHz on each divider output.
      - medium
@@ -191,13 +194,13 @@ The table gives each finding against the revised plan and where it stands.
      - high
      - Clock devices and replica at L = 0.13 um; clock load held to 60 fF a side.
      - divider_op bench's clock load; lo_typical.
-     - Met: 56 to 58 fF a side over the corners and crossings (divider_op, schematic). Code 8 at 0.6 V sits at 2435.2 MHz at typical with the divider extracted (signoff run).
+     - Met: 56 to 58 fF a side over the corners and crossings (divider_op, schematic). Code 8 at 0.6 V sits at 2449.1 MHz at typical with the VCO and divider drawn (CI run).
    * - T4
      - A sigma of 0.55 deg with a mean of 0.2 deg fails the 30-sample row in about one draw in four.
      - medium
      - Sigma budget of 0.45 deg, mean 0.2 deg.
      - quad bench; the budget by block.
-     - Met: sigma 0.32 deg on the schematic and a 3 sigma bound of 1.33 deg with the divider extracted. The nominal lag is 90.20 to 90.27 deg, a mean error of about 0.25 deg, just over the 0.2 deg budgeted, which the 3 sigma figure includes.
+     - Met: sigma 0.32 deg on the schematic (second cut) and 3 sigma bounds of -1.41 to +1.39 deg (sigma 0.468 deg) with the VCO and divider drawn (CI run). The nominal lag is 89.99 to 90.02 deg over the corners (CI run), which the 3 sigma figure includes.
    * - T5
      - A divider row that reads only the phase would pass a divider whose outputs are a fifth of the swing needed.
      - medium
@@ -227,19 +230,19 @@ with extra probes. The table gives each finding and where it stands.
      - high
      - The gate returns join at vgate. A settle timer in the tank holds vgate on the unfiltered level and opens the filter's input from en for about 600 ns, then returns vgate to the filter, which kept its charge.
      - settle bench, rows settle_frequency and settle_reference at slow_hot; make settle at every corner; pnoise bench counts the return switch.
-     - SETTLE_STATUS
+     - Built; not yet judged. The settle bench's run at slow_hot in this session's CI run had not finished when this record was written, so settle_frequency and settle_reference have no figure on the final design yet. A first repair with a settle timer was replaced, because the varactors' gate leakage then moved the filtered level (design notes, section 24); on that design the bench read 0.5 MHz from 1.0 to 1.08 us. make settle at the other corners was not run.
    * - D2
      - Every whole-circuit frequency is read while the gate-return level is still pulled by the fixture's kick, about +9 MHz at typical.
      - medium
      - The short benches centre their kick on the running VCO's common mode, found in a first 5 ns run, so the series MIMs start with their running charge.
      - make slow-nodes (the lo deck's slow nodes over its window at every corner, doc/results/slow_nodes.txt).
-     - SLOWNODES_STATUS
+     - Done: the return level and the mirror's gate move by at most 40 uV over the lo deck's window at the four corners, and the output 30 ns later lies within 0.75 MHz of the window's (make slow-nodes, doc/results/slow_nodes.txt). make crossings was not rerun on this design.
    * - D3
      - The model's core capacitance was fitted at each compared point, so model_agreement passed by construction.
      - medium
      - The core is characterised once per corner against amplitude, and the model finds each point's amplitude and frequency from the inductor, the core, the tank and the divider's clock input.
      - model bench with held-out codes 3 and 11 at 0.4 and 0.8 V, row model_heldout.
-     - MODEL_STATUS
+     - Met at typical in the CI run: 0.323% at the nine points and 0.108% at the held-out points.
    * - D4
      - The phase-noise estimate takes vtune as noiseless, while a 10 kOhm tuning source gives about -109 dBc/Hz at typical.
      - low
@@ -251,7 +254,7 @@ with extra probes. The table gives each finding and where it stands.
      - low
      - Every figure names its run; the clock load's excess is recorded.
      - Review of the records.
-     - Done: the figures in this table name their runs, and the clock load is recorded with its effect in the design notes (section 24).
+     - Done: the figures in this table name their runs, and the clock load is recorded with its effect in the design notes (section 27).
    * - D6
      - make lo failed on a fresh clone, because bench targets did not depend on the layouts that the configuration names.
      - medium
@@ -299,7 +302,7 @@ stand as not built yet.
      - high
      - A CPU table for every configuration with measured figures; longest runs first; the rest as recorded make targets.
      - The design notes' CPU table and the CI wall time.
-     - CPU_STATUS
+     - Recorded: the design notes' CPU table (section 28) gives each configuration's measured CPU-minutes and the CI wall time, over 95 minutes, against the 30-minute aim.
    * - P5
      - The assembled macro's LVS would fail on the ideal wire loads, the inductor's network and the n-side band MIMs' orientation.
      - medium
@@ -317,19 +320,19 @@ stand as not built yet.
      - high
      - The tank is re-centred; rows reach_high and reach_low at every corner.
      - tank_fine bench; trim bench at every corner.
-     - REACH_STATUS
+     - Met at every corner in the CI run: code 0 reaches 2488.9 MHz at fast_cold, its lowest, and code 15 2391.0 MHz at slow_cold, its highest; trim_accuracy holds at every corner.
    * - N3
      - 40 to 60 MHz/V gives at most 18 MHz each way over 0.3 to 0.9 V.
      - medium
      - Slope 40 to 70 MHz/V and 20 MHz each way.
      - tank_fine bench.
-     - FINE_STATUS
+     - Slope met at every corner (41.53 to 66.27 MHz/V); the range each way is 11 to 16 MHz and stays open after three recorded attempts (design notes, section 25).
    * - N4
      - The CPU table left out the settle bench and the extraction slowdown.
      - high
      - settle in CI at slow_hot only, every corner as a recorded make target; measured CPU table.
      - The design notes' CPU table.
-     - CPU_STATUS
+     - Recorded: the design notes' CPU table (section 28) gives each configuration's measured CPU-minutes and the CI wall time, over 95 minutes, against the 30-minute aim.
    * - N5
      - A 2 ns lock test waits about 100 us.
      - medium
