@@ -7,14 +7,13 @@
 # circuit runs the lo testbench at each point. Every ngspice run, block or
 # circuit, takes one of three workers.
 
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from lo_figures import NotDividing
 from model_caps import (ExtractionFailed, bench_setting, collect_blocks, read_figures, run_icarus, submit_blocks,
                         write_table)
-from range_search import ROOT, SimulationFailed, deck, simulate
+from range_search import SimulationFailed, deck, lo_body, simulate
 from waveform import WaveformError
 
 COMPARED = [(code, vtune) for code in (0, 7, 15) for vtune in (0.2, 0.6, 1.0)]
@@ -37,8 +36,7 @@ def name(code, vtune):
 
 def main():
     folder, header, netlist, corner = bench_setting()
-    lines = (ROOT / "benches" / "lo.sp").read_text().split("\n")[1:]
-    body = re.sub(r"(?m)^\.end\s*$", "", "\n".join(lines))
+    body = lo_body()
     table_path = folder / "model_table.txt"
     points = COMPARED + HELD_OUT
 

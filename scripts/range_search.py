@@ -68,6 +68,12 @@ def header_at(header, temp, vdd):
     return text
 
 
+def lo_body():
+    """The lo deck without its title line and .end, for decks built around it."""
+    lines = (ROOT / "benches" / "lo.sp").read_text().split("\n")[1:]
+    return re.sub(r"(?m)^\.end\s*$", "", "\n".join(lines))
+
+
 def deck(header, netlist, body, code, vtune, vfine=0.6):
     """The lo deck at a band code and tuning voltages. Only its main run is
     set to STOP_NS; the short first run that finds the kick's level stays."""
@@ -98,8 +104,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
-    lines = (ROOT / "benches" / "lo.sp").read_text().split("\n")[1:]
-    body = re.sub(r"(?m)^\.end\s*$", "", "\n".join(lines))
+    body = lo_body()
 
     search_header = header_at(header, SEARCH_TEMP, SEARCH_VDD)
     found = {}

@@ -4,13 +4,12 @@
 # =============================================================================
 
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from lo_figures import NotDividing
-from range_search import ROOT, SimulationFailed, deck, simulate
+from range_search import SimulationFailed, deck, lo_body, simulate
 from waveform import WaveformError
 
 FINE_POINTS  = (0.3, 0.5, 0.6, 0.7, 0.9)     # vfine at code 8, vtune 0.6 V
@@ -46,8 +45,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
-    lines = (ROOT / "benches" / "lo.sp").read_text().split("\n")[1:]
-    body = re.sub(r"(?m)^\.end\s*$", "", "\n".join(lines))
+    body = lo_body()
 
     runs = [(8, vfine) for vfine in FINE_POINTS] + [(code, 0.6) for code in REACH_CODES]
 
