@@ -6,7 +6,14 @@ export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 XSCHEMRC  := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS     := tank vco_core divider lo_buffer fb_buffer bias
+MACRO_CELLS := tank vco_core divider lo_buffer fb_buffer bias
+LOOP_CELLS  :=
+
+# Phase detector, pump, filter and slow path
+
+# MMD front end and retime
+
+CELLS     := $(MACRO_CELLS) $(LOOP_CELLS)
 NETLISTS  := $(CELLS:%=build/%.spice)
 CONFIG    := signoff/raglo.toml
 CORNER    ?= typical
