@@ -1,0 +1,162 @@
+Charge pump current match, noise and amplifier settling
+* =============================================================================
+* charge_pump.sp  Pump current match, noise and amplifier settling
+* =============================================================================
+*
+* The output is held by a source, the loop filter's 168 pF in the loop, and
+* up and dn are held static. Each pump current is the output current with its
+* switch on less the idle output current, so the offset sink drops out.
+
+.param iref = 10u
+.param vout = 0.6
+.param up   = 0
+.param dn   = 0
+
+* -----------------------------------------------------------------------------
+* Supplies and bias
+* -----------------------------------------------------------------------------
+
+vdd    vdd     0  {vdd}
+vddcp  vdd_cp  0  {vdd}
+
+* 10 uA into ib from a pMOS mirror at vdd
+iref   bias_ref  0  {iref}
+xmref  bias_ref  bias_ref  vdd  vdd  sg13_lv_pmos w=10u l=1u ng=2 m=1
+xmib   ib        bias_ref  vdd  vdd  sg13_lv_pmos w=10u l=1u ng=2 m=1
+
+* -----------------------------------------------------------------------------
+* Switch levels and the held output
+* -----------------------------------------------------------------------------
+
+vup   up   0  {up*vdd}
+vupb  upb  0  {(1-up)*vdd}
+vdn   dn   0  {dn*vdd}
+vdnb  dnb  0  {(1-dn)*vdd}
+
+* noise input for .noise, which needs one; it drives nothing
+vnin   nin  0  dc 0 ac 1
+rnin   nin  0  1k
+
+vo     out_src  0  dc {vout} ac 1
+vsense out_src  out  0
+hsense noise_i  0    vsense 1
+
+xcp  vdd_cp 0 ib up upb dn dnb out charge_pump
+
+* Holds the replica loop's output still in the buffer's loop-gain run alone,
+* where it is 1 F; the replica loop feeds the idle branch but is no part of
+* the buffer's loop.
+chold  xcp.vbp  0  1f
+
+* -----------------------------------------------------------------------------
+* Figures
+* -----------------------------------------------------------------------------
+
+.control
+set ok = 1
+
+* idle current and supply
+op
+set op_plot = $curplot
+let idle_out_ua = -1e6*i(vsense)
+let idd_ua      = -1e6*i(vddcp)
+let dum_error_mv = 1000*(v(xcp.dum) - v(out))
+let rep_error_mv = 1000*(v(xcp.rep) - v(out))
+print idle_out_ua idd_ua dum_error_mv rep_error_mv
+
+* output sweeps, idle, up and dn
+dc vo 0.3 0.9 0.05
+let idle = -i(vsense)
+let dum_track = 1000*(v(xcp.dum) - v(out))
+let rep_track = 1000*(v(xcp.rep) - v(out))
+set idle_plot = $curplot
+alterparam up = 1
+reset
+dc vo 0.3 0.9 0.05
+let iup = -i(vsense) - {$idle_plot}.idle
+set up_plot = $curplot
+alterparam up = 0
+alterparam dn = 1
+reset
+dc vo 0.3 0.9 0.05
+let idn = i(vsense) + {$idle_plot}.idle
+set dn_plot = $curplot
+alterparam dn = 0
+reset
+
+let iup_ua   = 1e6*{$up_plot}.iup
+let idn_ua   = 1e6*{$dn_plot}.idn
+let mismatch = 200*(iup_ua - idn_ua)/(iup_ua + idn_ua)
+let cp_mismatch_pct = vecmax(abs(mismatch))
+let cp_up_min_ua = vecmin(iup_ua)
+let cp_up_max_ua = vecmax(iup_ua)
+let cp_dn_min_ua = vecmin(idn_ua)
+let cp_dn_max_ua = vecmax(idn_ua)
+let cp_track_mv  = vecmax(abs({$idle_plot}.dum_track))
+let cp_rep_mv    = vecmax(abs({$idle_plot}.rep_track))
+let cp_offset_ua = -1e6*{$idle_plot}.idle[6]
+let cp_idd_ua    = {$op_plot}.idd_ua
+let cp_icp_ua    = 0.5*(iup_ua[6] + idn_ua[6])
+print mismatch
+
+* Every current must lie in its range and both amplifiers must track before
+* the match is printed.
+if cp_up_min_ua < 25 | cp_dn_min_ua < 25 | cp_up_max_ua > 60 | cp_dn_max_ua > 60
+  set ok = 0
+end
+if cp_track_mv > 30 | cp_rep_mv > 30
+  set ok = 0
+end
+if $ok = 1
+  print cp_mismatch_pct cp_icp_ua cp_up_min_ua cp_up_max_ua cp_dn_min_ua cp_dn_max_ua
+  print cp_offset_ua cp_track_mv cp_rep_mv cp_idd_ua
+end
+
+* output noise current, up on, dn on and idle, at the output's 0.6 V
+foreach state 1 2 0
+  set name = idle
+  if $state = 1
+    alterparam up = 1
+    set name = up
+  end
+  if $state = 2
+    alterparam dn = 1
+    set name = dn
+  end
+  reset
+  foreach freq 10 100 1000
+    noise v(noise_i) vnin lin 1 {$freq}k {$freq}k
+    let density = 1e12*onoise_spectrum
+    echo "cp_noise_{$name}_{$freq}k_pa = $&density"
+    destroy
+  end
+  alterparam up = 0
+  alterparam dn = 0
+end
+reset
+
+* Loop gains of the two unity-gain loops, from their closed-loop responses
+* to the output: L = T/(1 - T).
+alter chold = 1
+ac dec 50 1k 1g
+let t_loop = v(xcp.dum)/v(out)
+let l_mag  = mag(t_loop/(1 - t_loop))
+let l_deg  = 180/pi*cph(t_loop/(1 - t_loop))
+meas ac buffer_fc when l_mag=1 fall=1
+meas ac buffer_ph find l_deg at=buffer_fc
+let cp_buffer_pm_deg  = 180 + buffer_ph
+let cp_buffer_ugf_mhz = buffer_fc/1e6
+print cp_buffer_pm_deg cp_buffer_ugf_mhz
+alter chold = 1f
+ac dec 50 1k 1g
+let t_loop = v(xcp.rep)/v(out)
+let l_mag  = mag(t_loop/(1 - t_loop))
+let l_deg  = 180/pi*cph(t_loop/(1 - t_loop))
+meas ac replica_fc when l_mag=1 fall=1
+meas ac replica_ph find l_deg at=replica_fc
+let cp_replica_pm_deg  = 180 + replica_ph
+let cp_replica_ugf_mhz = replica_fc/1e6
+print cp_replica_pm_deg cp_replica_ugf_mhz
+.endc
+
+.end
