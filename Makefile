@@ -10,6 +10,7 @@ MACRO_CELLS := tank vco_core divider lo_buffer fb_buffer bias
 LOOP_CELLS  :=
 
 # Phase detector, pump, filter and slow path
+LOOP_CELLS += pfd charge_pump loop_filter coarse
 
 # MMD front end and retime
 

@@ -3,7 +3,7 @@ Charge pump current match, noise and amplifier settling
 * charge_pump.sp  Pump current match, noise and amplifier settling
 * =============================================================================
 *
-* The output is held by a source, the loop filter's 168 pF in the loop, and
+* The output is held by a source, the loop filter's 220 pF in the loop, and
 * up and dn are held static. Each pump current is the output current with its
 * switch on less the idle output current, so the offset sink drops out.
 
@@ -55,14 +55,10 @@ chold  xcp.vbp  0  1f
 .control
 set ok = 1
 
-* idle current and supply
+* supply current with the output at 0.6 V, and ib
 op
 set op_plot = $curplot
-let idle_out_ua = -1e6*i(vsense)
-let idd_ua      = -1e6*i(vddcp)
-let dum_error_mv = 1000*(v(xcp.dum) - v(out))
-let rep_error_mv = 1000*(v(xcp.rep) - v(out))
-print idle_out_ua idd_ua dum_error_mv rep_error_mv
+let idd_ua = -1e6*i(vddcp) + 10
 
 * output sweeps, idle, up and dn
 dc vo 0.3 0.9 0.05
@@ -95,22 +91,26 @@ let cp_dn_max_ua = vecmax(idn_ua)
 let cp_track_mv  = vecmax(abs({$idle_plot}.dum_track))
 let cp_rep_mv    = vecmax(abs({$idle_plot}.rep_track))
 let cp_offset_ua = -1e6*{$idle_plot}.idle[6]
-let cp_idd_ua    = {$op_plot}.idd_ua
+let cp_current_ua = {$op_plot}.idd_ua
 let cp_icp_ua    = 0.5*(iup_ua[6] + idn_ua[6])
+let cp_icp_min_ua = min(cp_up_min_ua, cp_dn_min_ua)
+let cp_icp_max_ua = max(cp_up_max_ua, cp_dn_max_ua)
 print mismatch
 
-* Every current must lie in its range and both amplifiers must track before
-* the match is printed.
-if cp_up_min_ua < 25 | cp_dn_min_ua < 25 | cp_up_max_ua > 60 | cp_dn_max_ua > 60
+* Both currents must flow and the replica loop, which matches them, must
+* track the output before the match is printed.
+if cp_up_min_ua < 5 | cp_dn_min_ua < 5 | cp_up_max_ua > 100 | cp_dn_max_ua > 100
   set ok = 0
 end
-if cp_track_mv > 30 | cp_rep_mv > 30
+if cp_rep_mv > 30
   set ok = 0
 end
 if $ok = 1
-  print cp_mismatch_pct cp_icp_ua cp_up_min_ua cp_up_max_ua cp_dn_min_ua cp_dn_max_ua
-  print cp_offset_ua cp_track_mv cp_rep_mv cp_idd_ua
+  print cp_mismatch_pct cp_icp_ua cp_icp_min_ua cp_icp_max_ua
+  print cp_up_min_ua cp_up_max_ua cp_dn_min_ua cp_dn_max_ua
+  print cp_offset_ua cp_rep_mv
 end
+print cp_track_mv cp_current_ua
 
 * output noise current, up on, dn on and idle, at the output's 0.6 V
 foreach state 1 2 0

@@ -7,7 +7,7 @@ Phase detector and pump at small phase errors
 * different skew in each cycle: none in the first two, then +-20 ps, +-50 ps
 * and +-1 ns, positive where ref leads.
 * The pump output is held at 0.6 V by a source, which stands for the loop
-* filter: 168 pF moves by under 1 mV for the charge of a 3 ns pulse. hold
+* filter: 220 pF moves by under 1 mV for the charge of a 3 ns pulse. hold
 * starts the flops in their reset state and is released at 20 ns.
 
 .param period = 62.5n
@@ -108,7 +108,7 @@ let pfd_dn_full_pct = 100*dn_low/dn_full
 let pfd_full_pct    = min(pfd_up_full_pct, pfd_dn_full_pct)
 let pfd_up_pulse_ns = 1e9*(up_off - up_on)
 let pfd_dn_pulse_ns = 1e9*(dn_off - dn_on)
-let pfd_idd_ua      = -1e6*ipfd
+let pfd_current_ua  = -1e6*ipfd
 let pfd_icp_ua      = 1e6*(up_full + dn_full)/2
 
 * The pump must carry its current in its idle branch, and both pulses must
@@ -117,7 +117,7 @@ if up_full < 25e-6 | dn_full < 25e-6 | pfd_up_pulse_ns < 0.1 | pfd_dn_pulse_ns <
   set ok = 0
 end
 if $ok = 1
-  print pfd_full_pct pfd_up_full_pct pfd_dn_full_pct pfd_up_pulse_ns pfd_dn_pulse_ns pfd_icp_ua pfd_idd_ua
+  print pfd_full_pct pfd_up_full_pct pfd_dn_full_pct pfd_up_pulse_ns pfd_dn_pulse_ns pfd_icp_ua pfd_current_ua
 end
 
 * net charge of each cycle against the zero-error cycle, in fC
