@@ -27,7 +27,7 @@ vdda   vdd_a   0  {vdd}
 vddb   vdd_b   0  {vdd}
 
 * 10 uA into each filter's ib, 10 uA into the pump's and 2 uA into the slow
-* path's, from pMOS mirrors at vdd; ib_c starts at 10 ns for vset's rise
+* path's, from pMOS mirrors at vdd; ib_f starts at 10 ns for vset's rise
 iref   bias_ref  0  10u
 iref_c bias_c    0  pwl(0 0 10n 0 11n 10u)
 xmref  bias_ref  bias_ref  vdd  vdd  sg13_lv_pmos w=10u l=1u ng=2 m=1

@@ -2,12 +2,7 @@
 # =============================================================================
 # loop_filter_sizing.py  Loop filter values and the loop's margin
 # =============================================================================
-"""Sizes the third-order loop filter and checks the loop at the corners.
-
-The open loop is Icp Z(s) Kf (1 + wz/s) / (s N), with Z the transimpedance
-from the pump node to vfine and wz the slow path's zero. Run it with no
-arguments to print the design and its bandwidth and margin.
-"""
+"""Loop filter values, and the loop's bandwidth and phase margin."""
 
 import argparse
 import math
@@ -53,6 +48,7 @@ def transimpedance(f, c1, c2, r2, r3, c3):
 
 
 def open_loop(f, filt, icp, kf, n=N_MID, fz=0.0):
+    """Icp Z(s) Kf (1 + wz/s) / (s N), with wz the slow path's zero."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
     return icp * transimpedance(f, **filt) * kf * (1 + 2 * np.pi * fz / s) / (s * n)
 

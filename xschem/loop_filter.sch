@@ -16,7 +16,7 @@ C {opin.sym} -300 -100 0 0 {name=p6 lab=vfine}
 C {iopin.sym} -300 -60 0 0 {name=p7 lab=vtune}
 C {opin.sym} -300 -20 0 0 {name=p8 lab=vset}
 T {ib: 10 uA sunk into the cell's nMOS diode, from a pMOS mirror at vdd} -300 80 0 0 0.25 0.25 {}
-T {Filter sized by scripts/loop_filter_sizing.py: b = 35, 95 kHz at 40 uA and 50 MHz/V, third pole 700 kHz} -300 120 0 0 0.25 0.25 {}
+T {Filter sized by scripts/loop_filter_sizing.py: b = 35, 95 kHz at 40 uA and 50 MHz/V, third pole 700 kHz before the varactors' 0.17 pF} -300 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 2080 0 0 0 {name=l14 lab=pg}
 C {lab_pin.sym} 2120 30 0 1 {name=l15 lab=vset}
 C {lab_pin.sym} 2120 0 0 1 {name=l16 lab=vdd}
-T {10 uA into RSET; saturated at 0.6 V with 0.48 V across it} 2170 -20 0 0 0.2 0.2 {}
+T {11 uA into RSET; saturated at 0.6 V with 0.48 V across it} 2170 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=RSET w=0.5e-6 l=106.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -30 0 0 {name=l17 lab=vset}
 C {lab_pin.sym} 2800 30 0 0 {name=l18 lab=vss}
@@ -48,7 +48,7 @@ T {54 kOhm, 0.6 V at the 11 uA that MPS gives} 2830 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CSET model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l19 lab=vset}
 C {lab_pin.sym} 0 330 0 0 {name=l20 lab=vss}
-T {2 pF, 0.12 us with RSET} 30 290 0 0 0.2 0.2 {}
+T {2 pF, 0.11 us with RSET} 30 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=MPH l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 270 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 680 300 0 0 {name=l22 lab=hold}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l37 lab=hd}
 C {lab_pin.sym} -20 600 0 0 {name=l38 lab=vset}
 C {lab_pin.sym} 20 630 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 20 600 0 1 {name=l40 lab=vss}
-T {buffer pair, 40 uA each; L of 2 um for gain, the offset is 2 mV} 70 580 0 0 0.2 0.2 {}
+T {buffer pair, 40 uA each; L of 2 um for gain, 6 mV of offset remains from the loads' drain voltages} 70 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=M1B l=2u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 570 0 1 {name=l41 lab=vhold}
 C {lab_pin.sym} 680 600 0 0 {name=l42 lab=vhold}
@@ -166,7 +166,7 @@ T {211 pF in 8 plates of 26 pF} 30 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 1500 0 0 {name=R3 w=0.5e-6 l=224.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1470 0 0 {name=l95 lab=cp}
 C {lab_pin.sym} 700 1530 0 0 {name=l96 lab=vfine}
-T {114 kOhm, pole at 700 kHz with C3 and the varactors} 730 1490 0 0 0.2 0.2 {}
+T {114 kOhm, pole at 700 kHz with C3, 650 kHz with the varactors} 730 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 1500 0 0 {name=C3 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1470 0 0 {name=l97 lab=vfine}
 C {lab_pin.sym} 1400 1530 0 0 {name=l98 lab=vss}
