@@ -14,6 +14,7 @@
 // count is exact whatever the phase (see the case list in logic_tb).
 module trim_rig #(
   parameter        NAME        = "nominal",
+  parameter int    TARGET      = 610,
   parameter real   REF_HALF_NS = 31.25,
   parameter real   L_TANK      = 1.4e-9,
   parameter real   C_BIT0      = 24e-15,
@@ -21,7 +22,6 @@ module trim_rig #(
   parameter real   C_BIT3      = 190e-15
 );
 
-  localparam int TARGET    = 610;
   localparam int TOLERANCE = 3;
 
   logic       ref_clk    = 1'b0;
@@ -36,6 +36,7 @@ module trim_rig #(
   logic [3:0] band;
   logic       trim_done;
   logic       trim_fail;
+  logic       trim_limit;
   logic [3:0] trim_code;
   logic       fb_model;
   logic       fb_div;
@@ -74,15 +75,17 @@ module trim_rig #(
   assign fb_div = fb_model & ~fb_hold;
 
   raglo_trim dut (
-    .ref_clk   (ref_clk),
-    .rst_n     (rst_n),
-    .trim      (trim),
-    .fb_div    (fb_div),
-    .band_fuse (band_fuse),
-    .band      (band),
-    .trim_done (trim_done),
-    .trim_fail (trim_fail),
-    .trim_code (trim_code)
+    .ref_clk    (ref_clk),
+    .rst_n      (rst_n),
+    .trim       (trim),
+    .fb_div     (fb_div),
+    .target     (10'(TARGET)),
+    .band_fuse  (band_fuse),
+    .band       (band),
+    .trim_done  (trim_done),
+    .trim_fail  (trim_fail),
+    .trim_limit (trim_limit),
+    .trim_code  (trim_code)
   );
 
   // ---------------------------------------------------------------------------
@@ -122,6 +125,7 @@ module trim_rig #(
   int     expect_length;
   int     expect_code;
   bit     expect_fail;
+  bit     expect_limit;
   bit     ambiguous;
 
   function automatic longint now_fs();
@@ -213,9 +217,12 @@ module trim_rig #(
       kept = other_wins ? other : tested;
     end
 
-    expect_code = kept;
-    expect_fail = distance(count_low[kept]) > TOLERANCE;
+    expect_code  = kept;
+    expect_fail  = distance(count_low[kept]) > TOLERANCE;
+    expect_limit = (kept == 15 && count_low[kept] > TARGET) || (kept == 0 && count_high[kept] < TARGET);
     if (expect_fail != (distance(count_high[kept]) > TOLERANCE))
+      ambiguous = 1'b1;
+    if (expect_limit != ((kept == 15 && count_high[kept] > TARGET) || (kept == 0 && count_low[kept] < TARGET)))
       ambiguous = 1'b1;
   endtask
 
@@ -228,7 +235,8 @@ module trim_rig #(
     line = "";
     for (int i = 0; i < expect_length; i++)
       line = {line, $sformatf(" %0d", expect_codes[i])};
-    $display("        %0s: expected codes%0s, kept %0d, fail %0d", NAME, line, expect_code, expect_fail);
+    $display("        %0s: target %0d, expected codes%0s, kept %0d, fail %0d, limit %0d", NAME, TARGET, line,
+             expect_code, expect_fail, expect_limit);
   endtask
 
   // ---------------------------------------------------------------------------
@@ -250,7 +258,7 @@ module trim_rig #(
       end
       if (trim_code != 4'd0)
         early_code = 1'b1;
-      if (trim_fail)
+      if (trim_fail || trim_limit)
         early_fail = 1'b1;
     end
   end
@@ -353,6 +361,8 @@ module trim_rig #(
           $sformatf("%0s kept code %0d, expected %0d", label, trim_code, expect_code));
     check(trim_fail == expect_fail,
           $sformatf("%0s trim_fail %0d, expected %0d", label, trim_fail, expect_fail));
+    check(trim_limit == expect_limit,
+          $sformatf("%0s trim_limit %0d, expected %0d", label, trim_limit, expect_limit));
     check(sequence_matches(), $sformatf("%0s codes under test%0s", label, seen_text()));
     check(!early_code && !early_fail, $sformatf("%0s outputs stay low until trim_done", label));
     check(band == trim_code, $sformatf("%0s band holds the kept code", label));
@@ -388,6 +398,9 @@ endmodule
 //     counts 604 or 605.
 //   near3_below, near4_below: code 8 counts exactly 607 or 606 and code 7
 //     counts 615 or 616.
+//   band_low, band_high: targets 603 and 621 (2412 and 2484 MHz), with
+//     L_TANK putting code 13 at 2418 MHz and code 10 at 2478 MHz, 1.5 counts
+//     inside the target, so that no count's phase decides the search.
 // The exact counts come from a window of exactly 612 x 608, 613, 614, 607,
 // 606 or 610 fb_div periods, with both periods whole femtoseconds.
 module logic_tb;
@@ -418,6 +431,9 @@ module logic_tb;
              .L_TANK(1.4911796420848772e-09), .C_BIT3(2.141590073347056e-13))  near4_above ();
   trim_rig #(.NAME("near4_below"), .REF_HALF_NS(31.249905),
              .L_TANK(1.4838976626337296e-09), .C_BIT3(2.140488527813177e-13))  near4_below ();
+
+  trim_rig #(.NAME("band_low"),  .TARGET(603), .L_TANK(1.3970903385997832e-09)) band_low ();
+  trim_rig #(.NAME("band_high"), .TARGET(621), .L_TANK(1.3957207399290114e-09)) band_high ();
 
   localparam real TIMEOUT_NS = 2.0e6;
 
@@ -455,8 +471,8 @@ module logic_tb;
     #1;
     nominal.check(nominal.band == 4'd3, "band returns to band_fuse when trim falls");
     nominal.cycles(4);
-    nominal.check(!nominal.trim_done && !nominal.trim_fail && nominal.trim_code == 4'd0,
-                  "trim_done, trim_fail and trim_code clear after trim falls");
+    nominal.check(!nominal.trim_done && !nominal.trim_fail && !nominal.trim_limit && nominal.trim_code == 4'd0,
+                  "trim_done, trim_fail, trim_limit and trim_code clear after trim falls");
 
     nominal.start_search();
     nominal.expect_search("second search");
@@ -496,7 +512,7 @@ module logic_tb;
     no_fb.fb_hold = 1'b1;
     no_fb.start_search();
     no_fb.wait_done(400, finished);
-    no_fb.check(finished && no_fb.trim_fail, "trim_fail with fb_div held low");
+    no_fb.check(finished && no_fb.trim_fail && !no_fb.trim_limit, "trim_fail, not trim_limit, with fb_div held low");
     no_fb.check(no_fb.searched_length() == 1, "the search stops at its first window");
 
     // recovery
@@ -527,7 +543,8 @@ module logic_tb;
                    "fb_div stops on the third code");
 
     fb_stops.wait_done(400, finished);
-    fb_stops.check(finished && fb_stops.trim_fail, "trim_fail when fb_div stops after two windows");
+    fb_stops.check(finished && fb_stops.trim_fail && !fb_stops.trim_limit,
+                   "trim_fail, not trim_limit, when fb_div stops after two windows");
     fb_stops.check(fb_stops.searched_length() == 3,
                    $sformatf("no count taken after fb_div stops (codes%0s)", fb_stops.seen_text()));
 
@@ -559,7 +576,8 @@ module logic_tb;
     fb_pauses.fb_hold = 1'b1;
 
     fb_pauses.wait_done(400, finished);
-    fb_pauses.check(finished && fb_pauses.trim_fail, "trim_fail when fb_div stops inside a window");
+    fb_pauses.check(finished && fb_pauses.trim_fail && !fb_pauses.trim_limit,
+                    "trim_fail, not trim_limit, when fb_div stops inside a window");
 
     @(negedge fb_pauses.ref_clk);
     fb_pauses.trim = 1'b0;
@@ -585,11 +603,11 @@ module logic_tb;
     reset.cycles(8 + 64);
     reset.rst_n = 1'b0;
     #1;
-    reset.check(reset.band == 4'd0 && !reset.trim_done && !reset.trim_fail && reset.trim_code == 4'd0,
-                "outputs at their reset values at once");
+    reset.check(reset.band == 4'd0 && !reset.trim_done && !reset.trim_fail && !reset.trim_limit
+                && reset.trim_code == 4'd0, "outputs at their reset values at once");
     reset.cycles(10);
-    reset.check(reset.band == 4'd0 && !reset.trim_done && !reset.trim_fail && reset.trim_code == 4'd0,
-                "outputs stay at their reset values during reset");
+    reset.check(reset.band == 4'd0 && !reset.trim_done && !reset.trim_fail && !reset.trim_limit
+                && reset.trim_code == 4'd0, "outputs stay at their reset values during reset");
 
     // trim stays high, so the search starts again on release
     reset.begin_recording();
@@ -626,10 +644,10 @@ module logic_tb;
       if (i == 500)
         trim_drop.band_fuse = 4'd9;
       #1;
-      ended   = ended | trim_drop.trim_done | trim_drop.trim_fail;
+      ended   = ended | trim_drop.trim_done | trim_drop.trim_fail | trim_drop.trim_limit;
       follows = follows && trim_drop.band == trim_drop.band_fuse;
     end
-    trim_drop.check(!ended, "no trim_done or trim_fail in 1000 cycles after the abort");
+    trim_drop.check(!ended, "no trim_done, trim_fail or trim_limit in 1000 cycles after the abort");
     trim_drop.check(follows, "band follows band_fuse while trim is low");
 
     trim_drop.start_search();
@@ -721,6 +739,50 @@ module logic_tb;
   end
 
   // ---------------------------------------------------------------------------
+  // Targets at the band ends
+  // ---------------------------------------------------------------------------
+
+  task automatic band_end(input string label, input real f_mhz, input int code, input int nearest);
+    bit found;
+    found = 1'b1;
+    for (int other = 0; other < 16; other++)
+      if (other != nearest && band_offset(code, other, f_mhz) < band_offset(code, nearest, f_mhz))
+        found = 1'b0;
+    if (code == 0)
+      band_low.check(found && !band_low.expect_fail && !band_low.expect_limit,
+                     $sformatf("%0s: expected code %0d is the code nearest %0.0f MHz", label, nearest, f_mhz));
+    else
+      band_high.check(found && !band_high.expect_fail && !band_high.expect_limit,
+                      $sformatf("%0s: expected code %0d is the code nearest %0.0f MHz", label, nearest, f_mhz));
+  endtask
+
+  function automatic real band_offset(input int part, input int code, input real f_mhz);
+    real f;
+    f = (part == 0) ? band_low.code_mhz[code] : band_high.code_mhz[code];
+    return (f > f_mhz) ? f - f_mhz : f_mhz - f;
+  endfunction
+
+  initial begin : band_low_case
+    band_low.prepare();
+    band_end("2412 MHz", 2412.0, 0, band_low.expect_code);
+    band_low.start_search();
+    band_low.expect_search("target 603");
+    band_low.check(band_low.trim_code == 13 && !band_low.trim_fail,
+                   "target 603 keeps code 13, 1.5 counts above it");
+    band_low.finish();
+  end
+
+  initial begin : band_high_case
+    band_high.prepare();
+    band_end("2484 MHz", 2484.0, 1, band_high.expect_code);
+    band_high.start_search();
+    band_high.expect_search("target 621");
+    band_high.check(band_high.trim_code == 10 && !band_high.trim_fail,
+                    "target 621 keeps code 10, 1.5 counts below it");
+    band_high.finish();
+  end
+
+  // ---------------------------------------------------------------------------
   // Summary
   // ---------------------------------------------------------------------------
 
@@ -734,7 +796,8 @@ module logic_tb;
       wait (nominal.over && high.over && low.over && no_fb.over && fb_stops.over
             && fb_pauses.over && reset.over && trim_drop.over && at_target.over
             && tie_low_first.over && tie_high_first.over
-            && near3_above.over && near3_below.over && near4_above.over && near4_below.over);
+            && near3_above.over && near3_below.over && near4_above.over && near4_below.over
+            && band_low.over && band_high.over);
       #(TIMEOUT_NS);
     join_any
     disable fork;
@@ -742,19 +805,21 @@ module logic_tb;
     unfinished = !nominal.over + !high.over + !low.over + !no_fb.over + !fb_stops.over
                + !fb_pauses.over + !reset.over + !trim_drop.over + !at_target.over
                + !tie_low_first.over + !tie_high_first.over
-               + !near3_above.over + !near3_below.over + !near4_above.over + !near4_below.over;
+               + !near3_above.over + !near3_below.over + !near4_above.over + !near4_below.over
+               + !band_low.over + !band_high.over;
     if (unfinished != 0)
       $display("  FAIL  %0d cases did not end within %0.0f ns", unfinished, TIMEOUT_NS);
 
     checks   = nominal.checks + high.checks + low.checks + no_fb.checks + fb_stops.checks
              + fb_pauses.checks + reset.checks + trim_drop.checks + at_target.checks
              + tie_low_first.checks + tie_high_first.checks
-             + near3_above.checks + near3_below.checks + near4_above.checks + near4_below.checks;
+             + near3_above.checks + near3_below.checks + near4_above.checks + near4_below.checks
+             + band_low.checks + band_high.checks;
     failures = nominal.failures + high.failures + low.failures + no_fb.failures + fb_stops.failures
              + fb_pauses.failures + reset.failures + trim_drop.failures + at_target.failures
              + tie_low_first.failures + tie_high_first.failures
              + near3_above.failures + near3_below.failures + near4_above.failures + near4_below.failures
-             + unfinished;
+             + band_low.failures + band_high.failures + unfinished;
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

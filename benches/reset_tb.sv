@@ -16,30 +16,34 @@ module reset_tb;
   always #6.55  fb_div  = ~fb_div;
 
   // one part with trim low, one with trim high, both from power-up
-  logic [9:0] outputs [0:1];
+  logic [10:0] outputs [0:1];
 
   raglo_trim trim_low (
-    .ref_clk   (ref_clk),
-    .rst_n     (rst_n),
-    .trim      (1'b0),
-    .fb_div    (fb_div),
-    .band_fuse (band_fuse),
-    .band      (outputs[0][9:6]),
-    .trim_done (outputs[0][5]),
-    .trim_fail (outputs[0][4]),
-    .trim_code (outputs[0][3:0])
+    .ref_clk    (ref_clk),
+    .rst_n      (rst_n),
+    .trim       (1'b0),
+    .fb_div     (fb_div),
+    .target     (10'd610),
+    .band_fuse  (band_fuse),
+    .band       (outputs[0][9:6]),
+    .trim_done  (outputs[0][5]),
+    .trim_fail  (outputs[0][4]),
+    .trim_limit (outputs[0][10]),
+    .trim_code  (outputs[0][3:0])
   );
 
   raglo_trim trim_high (
-    .ref_clk   (ref_clk),
-    .rst_n     (rst_n),
-    .trim      (1'b1),
-    .fb_div    (fb_div),
-    .band_fuse (band_fuse),
-    .band      (outputs[1][9:6]),
-    .trim_done (outputs[1][5]),
-    .trim_fail (outputs[1][4]),
-    .trim_code (outputs[1][3:0])
+    .ref_clk    (ref_clk),
+    .rst_n      (rst_n),
+    .trim       (1'b1),
+    .fb_div     (fb_div),
+    .target     (10'd610),
+    .band_fuse  (band_fuse),
+    .band       (outputs[1][9:6]),
+    .trim_done  (outputs[1][5]),
+    .trim_fail  (outputs[1][4]),
+    .trim_limit (outputs[1][10]),
+    .trim_code  (outputs[1][3:0])
   );
 
   // ---------------------------------------------------------------------------
@@ -51,7 +55,7 @@ module reset_tb;
   function automatic int unknown_bits(input int part);
     int count;
     count = 0;
-    for (int i = 0; i < 10; i++)
+    for (int i = 0; i < 11; i++)
       if (outputs[part][i] === 1'bx || outputs[part][i] === 1'bz)
         count++;
     return count;
@@ -59,9 +63,9 @@ module reset_tb;
 
   task automatic tally(input string when);
     for (int part = 0; part < 2; part++) begin
-      $display("  trim %0d, %0s: %0d unknown (band %b, done %b, fail %b, code %b)",
+      $display("  trim %0d, %0s: %0d unknown (band %b, done %b, fail %b, limit %b, code %b)",
                part, when, unknown_bits(part), outputs[part][9:6], outputs[part][5],
-               outputs[part][4], outputs[part][3:0]);
+               outputs[part][4], outputs[part][10], outputs[part][3:0]);
       unknown += unknown_bits(part);
     end
   endtask

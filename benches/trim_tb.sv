@@ -28,8 +28,9 @@ module trim_tb;
   );
 
   raglo_trim trim_logic (
-    .ref_clk(ref_clk), .rst_n(rst_n), .trim(trim), .fb_div(fb_div), .band_fuse(band_fuse),
-    .band(band), .trim_done(trim_done), .trim_fail(trim_fail), .trim_code(trim_code)
+    .ref_clk(ref_clk), .rst_n(rst_n), .trim(trim), .fb_div(fb_div), .target(10'd610),
+    .band_fuse(band_fuse), .band(band), .trim_done(trim_done), .trim_fail(trim_fail),
+    .trim_limit(), .trim_code(trim_code)
   );
 
   always #(REF_HALF_NS) ref_clk = ~ref_clk;

@@ -7,14 +7,15 @@ module raglo_trim (
   input  logic       rst_n,
   input  logic       trim,
   input  logic       fb_div,
+  input  logic [9:0] target,
   input  logic [3:0] band_fuse,
   output logic [3:0] band,
   output logic       trim_done,
   output logic       trim_fail,
+  output logic       trim_limit,
   output logic [3:0] trim_code
 );
 
-  localparam logic [9:0] TARGET    = 10'd610;
   localparam logic [9:0] TOLERANCE = 10'd3;
   localparam logic [6:0] SETTLE    = 7'd8;
   localparam logic [6:0] WINDOW    = 7'd127;          // last cycle of 128
@@ -98,24 +99,33 @@ module raglo_trim (
   // Decision on a returned count
   // ---------------------------------------------------------------------------
 
+  // target is read without a register, so it must hold while trim is high.
+
   logic       above;
   logic [9:0] distance;
   logic [9:0] last_distance;
   logic       take_new;
   logic [3:0] kept_bits;
   logic [3:0] nearer_code;
+  logic [9:0] nearer_count;
   logic [9:0] nearer_distance;
+  logic       nearer_limit;
 
-  assign above         = count > TARGET;
-  assign distance      = above ? count - TARGET : TARGET - count;
-  assign last_distance = (last_count > TARGET) ? last_count - TARGET : TARGET - last_count;
+  assign above         = count > target;
+  assign distance      = above ? count - target : target - count;
+  assign last_distance = (last_count > target) ? last_count - target : target - last_count;
   assign kept_bits     = above ? code : code & ~trial;
 
   // equal distances go to the higher code, the lower frequency
   assign take_new        = (distance < last_distance)
                         || (distance == last_distance && code > last_code);
   assign nearer_code     = take_new ? code : last_code;
+  assign nearer_count    = take_new ? count : last_count;
   assign nearer_distance = take_new ? distance : last_distance;
+
+  // the kept code is a range end and the target lies beyond it
+  assign nearer_limit    = (nearer_code == 4'd15 && nearer_count > target)
+                        || (nearer_code == 4'd0 && nearer_count < target);
 
   // ---------------------------------------------------------------------------
   // Search sequencer
@@ -133,13 +143,15 @@ module raglo_trim (
       last_count <= '0;
       trim_done  <= 1'b0;
       trim_fail  <= 1'b0;
+      trim_limit <= 1'b0;
       trim_code  <= '0;
     end else if (!trim_sync) begin
-      state     <= IDLE;
-      window    <= 1'b0;
-      trim_done <= 1'b0;
-      trim_fail <= 1'b0;
-      trim_code <= '0;
+      state      <= IDLE;
+      window     <= 1'b0;
+      trim_done  <= 1'b0;
+      trim_fail  <= 1'b0;
+      trim_limit <= 1'b0;
+      trim_code  <= '0;
     end else begin
       case (state)
 
@@ -201,18 +213,20 @@ module raglo_trim (
                 else if (code != 4'd15)
                   code <= code + 4'd1;
                 else begin
-                  state     <= FINISHED;
-                  trim_done <= 1'b1;
-                  trim_fail <= distance > TOLERANCE;
-                  trim_code <= code;
+                  state      <= FINISHED;
+                  trim_done  <= 1'b1;
+                  trim_fail  <= distance > TOLERANCE;
+                  trim_limit <= 1'b1;
+                  trim_code  <= code;
                 end
               end
             end else begin
-              state     <= FINISHED;
-              code      <= nearer_code;
-              trim_done <= 1'b1;
-              trim_fail <= nearer_distance > TOLERANCE;
-              trim_code <= nearer_code;
+              state      <= FINISHED;
+              code       <= nearer_code;
+              trim_done  <= 1'b1;
+              trim_fail  <= nearer_distance > TOLERANCE;
+              trim_limit <= nearer_limit;
+              trim_code  <= nearer_code;
             end
 
           end else if (timer == WATCHDOG - 7'd1) begin
