@@ -58,8 +58,9 @@ def run(command, folder, log):
     return result
 
 
-def run_bench(root, folder, top, sources, name):
-    """Compile and run one testbench, and return its figure."""
+def simulate(root, folder, top, sources):
+    """Compile and run one testbench in folder, and return what it printed.
+    Its lines that hold FAIL go to stderr."""
     missing = [source for source in sources if not (root / source).is_file()]
     if missing:
         raise BenchError(f"{top}: missing {', '.join(missing)}")
@@ -77,8 +78,14 @@ def run_bench(root, folder, top, sources, name):
     for line in result.stdout.splitlines():
         if "FAIL" in line:
             print(line, file=sys.stderr)
+    return result.stdout
+
+
+def run_bench(root, folder, top, sources, name):
+    """Compile and run one testbench, and return its figure."""
+    text = simulate(root, folder, top, sources)
     try:
-        return figure(result.stdout, name)
+        return figure(text, name)
     except BenchError as error:
         raise BenchError(f"{top}: {error}") from error
 
