@@ -5,14 +5,14 @@
 FLOW_DIR     := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 PROJECT_ROOT := $(abspath $(FLOW_DIR)/..)
 
-export DESIGN_NAME = raglo_trim
+export DESIGN_NAME = raglo_trim_production
 export PLATFORM    = ihp-sg13g2
 
 # -----------------------------------------------------------------------------
 # Sources and constraints
 # -----------------------------------------------------------------------------
 
-export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/raglo_trim.sv
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/raglo_trim.sv $(FLOW_DIR)/raglo_trim_production.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/raglo_trim.sdc
 

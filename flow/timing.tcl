@@ -46,4 +46,6 @@ report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
 puts "=== checks ==="
 check_setup -verbose
+puts "=== area ==="
+report_design_area
 puts "=== end ==="

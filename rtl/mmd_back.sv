@@ -76,9 +76,35 @@ module mmd_back (
   assign mod_in[3] = mod[4];
   assign mod_in[2] = mod[3];
 
-  assign tick[FIRST] = 1'b1;
-  for (genvar k = FIRST + 1; k <= LAST; k++) begin : ticks
-    assign tick[k] = tick[k - 1] & ~high[k - 1] & ~swallow[k - 1];
+  // The tick chain would run through five cells in one clk_out period, so
+  // it is registered. tick[3] is taken from cell 2's next state. Cells 3 to
+  // 6 change only on tick[3] edges, which come every second or third edge,
+  // so the flags that cells 3 to k - 1 are all low are taken a register late
+  // and still hold at the next tick[3].
+  logic                cell2_rises;
+  logic [LAST:FIRST+2] quiet;
+  logic [LAST:FIRST+2] quiet_next;
+
+  assign tick[FIRST]     = 1'b1;
+  assign tick[FIRST + 1] = cell2_rises;
+  for (genvar k = FIRST + 2; k <= LAST; k++) begin : ticks
+    assign tick[k] = cell2_rises & quiet[k];
+  end
+
+  assign quiet_next[FIRST + 2] = ~high[FIRST + 1] & ~swallow[FIRST + 1];
+  for (genvar k = FIRST + 3; k <= LAST; k++) begin : quiets
+    assign quiet_next[k] = quiet_next[k - 1] & ~high[k - 1] & ~swallow[k - 1];
+  end
+
+  // cell 2 is low after this edge and starts no swallow on it
+  always_ff @(posedge clk_out or negedge reset_n) begin
+    if (!reset_n) begin
+      cell2_rises <= 1'b1;
+      quiet       <= '1;
+    end else begin
+      cell2_rises <= (high[FIRST] | swallow[FIRST]) & ~(high[FIRST] & mod_in[FIRST] & program_bit[FIRST]);
+      quiet       <= quiet_next;
+    end
   end
 
   logic [LAST:FIRST] held;

@@ -169,11 +169,18 @@ module raglo_synth_ctl (
   // ref_clk and fb_div are sampled as data on clk_out (f_out / 4, 1.61 to
   // 1.66 ns across the band), because 4 ns can't be resolved on ref_clk.
   // Both pass equal synchronisers, so their edges keep their spacing to one
-  // clk_out period. Edges that stay unpaired for APART_LIMIT periods (a
-  // phase error above 3.2 to 4.9 ns), or counts two apart, restart the run
-  // of good reference cycles; 64 in a row set locked.
+  // clk_out period. An edge left unpaired for APART_LIMIT periods (a phase
+  // error above 3.2 to 4.9 ns), or a second edge of one kind before its
+  // partner (counts two apart), is a miss. A miss restarts the run of good
+  // reference edges, and 64 in a row set locked. The miss is registered
+  // before it clears the run, to keep each clk_out path short.
   localparam logic [1:0] APART_LIMIT = 2'd3;
-  localparam logic [6:0] RUN_LENGTH  = 7'd64;
+
+  typedef enum logic [1:0] {
+    EVEN,
+    REF_AHEAD,
+    FB_AHEAD
+  } ahead_t;
 
   logic       reset_meta;
   logic       reset_n;
@@ -183,18 +190,18 @@ module raglo_synth_ctl (
   logic [2:0] fb_samples;
   logic       ref_edge;
   logic       fb_edge;
-  logic signed [2:0] balance;
-  logic signed [2:0] next_balance;
+  ahead_t     ahead;
   logic [1:0] apart;
-  logic       bad;
-  logic [6:0] run;
+  logic       miss;
+  logic       missed;
+  logic [5:0] run;
+  logic [5:0] run_next;
+  logic       run_full;
   logic       locked;
 
-  assign ref_edge     = ref_samples[1] && !ref_samples[2];
-  assign fb_edge      = fb_samples[1] && !fb_samples[2];
-  assign next_balance = balance + $signed({2'b00, ref_edge}) - $signed({2'b00, fb_edge});
-  assign bad          = next_balance > 3'sd1 || next_balance < -3'sd1
-                     || (balance != 3'sd0 && apart >= APART_LIMIT);
+  assign miss = (ahead == REF_AHEAD && ref_edge && !fb_edge)
+             || (ahead == FB_AHEAD && fb_edge && !ref_edge)
+             || (ahead != EVEN && apart == APART_LIMIT);
 
   always_ff @(posedge clk_out or negedge rst_n) begin
     if (!rst_n) begin
@@ -212,33 +219,59 @@ module raglo_synth_ctl (
       closed_sync <= 1'b0;
       ref_samples <= '0;
       fb_samples  <= '0;
-      balance     <= '0;
+      ref_edge    <= 1'b0;
+      fb_edge     <= 1'b0;
+      ahead       <= EVEN;
       apart       <= '0;
+      missed      <= 1'b0;
       run         <= '0;
+      run_next    <= 6'd1;
+      run_full    <= 1'b0;
       locked      <= 1'b0;
     end else begin
       closed_meta <= !hold;
       closed_sync <= closed_meta;
       ref_samples <= {ref_samples[1:0], ref_clk};
       fb_samples  <= {fb_samples[1:0], fb_div};
+      ref_edge    <= ref_samples[1] && !ref_samples[2];
+      fb_edge     <= fb_samples[1] && !fb_samples[2];
+      missed      <= miss && closed_sync;
 
-      if (!closed_sync || bad) begin
-        balance <= '0;
-        apart   <= '0;
-        run     <= '0;
-        locked  <= 1'b0;
+      // reference edges come 20 clk_out periods apart or more, so the next
+      // count is ready a register ahead
+      run_next <= run + 6'd1;
+      run_full <= &run;
+
+      if (!closed_sync || missed) begin
+        ahead  <= EVEN;
+        apart  <= '0;
+        run    <= '0;
+        locked <= 1'b0;
       end else begin
-        balance <= next_balance;
-        if (next_balance == 3'sd0)
-          apart <= '0;
-        else if (apart != APART_LIMIT)
+        // pairing, with the spacing of an unpaired edge
+        if (ref_edge && !fb_edge && ahead == FB_AHEAD) begin
+          ahead <= EVEN;
+          apart <= 2'd0;
+        end else if (ref_edge && !fb_edge) begin
+          ahead <= REF_AHEAD;
+          apart <= 2'd1;
+        end else if (fb_edge && !ref_edge && ahead == REF_AHEAD) begin
+          ahead <= EVEN;
+          apart <= 2'd0;
+        end else if (fb_edge && !ref_edge) begin
+          ahead <= FB_AHEAD;
+          apart <= 2'd1;
+        end else if (ref_edge && fb_edge) begin
+          apart <= (ahead == EVEN) ? 2'd0 : 2'd1;
+        end else if (ahead != EVEN && apart != APART_LIMIT) begin
           apart <= apart + 2'd1;
+        end
 
         if (ref_edge) begin
-          if (run == RUN_LENGTH - 7'd1)
+          if (run_full)
             locked <= 1'b1;
           else
-            run <= run + 7'd1;
+            run <= run_next;
         end
       end
     end

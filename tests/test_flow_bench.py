@@ -12,7 +12,8 @@ TESTS = Path(__file__).resolve().parent
 CASES = TESTS / "cases"
 sys.path.insert(0, str(TESTS.parent / "scripts"))
 
-from flow_bench import STAGES, ReportError, collect, main, route_violations, timing_figures  # noqa: E402
+from flow_bench import (STAGES, ReportError, collect, cpu_seconds, design_area, group_slacks, main,  # noqa: E402
+                        route_violations, split_sections, timing_figures)
 
 SLOW = (CASES / "flow_timing_slow.rpt").read_text()
 FAST = (CASES / "flow_timing_fast.rpt").read_text()
@@ -183,3 +184,76 @@ def test_garbled_timing_fails_bench(tmp_path):
 def test_garbled_route(log, drc):
     with pytest.raises(ReportError):
         route_violations(log, drc)
+
+
+# -----------------------------------------------------------------------------
+# Slack of each clock, area and CPU time
+# -----------------------------------------------------------------------------
+AREA = "=== area ===\nDesign area 36539.2 um^2 41% utilization.\n"
+
+
+def test_group_slacks_known_answer():
+    sections = split_sections(SLOW)
+    assert group_slacks(sections["setup"], "setup") == pytest.approx(
+        {"asynchronous": 48.767, "fb_div": 4.618, "ref_clk": 58.704}, abs=1e-9)
+    assert group_slacks(sections["hold"], "hold") == pytest.approx(
+        {"asynchronous": 0.512, "fb_div": 0.142, "ref_clk": 0.377}, abs=1e-9)
+
+
+@pytest.mark.parametrize("slacks", [(0.4, 0.1, 2.0), (2.0, 0.1, 0.4), (0.1, 2.0, 0.4)])
+def test_group_slacks_worst_in_any_order(slacks):
+    lines = "".join(path(slack, "clk_out") for slack in slacks).splitlines()
+    assert group_slacks(lines, "setup") == pytest.approx({"clk_out": 0.1}, abs=1e-9)
+
+
+def test_group_slacks_garbled():
+    lines = path(0.4, "clk_out").replace("0.400", "O.400").splitlines()
+    with pytest.raises(ReportError):
+        group_slacks(lines, "setup")
+    lines = path(0.4, "clk_out").replace("Path Group: clk_out\n", "").splitlines()
+    with pytest.raises(ReportError):
+        group_slacks(lines, "setup")
+
+
+def test_design_area():
+    assert design_area(SLOW.replace("=== end ===", AREA + "=== end ===")) == pytest.approx(36539.2)
+
+
+@pytest.mark.parametrize("area", ["", "=== area ===\n", "=== area ===\nDesign area 36539.2 um^2 41% utilization\n",
+                                  AREA + "Design area 1.0 um^2 1% utilization.\n"])
+def test_design_area_garbled(area):
+    with pytest.raises(ReportError):
+        design_area(SLOW.replace("=== end ===", area + "=== end ==="))
+
+
+def test_cpu_seconds():
+    assert cpu_seconds("flow time: 640.10 s wall, 590.25 s user, 21.50 s system\n") == pytest.approx(611.75)
+
+
+@pytest.mark.parametrize("text", ["", "flow time: 640.10 s wall, 590.25 s user\n",
+                                  "flow time: 1.00 s wall, 1.00 s user, 1.00 s system\n" * 2])
+def test_cpu_seconds_garbled(text):
+    with pytest.raises(ReportError):
+        cpu_seconds(text)
+
+
+def test_loop_logic_bench(tmp_path, capsys):
+    stages = Path("ihp-sg13g2") / "raglo_synth_logic" / "raglo"
+    work = tmp_path
+    (work / "timing").mkdir()
+    (work / "timing" / "slow.rpt").write_text(SLOW.replace("=== end ===", AREA + "=== end ==="))
+    (work / "timing" / "fast.rpt").write_text(FAST.replace("=== end ===", AREA + "=== end ==="))
+    (work / "logs" / stages).mkdir(parents=True)
+    (work / "reports" / stages).mkdir(parents=True)
+    shutil.copy(CASES / "flow_route.log", work / "logs" / stages / "5_2_route.log")
+    shutil.copy(CASES / "flow_route_drc_clean.rpt", work / "reports" / stages / "5_route_drc.rpt")
+    (work / "flow_time.txt").write_text("flow time: 640.10 s wall, 590.25 s user, 21.50 s system\n")
+    assert main(["--no-run", "--design", "raglo_synth_logic", "--work", str(work)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[:5] == ["setup_slack_slow_ns = 4.618", "hold_slack_slow_ns = 0.142",
+                       "setup_slack_fast_ns = 7.905", "hold_slack_fast_ns = 0.061", "route_violations = 0"]
+    assert "setup_slack_slow_fb_div_ns = 4.618" in out
+    assert "hold_slack_slow_ref_clk_ns = 0.377" in out
+    assert out[-2:] == ["area_um2 = 36539.2", "flow_cpu_s = 611.8"]
+    (work / "flow_time.txt").unlink()
+    assert main(["--no-run", "--design", "raglo_synth_logic", "--work", str(work)]) == 1
