@@ -210,8 +210,9 @@ module synth_rig #(
   // Steps
   // ---------------------------------------------------------------------------
 
-  // From a start (en or a new channel) to trim_done: trim must wait 1 us,
-  // hold must stay high and the divider must divide by 32 in the search.
+  // From a start (en or a new channel) to trim_done: trim must wait 5 us for
+  // the hold switches, hold must stay high and the divider must divide by 32
+  // in the search.
   task automatic search(input string label, input realtime started, output bit finished);
     realtime risen;
     bit      held;
@@ -223,11 +224,11 @@ module synth_rig #(
     by_32    = 1'b1;
     samples  = 0;
 
-    while (!dut.ctl.trim && $realtime - started < 5000.0)
+    while (!dut.ctl.trim && $realtime - started < 8000.0)
       @(negedge ref_clk);
     risen = $realtime;
-    check(dut.ctl.trim && risen - started >= 1000.0,
-          $sformatf("%0s: trim rises %0.0f ns after the start, 1 us or more", label, risen - started));
+    check(dut.ctl.trim && risen - started >= 5000.0,
+          $sformatf("%0s: trim rises %0.0f ns after the start, 5 us or more", label, risen - started));
 
     for (int cycle = 0; cycle < 2000 && !dut.trim_done; cycle++) begin
       @(negedge ref_clk);

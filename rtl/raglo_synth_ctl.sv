@@ -25,8 +25,11 @@ module raglo_synth_ctl (
   output logic        search_fail
 );
 
-  localparam logic [4:0] START_WAIT  = 5'd16;   // ref_clk cycles, 1 us
-  localparam logic [4:0] FOLLOW_WAIT = 5'd4;    // ref_clk cycles before hold opens
+  // The hold switches bring vfine and vtune to vset within 4.7 us of a
+  // start from 0 V (loop_filter bench, slow_hot), so the search waits 5 us,
+  // not the 1 us that the macro's settling alone would need.
+  localparam logic [6:0] START_WAIT  = 7'd80;   // ref_clk cycles, 5 us
+  localparam logic [6:0] FOLLOW_WAIT = 7'd4;    // ref_clk cycles before hold opens
 
   typedef enum logic [2:0] {
     OFF,
@@ -80,7 +83,7 @@ module raglo_synth_ctl (
 
   // round(f_out / 4 MHz) = 4 n_int + round(n_frac / 16384)
   logic [9:0] channel_target;
-  logic [4:0] timer;
+  logic [6:0] timer;
   logic       locked_sync;
 
   assign channel_target = {channel_sync[23:16], 2'b00} + 10'((channel_sync[15:0] + 17'd8192) >> 14);
@@ -122,8 +125,8 @@ module raglo_synth_ctl (
 
         // vfine and vtune settle at vset, the divider at 32
         WAITING: begin
-          timer <= timer + 5'd1;
-          if (timer == START_WAIT - 5'd1 && channel_steady) begin
+          timer <= timer + 7'd1;
+          if (timer == START_WAIT - 7'd1 && channel_steady) begin
             state <= SEARCHING;
             trim  <= 1'b1;
           end
@@ -148,8 +151,8 @@ module raglo_synth_ctl (
         // The divider takes its new mode on its next load point, and the
         // cycle that holds the change has an odd ratio, so hold opens later.
         FOLLOWING: begin
-          timer <= timer + 5'd1;
-          if (timer == FOLLOW_WAIT - 5'd1) begin
+          timer <= timer + 7'd1;
+          if (timer == FOLLOW_WAIT - 7'd1) begin
             state <= CLOSED;
             hold  <= 1'b0;
           end
