@@ -99,14 +99,11 @@ ref_clk                     16 MHz
 4 Electrical characteristics
 ============================
 
-Each figure below names the run that made it. "CI run" is one whole run of
-make check in a fresh clone of this design, of which the benches that had
-finished when this record was written are given; n/a marks a figure that
-was not available. Its start-up bench failed on a device name that the
-extracted core does not keep and was corrected after the run; its figures
-at fast_cold come from a single run of the corrected bench (signoff sim). In every transistor
-figure the tank, the VCO core and the divider are their extracted layouts
-(capacitance only), and the buffers and the bias block are schematics with
+Each figure below names the run that made it. "CI run" is one whole
+.ci/run of this design in a fresh clone on 21 December 2026, in which every
+bench finished. In every transistor figure the tank, the VCO core and the
+divider are their extracted layouts (capacitance only, each device's
+fingers merged), and the buffers and the bias block are schematics with
 estimated wire loads. The band code at 0.2 and 1.0 V is the one the trim
 rule finds at 27 C and 1.2 V on the corner's process, held at the corner's
 temperature and supply.
@@ -130,38 +127,40 @@ open (design notes, section 25).
 Parameter                           Limit          typical  slow_cold slow_hot fast_cold Unit   Source
 =================================== ============== ======== ========= ======== ========= ====== ====================
 Trimmed code (27 C, 1.2 V)                         8        11        11       5                CI run, range
-Output at 0.2 V, trimmed code       2484 at least  2522.1   2520.8    2526.8   2488.9    MHz    CI run, range
+Output at 0.2 V, trimmed code       2484 at least  2522.1   2520.8    2526.8   2489.0    MHz    CI run, range
 Output at 1.0 V, trimmed code       2412 at most   2371.2   2366.5    2371.7   2345.9    MHz    CI run, range
 Output swing I, trimmed code        600 at least   1192.4   1072.1    941.5    1259.4    mVpp   CI run, range
-Output swing Q, trimmed code        600 at least   1191.2   1071.1    939.2    1257.8    mVpp   CI run, range
+Output swing Q, trimmed code        600 at least   1191.2   1071.1    939.2    1257.9    mVpp   CI run, range
 Output, code 8, 0.6 V               2412 to 2484   2449.1                                MHz    CI run, lo
 Q lag behind I, code 8, 0.6 V       88 to 92       90.02    90.02     89.99    90.01     deg    CI run, lo
-Start-up t90, I                     200 at most    n/a      n/a       n/a      14.19     ns     signoff sim, startup
-Start-up t90, Q                     200 at most    n/a      n/a       n/a      14.29     ns     signoff sim, startup
-Output 1 us after en less settled   -4 to 4                           n/a                MHz    CI run, settle
+Start-up t90, I                     200 at most    17.42    21.96     25.30    14.19     ns     CI run, startup
+Start-up t90, Q                     200 at most    17.52    22.06     25.01    14.29     ns     CI run, startup
+Output 1 us after en less settled   -4 to 4                           0.13               MHz    CI run, settle
 Supply current, running             20 at most     17.39                                 mA     CI run, lo
 Idle current, en low                400 at most    175.2    152.2     154.0    200.4     uA     CI run, idle
-Supply pushing, code 8, 0.6 V       -200 to 200    -170.2                                MHz/V  CI run, pushing
-KVCO at the VCO, code 8, 0.6 V                     -496.7   -554.9    -672.1   -417.2    MHz/V  CI run, pnoise
-Fine slope, vfine 0.5 to 0.7 V      40 to 70       49.61    54.84     66.27    41.53     MHz/V  CI run, tank_fine
-Fine range, vfine 0.6 to 0.3 V      20 at least    12.29    12.11     14.56    10.97     MHz    CI run, tank_fine
-Fine range, vfine 0.6 to 0.9 V      20 at least    14.06    16.79     16.12    12.10     MHz    CI run, tank_fine
-Code 0, vtune and vfine 0.6 V       2472 at least  2586.7   2678.0    2676.0   2488.9    MHz    CI run, tank_fine
-Code 15, vtune and vfine 0.6 V      2424 at most   2345.2   2391.0    2382.2   2294.7    MHz    CI run, tank_fine
+Supply pushing, code 8, 0.6 V       -200 to 200    -170.0                                MHz/V  CI run, pushing
+KVCO at the VCO, code 8, 0.6 V                     -496.8   -554.6    -672.1   -414.9    MHz/V  CI run, pnoise
+Fine slope, vfine 0.5 to 0.7 V      40 to 70       49.62    54.89     66.27    41.64     MHz/V  CI run, tank_fine
+Fine range, vfine 0.6 to 0.3 V      20 at least    12.30    12.10     14.56    10.98     MHz    CI run, tank_fine
+Fine range, vfine 0.6 to 0.9 V      20 at least    14.06    16.80     16.12    12.12     MHz    CI run, tank_fine
+Code 0, vtune and vfine 0.6 V       2472 at least  2586.8   2678.2    2676.0   2489.3    MHz    CI run, tank_fine
+Code 15, vtune and vfine 0.6 V      2424 at most   2345.2   2391.0    2382.2   2294.9    MHz    CI run, tank_fine
 Phase noise at 1 MHz, estimate      -112 (stretch) -116.2   -116.1    -113.0   -118.2    dBc/Hz CI run, pnoise
-Trim error, tuning 0.6 V            -20 to 20      -8.59    -1.96     -9.04    -6.69     MHz    model, CI run, trim
+Trim error, tuning 0.6 V            -20 to 20      -8.60    -1.95     -9.04    -6.69     MHz    model, CI run, trim
 Model against transistors, worst    1 at most      0.323                                 %      CI run, model
 Model, held-out points, worst       1 at most      0.108                                 %      CI run, model
 =================================== ============== ======== ========= ======== ========= ====== ====================
 
 Over 30 fixed-seed mismatch samples at typical, the quadrature phase error
-lies within -1.41 and +1.39 degrees (mean and 3 sample sigma of the 30 samples' printed figures, against 2) and the
-amplitude imbalance within -0.12 and +0.11 dB (against 0.3), in the CI run's
-quad bench. The record of 300 samples (make quad300) predates the drawn VCO
+lies within -1.22 and +1.51 degrees (mean and 3 sample sigma of the 30
+samples' printed figures, against 2) and the amplitude imbalance within
+-0.11 and +0.10 dB (against 0.3), in the CI run's quad bench. The record of 300 samples (make quad300) predates the drawn VCO
 and was not rerun. The drawn divider alone, clocked at 4968 MHz from a
 source no stronger than the VCO, extracted, gives a smaller output swing of
 1176 mVpp at typical, 856 at slow_cold, 757 at slow_hot and 1392 at
-fast_cold (the second cut's whole run of signoff/divider.toml, against 600 at least; the divider has not changed since, and this session's CI run did not reach it).
+fast_cold (the second cut's whole run of signoff/divider.toml, against 600
+at least). The divider has not changed since, and signoff/divider.toml
+passed again in the CI run.
 
 The trim bench searches on the model at the corner's own temperature and
 supply, while the range bench searches on transistors at 27 C and 1.2 V on
@@ -180,7 +179,7 @@ array, from .noise at the macro's operating point through sums of the nodes
 weighted by their frequency sensitivity, which two runs of the macro give.
 The sources that drive vtune and vfine are not counted. A 10 kOhm source on
 vtune adds -112.9 dBc/Hz at typical and -109.5 at slow_hot on its own, and
-on vfine -126.8 and -123.5; the loop filter that drives vfine must keep
+on vfine -126.8 and -123.5 (CI run, pnoise); the loop filter that drives vfine must keep
 its noise below that of such a source. It is a stretch figure and gates
 nothing.
 

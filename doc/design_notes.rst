@@ -1142,7 +1142,7 @@ run of over an hour, and the quad, range and tank_fine benches hold most of
 the rest. A netlist of the drawn cells with their parallel fingers merged
 would bring the whole-circuit runs back to about the speed of the
 schematic, at the cost of the finger-by-finger mismatch that the quad
-bench draws in the divider; it was not done in this cut.
+bench draws in the divider; section 30 does this.
 
 29 Benches on the drawn cells
 =============================
@@ -1161,3 +1161,83 @@ benches that named devices failed once the tank and the core were drawn.
    common mode rises, as no current. At fast_cold the tail then reaches 90%
    0.49 ns after en and 13.7 ns before the outputs' t90 (signoff sim of the
    corrected bench); the other corners were not rerun.
+
+
+30 Merged fingers and the CI time
+=================================
+
+The CI run of the drawn VCO did not finish within its two hours. Magic
+writes each gate finger as its own instance, so the merged varactor, core
+and divider put about 360 PSP evaluations into each time step where the
+schematic has about 60. A lo run at typical took about four minutes, and
+the settle bench over an hour.
+
+The whole-circuit benches now simulate a netlist in which each device's
+fingers are one instance (scripts/merge_fingers.py, run by make extracted
+on signoff extract's netlist of each drawn cell). Fingers merge where they
+share model, gate, bulk, width and length and the same two nets as drain
+and source, in either order. The count goes into m, and each junction
+area and perimeter is the mean over the fingers, turned to the first
+finger's orientation. Every net and every extracted capacitance is kept.
+The drawn cells' own configurations still simulate Magic's netlist.
+
+The first attempt carried the count in ng instead, and the lo bench at
+typical then read 2576.7 MHz against 2449.1. PSP's nf is not a plain
+multiplier: 15 varactor fingers as one device with ng = 15 show 7% less
+gate capacitance than the 15 fingers apart, and a core nMOS 22% less
+drain capacitance (scratch ngspice runs of three fingers both ways). With
+m the same runs agree to every printed digit, because mult scales every
+current and charge and a junction's charge is linear in its area and
+perimeter. The kit's mismatch divides its sigma by sqrt(m w l), as the
+average of the fingers' own draws does, so the quad bench keeps its
+statistics but draws other samples: its 30 samples now give -1.22 to
++1.51 degrees, where the per-finger netlist gave -1.41 to +1.39.
+
+The lo bench at typical gives 2449.12 MHz, 17.39 mA and 1208 mVpp on the
+merged netlist in 39 s, and 2449.11 MHz, 17.39 mA and 1208 mVpp on
+Magic's in about 4 minutes (signoff sim, one thread each, while other
+runs shared the machine). Every figure of the CI run that the previous
+record holds agrees with it within its printed digits, except the quad
+bench's samples and the pnoise bench's KVCO at fast_cold (-414.9 against
+-417.2 MHz/V).
+
+Table 24 gives the CI run on the merged netlists, each bench as the wall
+time of its runs summed from the run folders' file times. The whole
+.ci/run took 41.9 minutes of wall time on 8 cores (make lo and the tests
+about 4 minutes, signoff/raglo.toml 36.6 minutes, the three drawn cells'
+configurations about 3.5 minutes), with three other workers' block
+simulations sharing the machine. The settle bench, a single run of 24.3
+minutes that started nine minutes into the run, sets the wall time of
+signoff/raglo.toml, and the rest of its benches had ended within 13
+minutes.
+
+================== ==== ================
+Bench              Runs Wall minutes
+================== ==== ================
+tank_fine          32   99.7
+range              32   49.6
+model              14   34.1
+quad               30   27.1
+settle             1    24.3
+startup            4    16.5
+trim               4    14.5
+flow               1    9.6
+pnoise             4    8.8
+pushing            1    4.7
+lo                 4    3.2
+divider_op         4    2.0
+buffer_op, others  13   1.8
+================== ==== ================
+
+The three faults of signoff/raglo.toml failed in that run. vco_tail_open
+patched the core's schematic alone, so the merged netlist no longer
+matched it and the run stopped before it could simulate. It now patches
+the schematic and the core's layout script alike, and its build runs make
+extracted. tank_bit3_on_band2 left the band3 port on no device, and the
+tank's layout script stopped on a port with no trunk. The patch now also
+draws the band3 pin on a stub of its own, joined to nothing, as the slip
+would leave it. On a patched copy the lo bench at typical gave no
+frequency, and the trim bench at typical kept code 12 with an error of
+-54.0 MHz (signoff sim). Both faults were then run with signoff run
+--only faults.
+
