@@ -190,13 +190,19 @@ signoff: netlists layout extracted
 
 # Tests, then the whole sign-off of every configuration. Only SIGNOFF PASS is
 # signed off; OPEN means that every failure stands in signoff/pending, which
-# is printed.
+# is printed. The configurations run side by side, because the macro's run
+# ends on its single settle simulation while the other cores stand idle;
+# their logs are printed one after another.
 check: netlists layout extracted
 	python3 -m pytest -q tests
+	for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  signoff run $$config > $$log 2>&1 & \
+	done; \
+	wait; \
 	status=0; \
 	for config in $(CONFIGS); do \
 	  log=build/signoff-$$(basename $$config .toml).log; \
-	  signoff run $$config > $$log 2>&1 || status=1; \
 	  cat $$log; \
 	  tail -n 1 $$log | grep -qE '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \

@@ -228,9 +228,9 @@ with extra probes. The table gives each finding and where it stands.
    * - D1
      - Raising en lifts the tank's common mode by about 0.44 V, and the step reaches the 400 kOhm, 10 pF gate-return filter through the series MIMs. The output sits 55 to 113 MHz high after start-up and settles with a time constant of about 7 us.
      - high
-     - The gate returns join at vgate. A settle timer in the tank holds vgate on the unfiltered level and opens the filter's input from en for about 600 ns, then returns vgate to the filter, which kept its charge.
-     - settle bench, rows settle_frequency and settle_reference at slow_hot; make settle at every corner; pnoise bench counts the return switch.
-     - Built; not yet judged. The settle bench's run at slow_hot in this session's CI run had not finished when this record was written, so settle_frequency and settle_reference have no figure on the final design yet. A first repair with a settle timer was replaced, because the varactors' gate leakage then moved the filtered level (design notes, section 24); on that design the bench read 0.5 MHz from 1.0 to 1.08 us. make settle at the other corners was not run.
+     - The gate returns go to a stiff level, 3 mA from a mirror of the core's bias into 64 Ohm, switched on by en. The 400 kOhm filter sits on the mirror's gate, where no DC flows, and a 210 fF capacitor from en cancels the switch's kick on that gate.
+     - settle bench, rows settle_frequency and settle_reference at slow_hot; make settle at every corner; pnoise bench counts the level's mirror.
+     - Met in the CI run at slow_hot: 0.13 MHz and 9.4 uV. make settle (doc/results/settle.txt) gives 0.00, -0.13, 0.13 and 0.12 MHz at typical, slow_cold, slow_hot and fast_cold. Its mirror gate moves 7.8, 15, 9.4 and 1.6 uV between the windows, so the reference row, judged at slow_hot only, would miss at slow_cold (15 against 12 uV, about 1.25 MHz of remaining offset on the row's own scale, while the frequency there is 0.13 MHz from its value at 1.08 us). A first repair with a settle timer was replaced, because the varactors' gate leakage then moved the filtered level (design notes, section 24).
    * - D2
      - Every whole-circuit frequency is read while the gate-return level is still pulled by the fixture's kick, about +9 MHz at typical.
      - medium
