@@ -1241,3 +1241,91 @@ frequency, and the trim bench at typical kept code 12 with an error of
 -54.0 MHz (signoff sim). Both faults were then run with signoff run
 --only faults.
 
+
+31 Synthesizer loop, first cut
+==============================
+
+The loop of plan section 9 is built at first cut around the macro, with
+its own configuration signoff/synth.toml. Its analog cells are schematics
+judged by block benches at the four corners. Its logic runs in Icarus and
+goes through the stock flow as one top, raglo_synth_logic, which holds
+raglo_trim, raglo_synth_ctl, raglo_sdm and mmd_back.
+
+31.1 Phase detector, pump, filter and slow path
+-----------------------------------------------
+
+The phase detector is two static edge flops reset through a six-stage
+long-channel delay, which gives 1.6 to 3.6 ns of overlap, so up and dn
+both reach 99.5% of the pump's current or more at every corner. The pump
+steers 38 to 47 uA over vfine 0.3 to 0.9 V and the corners. A replica
+branch with its own amplifier sets the up source equal to dn at the
+output's voltage, and a five-transistor buffer holds the idle branch at
+the output. The filter is C1 6.21 pF, R2 46.9 kOhm and C2 211.2 pF, then
+R3 114 kOhm and C3 2.0 pF onto vfine, about 220 pF in all. The slow path
+is a weak-inversion OTA of 0.13 uA driving 100 pF of MIM, so its
+capacitance does not move with vtune.
+
+The plan's b of about 20 with the third pole at 500 kHz gives 44 to 47
+degrees at slow_hot, where the fine KVCO is 66.3 MHz/V and rppd runs 11%
+high (scripts/loop_filter_sizing.py). The filter was therefore sized for
+b = 35, 95 kHz and the third pole at 700 kHz, which gives 50.2 to 60.2
+degrees over the corners by that calculation and costs about 1.5 dB of the
+modulator's attenuation at 1 MHz.
+
+The failures met, each in signoff sim runs of the block benches, were
+these.
+
+1. Replica fingers of another width than the pump's switches gave 1.5%
+   mismatch at 0.9 V. The switches now use the replica's finger width.
+2. A five-transistor replica amplifier can't pull its output below its
+   tail node, which left the replica 110 mV off at 0.9 V at slow_hot and
+   the mismatch at 6%. A mirrored-output amplifier replaced it.
+3. The replica loop's 0.5 pF Miller capacitor gave 61% overshoot from its
+   right-half-plane zero. 4 pF with a 15 kOhm nulling resistor gives 99 to
+   110 degrees.
+4. The buffer's step response was disturbed by the replica loop feeding
+   the idle branch. Its margin is now taken from the loop gain of an AC
+   run, with the replica's output held.
+5. The first full-current figure took the peak and so counted injection
+   spikes. It now takes the minimum over the third quarter of the pulse.
+6. The slow path's 40:1 mirrors at L = 2 um sank 1.3 times what they
+   sourced at nA currents. L = 8 um leaves about 9 mV of offset.
+7. f_int was 175 Hz at first, which puts the slow path's zero near 2.8
+   kHz at fast_cold. The OTA's tail was cut to 0.13 uA (84 to 155 Hz).
+8. vset came out at 666 mV because the nMOS mirror gives 8% more at its
+   higher drain voltage. RSET is 54 kOhm.
+9. At slow_cold the filter bench's operating point failed on floating
+   nodes held by 1 TOhm, and ngspice's fallback ignored the bench's .ic
+   levels. The bench now holds those nodes through 1 GOhm and sets its
+   start levels by switches that open before hold rises.
+10. The hold switches bring vfine and vtune to vset within 4.7 us of a
+    start from 0 V at slow_hot, while the sequencer first waited 1 us. It
+    now waits 80 reference cycles (5 us) before the search.
+
+31.2 Logic
+----------
+
+raglo_trim gained a target count input, which the production trim ties to
+610 (flow top raglo_trim_production) and the loop sets to round(f_out / 4
+MHz), and a trim_limit output, set when the kept code is 0 or 15 and the
+target lies beyond it. mmd_back holds cells 2 to 6 of the 2/3 chain on
+clk_out, each cell's own clock standing as a registered tick, and loads
+its ratio six clk_out edges after each output edge. raglo_sdm is a MASH
+1-1-1 on 16 bits whose dither, four LSBs into the second stage from a
+balanced sequence of period 2^16, keeps the mean exact over every 2^16
+cycles for even n_frac (every 2 MHz channel).
+
+The failures met were these.
+
+1. The first flow had -0.41 to -0.59 ns of setup slack at 750 MHz, from
+   the tick chain through cells 2 to 5 and the lock detector's run
+   counter. Both are now registered, and the slack is +0.033 ns.
+2. A one-LSB dither into stage 1 or 2 left errors of 1 to 3 LSB in the
+   mean over 2^16 cycles, and a dither into stage 3 kept the mean but did
+   not whiten the noise (slopes of 40 to 86 dB per decade). This was found
+   in a Python model before the RTL was written.
+3. The divider's bench lost clock pulses shorter than its inertial delays,
+   and its reset never took hold because the front model started unknown.
+   It now uses transport delays and holds rst_n low from time 0.
+4. The division cycle that holds a mode change is 134 or 54 input periods
+   long, so the sequencer opens hold four reference cycles after it.
