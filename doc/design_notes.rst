@@ -1241,3 +1241,46 @@ frequency, and the trim bench at typical kept code 12 with an error of
 -54.0 MHz (signoff sim). Both faults were then run with signoff run
 --only faults.
 
+
+32 Crossed corners with the drawn VCO
+=====================================
+
+make crossings was rerun on the design with the tank, core and divider
+drawn and merged (doc/results/crossings.txt). Every swing, start-up,
+quadrature and divider row holds at the six crossings, but band_high
+misses at the two that join -20 C with 1.32 V. Table 25 gives the range
+bench at the crossings, with the code found at 27 C and 1.2 V on the
+corner's process.
+
+==================================== ==== ========= ========= =========
+Corner                               Code f(0.2 V)  f(1.0 V)  Swing I
+==================================== ==== ========= ========= =========
+ss, fast passives, -20 C, 1.08 V     14   2533.8    2379.6    1006 mVpp
+ss, fast passives, 85 C, 1.08 V      14   2539.0    2385.7    817 mVpp
+ss, slow passives, -20 C, 1.32 V     11   2454.2    2326.1    1282 mVpp
+tt, 85 C, 1.08 V                     8    2553.2    2394.9    1010 mVpp
+ff, 85 C, 1.08 V                     5    2560.4    2404.8    1027 mVpp
+ff, slow passives, -20 C, 1.32 V     4    2479.8    2335.6    1356 mVpp
+==================================== ==== ========= ========= =========
+
+At slow MOS, slow passives, -20 C and 1.32 V the code kept at 27 C and
+1.2 V sits at 2435.0 MHz there, and the output at 0.6 V falls to 2402.8 MHz
+once the part is cold and at the high supply, 20 MHz of it from the
+supply's pushing of -170 MHz/V. The band then spans 128 MHz, against about
+210 MHz in the second cut at the same corner, because the re-centring for
+the fine pair cut the main varactor from 108 to 72 um and its series MIM
+from 3.75 to 2.5 pF (section 26), and the large swing at 1.32 V flattens
+the tuning curve further. The upper half-span of 51 MHz falls 30 MHz short.
+Meeting band_high there needs about 30 MHz more reach at the low end of the
+tuning range, from a larger main varactor share or from less supply
+pushing, while keeping band_low, the reach rows and the phase noise at
+slow_hot, which is 1 dB from the stretch limit. That redesign of the tank
+was not made in this cut; the miss stands in signoff/pending as
+crossing_band_high.
+
+The other misses in the record are rows that the crossings do not judge:
+lo_typical is taken at typical only, inductor_q_27c and inductor_q_85c
+belong to 27 C and 85 C at typical and slow_hot, and core_capacitance
+holds the core's budget at the slow corners where it was sized (752 fF at
+fast MOS with slow passives, -20 C and 1.32 V).
+

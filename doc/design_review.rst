@@ -130,13 +130,13 @@ second, and where it stands.
      - high
      - Swing budget of 690 mVpp at 85 C and 1.08 V at every process.
      - make crossings (doc/results/crossings.txt), lo and divider_op at tt, ss and ff at 85 C and 1.08 V.
-     - Met at every crossing (make crossings, divider extracted): the lo, startup and range swings stay at or above 817 mVpp, 819 mVpp at slow MOS with fast passives, 85 C and 1.08 V being the least.
+     - Met at every crossing with the VCO and divider drawn (make crossings, doc/results/crossings.txt): the lo, startup and range swings stay at or above 814 mVpp, slow MOS with fast passives at 85 C and 1.08 V being the least.
    * - C3
      - With fast MOS at 1.08 V and 85 C the kept code tunes only 24 MHz below f(0.6 V), so band_low is missed. The varactor well on vdd moves the curve with the supply.
      - high
      - Varactor source, drain and well on vtune; gate returns to a 0.2 V level from the bias current; varactor 108/0.45 um behind 3.75 pF. Half-spans over the whole supply range at each process and temperature.
      - range bench at every corner and at the crossings; pushing bench and row supply_pushing.
-     - Met at every corner in the CI run with the VCO and divider drawn; the crossings were met by the second cut's design (make crossings, not rerun on this design). Pushing is -170.2 MHz/V at typical (CI run; first cut -126.9 on the same bench), mostly from the core, whose tail follows vdd.
+     - Met at every locked corner in the CI run with the VCO and divider drawn. Not met at two crossings of this design (make crossings): the kept code reaches only 2454.2 MHz at 0.2 V with slow MOS, slow passives, -20 C and 1.32 V, and 2479.8 MHz with fast MOS, slow passives, -20 C and 1.32 V, against 2484 (design notes, section 32). The re-centred tank spans about 150 MHz where the second cut spanned 210, and pushing is -170.0 MHz/V at typical (CI run; first cut -126.9). Open in signoff/pending as crossing_band_high.
    * - C4
      - Quadrature 3 sigma 2.53 deg over 30 samples (sigma 0.88 deg over 300).
      - high
@@ -182,7 +182,7 @@ The table gives each finding against the revised plan and where it stands.
      - high
      - Half-spans budgeted as need plus 14 MHz of trim error plus drift; ties go to the lower frequency.
      - range bench at every corner and at the crossings; tests of select_code; logic bench tie case.
-     - Met: raglo_trim and select_code break a tie toward the higher code (logic bench tie cases and tests, both orders), and the range rows hold at every corner and crossing with the code held from 27 C and 1.2 V.
+     - Met for the ties: raglo_trim and select_code break a tie toward the higher code (logic bench tie cases and tests, both orders). The range rows hold at every locked corner with the code held from 27 C and 1.2 V, but band_high misses at two crossings of the drawn VCO (C3).
    * - T2
      - A 500 mVpp divider output does not switch the first cut's buffer pair fully at slow_hot.
      - high
@@ -236,7 +236,7 @@ with extra probes. The table gives each finding and where it stands.
      - medium
      - The short benches centre their kick on the running VCO's common mode, found in a first 5 ns run, so the series MIMs start with their running charge.
      - make slow-nodes (the lo deck's slow nodes over its window at every corner, doc/results/slow_nodes.txt).
-     - Done: the return level and the mirror's gate move by at most 40 uV over the lo deck's window at the four corners, and the output 30 ns later lies within 0.75 MHz of the window's (make slow-nodes, doc/results/slow_nodes.txt). make crossings was not rerun on this design.
+     - Done: the return level and the mirror's gate move by at most 40 uV over the lo deck's window at the four corners, and the output 30 ns later lies within 0.75 MHz of the window's (make slow-nodes, doc/results/slow_nodes.txt). make crossings was rerun on this design (C3 gives its two misses).
    * - D3
      - The model's core capacitance was fitted at each compared point, so model_agreement passed by construction.
      - medium
