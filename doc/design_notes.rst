@@ -1242,7 +1242,7 @@ frequency, and the trim bench at typical kept code 12 with an error of
 --only faults.
 
 
-32 Crossed corners with the drawn VCO
+31 Crossed corners with the drawn VCO
 =====================================
 
 make crossings was rerun on the design with the tank, core and divider
@@ -1285,7 +1285,7 @@ holds the core's budget at the slow corners where it was sized (752 fF at
 fast MOS with slow passives, -20 C and 1.32 V).
 
 
-33 Synthesizer loop, first cut
+32 Synthesizer loop, first cut
 ==============================
 
 The loop of plan section 9 is built at first cut around the macro, with
@@ -1294,7 +1294,7 @@ judged by block benches at the four corners. Its logic runs in Icarus and
 goes through the stock flow as one top, raglo_synth_logic, which holds
 raglo_trim, raglo_synth_ctl, raglo_sdm and mmd_back.
 
-33.1 Phase detector, pump, filter and slow path
+32.1 Phase detector, pump, filter and slow path
 -----------------------------------------------
 
 The phase detector is two static edge flops reset through a six-stage
@@ -1345,7 +1345,7 @@ these.
     start from 0 V at slow_hot, while the sequencer first waited 1 us. It
     now waits 80 reference cycles (5 us) before the search.
 
-33.2 Logic
+32.2 Logic
 ----------
 
 raglo_trim gained a target count input, which the production trim ties to

@@ -136,7 +136,7 @@ second, and where it stands.
      - high
      - Varactor source, drain and well on vtune; gate returns to a 0.2 V level from the bias current; varactor 108/0.45 um behind 3.75 pF. Half-spans over the whole supply range at each process and temperature.
      - range bench at every corner and at the crossings; pushing bench and row supply_pushing.
-     - Met at every locked corner in the CI run with the VCO and divider drawn. Not met at two crossings of this design (make crossings): the kept code reaches only 2454.2 MHz at 0.2 V with slow MOS, slow passives, -20 C and 1.32 V, and 2479.8 MHz with fast MOS, slow passives, -20 C and 1.32 V, against 2484 (design notes, section 32). The re-centred tank spans about 150 MHz where the second cut spanned 210, and pushing is -170.0 MHz/V at typical (CI run; first cut -126.9). Open in signoff/pending as crossing_band_high.
+     - Met at every locked corner in the CI run with the VCO and divider drawn. Not met at two crossings of this design (make crossings): the kept code reaches only 2454.2 MHz at 0.2 V with slow MOS, slow passives, -20 C and 1.32 V, and 2479.8 MHz with fast MOS, slow passives, -20 C and 1.32 V, against 2484 (design notes, section 31). The re-centred tank spans about 150 MHz where the second cut spanned 210, and pushing is -170.0 MHz/V at typical (CI run; first cut -126.9). Open in signoff/pending as crossing_band_high.
    * - C4
      - Quadrature 3 sigma 2.53 deg over 30 samples (sigma 0.88 deg over 300).
      - high
