@@ -153,11 +153,21 @@ def pump_duty(up, dn, idle, overlap, period=1 / F_REF):
     return overlap, overlap - net / dn
 
 
-def pump_density(up_density, dn_density, idle_density, t_up, t_dn, period=1 / F_REF):
-    """Time-averaged noise current density in lock (A^2/Hz)."""
+def pump_density(up_density, dn_density, idle_density, t_up, t_dn, period=1 / F_REF, f_high=1e7):
+    """Time-averaged noise current density in lock (A^2/Hz). Each switch
+    gates its state's excess over the idle density with a window of duty
+    d: the window's mean passes d^2 of the excess at f, and its harmonics
+    fold d (1 - d) of the excess at f_high, taken as the level of the
+    bands around multiples of the reference."""
+    def excess(density, f):
+        return np.maximum(np.asarray(density(f)) - np.asarray(idle_density(f)), 0.0)
+
     def density(f):
-        idle = idle_density(f)
-        return idle + (up_density(f) - idle) * t_up / period + (dn_density(f) - idle) * t_dn / period
+        total = np.asarray(idle_density(f), dtype=float)
+        for state, on in ((up_density, t_up), (dn_density, t_dn)):
+            duty = on / period
+            total = total + duty ** 2 * excess(state, f) + duty * (1 - duty) * excess(state, f_high)
+        return total
     return density
 
 

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from loop_filter_sizing import transimpedance  # noqa: E402
 from synth_loop import (Filter, Loop, LoopError, Sources, crossover, integrate_deg, loglog,  # noqa: E402
-                        modulator_dbc, noise_terms, pump_duty, spur_dbc, total_dbc, worst_margin)
+                        modulator_dbc, noise_terms, pump_density, pump_duty, spur_dbc, total_dbc, worst_margin)
 
 N = 152.625
 DRAWN = Filter(c1=6.21e-12, r2=46.9e3, c2=211.2e-12, r3=114e3, c3=2.17e-12)
@@ -177,3 +177,17 @@ def test_spur_of_a_short_pulse():
     expected = 20 * math.log10(50e6 * ripple / 16e6 / 2)
     assert spur_dbc(loop, 40e-6, 40e-6, width, 0.0) == pytest.approx(expected, abs=0.01)
     assert spur_dbc(loop, 40e-6, 40e-6, 2 * width, 0.0) - expected == pytest.approx(6.02, abs=0.05)
+
+
+def test_pump_white_noise_scales_with_duty():
+    density = pump_density(flat(4e-22), flat(1e-22), flat(0.0), 6.25e-9, 12.5e-9)
+    # duty 0.1 and 0.2 of a white excess
+    assert float(density(1e5)) == pytest.approx(0.1 * 4e-22 + 0.2 * 1e-22)
+
+
+def test_pump_slow_noise_scales_with_duty_squared():
+    def slow(f):
+        return np.where(np.asarray(f) < 1e6, 4e-22, 0.0)
+    density = pump_density(slow, flat(0.0), flat(1e-24), 6.25e-9, 0.0)
+    assert float(density(1e4)) == pytest.approx(1e-24 + 0.01 * 4e-22)
+    assert float(density(5e6)) == pytest.approx(1e-24)

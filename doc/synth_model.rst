@@ -1,0 +1,194 @@
+==============================
+Synthesizer loop model
+==============================
+
+The loop model predicts the closed loop's stability, phase noise, reference
+spur and lock time from runs of its blocks at one corner. Its small-signal
+part gives the bandwidth, the phase margin, the noise of every source at
+the output and the reference spur. Its time-domain part runs the loop cycle
+by cycle from the state that the band search leaves and times the lock. The
+command bench synth_model (scripts/synth_model.py) makes the parameters and
+runs both parts at every corner of signoff/synth.toml. No closed-loop run
+enters a parameter.
+
+1 Parameters
+============
+
+Every parameter is taken at the bench's own corner. Table 1 lists the runs.
+The macro runs use the lo deck's body at band code 8, extracted with merged
+fingers, with the main run cut to 18 ns and the frequency taken over its
+last 8 ns. A slope point runs twice in one deck, at v - dv and v + dv, and
+gives the mean frequency and the chord's slope there.
+
+Table 1: Parameters and their runs.
+
+============================== ====================== =====================================================
+Parameter                      Run                    How
+============================== ====================== =====================================================
+Pump up and dn, mismatch       synth_pump.sp          operating points at 0.6 V, switches static, less the idle current
+Idle current                   synth_pump.sp          both switches off; the offset sink and the leakage beside it
+Pump currents, 0 to 1 V        synth_pump.sp          DC sweep of the output, for the lock's large swings
+Pump noise current             synth_pump.sp          .noise at 1 kHz to 10 MHz, up on, dn on and idle
+Reset overlap                  synth_pfd.sp           each switch's charge at zero error over its full current
+C1, R2, C2, R3, C3             synth_filter.sp        AC run of loop_filter with the 0.17 pF varactor load, fitted (section 2)
+vset and its noise             synth_filter.sp        operating point, .noise at 1 kHz to 10 MHz
+f_int, capacitance             synth_coarse.sp        follower loop gain's unity crossing; AC at 1 kHz on vtune
+Slow path noise, largest drive synth_coarse.sp        .noise with vtune held; output current at vfine - vset = +-0.3 V
+Fine slope                     lo deck, vtune 0.6 V   vfine 0.3, 0.6 and 0.9 V, dv = 50 mV; held-out points 0.45 and 0.75 V
+Fine frequency beyond          lo deck, vtune 0.6 V   vfine 0.1 and 1.0 V, a third run in the 0.3 V and 0.9 V decks
+Coarse slope                   lo deck, vfine 0.6 V   vtune 0.2, 0.6 and 1.0 V, dv = 25 mV
+Band step                      lo deck, codes 0, 15   the larger mean step of the two halves of the band about code 8
+Macro phase noise              pnoise.sp              its 1 MHz terms, and the gate returns' FM density at 1 kHz to 10 MHz
+============================== ====================== =====================================================
+
+Two sources are not measured. The modulator's quantisation noise at the
+output is the MASH 1-1-1 formula below. The reference is assumed to have a
+flat phase noise floor of -150 dBc/Hz at 16 MHz.
+
+2 Filter fit
+============
+
+The filter deck feeds 1 A of AC current into cp with hold low and reads cp,
+the R2-C2 node and vfine from 100 Hz to 10 MHz. The ratio of cp to each
+inner node is 1 + s R C of its branch, which gives R2 C2 and R3 C3. The
+admittance at cp divided by s is then linear in the capacitances::
+
+   Y(s) / s = C1 + C2 / (1 + s R2 C2) + C3 / (1 + s R3 C3)
+
+and a least-squares fit over the rows gives C1, C2 and C3, and with them R2
+and R3. C3 includes the varactor load and the hold switches' junctions. The
+fit's largest impedance error is printed (0.8% at typical, from the 1 GOhm
+that biases cp at the lowest rows).
+
+3 Small-signal loop
+===================
+
+The pump's gain is Icp / 2 pi, with Icp the mean of the up and dn currents
+at 0.6 V. The filter's transimpedance is vfine over the pump current::
+
+   Z(s) = 1 / (s C1 + 1 / (R2 + 1 / (s C2)) + 1 / (R3 + 1 / (s C3))) x 1 / (1 + s R3 C3)
+
+The slow path integrates vfine - vset onto vtune with w_int = 2 pi f_int,
+so the VCO's output phase per volt on vfine is::
+
+   P(s) = 2 pi (Kf + Kc w_int / s) / s
+
+with Kf and Kc the fine and coarse slopes at the output in Hz/V. The open
+loop at the phase detector is::
+
+   G(s) = (Icp / 2 pi) Z(s) P(s) / N
+
+with N = 152.625 (2442 MHz). The slow path's zero lies at f_int Kc / Kf. The
+margins take Kc as the largest of the three coarse points, which puts the
+zero highest, and Kf at vfine 0.3, 0.6 and 0.9 V. The held-out points take
+Kf from the cubic Hermite curve through the three fine points (values and
+slopes), and are compared with the slope that their own deck measured.
+
+Both tuning slopes are negative, so a rising vfine or vtune lowers the
+frequency. The phase detector's up, raised when the reference leads, drives
+the pump's dn input, so a lagging VCO sinks charge, lowers vfine and is sped
+up. With that polarity the loop is the usual negative feedback, and the
+small-signal part works with the magnitudes of Kf and Kc. The time-domain
+part keeps the signs. The bench fails if a measured slope is not negative.
+
+4 Phase noise
+=============
+
+Each source is taken to the output as a one-sided density S (rad^2/Hz), and
+L = S / 2 in dBc/Hz. With H = G / (1 + G) and E = 1 / (1 + G), table 2 gives
+the terms.
+
+Table 2: Noise terms at the output.
+
+============= =========================================== ===================================================
+Term          Source                                      S at the output
+============= =========================================== ===================================================
+macro         pnoise deck's L_vco(f)                      2 L_vco E^2
+pump          time-averaged pump current S_i (A^2/Hz)     N^2 (2 pi / Icp)^2 S_i H^2
+r2, r3        4 k T R in series with each resistor        P^2 |vfine / e_R|^2 4 k T R E^2
+slow          slow path's output current S_c              (2 pi Kc)^2 S_c / (w^2 (w C_int)^2) E^2
+vset          vset's voltage density S_v                  (2 pi Kc w_int)^2 S_v / w^4 E^2
+modulator     (2 pi)^2 / (12 f_ref) (2 sin(pi f / f_ref))^4  2 x that x H^2
+reference     -150 dBc/Hz at 16 MHz                       2 N^2 x 10^(-15) H^2
+============= =========================================== ===================================================
+
+vfine / e_R comes from the filter's nodal equations with the pump open.
+In lock the pump's up switch carries the idle current's charge each cycle,
+so it is on for the reset overlap t_ov plus (-I_idle T - (Iup - Idn) t_ov) / Iup,
+and dn for t_ov (or the other way round for an idle current that sources).
+The pump's noise is the idle state's density plus, for each switch of duty
+d, d^2 of its state's excess density at f (the window's mean) and d (1 - d)
+of its excess at 10 MHz (the bands that the window's harmonics fold down).
+Flicker noise therefore counts with d^2 and the wideband floor with d. The macro's density is its Leeson and band terms
+falling as 1/f^2 from 1 MHz, plus its gate-return term following the gate
+FM density that the pnoise deck gives at 1 kHz to 10 MHz (log-log between
+points). The integrated phase error is the square root of the sum's S over
+1 kHz to 10 MHz, in degrees.
+
+5 Reference spur
+================
+
+In lock the pump's two pulses end together after the reset overlap. The
+first harmonic of their current at f_ref, I_1, gives a ripple of
+|Z(j 2 pi f_ref)| I_1 on vfine, a peak deviation of beta = Kf |Z| I_1 / f_ref
+and a sideband of 20 log10(beta / 2). The slow path and the loop gain are
+negligible at 16 MHz.
+
+6 Lock
+======
+
+The time-domain part starts where the search leaves the loop: cp, the R2-C2
+node, vfine and vtune at vset, and the frequency at vset off the channel by
+half a band step plus 6 MHz, in either direction. The output frequency is::
+
+   f = f_channel + residual + F_fine(vfine) - F_fine(vset) + F_coarse(vtune) - F_coarse(vset)
+
+with each F a cubic Hermite curve through the measured points and straight
+beyond the outermost. Between events the pump current into cp is held, at
+its value for cp's voltage at the interval's start, and the three filter
+nodes follow exactly from the network's modes (one of them the total charge,
+with rate zero). vtune follows the slow path's drive, gm (vfine - vset)
+limited by tanh to its largest currents, over C_int. The output phase is
+the integral of f over 4 ns steps (Simpson's rule), and a feedback edge
+falls where the phase reaches the divider's next count, solved by Newton's
+method.
+
+The phase detector is tri-state. A reference edge raises up, a feedback
+edge raises dn, and both fall one reset overlap after the later one, so no
+dead zone is left. The divider takes each ratio from a MASH 1-1-1 on 16 bits
+with 4 LSBs of dither into its second stage from a 15-bit de Bruijn
+sequence inverted on every other pass, as raglo_sdm does, restarted at the
+channel.
+
+The lock detector follows the lock port's definition. A reference cycle is
+good when the edge counts have stayed within one since the previous
+reference edge and every pair that closed did so within 4 ns. Lock rises
+two reference cycles (the synchroniser) after 64 good cycles in a row and
+falls on a bad one. The frequency is read at each reference edge as the
+phase gained over the last 16 reference cycles (1 us), because a single
+cycle's frequency moves by about 100 kHz with the modulator's pulses. The
+lock time is the later of the first reference edge from which every reading
+stays within 10 kHz of the channel and the time from which lock stays high.
+A run that has not settled 20 us before its end, 100 us, runs again to
+250 us and then to 600 us, and one that has not settled by then prints no
+lock time.
+
+7 Results
+=========
+
+Table 3 gives the bench's figures at each corner (signoff sim of
+synth_model, one corner at a time).
+
+RESULTS
+
+8 Limits of the model
+=====================
+
+The macro's phase noise is the pnoise deck's estimate and carries no
+upconverted flicker noise of the core. Its tuning curves are taken as
+separable, the fine curve at vtune 0.6 V and the coarse curve at vfine
+0.6 V, both at code 8. The small-signal part takes the pump current at
+0.6 V at every fine point. The pump's noise and currents are its static
+states' and leave out the switching edges, whose charge the reset overlap
+already counts. The lock model carries no noise source, only the
+modulator's sequence, and holds the pump's current through each interval.
