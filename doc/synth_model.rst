@@ -20,8 +20,6 @@ fingers, with the main run cut to 18 ns and the frequency taken over its
 last 8 ns. A slope point runs twice in one deck, at v - dv and v + dv, and
 gives the mean frequency and the chord's slope there.
 
-Table 1: Parameters and their runs.
-
 ============================== ====================== =====================================================
 Parameter                      Run                    How
 ============================== ====================== =====================================================
@@ -95,22 +93,20 @@ part keeps the signs. The bench fails if a measured slope is not negative.
 =============
 
 Each source is taken to the output as a one-sided density S (rad^2/Hz), and
-L = S / 2 in dBc/Hz. With H = G / (1 + G) and E = 1 / (1 + G), table 2 gives
+L = S / 2 in dBc/Hz. With H = abs(G / (1 + G)) and E = abs(1 / (1 + G)), table 2 gives
 the terms.
 
-Table 2: Noise terms at the output.
-
-============= =========================================== ===================================================
-Term          Source                                      S at the output
-============= =========================================== ===================================================
-macro         pnoise deck's L_vco(f)                      2 L_vco E^2
-pump          time-averaged pump current S_i (A^2/Hz)     N^2 (2 pi / Icp)^2 S_i H^2
-r2, r3        4 k T R in series with each resistor        P^2 |vfine / e_R|^2 4 k T R E^2
-slow          slow path's output current S_c              (2 pi Kc)^2 S_c / (w^2 (w C_int)^2) E^2
-vset          vset's voltage density S_v                  (2 pi Kc w_int)^2 S_v / w^4 E^2
-modulator     (2 pi)^2 / (12 f_ref) (2 sin(pi f / f_ref))^4  2 x that x H^2
-reference     -150 dBc/Hz at 16 MHz                       2 N^2 x 10^(-15) H^2
-============= =========================================== ===================================================
+========= ============================================= =======================================
+Term      Source                                        S at the output
+========= ============================================= =======================================
+macro     pnoise deck's L_vco(f)                        2 L_vco E^2
+pump      time-averaged pump current S_i (A^2/Hz)       N^2 (2 pi / Icp)^2 S_i H^2
+r2, r3    4 k T R in series with each resistor          P^2 abs(vfine / e_R)^2 4 k T R E^2
+slow      slow path's output current S_c                (2 pi Kc)^2 S_c / (w^2 (w C_int)^2) E^2
+vset      vset's voltage density S_v                    (2 pi Kc w_int)^2 S_v / w^4 E^2
+modulator (2 pi)^2 / (12 f_ref) (2 sin(pi f / f_ref))^4 2 x that x H^2
+reference -150 dBc/Hz at 16 MHz                         2 N^2 x 10^(-15) H^2
+========= ============================================= =======================================
 
 vfine / e_R comes from the filter's nodal equations with the pump open.
 In lock the pump's up switch carries the idle current's charge each cycle,
@@ -119,10 +115,11 @@ and dn for t_ov (or the other way round for an idle current that sources).
 The pump's noise is the idle state's density plus, for each switch of duty
 d, d^2 of its state's excess density at f (the window's mean) and d (1 - d)
 of its excess at 10 MHz (the bands that the window's harmonics fold down).
-Flicker noise therefore counts with d^2 and the wideband floor with d. The macro's density is its Leeson and band terms
-falling as 1/f^2 from 1 MHz, plus its gate-return term following the gate
-FM density that the pnoise deck gives at 1 kHz to 10 MHz (log-log between
-points). The integrated phase error is the square root of the sum's S over
+Flicker noise therefore counts with d^2 and the wideband floor with d.
+
+The macro's density is its Leeson and band terms falling as 1/f^2 from
+1 MHz, plus its gate-return term following the gate FM density that the
+pnoise deck gives at 1 kHz to 10 MHz (log-log between points). The integrated phase error is the square root of the sum's S over
 1 kHz to 10 MHz, in degrees.
 
 5 Reference spur
@@ -130,7 +127,7 @@ points). The integrated phase error is the square root of the sum's S over
 
 In lock the pump's two pulses end together after the reset overlap. The
 first harmonic of their current at f_ref, I_1, gives a ripple of
-|Z(j 2 pi f_ref)| I_1 on vfine, a peak deviation of beta = Kf |Z| I_1 / f_ref
+abs(Z(j 2 pi f_ref)) I_1 on vfine, a peak deviation of beta = Kf abs(Z) I_1 / f_ref
 and a sideband of 20 log10(beta / 2). The slow path and the loop gain are
 negligible at 16 MHz.
 
@@ -160,13 +157,16 @@ with 4 LSBs of dither into its second stage from a 15-bit de Bruijn
 sequence inverted on every other pass, as raglo_sdm does, restarted at the
 channel.
 
-The lock detector follows the lock port's definition. A reference cycle is
-good when the edge counts have stayed within one since the previous
-reference edge and every pair that closed did so within 4 ns. Lock rises
+The lock detector follows the lock port's definition. Edges pair as they
+come, a reference edge with the next feedback edge or the other way round.
+A pair wider than 4 ns, or a second edge of one kind before its partner
+(the counts two apart), is a miss, which clears the pairing, so the
+detector recovers after slipped cycles. A reference cycle is good when no
+miss came since the previous reference edge. Lock rises
 two reference cycles (the synchroniser) after 64 good cycles in a row and
 falls on a bad one. The frequency is read at each reference edge as the
 phase gained over the last 16 reference cycles (1 us), because a single
-cycle's frequency moves by about 100 kHz with the modulator's pulses. The
+cycle's reading moves by up to about 20 kHz with the modulator's sequence. The
 lock time is the later of the first reference edge from which every reading
 stays within 10 kHz of the channel and the time from which lock stays high.
 A run that has not settled 20 us before its end, 100 us, runs again to

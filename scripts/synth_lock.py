@@ -309,26 +309,30 @@ class LockRun:
 # -----------------------------------------------------------------------------
 
 def lock_detector(ref_times, fb_times, window=LOCK_WINDOW):
-    """Per reference edge, whether its cycle was good: since the previous
-    reference edge the edge counts stayed within one, and every pair that
-    closed did so within window."""
+    """Per reference edge, whether its cycle was good. Edges pair as they
+    come, a reference edge with the next feedback edge or the other way
+    round. A pair wider than window, or a second edge of one kind before
+    its partner (counts two apart), is a miss, which clears the pairing as
+    raglo_synth_ctl does. A cycle is good when no miss came since the
+    previous reference edge."""
     good = np.zeros(len(ref_times), dtype=bool)
     events = sorted([(t, 0) for t in ref_times] + [(t, 1) for t in fb_times])
-    refs = fbs = 0
+    pending = None
     miss = False
+    refs = 0
     for time, kind in events:
-        if kind == 0:
-            refs += 1
-            if fbs >= refs and abs(fb_times[refs - 1] - time) > window:
+        if pending is None:
+            pending = (time, kind)
+        elif pending[1] != kind:
+            if time - pending[0] > window:
                 miss = True
+            pending = None
         else:
-            fbs += 1
-            if refs >= fbs and abs(time - ref_times[fbs - 1]) > window:
-                miss = True
-        if abs(refs - fbs) > 1:
             miss = True
+            pending = None
         if kind == 0:
-            good[refs - 1] = not miss
+            good[refs] = not miss
+            refs += 1
             miss = False
     return good
 

@@ -172,3 +172,11 @@ def test_pump_follows_its_curve_at_the_cp_voltage():
     # pfd up alone drives the pump's dn, which sinks
     assert run_curved.pump(True, False, 0.35) == pytest.approx(-1.8e-6 - 31.5e-6)
     assert run_curved.pump(False, True, 0.35) == pytest.approx(-1.8e-6 + 36.5e-6)
+
+
+def test_detector_pairs_afresh_after_slipped_cycles():
+    ref = PERIOD * np.arange(1, 101)
+    fb = np.delete(ref + 1e-9, [30, 31])
+    good = lock_detector(ref, fb)
+    assert not good[31:34].all()
+    assert good[40:].all()
