@@ -176,10 +176,71 @@ lock time.
 7 Results
 =========
 
-Table 3 gives the bench's figures at each corner (signoff sim of
-synth_model, one corner at a time).
+Table 3 gives the bench's figures at each corner, from signoff sim of
+synth_model run one corner at a time. Above and below give the side of the
+channel on which the frequency at vset starts.
 
-RESULTS
+======================================= ==================== ==================== ==================== ==================== ========
+Figure                                  typical              slow_cold            slow_hot             fast_cold            Unit
+======================================= ==================== ==================== ==================== ==================== ========
+Fine slope at vfine 0.3 V               -26.43               -18.91               -20.19               -27.99               MHz/V
+Fine slope at vfine 0.6 V               -50.33               -55.41               -66.84               -42.58               MHz/V
+Fine slope at vfine 0.9 V               -31.30               -43.92               -24.70               -30.64               MHz/V
+Coarse slope at vtune 0.6 V             -248.04              -268.72              -327.27              -211.03              MHz/V
+Pump current up / dn at 0.6 V           43.18 / 43.12        39.87 / 39.86        40.88 / 40.85        45.23 / 45.09        uA
+Offset sink, leakage                    1.774 / 1.213        1.517 / -0.289       1.702 / 19.499       1.899 / 8.071        uA, pA
+Reset overlap                           2.357                2.847                3.483                1.711                ns
+C1, C2, C3                              6.26 / 211.23 / 2.20 6.88 / 232.29 / 2.40 6.88 / 232.39 / 2.39 5.64 / 190.09 / 2.00 pF
+R2, R3                                  46.90 / 114.88       51.22 / 125.44       52.15 / 128.32       41.93 / 102.73       kOhm
+f_int, C_int                            114.22 / 100.73      110.13 / 110.70      84.00 / 110.74       154.93 / 90.73       Hz, pF
+Band step, residual                     17.26 / 14.63        20.67 / 16.34        21.02 / 16.51        13.78 / 12.89        MHz
+Macro noise at 50 kHz, 1 MHz (open)     -74.61 / -116.18     -74.42 / -116.11     -72.57 / -112.96     -75.70 / -118.18     dBc/Hz
+Bandwidth at vfine 0.3 V                55.04                40.35                44.36                55.87                kHz
+Bandwidth at vfine 0.6 V                98.69                105.98               128.35               81.45                kHz
+Bandwidth at vfine 0.9 V                64.15                86.42                53.26                60.52                kHz
+Phase margin at vfine 0.3 V             60.18                58.53                59.56                58.90                deg
+Phase margin at vfine 0.6 V             58.49                54.74                50.32                60.85                deg
+Phase margin at vfine 0.9 V             60.68                57.84                60.36                59.66                deg
+Noise at 50 kHz, macro                  -79.91               -80.56               -80.66               -78.93               dBc/Hz
+Noise at 50 kHz, pump                   -77.94               -77.73               -76.81               -78.59               dBc/Hz
+Noise at 50 kHz, r2                     -99.79               -100.17              -99.05               -100.49              dBc/Hz
+Noise at 50 kHz, r3                     -95.61               -95.98               -94.83               -96.32               dBc/Hz
+Noise at 50 kHz, slow                   -107.34              -108.88              -108.49              -105.67              dBc/Hz
+Noise at 50 kHz, vset                   -114.52              -114.58              -117.15              -111.79              dBc/Hz
+Noise at 50 kHz, modulator              -133.92              -134.00              -134.09              -133.75              dBc/Hz
+Noise at 50 kHz, reference              -105.10              -105.17              -105.27              -104.93              dBc/Hz
+Noise at 50 kHz, sum                    -75.73               -75.84               -75.24               -75.68               dBc/Hz
+Noise at 1 MHz, macro                   -115.99              -115.96              -112.79              -117.98              dBc/Hz
+Noise at 1 MHz, pump                    -112.53              -113.74              -110.99              -113.06              dBc/Hz
+Noise at 1 MHz, r2                      -133.02              -134.77              -131.88              -133.43              dBc/Hz
+Noise at 1 MHz, r3                      -122.63              -123.12              -120.09              -124.40              dBc/Hz
+Noise at 1 MHz, slow                    -156.97              -157.54              -155.31              -157.26              dBc/Hz
+Noise at 1 MHz, vset                    -170.68              -171.01              -171.16              -169.42              dBc/Hz
+Noise at 1 MHz, modulator               -115.65              -116.96              -115.29              -115.41              dBc/Hz
+Noise at 1 MHz, reference               -138.76              -140.07              -138.40              -138.52              dBc/Hz
+Noise at 1 MHz, sum                     -109.42              -110.31              -107.63              -110.07              dBc/Hz
+Integrated error, 1 kHz to 10 MHz       5.528                5.845                6.759                4.993                deg
+Reference spur                          -69.19               -72.02               -69.69               -67.48               dBc
+Lock at 2412 MHz, above / below         36.06 / 98.87        57.81 / 452.19       134.87 / 88.44       37.44 / 79.87        us
+Lock at 2442 MHz, above / below         35.69 / 99.56        57.19 / 449.63       130.37 / 88.56       38.56 / 80.19        us
+Lock at 2484 MHz, above / below         35.06 / 100.19       57.94 / 446.06       137.31 / 89.62       39.50 / 81.00        us
+Held-out slope at 0.45 V, model / run   41.59 / 42.53        40.83 / 41.42        49.40 / 50.55        36.72 / 37.18        MHz/V
+Held-out slope at 0.75 V, model / run   47.63 / 48.64        56.16 / 56.41        54.53 / 55.53        41.18 / 42.15        MHz/V
+Held-out bandwidth error, 0.45 / 0.75 V -1.69 / -1.80        -1.05 / -0.41        -2.00 / -1.70        -0.80 / -1.70        kHz
+Held-out margin error, 0.45 / 0.75 V    0.13 / 0.19          0.14 / 0.07          0.34 / 0.30          -0.04 / -0.01        deg
+CPU time of the bench                   11.40                11.92                12.14                13.67                min
+======================================= ==================== ==================== ==================== ==================== ========
+
+The margin holds at 50 degrees or more at every corner. The noise rows miss
+at every corner. In band the pump's noise and the macro's gate-return noise
+set the sum, and the pump's flicker gives most of the integrated error. At
+1 MHz the pump, the modulator and the macro each lie within a few dB of the
+budget. The lock misses because the residual of the search is larger than
+the fine path's reach on one side of the channel (at typical 14.6 MHz
+against 14.9 MHz at vfine 0.1 V), so vfine is driven close to a rail and the
+slow path must carry the rest at its slew rate. The held-out slopes lie
+within 2.3% of their runs, and the bandwidths and margins computed from
+them within 2 kHz and 0.4 degree.
 
 8 Limits of the model
 =====================
