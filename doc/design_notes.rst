@@ -1372,3 +1372,40 @@ The failures met were these.
    It now uses transport delays and holds rst_n low from time 0.
 4. The division cycle that holds a mode change is 134 or 54 input periods
    long, so the sequencer opens hold four reference cycles after it.
+
+32.3 Loop model
+---------------
+
+synth_model takes its parameters at its own corner from block runs of the
+pump, detector, filter and slow path and from runs of the macro alone
+(doc/synth_model.rst gives its equations and table). Its first cut misses
+four of the loop's rows at typical, which stand in signoff/pending with
+their figures. The pump's noise sets most of them. Its up switch conducts
+for 4.9 ns a cycle, 2.4 ns of reset overlap and 2.6 ns to carry the 1.77 uA
+offset sink, and its sources carry 74 pA/sqrt(Hz) at 10 kHz, which gives
+-77.9 dBc/Hz at 50 kHz and 4.3 of the 5.5 degrees rms. The macro's
+gate-return level adds -79.9 dBc/Hz at 50 kHz in the loop. The lock from
+14.6 MHz below the channel needs the slow path to slew vtune, because the
+fine path reaches only 14.9 MHz even at vfine 0.1 V, so it takes 100 us at
+typical and about 450 us at slow_cold.
+
+The failures met while building the model were these.
+
+1. The bench's pattern for the lo deck's main run also matched its 5 ns
+   pre-run, so the first run exited with an error. It now matches the main
+   run's line exactly.
+2. A flat-plus-1/f fit of the gate-return FM noise from two points could
+   not hold, because that noise is 1/f below the level's 40 kHz low-pass
+   and about 1/f^2 above it. The model interpolates five points from 1 kHz
+   to 10 MHz on log-log axes.
+3. The residual of the search exceeds the fine path's reach, so the lock
+   model drove vfine to 0.13 and 1.07 V, beyond its measured curve, with
+   the pump's current held at its 0.6 V value. Runs at vfine 0.1 and 1.0 V
+   and the pump's currents over 0 to 1 V now cover that range.
+4. Counting the pump's whole noise density at its switch's duty d put the
+   in-band noise about 11 dB high. Slow noise passes only the window's
+   mean, so it counts with d squared, and only the wideband part folds
+   with d (1 - d).
+5. The model's lock detector paired edges by absolute count and never
+   recovered after slipped cycles. It now pairs edges as they come and
+   clears the pairing on a miss, as raglo_synth_ctl does.
