@@ -280,9 +280,8 @@ amplitude, starting from seeded noise at the tank's own level.
 ======
 
 The divider, the VCO core and the tank are drawn and signed off alone (DRC
-clean and LVS matched, signoff run of each configuration with --only
-drc,lvs on the final layouts; their whole runs were not reached by this
-session's CI run). The buffers
+clean and LVS matched, SIGNOFF PASS of each configuration in the CI run).
+The buffers
 and the bias block are schematics, and their area is estimated from the
 device area in their netlists as 1.3 times the MIM area plus 5 times the
 MOS and rppd area. The table below gives each part.
@@ -313,7 +312,7 @@ LO buffer load and tail     about 150 Ohm, 2.2 mA    240 Ohm, 3.0 mA. The listed
 Varactor gate returns       rppd to ground           rppd to a 0.2 V level, 3 mA from a mirror of the bias current into 64 Ohm, whose gate is behind a 400 kOhm, 20 pF low-pass. The level puts 0.6 V near the middle of the tuning curve, and the low-pass keeps the bias line's noise off the varactors.
 Varactor well               not stated               on vtune, with source and drain, so the curve does not move with vdd.
 Divider tail                not stated               none; the clock pair sets the current, for headroom at 1.08 V.
-KVCO                        about 275 MHz/V (plan)   417.2 to 672.1 MHz/V at the VCO at 0.6 V over the corners; the half-span budgets need 420 MHz/V or more.
+KVCO                        about 275 MHz/V (plan)   414.9 to 672.1 MHz/V at the VCO at 0.6 V over the corners (CI run, pnoise); the half-span budgets need 420 MHz/V or more.
 Fine tuning range           20 MHz each way (plan)   11 to 16 MHz each way at 40 to 70 MHz/V; the varactor's large-signal curve allows at most 0.87 of 0.3 V times the slope.
 =========================== ======================== ==============================================
 
