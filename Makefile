@@ -12,6 +12,7 @@ LOOP_CELLS  :=
 # Phase detector, pump, filter and slow path
 
 # MMD front end and retime
+LOOP_CELLS += mmd_front retime
 
 CELLS     := $(MACRO_CELLS) $(LOOP_CELLS)
 NETLISTS  := $(CELLS:%=build/%.spice)
