@@ -8,15 +8,17 @@ mmd_front bench
 .param vpeak  = 0.18
 .param rsrc   = 330
 .param rprog  = 2k
-.param settle = 2n
-.param count  = 7
+.param count  = 8
 
-* segment ends: p1 p0 = 00, 01, 10, 11 with mod_in high, then 11 with mod_in low
-.param tend1  = {settle + count*4/freq}
-.param tend2  = {tend1 + settle + count*5/freq}
-.param tend3  = {tend2 + settle + count*6/freq}
-.param tend4  = {tend3 + settle + count*7/freq}
-.param tend5  = {tend4 + settle + count*4/freq}
+* Segments for p1 p0 = 00, 01, 10 and 11 with mod_in high, then 11 with
+* mod_in low. Each lasts 1 ns and count output periods; the first two periods
+* are skipped, because the output edge moves by a few ps when the ratio
+* changes.
+.param tend1  = {1n + count*4/freq}
+.param tend2  = {tend1 + 1n + count*5/freq}
+.param tend3  = {tend2 + 1n + count*6/freq}
+.param tend4  = {tend3 + 1n + count*7/freq}
+.param tend5  = {tend4 + 1n + count*4/freq}
 
 * -----------------------------------------------------------------------------
 * Supplies, one source per block for its current
@@ -69,11 +71,41 @@ iib vdd_mmd ib 20u
 vp0  p0_src  0 pwl(0 0 {tend1} 0 {tend1+100p} {vdd} {tend2} {vdd} {tend2+100p} 0 {tend3} 0 {tend3+100p} {vdd})
 vp1  p1_src  0 pwl(0 0 {tend2} 0 {tend2+100p} {vdd})
 vmod mod_src 0 pwl(0 {vdd} {tend4} {vdd} {tend4+100p} 0)
-rp0  p0_src  p0     {rprog}
-rp1  p1_src  p1     {rprog}
-rmod mod_src mod_in {rprog}
+rp0  p0_src  p0_d   {rprog}
+rp1  p1_src  p1_d   {rprog}
+rmod mod_src mod_d  {rprog}
+
+* The program and mod inputs change just after a clk_out edge, as they do
+* when mmd_back drives them, so that no segment starts with a torn cycle.
+xsync_p0  vdd 0 p0_d  clk_out p0     p0_bar  retime
+xsync_p1  vdd 0 p1_d  clk_out p1     p1_bar  retime
+xsync_mod vdd 0 mod_d clk_out mod_in mod_bar retime
 
 xfront vdd_mmd 0 fb_p fb_n p0 p1 mod_in clk_out ib mmd_front
+
+* estimated wire loads inside the front: 2 fF a side on local nets, 4 fF on
+* the clock nets that reach four latches, 3 fF on q0 and x1 between cells
+c_wire_ck0_p xfront.ck0_p 0 4f
+c_wire_ck0_n xfront.ck0_n 0 4f
+c_wire_ck1_p xfront.ck1_p 0 4f
+c_wire_ck1_n xfront.ck1_n 0 4f
+c_wire_q0_p  xfront.q0_p  0 3f
+c_wire_q0_n  xfront.q0_n  0 3f
+c_wire_x1_p  xfront.x1_p  0 3f
+c_wire_x1_n  xfront.x1_n  0 3f
+c_wire_a0_p  xfront.a0_p  0 2f
+c_wire_a0_n  xfront.a0_n  0 2f
+c_wire_x0_p  xfront.x0_p  0 2f
+c_wire_x0_n  xfront.x0_n  0 2f
+c_wire_s0_p  xfront.s0_p  0 2f
+c_wire_s0_n  xfront.s0_n  0 2f
+c_wire_a1_p  xfront.a1_p  0 2f
+c_wire_a1_n  xfront.a1_n  0 2f
+c_wire_q1_p  xfront.q1_p  0 2f
+c_wire_q1_n  xfront.q1_n  0 2f
+c_wire_s1_p  xfront.s1_p  0 2f
+c_wire_s1_n  xfront.s1_n  0 2f
+c_wire_c1    xfront.c1    0 2f
 
 * retime and mmd_back's first cell: four clock pins of 2.8 fF and 15 fF of wire
 xretime vdd_ret 0 d_hold clk_out q_ret qb_ret retime
@@ -97,8 +129,8 @@ c_qb_ret qb_ret 0 10f
 save vdd clk_out fb_p fb_n vsense_p#branch vsense_n#branch vddm#branch vbn
 save ib
 
+let count = 8
 let tset  = 2e-9
-let count = 7
 let freqs = vector(2)
 let freqs[0] = 3e9
 let freqs[1] = 2.4e9
@@ -106,12 +138,13 @@ let run = 0
 while run lt 2
   let fin = freqs[run]
   let mhz = fin/1e6
-  let tstop = 5*tset + count*26/fin
+  let nseg  = 5 - run
+  let tstop = nseg*1e-9 + count*(22 + 4*(nseg - 4))/fin
   if run eq 1
     alterparam freq = 2.4e9
     reset
   end
-  tran 4p $&tstop
+  tran 5p $&tstop
   let vsup  = v(vdd)[0]
   let vmid  = vsup/2
   let worst = 0
@@ -124,15 +157,18 @@ while run lt 2
   let ratios[3] = 7
   let ratios[4] = 4
   let tstart = 0
+  let dmin = 1
+  let dmax = -1
+  let ph0 = -1
   let seg = 0
-  while seg lt 5
+  while seg lt nseg
     let exact = ratios[seg]
-    let ta = tstart + tset
+    let ta = tstart + 1e-9 + 2*exact/fin
     meas tran t_prev when v(clk_out)=$&vmid rise=1 from=$&ta
     let rmin = 1e3
     let rmax = 0
     let k = 0
-    while k lt count - 1
+    while k lt count - 4
       let tfrom = t_prev + 20e-12
       meas tran t_next when v(clk_out)=$&vmid rise=1 from=$&tfrom
       let ratio = (t_next - t_prev)*fin
@@ -141,6 +177,25 @@ while run lt 2
       end
       if ratio gt rmax
         let rmax = ratio
+      end
+
+      * clk_out's edge against the input phase, for its spread over settings
+      let ph = t_next*fin - floor(t_next*fin)
+      if ph0 lt 0
+        let ph0 = ph
+      end
+      let dph = ph - ph0
+      if dph gt 0.5
+        let dph = dph - 1
+      end
+      if dph lt -0.5
+        let dph = dph + 1
+      end
+      if dph lt dmin
+        let dmin = dph
+      end
+      if dph gt dmax
+        let dmax = dph
       end
       let t_prev = t_next
       let k = k + 1
@@ -158,7 +213,7 @@ while run lt 2
     end
     echo "div{$ex}_min_{$fm} = $&rmin"
     echo "div{$ex}_max_{$fm} = $&rmax"
-    let tstart = tstart + tset + count*exact/fin
+    let tstart = tstart + 1e-9 + count*exact/fin
     let seg = seg + 1
   end
 
@@ -174,6 +229,7 @@ while run lt 2
   meas tran vbn_early avg v(vbn) from=$&tset to=4e-9
   meas tran vbn_late  avg v(vbn) from=$&t_late to=$&tstart
   let drift = 1000*max(abs(ib_late - ib_early), abs(vbn_late - vbn_early))
+  let spread = 1e12*(dmax - dmin)/fin
 
   * results outlive the plot only as variables
   set fm = "$&mhz"
@@ -181,6 +237,7 @@ while run lt 2
   set swing_{$fm} = "$&clk_swing"
   set idd_{$fm} = "$&i_front_ua"
   set drift_{$fm} = "$&drift"
+  set spread_{$fm} = "$&spread"
   if run eq 0
 
     * input capacitance a side: the input current in quadrature with the
@@ -214,6 +271,8 @@ if worst lt 0.05
   echo "cin_n_ff = $cin_n"
   echo "idd_front_ua_3000 = $idd_3000"
   echo "idd_front_ua_2400 = $idd_2400"
+  echo "edge_spread_ps_3000 = $spread_3000"
+  echo "edge_spread_ps_2400 = $spread_2400"
   let drift = max($drift_3000, $drift_2400)
   echo "bias_drift_mv = $&drift"
 else

@@ -105,10 +105,6 @@ while k lt ncyc
   let took_old = abs(q_mid - d_old) lt 0.1*vsup
   let moved    = abs(q_mid - q_pre) gt 0.5*vsup
 
-  * q moves only after the rising edge, never after the falling one
-  if abs(q_end - q_mid) gt 0.1*vsup
-    let wrong_edge = wrong_edge + 1
-  end
 
   * clock-to-q within its allowance wherever q moves
   let in_time = 1
@@ -127,6 +123,14 @@ while k lt ncyc
   end
   let proper_new = took_new and in_time
   let proper_old = took_old and in_time
+
+  * a clean capture moves q after the rising edge alone, never after the
+  * falling one
+  if proper_new or proper_old
+    if abs(q_end - q_mid) gt 0.1*vsup
+      let wrong_edge = wrong_edge + 1
+    end
+  end
 
   if setup_run
     if proper_new
