@@ -9,12 +9,13 @@ mmd_front bench
 .param rsrc   = 330
 .param rprog  = 2k
 .param count  = 8
+.param tdead  = 5n
 
 * Segments for p1 p0 = 00, 01, 10 and 11 with mod_in high, then 11 with
-* mod_in low. Each lasts 1 ns and count output periods; the first two periods
-* are skipped, because the output edge moves by a few ps when the ratio
-* changes.
-.param tend1  = {1n + count*4/freq}
+* mod_in low, after tdead for the coupled clock bias to settle. Each lasts
+* 1 ns and count output periods; the first two periods are skipped, because
+* the output edge moves by a few ps when the ratio changes.
+.param tend1  = {tdead + 1n + count*4/freq}
 .param tend2  = {tend1 + 1n + count*5/freq}
 .param tend3  = {tend2 + 1n + count*6/freq}
 .param tend4  = {tend3 + 1n + count*7/freq}
@@ -127,10 +128,10 @@ c_qb_ret qb_ret 0 10f
 
 .control
 save vdd clk_out fb_p fb_n vsense_p#branch vsense_n#branch vddm#branch vbn
-save ib
+save ib xfront.ck0_p xfront.ck0_n
 
 let count = 8
-let tset  = 2e-9
+let tdead = 5e-9
 let freqs = vector(2)
 let freqs[0] = 3e9
 let freqs[1] = 2.4e9
@@ -139,7 +140,7 @@ while run lt 2
   let fin = freqs[run]
   let mhz = fin/1e6
   let nseg  = 5 - run
-  let tstop = nseg*1e-9 + count*(22 + 4*(nseg - 4))/fin
+  let tstop = tdead + nseg*1e-9 + count*(22 + 4*(nseg - 4))/fin
   if run eq 1
     alterparam freq = 2.4e9
     reset
@@ -156,7 +157,7 @@ while run lt 2
   let ratios[2] = 6
   let ratios[3] = 7
   let ratios[4] = 4
-  let tstart = 0
+  let tstart = tdead
   let dmin = 1
   let dmax = -1
   let ph0 = -1
@@ -217,18 +218,26 @@ while run lt 2
     let seg = seg + 1
   end
 
-  * clk_out levels, supply current and the slow bias nodes over the run
-  meas tran clk_max max v(clk_out) from=$&tset to=$&tstart
-  meas tran clk_min min v(clk_out) from=$&tset to=$&tstart
+  * clk_out levels, supply current, and the slow nodes (ib, vbn and the
+  * coupled clock of cell 0) over the run
+  meas tran clk_max max v(clk_out) from=$&tdead to=$&tstart
+  meas tran clk_min min v(clk_out) from=$&tdead to=$&tstart
   let clk_swing = 100*(clk_max - clk_min)/vsup
-  meas tran i_front avg vddm#branch from=$&tset to=$&tstart
+  meas tran i_front avg vddm#branch from=$&tdead to=$&tstart
   let i_front_ua = -1e6*i_front
-  let t_late = tstart - 2e-9
-  meas tran ib_early avg v(ib) from=$&tset to=4e-9
-  meas tran ib_late  avg v(ib) from=$&t_late to=$&tstart
-  meas tran vbn_early avg v(vbn) from=$&tset to=4e-9
+  let t_early = tdead + 6/fin
+  let t_late  = tstart - 6/fin
+  meas tran ib_early  avg v(ib) from=$&tdead to=$&t_early
+  meas tran ib_late   avg v(ib) from=$&t_late to=$&tstart
+  meas tran vbn_early avg v(vbn) from=$&tdead to=$&t_early
   meas tran vbn_late  avg v(vbn) from=$&t_late to=$&tstart
-  let drift = 1000*max(abs(ib_late - ib_early), abs(vbn_late - vbn_early))
+  meas tran ckp_early avg v(xfront.ck0_p) from=$&tdead to=$&t_early
+  meas tran ckp_late  avg v(xfront.ck0_p) from=$&t_late to=$&tstart
+  meas tran ckn_early avg v(xfront.ck0_n) from=$&tdead to=$&t_early
+  meas tran ckn_late  avg v(xfront.ck0_n) from=$&t_late to=$&tstart
+  let drift_bias  = max(abs(ib_late - ib_early), abs(vbn_late - vbn_early))
+  let drift_clock = max(abs(ckp_late - ckp_early), abs(ckn_late - ckn_early))
+  let drift = 1000*max(drift_bias, drift_clock)
   let spread = 1e12*(dmax - dmin)/fin
 
   * results outlive the plot only as variables
@@ -242,7 +251,7 @@ while run lt 2
 
     * input capacitance a side: the input current in quadrature with the
     * input voltage over 12 whole input periods of the first segment
-    let c_from = 1e-9
+    let c_from = tdead
     let c_to   = c_from + 12/fin
     let dvp = deriv(v(fb_p))
     let dvn = deriv(v(fb_n))

@@ -62,14 +62,14 @@ C {sg13g2_pr/cap_cmim.sym} 1800 400 0 0 {name=C3 model=cap_cmim w=8.2e-6 l=8.2e-
 C {lab_pin.sym} 1800 370 0 0 {name=l25 lab=fb_amp_n}
 C {lab_pin.sym} 1800 430 0 0 {name=l26 lab=ck0_n}
 T {101 fF, seven times the clock gates} 1740 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 400 0 0 {name=R3 w=0.5e-6 l=37.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 400 0 0 {name=R3 w=0.5e-6 l=18.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 370 0 0 {name=l27 lab=ck0_bias}
 C {lab_pin.sym} 2100 430 0 0 {name=l28 lab=ck0_p}
-T {20 kohm; corner near 80 MHz with the MIM} 2040 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=R4 w=0.5e-6 l=37.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 kohm; corner near 160 MHz with the MIM} 2040 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=R4 w=0.5e-6 l=18.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 370 0 0 {name=l29 lab=ck0_bias}
 C {lab_pin.sym} 2400 430 0 0 {name=l30 lab=ck0_n}
-T {20 kohm; corner near 80 MHz with the MIM} 2340 450 0 0 0.2 0.2 {}
+T {10 kohm; corner near 160 MHz with the MIM} 2340 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 370 0 1 {name=l31 lab=ck0_mirror}
 C {lab_pin.sym} 2680 400 0 0 {name=l32 lab=ib}
