@@ -65,7 +65,8 @@ let half   = tclk/2
 let ncyc   = 100
 let tcq_ok = 1.1
 
-* nominal clock-to-q from the first edges, where d leads by 240 ps or more
+* nominal clock-to-q, the slower of q rising and falling, from the first
+* edges, where d leads by 240 ps or more
 meas tran t_edge1 when v(clk)=$&vmid rise=2
 let tq_from = t_edge1
 let tq_to   = t_edge1 + half
@@ -104,7 +105,6 @@ while k lt ncyc
   let took_new = abs(q_mid - d_new) lt 0.1*vsup
   let took_old = abs(q_mid - d_old) lt 0.1*vsup
   let moved    = abs(q_mid - q_pre) gt 0.5*vsup
-
 
   * clock-to-q within its allowance wherever q moves
   let in_time = 1

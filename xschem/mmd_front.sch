@@ -139,17 +139,17 @@ T {Cell 0: a0 = NOT (q0 OR s0), transparent while ck0 is low} -40 1070 0 0 0.3 0
 C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=R5 w=0.5e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1170 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 0 1230 0 0 {name=l74 lab=a0_p}
-T {load, 3.0 kohm, 300 mV at 100 uA} -60 1250 0 0 0.2 0.2 {}
+T {load, 3.0 kohm; 0.3 V or more with the switched tail} -60 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=R6 w=0.5e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1170 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 300 1230 0 0 {name=l76 lab=a0_n}
-T {load, 3.0 kohm, 300 mV at 100 uA} 240 1250 0 0 0.2 0.2 {}
+T {load, 3.0 kohm; 0.3 V or more with the switched tail} 240 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=M15 l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 1 {name=l77 lab=a0_track}
 C {lab_pin.sym} 580 1200 0 0 {name=l78 lab=ck0_n}
 C {lab_pin.sym} 620 1230 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 620 1200 0 1 {name=l80 lab=vss}
-T {switched tail, 2.1u; about 100 uA when on} 540 1250 0 0 0.2 0.2 {}
+T {switched tail, 2.1u; about 120 uA when on} 540 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=M16 l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 1 {name=l81 lab=a0_hold}
 C {lab_pin.sym} 880 1200 0 0 {name=l82 lab=ck0_p}
@@ -190,17 +190,17 @@ T {Cell 0: q0 = a0, transparent while ck0 is high, the cell's output} -40 1470 0
 C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=R7 w=0.5e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1570 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 0 1630 0 0 {name=l106 lab=q0_p}
-T {load, 1.9 kohm, 300 mV at 160 uA} -60 1650 0 0 0.2 0.2 {}
+T {load, 1.9 kohm; 0.3 V or more with the switched tail} -60 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 1600 0 0 {name=R8 w=0.5e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1570 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 300 1630 0 0 {name=l108 lab=q0_n}
-T {load, 1.9 kohm, 300 mV at 160 uA} 240 1650 0 0 0.2 0.2 {}
+T {load, 1.9 kohm; 0.3 V or more with the switched tail} 240 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=M22 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 1 {name=l109 lab=q0_track}
 C {lab_pin.sym} 580 1600 0 0 {name=l110 lab=ck0_p}
 C {lab_pin.sym} 620 1630 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 620 1600 0 1 {name=l112 lab=vss}
-T {switched tail, 3.6u; about 160 uA when on} 540 1650 0 0 0.2 0.2 {}
+T {switched tail, 3.6u; about 240 uA when on} 540 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=M23 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1570 0 1 {name=l113 lab=q0_hold}
 C {lab_pin.sym} 880 1600 0 0 {name=l114 lab=ck0_n}
@@ -235,17 +235,17 @@ T {Cell 0: x0 = q0 AND mod, transparent while ck0 is low, the mod output} -40 18
 C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=R9 w=0.5e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1970 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 0 2030 0 0 {name=l134 lab=x0_p}
-T {load, 5.0 kohm, 300 mV at 60 uA} -60 2050 0 0 0.2 0.2 {}
+T {load, 5.0 kohm; 0.3 V or more with the switched tail} -60 2050 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 2000 0 0 {name=R10 w=0.5e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1970 0 0 {name=l135 lab=vdd}
 C {lab_pin.sym} 300 2030 0 0 {name=l136 lab=x0_n}
-T {load, 5.0 kohm, 300 mV at 60 uA} 240 2050 0 0 0.2 0.2 {}
+T {load, 5.0 kohm; 0.3 V or more with the switched tail} 240 2050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=M28 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1970 0 1 {name=l137 lab=x0_track}
 C {lab_pin.sym} 580 2000 0 0 {name=l138 lab=ck0_n}
 C {lab_pin.sym} 620 2030 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 620 2000 0 1 {name=l140 lab=vss}
-T {switched tail, 1.2u; about 60 uA when on} 540 2050 0 0 0.2 0.2 {}
+T {switched tail, 1.2u; about 65 uA when on} 540 2050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2000 0 0 {name=M29 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1970 0 1 {name=l141 lab=x0_hold}
 C {lab_pin.sym} 880 2000 0 0 {name=l142 lab=ck0_p}
@@ -286,17 +286,17 @@ T {Cell 0: s0 = x0 AND p0, transparent while ck0 is high, the swallow} -40 2270 
 C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=R11 w=0.5e-6 l=7.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 0 2430 0 0 {name=l166 lab=s0_p}
-T {load, 3.8 kohm, 300 mV at 80 uA} -60 2450 0 0 0.2 0.2 {}
+T {load, 3.8 kohm; 0.3 V or more with the switched tail} -60 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 2400 0 0 {name=R12 w=0.5e-6 l=7.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 2370 0 0 {name=l167 lab=vdd}
 C {lab_pin.sym} 300 2430 0 0 {name=l168 lab=s0_n}
-T {load, 3.8 kohm, 300 mV at 80 uA} 240 2450 0 0 0.2 0.2 {}
+T {load, 3.8 kohm; 0.3 V or more with the switched tail} 240 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2400 0 0 {name=M35 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2370 0 1 {name=l169 lab=s0_track}
 C {lab_pin.sym} 580 2400 0 0 {name=l170 lab=ck0_p}
 C {lab_pin.sym} 620 2430 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 620 2400 0 1 {name=l172 lab=vss}
-T {switched tail, 1.6u; about 80 uA when on} 540 2450 0 0 0.2 0.2 {}
+T {switched tail, 1.6u; about 90 uA when on} 540 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=M36 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2370 0 1 {name=l173 lab=s0_hold}
 C {lab_pin.sym} 880 2400 0 0 {name=l174 lab=ck0_n}

@@ -56,25 +56,25 @@ C {lab_pin.sym} 1220 370 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1180 400 0 0 {name=l26 lab=master_bar}
 C {lab_pin.sym} 1220 430 0 1 {name=l27 lab=master_keep_p}
 C {lab_pin.sym} 1220 400 0 1 {name=l28 lab=vdd}
-T {master keeper, on while clk is high, weak pull-up 0.5/0.13} 1140 450 0 0 0.2 0.2 {}
+T {master keeper, on while clk is high, feedback pull-up 0.5/0.13; only holds the node} 1140 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 1 {name=l29 lab=master_keep_p}
 C {lab_pin.sym} 1480 400 0 0 {name=l30 lab=clk_bar}
 C {lab_pin.sym} 1520 430 0 1 {name=l31 lab=master}
 C {lab_pin.sym} 1520 400 0 1 {name=l32 lab=vdd}
-T {master keeper, on while clk is high, clocked pull-up 0.5/0.13} 1440 450 0 0 0.2 0.2 {}
+T {master keeper, on while clk is high, clocked pull-up 0.5/0.13, as the feedback device} 1440 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l33 lab=master}
 C {lab_pin.sym} 1780 400 0 0 {name=l34 lab=clk}
 C {lab_pin.sym} 1820 430 0 1 {name=l35 lab=master_keep_n}
 C {lab_pin.sym} 1820 400 0 1 {name=l36 lab=vss}
-T {master keeper, on while clk is high, clocked pull-down 0.3/0.13} 1740 450 0 0 0.2 0.2 {}
+T {master keeper, on while clk is high, clocked pull-down 0.3/0.13, as the feedback device} 1740 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 370 0 1 {name=l37 lab=master_keep_n}
 C {lab_pin.sym} 2080 400 0 0 {name=l38 lab=master_bar}
 C {lab_pin.sym} 2120 430 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 2120 400 0 1 {name=l40 lab=vss}
-T {master keeper, on while clk is high, weak pull-down 0.3/0.13} 2040 450 0 0 0.2 0.2 {}
+T {master keeper, on while clk is high, feedback pull-down 0.3/0.13; only holds the node} 2040 450 0 0 0.2 0.2 {}
 T {Slave latch, transparent while clk is high} -40 670 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l41 lab=slave}
@@ -93,37 +93,37 @@ C {lab_pin.sym} 620 770 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 580 800 0 0 {name=l50 lab=slave}
 C {lab_pin.sym} 620 830 0 1 {name=l51 lab=slave_bar}
 C {lab_pin.sym} 620 800 0 1 {name=l52 lab=vdd}
-T {slave inverter, pull-up} 540 850 0 0 0.2 0.2 {}
+T {slave inverter, drives qb and the keeper, pull-up} 540 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 770 0 1 {name=l53 lab=slave_bar}
 C {lab_pin.sym} 880 800 0 0 {name=l54 lab=slave}
 C {lab_pin.sym} 920 830 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 920 800 0 1 {name=l56 lab=vss}
-T {slave inverter, pull-down} 840 850 0 0 0.2 0.2 {}
+T {slave inverter, drives qb and the keeper, pull-down} 840 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1180 800 0 0 {name=l58 lab=slave_bar}
 C {lab_pin.sym} 1220 830 0 1 {name=l59 lab=slave_keep_p}
 C {lab_pin.sym} 1220 800 0 1 {name=l60 lab=vdd}
-T {slave keeper, on while clk is low, weak pull-up 0.5/0.13} 1140 850 0 0 0.2 0.2 {}
+T {slave keeper, on while clk is low, feedback pull-up 0.5/0.13; only holds the node} 1140 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 770 0 1 {name=l61 lab=slave_keep_p}
 C {lab_pin.sym} 1480 800 0 0 {name=l62 lab=clk}
 C {lab_pin.sym} 1520 830 0 1 {name=l63 lab=slave}
 C {lab_pin.sym} 1520 800 0 1 {name=l64 lab=vdd}
-T {slave keeper, on while clk is low, clocked pull-up 0.5/0.13} 1440 850 0 0 0.2 0.2 {}
+T {slave keeper, on while clk is low, clocked pull-up 0.5/0.13, as the feedback device} 1440 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 1 {name=l65 lab=slave}
 C {lab_pin.sym} 1780 800 0 0 {name=l66 lab=clk_bar}
 C {lab_pin.sym} 1820 830 0 1 {name=l67 lab=slave_keep_n}
 C {lab_pin.sym} 1820 800 0 1 {name=l68 lab=vss}
-T {slave keeper, on while clk is low, clocked pull-down 0.3/0.13} 1740 850 0 0 0.2 0.2 {}
+T {slave keeper, on while clk is low, clocked pull-down 0.3/0.13, as the feedback device} 1740 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 800 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 770 0 1 {name=l69 lab=slave_keep_n}
 C {lab_pin.sym} 2080 800 0 0 {name=l70 lab=slave_bar}
 C {lab_pin.sym} 2120 830 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 2120 800 0 1 {name=l72 lab=vss}
-T {slave keeper, on while clk is low, weak pull-down 0.3/0.13} 2040 850 0 0 0.2 0.2 {}
+T {slave keeper, on while clk is low, feedback pull-down 0.3/0.13; only holds the node} 2040 850 0 0 0.2 0.2 {}
 T {Outputs: q follows d, qb is its inverse} -40 1070 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l73 lab=vdd}
