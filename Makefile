@@ -13,6 +13,7 @@ LOOP_CELLS  :=
 LOOP_CELLS += pfd charge_pump loop_filter coarse
 
 # MMD front end and retime
+LOOP_CELLS += mmd_front retime
 
 CELLS     := $(MACRO_CELLS) $(LOOP_CELLS)
 NETLISTS  := $(CELLS:%=build/%.spice)
