@@ -15,6 +15,9 @@ LOOP_CELLS += pfd charge_pump loop_filter coarse
 # MMD front end and retime
 LOOP_CELLS += mmd_front retime
 
+# Whole loop
+LOOP_CELLS += synth_bias
+
 CELLS     := $(MACRO_CELLS) $(LOOP_CELLS)
 NETLISTS  := $(CELLS:%=build/%.spice)
 CONFIG    := signoff/raglo.toml
