@@ -164,6 +164,28 @@ headroom: netlists
 	    test $$missing -eq 0; })
 
 # -----------------------------------------------------------------------------
+# Loop logic for ngspice's d_cosim
+# -----------------------------------------------------------------------------
+
+# vlnggen names the library after its first argument that ends in .v and
+# writes one called '.so' when none does, so the top file is passed through a
+# .v link; Verilator reads it as SystemVerilog all the same. vlnggen ends with
+# status 0 even when Verilator fails, hence the test.
+COSIM_RTL := rtl/raglo_sdm.sv rtl/mmd_back.sv
+
+.PHONY: cosim
+
+cosim: build/cosim/synth_cosim.so
+
+build/cosim/synth_cosim.so: rtl/synth_cosim.sv $(COSIM_RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	ln -s ../../rtl/synth_cosim.sv build/cosim/synth_cosim.v
+	cd build/cosim && ngspice vlnggen -- --top-module synth_cosim synth_cosim.v \
+	  $(addprefix ../../,$(COSIM_RTL)) > vlnggen.log 2>&1
+	test -s $@ || { cat build/cosim/vlnggen.log; echo "make cosim: vlnggen wrote no library"; exit 1; }
+
+# -----------------------------------------------------------------------------
 # Datasheet plots
 # -----------------------------------------------------------------------------
 
