@@ -3,27 +3,19 @@ Whole synthesizer loop on transistors with the logic in d_cosim
 * synth_agree.sp  Whole loop at its start point, then six cycles from lock
 * =============================================================================
 *
-* Three runs of one circuit. A 5 ns run finds the running VCO's common mode
-* for the start kick and vset. The open run holds the pump idle with hold
-* high, so vfine and vtune sit at vset, and gives the frequency there and the
-* divider's first output edges. The closed run starts from the locked state,
-* vfine at vset and vtune where the open run's offset puts the channel, with
-* hold low, and runs six reference cycles after the divider's start.
-*
-* The divider starts from reset, so its first three output cycles are the
-* reset cycle, one at 32 and one as it leaves that mode. The reference edge
-* of each follows the divider's edge predicted from the open run by the
-* static phase of the pump's offset sink for that cycle's length, so the
-* filter leaves each with no net charge. From the third on, the reference is
-* periodic.
+* The divider leaves reset through three odd cycles: the reset cycle, one at
+* 32 and one as it leaves that mode. Each of their reference edges follows
+* the divider's edge, predicted from the open run, by the static phase that
+* the pump's offset sink needs over that cycle's length, so that the filter
+* leaves each with no net charge. The reference is periodic from the third.
 
 .param code       = 8
-.param f_channel  = 2442e6
 .param hold_level = 0
 .param kick_cm    = 0.437
 .param fine_ic    = 0.6
 .param tune_ic    = 0.6
 .param fine_delta = 0
+.param cp_raise   = 0
 .param t_reset    = 1n
 .param tedge      = 100p
 .param ref_start  = 0
@@ -145,7 +137,7 @@ aratio [d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0] [r7 r6 r5 r4 r3 r2 r1 r0] ratio
 .ic v(xdut.xpfd.q_u)=0 v(xdut.xpfd.qb_u)={vdd} v(xdut.xpfd.q_d)=0 v(xdut.xpfd.qb_d)={vdd}
 
 * filter and tuning nodes
-.ic v(xdut.vfine)={fine_ic+fine_delta} v(xdut.cp)={fine_ic} v(xdut.xlf.c2)={fine_ic} v(xdut.xcp.dum)={fine_ic}
+.ic v(xdut.vfine)={fine_ic+fine_delta} v(xdut.cp)={fine_ic+cp_raise} v(xdut.xlf.c2)={fine_ic} v(xdut.xcp.dum)={fine_ic}
 .ic v(xdut.vtune)={tune_ic}
 
 * -----------------------------------------------------------------------------
@@ -153,18 +145,21 @@ aratio [d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0] [r7 r6 r5 r4 r3 r2 r1 r0] ratio
 * -----------------------------------------------------------------------------
 
 .control
-set ok = 1
 set xtrtol = 7
 save ind_p ind_n fb_div clk_out ref_clk xdut.vset xdut.vfine xdut.vtune xdut.cp xdut.xlf.c2
 save vdd#branch vddlo#branch r7 r6 r5 r4 r3 r2 r1 r0
 save @n.xdut.xcp.xmsu.nsg13_lv_pmos[ids] @n.xdut.xcp.xmsd.nsg13_lv_nmos[ids]
 save @n.xdut.xcp.xmoff.nsg13_lv_nmos[ids]
 
-* Coarse KVCO at the output at vset, code 8, typical (the pnoise bench's
-* 497 MHz/V at the VCO), and the pump's offset sink over its current
-* (charge_pump bench, typical), which sets the static phase of lock.
-let kc_mhz_v   = 248.4
+* Coarse KVCO at the output from vset to the locked vtune, code 8, typical,
+* from this bench's first open and closed runs (the pnoise bench's small-
+* signal 497 MHz/V at the VCO is 7% higher). The pump's offset sink over its
+* current (charge_pump bench, typical) sets the static phase of lock, and
+* the sink's droop of cp over a cycle, in C1 and the pump's own output, is
+* the ripple that cp starts above vset.
+let kc_mhz_v   = 233
 let lead_share = 1.774/43.15
+let cp_droop_v = 1.774e-6*62.5e-9/7.5e-12
 let f_chan_mhz = 2442
 let tref_s     = 62.5e-9
 let cycles     = 6
@@ -204,6 +199,7 @@ let vmid = v(vdd)[0]/2
 let vco = v(ind_p) - v(ind_n)
 meas tran t_a when vco=0 rise=1 from=40n
 meas tran t_b when vco=0 rise=161 from=40n
+meas tran tune_open avg v(xdut.vtune) from=t_a to=t_b
 let f_open_mhz = 160/(t_b - t_a)/2e6
 meas tran t_fb1 when v(fb_div)=$&vmid rise=1
 meas tran t_fb2 when v(fb_div)=$&vmid rise=2
@@ -212,7 +208,7 @@ let open_offset_mhz = f_open_mhz - f_chan_mhz
 
 * Locked state: vfine at vset, vtune where the open run's offset puts the
 * channel. The divider's first edges come earlier by the frequency ratio.
-let tune_lock = $vset + open_offset_mhz/kc_mhz_v
+let tune_lock = tune_open + open_offset_mhz/kc_mhz_v
 let scale = f_open_mhz/f_chan_mhz
 let p1 = t_fb1*scale
 let p2 = t_fb2*scale
@@ -226,6 +222,8 @@ set edge1 = "$&e1"
 set edge2 = "$&e2"
 set edge3 = "$&e3"
 set tend = "$&t_end"
+let cp_half = cp_droop_v/2
+set raise = "$&cp_half"
 set f_open = "$&f_open_mhz"
 set offset = "$&open_offset_mhz"
 echo "f_open_mhz = $f_open"
@@ -241,6 +239,7 @@ alterparam hold_level = 0
 alterparam ref_start = 1
 alterparam tune_ic = $tune
 alterparam fine_delta = $step
+alterparam cp_raise = $raise
 alterparam ref1 = $edge1
 alterparam ref2 = $edge2
 alterparam ref3 = $edge3

@@ -18,6 +18,7 @@ RATIO_SLACK = 0.05       # divider input periods, measured against whole
 SWING_SHARE = 0.1        # of the supply, each rail of a full-swing node
 PUMP_UA     = (20.0, 60.0)
 LEAD_MIN    = 0.5e-9     # s; shorter leads carry too little charge to judge
+SMOOTH      = 2e-9       # s; about ten VCO periods of ripple on the tuning nodes
 
 
 class LoopFailed(Exception):
@@ -61,6 +62,13 @@ def nearest(edges, times, reach):
 
 def sample(t, v, time):
     return float(np.interp(time, t, v))
+
+
+def smoothed(t, v, time):
+    """Mean of v over SMOOTH around time, inside the record. The tuning
+    nodes carry the VCO's ripple, which a single sample would alias."""
+    start = min(max(time - SMOOTH / 2, t[0]), t[-1] - SMOOTH)
+    return time_mean(t, v, start, start + SMOOTH)
 
 
 # -----------------------------------------------------------------------------
@@ -126,9 +134,9 @@ def cycle_figures(table, vdd, f_channel, tref, cycles):
     vco_ps = 1e12 * (np.diff(ref_phase) - slope) / (2 * f_channel)
     f_out = slope / tref / 2
 
-    state = {name: sample(t, column(table, name), periodic[0])
-             for name in ("fine", "tune", "cp", "c2")}
     start, end = periodic[0], periodic[-1]
+    state = {name: smoothed(t, column(table, name), start)
+             for name in ("fine", "tune", "cp", "c2")}
     return {
         "ratio": expected.astype(int),
         "charge_fc": charge_fc,
@@ -136,7 +144,8 @@ def cycle_figures(table, vdd, f_channel, tref, cycles):
         "vco_ps": vco_ps,
         "state": state,
         "freq_error_khz": 1e-3 * (f_out - f_channel),
-        "tune_move_uv": 1e6 * (sample(t, column(table, "tune"), end) - state["tune"]),
+        "tune_move_uv": 1e6 * (smoothed(t, column(table, "tune"), end) - state["tune"]),
+        "c2_move_uv": 1e6 * (smoothed(t, column(table, "c2"), end) - state["c2"]),
         "loop_ma": 1e3 * time_mean(t, column(table, "i_loop"), start, end),
         "macro_ma": 1e3 * time_mean(t, column(table, "i_lo"), start, end),
     }
@@ -249,6 +258,7 @@ def main(argv=None):
         print(f"lock_{name}_v = {value:.6f}")
     print(f"freq_error_khz = {figures['freq_error_khz']:.3f}")
     print(f"tune_move_uv = {figures['tune_move_uv']:.2f}")
+    print(f"c2_move_uv = {figures['c2_move_uv']:.2f}")
     print(f"loop_current_ma = {figures['loop_ma']:.4f}")
     print(f"macro_current_ma = {figures['macro_ma']:.4f}")
     print("synth_agree: the logic's current is not simulated; it runs in d_cosim")
