@@ -15,6 +15,9 @@ LOOP_CELLS += pfd charge_pump loop_filter coarse
 # MMD front end and retime
 LOOP_CELLS += mmd_front retime
 
+# Whole loop
+LOOP_CELLS += synth_bias
+
 CELLS     := $(MACRO_CELLS) $(LOOP_CELLS)
 NETLISTS  := $(CELLS:%=build/%.spice)
 CONFIG    := signoff/raglo.toml
@@ -22,7 +25,7 @@ CORNER    ?= typical
 comma     := ,
 space     := $(subst ,, )
 
-.PHONY: all netlists layout extracted layout-png test signoff check lo logic flow quad300 crossings headroom curves plots settle slow-nodes clean
+.PHONY: synth-agree all netlists layout extracted layout-png test signoff check lo logic flow quad300 crossings headroom curves plots settle slow-nodes clean
 
 all: netlists
 
@@ -161,6 +164,34 @@ headroom: netlists
 	    test $$missing -eq 0; })
 
 # -----------------------------------------------------------------------------
+# Loop logic for ngspice's d_cosim
+# -----------------------------------------------------------------------------
+
+# vlnggen names the library after its first argument that ends in .v and
+# writes one called '.so' when none does, so the top file is passed through a
+# .v link; Verilator reads it as SystemVerilog all the same. vlnggen ends with
+# status 0 even when Verilator fails, hence the test.
+COSIM_RTL := rtl/raglo_sdm.sv rtl/mmd_back.sv
+
+.PHONY: cosim
+
+cosim: build/cosim/synth_cosim.so
+
+build/cosim/synth_cosim.so: rtl/synth_cosim.sv $(COSIM_RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	ln -s ../../rtl/synth_cosim.sv build/cosim/synth_cosim.v
+	cd build/cosim && ngspice vlnggen -- --top-module synth_cosim synth_cosim.v \
+	  $(addprefix ../../,$(COSIM_RTL)) > vlnggen.log 2>&1
+	test -s $@ || { cat build/cosim/vlnggen.log; echo "make cosim: vlnggen wrote no library"; exit 1; }
+
+# The whole loop on transistors with its logic by d_cosim at typical, about
+# 30 CPU-minutes in one run, outside CI.
+synth-agree: netlists layout extracted cosim
+	$(call record,synth_agree.txt,Written by make synth-agree: signoff sim of benches/synth_records.toml synth_agree at typical$(comma) macro extracted with merged fingers$(comma) loop cells as schematics$(comma) logic by d_cosim.,\
+	  signoff sim benches/synth_records.toml synth_agree --corner typical)
+
+# -----------------------------------------------------------------------------
 # Datasheet plots
 # -----------------------------------------------------------------------------
 
@@ -192,7 +223,7 @@ plots:
 test:
 	python3 -m pytest -q tests
 
-CONFIGS := signoff/raglo.toml signoff/divider.toml signoff/vco_core.toml signoff/tank.toml
+CONFIGS := signoff/raglo.toml signoff/synth.toml signoff/divider.toml signoff/vco_core.toml signoff/tank.toml
 
 signoff: netlists layout extracted
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
