@@ -334,3 +334,100 @@ rerun on this design. The layout pictures come from make layout-png.
 .. image:: vco_core_layout.png
 
 .. image:: tank_layout.png
+
+10 Synthesizer loop
+===================
+
+raglo_synth, built at first cut, locks the macro to f_out = 16 MHz x
+(n_int + n_frac / 65536) from 2412 to 2484 MHz. Its analog cells are
+schematics and its logic is SystemVerilog; nothing of it is drawn yet. The
+figures below come from its block benches (signoff sim of
+signoff/synth.toml at each corner, schematic), from the loop model
+synth_model (doc/synth_model.rst), and from the Icarus benches and the
+flow. Where the CI run of signoff/synth.toml differs, its figures stand.
+
+10.1 Pins
+---------
+
+The loop adds these pins to the macro's.
+
+=========================== ======= ===================================================
+Pin                         Dir.    Description
+=========================== ======= ===================================================
+ref_clk                     in      16 MHz reference
+rst_n                       in      asynchronous reset, active low
+n_int[7:0], n_frac[15:0]    in      f_out / 16 MHz, 150.75 to 155.25; a change starts a search
+lock                        out     fb and reference edges counted alike within one over 64 cycles, phase error within about 4 ns
+search_fail                 out     the last search ended with trim_fail, not at a band end
+=========================== ======= ===================================================
+
+10.2 Operation
+--------------
+
+At enable and on every channel change the sequencer holds vfine and vtune
+at vset (0.6 V, from the bias current), sets the divider to 32 and waits
+80 reference cycles (5 us), the time the hold switches need from 0 V at
+slow_hot. It then runs raglo_trim with the channel's target count,
+round(f_out / 4 MHz), keeps the code found, lets the divider follow the
+modulator and opens hold four reference cycles later. A search takes
+about 48 us. A search that ends on code 0 or 15 short of its target still
+closes the loop, because the slow path carries the rest on vtune.
+
+10.3 Figures
+------------
+
+The loop model's figures at each corner are in the table below. Every
+parameter comes from block runs and runs of the macro alone at the same
+corner. The rows are judged at typical.
+
+====================================== ============= ======== ========= ======== ========= ======
+Parameter                              Limit         typical  slow_cold slow_hot fast_cold Unit
+====================================== ============= ======== ========= ======== ========= ======
+Bandwidth, vfine 0.6 V                                98.7     106.0     128.4    81.5      kHz
+Phase margin, worst of vfine 0.3, 0.9  50 at least   60.18    57.84     59.56    58.90     deg
+Phase noise at 1 MHz                   -112 at most  -109.42  -110.31   -107.63  -110.07   dBc/Hz
+Phase noise at 50 kHz                  -92 at most   -75.73   -75.84    -75.24   -75.68    dBc/Hz
+Integrated error, 1 kHz to 10 MHz      1 at most     5.53     5.85      6.76     4.99      deg
+Reference spur                         -60 at most   -69.2    -72.0     -69.7    -67.5     dBc
+Lock after the search, worst           40 at most    100.2    452.2     137.3    81.0      us
+====================================== ============= ======== ========= ======== ========= ======
+
+The noise, error and lock rows miss at first cut and are open. The
+pump's noise sets most of the first three: its up switch conducts for 4.9
+ns a cycle, and its sources carry 74 pA/sqrt(Hz) at 10 kHz. The lock from
+below the channel needs the slow path to slew vtune, because the search
+can leave 14.6 MHz while the fine path reaches 14.9 MHz only at vfine
+0.1 V. The reference's phase noise is assumed flat at -150 dBc/Hz.
+
+The block benches give the figures below at each corner.
+
+====================================== ============= ======== ========= ======== ========= ======
+Parameter                              Limit         typical  slow_cold slow_hot fast_cold Unit
+====================================== ============= ======== ========= ======== ========= ======
+Pump up/dn mismatch, 0.3 to 0.9 V      2 at most     0.36     0.31      1.08     0.45      %
+Pump current, 0.3 to 0.9 V, least      30 at least   39.7     38.0      38.9     40.7      uA
+Pump current, 0.3 to 0.9 V, most       50 at most    43.8     40.3      41.6     46.8      uA
+Switches at full current, zero error   95 at least   99.8     99.97     99.96    99.5      %
+Filter capacitance in all              250 at most   219.7    241.6     241.7    197.7     pF
+Hold to vset from 0 V                  5 at most     3.69     4.36      4.72     2.89      us
+Slow path's zero, largest ratio        3 at most     1.53     1.47      1.12     2.07      kHz
+MMD front input load, per side         20 at most    14.4     14.2      13.8     15.2      fF
+MMD front supply current, 3 GHz                      1354     1185      1108     1616      uA
+Retime clock-to-q                                    132      218       213      85        ps
+====================================== ============= ======== ========= ======== ========= ======
+
+The MMD front divides by 4, 5, 6 and 7 exactly at 3 GHz and 2.4 GHz from
+the macro's fb_buffer at every corner. Its output edge moves by 6 to 14 ps
+with the ratio, which reaches the phase detector as a timing error that
+follows the modulator; the loop model does not yet count it. The loop's
+logic passes its benches with 0 failures and 0 unknown outputs after reset,
+and routes with no violation and 0.033 ns of setup slack at 750 MHz at the
+slow corner.
+
+10.4 Stability
+--------------
+
+The pump's buffer and replica amplifiers, the hold buffer and the slow
+path's OTA are feedback amplifiers. Their margins, from loop-broken AC
+runs, are 88.8 to 90.6, 99.4 to 110.2, 95.9 to 122.0 and 90.6 to 91.0
+degrees over the corners (charge_pump, loop_filter and coarse benches).

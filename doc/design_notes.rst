@@ -1409,3 +1409,53 @@ The failures met while building the model were these.
 5. The model's lock detector paired edges by absolute count and never
    recovered after slipped cycles. It now pairs edges as they come and
    clears the pairing on a miss, as raglo_synth_ctl does.
+
+32.4 MMD front end and retime
+-----------------------------
+
+mmd_front takes fb_p/fb_n through a CML clock amplifier, coupled through
+101 fF onto a replica bias, into cell 0, whose four latches have their
+tails switched by that clock as in the macro's divider. Cell 1 has
+current-source tails and a clock shifted 150 mV down from q0, and a
+tail-less mirror converter with two inverters gives clk_out. Each gate of
+a 2/3 cell is one transistor on a latch's track node, twice the data
+device's width, which forces the output low. retime is a static
+master-slave flop of transmission gates with one local clock inverter.
+
+The failures met, each in signoff sim runs of the front's and the flop's
+benches, were these.
+
+1. The bias diode was drawn on an inner net instead of ib, so every tail
+   was off.
+2. fb and q0 were coupled at vdd - 0.15 V, which put the clock pairs in
+   triode with both halves on, and cell 1 sat near balance. The clocks are
+   shifted down.
+3. Without noise the latches stayed at balance in simulation; the bench
+   starts them from held states (.ic) and shows that their bias does not
+   drift.
+4. Series-gated AND gates needed three stacked levels at 1.08 V and their
+   lower pair leaked. The force-low transistor on the track node replaced
+   them.
+5. An earlier mod gate held its state while mod was low, which stopped the
+   chain for p0 = 1 when mod fell just after capture. A latch-level model
+   of the chain showed it; the synchronous force fixed it.
+6. The converter, driven by 0.3 V, reached only 0.78 V with 360 to 420 ps
+   of delay. q1's swing is now 0.5 V, and the converter swings 0.05 to
+   1.09 V.
+7. fb coupled straight onto cell 0's clock brought only 0.2 V to the clock
+   gates at slow_hot, and swallows failed. The clock amplifier was added.
+8. Three-level stacks failed at 3 to 3.3 GHz at slow_hot with wire loads,
+   even at twice the current. Cell 0 was rebuilt with switched tails.
+9. The bench changed p asynchronously and tore a division cycle. p and
+   mod_in now change through flops on clk_out.
+10. The coupled clock bias moved 4.6 mV inside the measured window. Its
+    resistor is 10 kOhm and the bench waits 5 ns, and the drift is under
+    1.5 mV.
+11. Two local clock inverters gave 202 ps clock-to-q and +51 ps hold in the
+    retime flop; one inverter and larger gates give 132 ps and -15 ps.
+
+The front's output edge moves by 6 to 14 ps with the ratio. When cell 0
+swallows, one low phase of q0 lasts two input periods, so cell 1's latch
+settles further and q1's edge shifts. Bleed currents did not remove it and
+a faster latch made it worse. The front draws 1.1 to 1.6 mA, about a third
+of the loop's 4 mA budget.

@@ -266,8 +266,7 @@ with extra probes. The table gives each finding and where it stands.
 =====================================================
 
 Sections 7 and 9 of the plan were read twice before any of it was built.
-The table gives each finding and where it stands. The loop's own items
-stand as not built yet.
+The table gives each finding and where it stands.
 
 .. list-table::
    :header-rows: 1
@@ -284,25 +283,25 @@ stand as not built yet.
      - high
      - The loop tunes a fine varactor of 40 to 70 MHz/V.
      - synth_model's bandwidth and margin.
-     - Fine pair built (rows fine_kvco, tank_fine bench); the loop is not built yet.
+     - Met on the model at first cut: the worst margin at vfine 0.3 and 0.9 V is 60.18 degrees at typical and 57.84 at slow_cold, with the third pole and the slow path's zero (synth_model, signoff sim at the four corners). The filter is sized for b = 35 and a 700 kHz third pole, because b = 20 gave 44 to 47 degrees at slow_hot (design notes, section 32.1).
    * - P2
      - At the coarse KVCO the filter's resistors dominate the noise.
      - high
      - Two tuning paths, the pump on vfine.
      - synth_model's noise sum; tank_fine bench.
-     - Fine pair built; the loop is not built yet.
+     - The filter's resistors are not the problem at first cut: R2 and R3 give -133.0 and -122.6 dBc/Hz at 1 MHz at typical. The closed-loop sum misses (-109.42 at 1 MHz, -75.73 at 50 kHz), set by the pump's noise and the macro's gate-return level (synth_model); open in signoff/pending.
    * - P3
      - synth_agree as first written could not pass.
      - high
      - Frequency offset from a short open-loop run, then 6 cycles compared.
      - synth_agree.
-     - Not built yet.
+     - Partly built: the whole loop on transistors with its logic by d_cosim, an open run at the start point and six reference cycles from the locked state, runs as make synth-agree outside CI (about 30 CPU-minutes in one run). The comparison with the model is not built, because the model gives no per-cycle table yet; open in signoff/pending as synth_agree.
    * - P4
      - CI was already near 30 minutes before the drawn blocks and the loop.
      - high
      - A CPU table for every configuration with measured figures; longest runs first; the rest as recorded make targets.
      - The design notes' CPU table and the CI wall time.
-     - Recorded: the design notes' CPU table (section 28) gives each configuration's measured CPU-minutes and the CI wall time, over 95 minutes, against the 30-minute aim.
+     - Recorded: with the drawn cells simulated with merged fingers the whole .ci/run took 41.9 minutes (design notes, section 30), against the 30-minute aim; the configurations now run side by side, and the whole-loop transistor run is a recorded make target.
    * - P5
      - The assembled macro's LVS would fail on the ideal wire loads, the inductor's network and the n-side band MIMs' orientation.
      - medium
@@ -314,28 +313,28 @@ stand as not built yet.
      - high
      - Zero at 3 kHz or less; capacitance within 20% over vtune.
      - coarse bench; synth_model.
-     - Not built yet.
+     - Met at every corner: the zero lies at 1.12 to 2.07 kHz at the largest ratio, and the capacitance, 100 pF of MIM, moves by under 0.001% over vtune 0.2 to 1.0 V (coarse bench).
    * - N2
      - The fine pair and the drawn tank lower code 0 below 2472 MHz at fast_cold.
      - high
      - The tank is re-centred; rows reach_high and reach_low at every corner.
      - tank_fine bench; trim bench at every corner.
-     - Met at every corner in the CI run: code 0 reaches 2488.9 MHz at fast_cold, its lowest, and code 15 2391.0 MHz at slow_cold, its highest; trim_accuracy holds at every corner.
+     - Met at every corner in the CI run: code 0 reaches 2489.3 MHz at fast_cold, its lowest, and code 15 2391.0 MHz at slow_cold, its highest; trim_accuracy holds at every corner.
    * - N3
      - 40 to 60 MHz/V gives at most 18 MHz each way over 0.3 to 0.9 V.
      - medium
      - Slope 40 to 70 MHz/V and 20 MHz each way.
      - tank_fine bench.
-     - Slope met at every corner (41.53 to 66.27 MHz/V); the range each way is 11 to 16 MHz and stays open after three recorded attempts (design notes, section 25).
+     - Slope met at every corner (41.64 to 66.27 MHz/V, CI run); the range each way is 11 to 17 MHz and stays open after three recorded attempts (design notes, section 25).
    * - N4
      - The CPU table left out the settle bench and the extraction slowdown.
      - high
      - settle in CI at slow_hot only, every corner as a recorded make target; measured CPU table.
      - The design notes' CPU table.
-     - Recorded: the design notes' CPU table (section 28) gives each configuration's measured CPU-minutes and the CI wall time, over 95 minutes, against the 30-minute aim.
+     - Done: settle runs in CI at slow_hot only (one run of 24.3 minutes), make settle records every corner, and the CPU table of the merged netlists is in the design notes (section 30).
    * - N5
      - A 2 ns lock test waits about 100 us.
      - medium
      - Lock on counted edges with the phase error within 4 ns.
      - synth_model's lock time.
-     - Not built yet.
+     - Built: the model's lock detector and raglo_synth_ctl's count fb and reference edges alike over 64 cycles with the phase error within about 4 ns. The lock time misses at first cut, 100.2 us at typical from below the channel (synth_model); open in signoff/pending.

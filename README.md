@@ -7,9 +7,10 @@ amplifier can't pull it. A divide-by-two of two source-coupled latches gives
 I and Q at 2412 to 2484 MHz, and CML buffers drive the mixers (300 fF per
 side). A 4-bit switched-MIM array selects the band, a band-select search
 picks the code at production test, and a fine varactor pair on vfine gives
-a synthesizer loop its tuning input. The inductor lies outside the macro,
+the synthesizer loop its tuning input. The inductor lies outside the macro,
 between ind_p and ind_n. The tank, the VCO core and the divider are drawn.
-The supply is 1.08 to 1.32 V over -20 to 85 C.
+The supply is 1.08 to 1.32 V over -20 to 85 C. A fractional-N loop,
+raglo_synth, is built around the macro at first cut (section 2).
 
 ```
  ibias, en --> bias ------------------------------------------------+
@@ -112,7 +113,79 @@ at code 0). All three ended SIGNOFF PASS in the CI run. make settle and
 make crossings record their runs in doc/results/. `signoff/pending` lists
 what is still open.
 
-## 2 Use
+## 2 Synthesizer loop
+
+raglo_synth closes a fractional-N loop around the macro at first cut. A
+phase-frequency detector compares the 16 MHz reference with the retimed
+divider output, and a charge pump drives a third-order passive filter onto
+vfine. A gm-C integrator moves vtune so that vfine stays near vset (0.6 V)
+while the die drifts. The multi-modulus divider is two CML 2/3 cells on
+fb_p/fb_n (mmd_front) and five standard-cell 2/3 cells (mmd_back), and a
+MASH 1-1-1 modulator with a dithered LSB sets its ratio. At enable and on
+every channel change, raglo_synth_ctl holds vfine and vtune at vset, runs
+raglo_trim's band search with the channel's target count, keeps the code
+found and closes the loop. The analog cells are schematics; the logic is
+SystemVerilog and goes through the stock OpenROAD flow.
+
+```
+ ref_clk --> pfd --up/dn--> charge_pump --> loop_filter --vfine--+--> raglo --> lo_i, lo_q
+              ^                                                  |     ^ vtune    |
+              |                              coarse (gm-C) <-----+-----+          fb_p/fb_n
+              +-- retime <-- mmd_front (2 CML 2/3 cells) <---------------------------+
+                    ^              | clk_out, CMOS
+                    +---------- mmd_back (5 cells, /32 mode) <-- raglo_sdm <-- n_int, n_frac
+ raglo_synth_ctl: hold, band search with raglo_trim, close, lock detector
+```
+
+The table gives the loop's figures at typical. Each names its source: a
+block bench on the schematic (signoff sim at the four corners), the loop
+model synth_model (its parameters from block runs and runs of the macro at
+the same corner), or the logic benches in Icarus and the flow.
+
+| Figure | Limit | typical | Source |
+|---|---|---|---|
+| Pump current at 0.6 V, up / dn (uA) | 30 to 50 | 43.18 / 43.12 | model's pump run |
+| Pump up/dn mismatch, vfine 0.3 to 0.9 V (%) | 2 at most | 0.36 | charge_pump bench |
+| Both switches at full current at zero error (%) | 95 at least | 99.8 | pfd bench |
+| Pump buffer, replica loop margin (deg) | 60 at least | 90.0, 101.1 | charge_pump bench |
+| Filter capacitance in all (pF) | 250 at most | 219.7 | loop_filter bench |
+| Hold to vset, from 0 V (us) | 5 at most | 3.69 | loop_filter bench |
+| Slow path's zero f_int Kc / Kf at the largest ratio (kHz) | 3 at most | 1.53 | coarse bench |
+| Slow path capacitance spread, vtune 0.2 to 1.0 V (%) | 20 at most | under 0.001 | coarse bench |
+| MMD front, ratios 4 to 7 at 3 and 2.4 GHz | exact within 0.02 | exact | mmd_front bench |
+| MMD front input load per side (fF) | 20 at most | 14.4 | mmd_front bench |
+| Retime clock-to-q / setup (ps) | | 132 / 91 | retime bench |
+| Bandwidth at vfine 0.6 V (kHz) | 70 to 140 (plan) | 98.7 | model |
+| Phase margin, worst of vfine 0.3 and 0.9 V (deg) | 50 at least | 60.18 | model |
+| Phase noise at 1 MHz, closed loop (dBc/Hz) | -112 at most (open) | -109.42 | model |
+| Phase noise at 50 kHz, closed loop (dBc/Hz) | -92 at most (open) | -75.73 | model |
+| Integrated phase error, 1 kHz to 10 MHz (deg rms) | 1 at most (open) | 5.53 | model |
+| Reference spur at 16 MHz (dBc) | -60 at most | -69.2 | model |
+| Lock after the search, worst of 2412 and 2484 MHz (us) | 40 at most (open) | 100.2 | model |
+| Modulator mean ratio error over 2^16 cycles (1/65536) | 0 | 0 | sdm bench |
+| Modulator noise slope (dB per decade) | 58 to 62 | 59.17 to 60.18 | sdm bench |
+| Loop logic failures / unknown outputs after reset | 0 | 0 / 0 | synth_logic bench |
+| Loop logic setup slack at 750 MHz, slow corner (ns) | 0 at least | 0.033 | flow |
+
+The model's figures at every corner, its parameters and its equations are
+in doc/synth_model.rst. The four rows marked open miss at first cut and
+stand in `signoff/pending` with their figures. The pump's in-band noise sets
+most of them, because its up switch conducts for 4.9 ns a cycle to carry
+the reset overlap and the offset sink. The lock from below the channel is
+slow, because the search can leave 14.6 MHz to cover and the fine path
+reaches only 14.9 MHz even at vfine 0.1 V, so the slow path must slew
+vtune. The whole loop on transistors with its logic by d_cosim (make
+synth-agree) runs outside CI, and its cycle-by-cycle comparison with the
+model is not built yet. The loop's block benches have not run at the
+crossed corners.
+
+Two planted faults stand in signoff/synth.toml. The pump's replica drawn
+at the up source's full width sets up to a quarter of dn; cp_match catches
+it, and so does the model's bench, whose detector run then finds no full
+current and gives no figure. The modulator's second stage fed from the
+third stage's residue is caught by the sdm bench's noise slope.
+
+## 3 Use
 
 Run the LO at typical and print its figures:
 
@@ -132,7 +205,12 @@ and the IHP SG13G2 kit under `$PDK_ROOT`.
 Build the drawn cells' layouts (divider, vco_core, tank) under
 build/layout, or their pictures in doc/, with `make layout` and
 `make layout-png`. `make logic` runs the logic testbench and reset test, and
-`make flow` takes raglo_trim through the stock OpenROAD flow. Longer runs
+`make flow` takes raglo_trim through the stock OpenROAD flow. `make
+extracted` writes the drawn cells' extracted netlists with each device's
+fingers merged, which the whole-circuit benches simulate. `make cosim`
+compiles the loop's divider logic and modulator for ngspice's d_cosim, and
+`make synth-agree` runs the whole loop on transistors at typical (about 30
+CPU-minutes in one run). Longer runs
 whose results are kept in `doc/results/` are `make settle` (the settle
 bench at every corner, about 25 minutes a corner), `make slow-nodes` (the lo
 deck's slow nodes at every corner), `make crossings` (every block's bench
@@ -143,17 +221,17 @@ and `make quad300` (300 mismatch samples at typical, about 320 CPU-minutes). The
 datasheet plots in `doc/plots/` are drawn by `make plots`, which needs
 matplotlib, from make curves and the last whole sign-off run.
 
-## 3 Files
+## 4 Files
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells: tank, vco_core, divider, lo_buffer, fb_buffer, bias |
-| spice/ | the levels above the cells (vco, raglo), the estimated wire loads and the inductor model |
-| rtl/ | raglo_trim, the band-select logic, and raglo_model, the real-number model |
+| xschem/ | leaf cells of the macro (tank, vco_core, divider, lo_buffer, fb_buffer, bias) and of the loop (pfd, charge_pump, loop_filter, coarse, mmd_front, retime, synth_bias) |
+| spice/ | the levels above the cells (vco, raglo, raglo_synth), the estimated wire loads and the inductor model |
+| rtl/ | raglo_trim, the band-select logic, raglo_model, the real-number model, and the loop's logic (raglo_synth_ctl, raglo_sdm, mmd_back, their flow top and the d_cosim wrapper) |
 | benches/ | ngspice decks and SystemVerilog testbenches, one per bench, the crossed corners and the plot runs |
-| scripts/ | waveform measurements, the band-code search, the model's characterisation, the logic and flow benches, the plots |
-| flow/ | the stock OpenROAD flow's configuration and constraints for raglo_trim |
+| scripts/ | waveform measurements, the band-code search, the model's characterisation, the finger merge, the logic and flow benches, the loop model, the plots |
+| flow/ | the stock OpenROAD flow's configurations and constraints for raglo_trim and the loop's logic |
 | layout/ | the Magic Tcl scripts of the divider, the VCO core and the tank, and their GDS and picture steps |
-| signoff/ | sign-off configurations (the macro, and each drawn cell alone), the locked limits, the open items |
+| signoff/ | sign-off configurations (the macro, the loop, and each drawn cell alone), the locked limits, the loop's own limits, the open items |
 | tests/ | tests of the scripts, test inputs and planted faults |
-| doc/ | datasheet, design review, design notes, plots, the layout picture and recorded runs |
+| doc/ | datasheet, design review, design notes, the loop model's description, plots, the layout pictures and recorded runs |
