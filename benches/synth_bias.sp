@@ -12,6 +12,11 @@ Loop bias currents into their blocks
 .param tstart = 100n
 .param tstop  = 4u
 
+* At slow_cold the transient's operating point of the loaded bias network
+* fails to converge. 1 TOhm from every node to ground, under 1 pA at the
+* supply, lets it.
+.option rshunt=1e12
+
 * -----------------------------------------------------------------------------
 * Supplies and the bench bias current
 * -----------------------------------------------------------------------------
