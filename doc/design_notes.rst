@@ -1459,3 +1459,74 @@ swallows, one low phase of q0 lasts two input periods, so cell 1's latch
 settles further and q1's edge shifts. Bleed currents did not remove it and
 a faster latch made it worse. The front draws 1.1 to 1.6 mA, about a third
 of the loop's 4 mA budget.
+
+32.5 Bias and the whole loop
+----------------------------
+
+synth_bias takes the synthesizer's one ibias input, 100 uA, into a mirror
+of ten 10 uA units with self-cascoded outputs, and gives the macro its
+100 uA and the pump, filter, slow path and MMD front their 10, 10, 2 and
+20 uA. Its bench loads each output with the block it feeds. At slow_cold
+the transient's operating point of that loaded network did not converge
+in the first CI run of signoff/synth.toml. 1 TOhm from every node to
+ground (.option rshunt), under 1 pA at the supply, lets it; every output
+then lies within 2.5% of its value at every corner.
+
+raglo_synth (spice/raglo_synth.spice) joins the macro, synth_bias and the
+loop's analog cells, with the logic's nets as ports. make cosim compiles
+mmd_back and raglo_sdm behind one wrapper for ngspice's d_cosim with
+ngspice's own Verilator script. That script names the library after its
+first argument ending in .v and wrote one called '.so' otherwise, so the
+wrapper is passed through a .v link. make synth-agree runs the whole loop
+on transistors at typical from a locked state, outside CI, and writes each
+cycle's pump charge, phase error and VCO phase increment. Its comparison
+with the model is not built.
+
+32.6 Planted faults of the loop
+-------------------------------
+
+The pump's replica drawn at the up source's full width sets up to a
+quarter of dn, and cp_match reads 119.6 to 119.8% at every corner. The same
+patch was first also meant to move the model's spur. It does not: the
+model's detector run finds no full current and the bench stops, so
+reference_spur reads no value, which the CI run counted as an error and
+not as a catch. That entry stays as a listed miss in signoff/pending. The
+pump's offset sink drawn 4 um wide instead of 1 um sinks 8.4 uA, keeps the
+up switch on for 14.5 ns a cycle and moves the model's spur from -69.2 to
+-56.2 dBc at typical (signoff sim of synth_model on a patched copy), which
+reference_spur catches. The modulator's second stage fed from the third's
+residue gives a noise slope of 20.0 dB per decade and a mean error of one
+LSB (sdm bench).
+
+33 CPU time with the loop
+=========================
+
+A whole .ci/run in a fresh clone with signoff/synth.toml added took 59.7
+minutes of wall time on 8 cores, with the five configurations side by side
+and a 45 CPU-minute whole-loop run of make synth-agree sharing the machine.
+signoff/raglo.toml took 50.3 minutes for its rows and 7.9 for its faults.
+Its settle bench, a single run of about 26 minutes, started only 28
+minutes into the run, because the loop's benches held the cores first, and
+it set the wall time. signoff/synth.toml took 30.4 minutes for its rows and
+4.7 for its faults. Table 26 gives its benches, each as the wall time of
+its runs summed from the run folders' file times, on a machine loaded to
+about twenty runs at once.
+
+================== ==== ================
+Bench              Runs Wall minutes
+================== ==== ================
+synth_model        11   46.6
+mmd_front          4    39.0
+synth_flow         1    24.6
+pfd                4    17.0
+retime             4    6.2
+synth_bias         4    3.4
+loop_filter        4    3.1
+synth_logic        1    1.4
+others             9    1.1
+================== ==== ================
+
+The run misses the 30-minute aim by about half. The settle bench started
+first would end the macro's run near 40 minutes, and the MMD front's bench,
+whose four runs of about 2.5 CPU-minutes each read high here from the
+load, is the next to shorten.
