@@ -1238,8 +1238,10 @@ tank's layout script stopped on a port with no trunk. The patch now also
 draws the band3 pin on a stub of its own, joined to nothing, as the slip
 would leave it. On a patched copy the lo bench at typical gave no
 frequency, and the trim bench at typical kept code 12 with an error of
--54.0 MHz (signoff sim). Both faults were then run with signoff run
---only faults.
+-54.0 MHz (signoff sim). A run of signoff run --only faults timed out
+after 60 minutes on its clean reference runs, on a machine loaded with
+other work, and judged nothing. The second whole .ci/run (section 33)
+caught all three faults.
 
 
 31 Crossed corners with the drawn VCO

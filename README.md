@@ -46,8 +46,9 @@ The table gives the main figures at the four locked corners, from one
 whole .ci/run in a fresh clone on 21 December 2026 (the CI run below). Its
 specification rows all ended met or pending, and the three drawn cells'
 configurations passed. Its three faults of signoff/raglo.toml did not
-build or run on the drawn cells, which was repaired after the run and
-checked by a run of the faults alone (design notes, section 30). The tank,
+build or run on the drawn cells. They were repaired after it, and a second
+whole .ci/run, with the loop added, caught all three and gave the same
+figures (design notes, sections 30 and 33). The tank,
 the VCO core and the divider are their extracted layouts (capacitance
 only) in every transistor figure, simulated with each device's fingers
 merged, and the buffers and bias block are schematics with estimated wire
