@@ -1528,7 +1528,11 @@ synth_logic        1    1.4
 others             9    1.1
 ================== ==== ================
 
-The run misses the 30-minute aim by about half. The settle bench started
+After the repairs of sections 32.5 and 32.6, signoff run of
+signoff/synth.toml alone in a fresh clone took 21.2 minutes and ended
+SIGNOFF OPEN, every failure being one of its pending rows. The whole
+.ci/run was not repeated on that commit. The run misses the 30-minute aim
+by about half. The settle bench started
 first would end the macro's run near 40 minutes, and the MMD front's bench,
 whose four runs of about 2.5 CPU-minutes each read high here from the
 load, is the next to shorten.
