@@ -167,19 +167,7 @@ module synth_rig #(
   // Checks
   // ---------------------------------------------------------------------------
 
-  int failures = 0;
-  int checks   = 0;
-  bit over     = 1'b0;
-
-  task automatic check(input bit ok, input string what);
-    checks = checks + 1;
-    if (ok) begin
-      $display("  ok    %0s: %0s", NAME, what);
-    end else begin
-      failures = failures + 1;
-      $display("  FAIL  %0s: %0s", NAME, what);
-    end
-  endtask
+  `include "bench_check.svh"
 
   longint fin_count = 0;
 

@@ -14,10 +14,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# top, sources below the root, figure
+# top, sources below the root, figure printed by the bench, figure printed here
 BENCHES = (
-    ("logic_tb", ("rtl/raglo_model.sv", "rtl/raglo_trim.sv", "benches/logic_tb.sv"), "failures"),
-    ("reset_tb", ("rtl/raglo_trim.sv", "benches/reset_tb.sv"), "unknown_outputs"),
+    ("logic_tb", ("rtl/raglo_model.sv", "rtl/raglo_trim.sv", "benches/logic_tb.sv"), "failures", "failures"),
+    ("reset_tb", ("rtl/raglo_trim.sv", "benches/reset_tb.sv"), "unknown_outputs", "unknown_outputs"),
 )
 
 
@@ -66,7 +66,8 @@ def simulate(root, folder, top, sources):
         raise BenchError(f"{top}: missing {', '.join(missing)}")
 
     binary = folder / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(binary)] + [str(root / source) for source in sources]
+    command = (["iverilog", "-g2012", "-I", str(root / "benches"), "-s", top, "-o", str(binary)]
+               + [str(root / source) for source in sources])
     result = run(command, folder, folder / f"{top}.compile.log")
     if result.returncode != 0 or not binary.is_file():
         raise BenchError(f"{top}: iverilog failed with status {result.returncode}:\n{result.stderr.strip()}")
@@ -90,24 +91,30 @@ def run_bench(root, folder, top, sources, name):
         raise BenchError(f"{top}: {error}") from error
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the logic testbench and the reset test in Icarus.")
+def run_all(benches, label, description, argv=None):
+    """Run every testbench of benches and print the figures, as the command
+    bench label. Returns the exit status."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--root", type=Path, default=ROOT, help="folder holding rtl/ and benches/")
     args = parser.parse_args(argv)
 
     # signoff gives each run its own folder; a run by hand gets a temporary one
     work = os.environ.get("SIGNOFF_DIR")
-    with nullcontext(work) if work else tempfile.TemporaryDirectory(prefix="logic_bench_") as folder:
+    with nullcontext(work) if work else tempfile.TemporaryDirectory(prefix=f"{label}_") as folder:
         try:
-            figures = [(name, run_bench(args.root.resolve(), Path(folder), top, sources, name))
-                       for top, sources, name in BENCHES]
+            figures = [(shown, run_bench(args.root.resolve(), Path(folder), top, sources, name))
+                       for top, sources, name, shown in benches]
         except BenchError as error:
-            print(f"logic_bench: {error}", file=sys.stderr)
+            print(f"{label}: {error}", file=sys.stderr)
             return 1
 
     for name, value in figures:
         print(f"{name} = {value}")
     return 0
+
+
+def main(argv=None):
+    return run_all(BENCHES, "logic_bench", "Run the logic testbench and the reset test in Icarus.", argv)
 
 
 if __name__ == "__main__":

@@ -3,16 +3,9 @@
 # synth_logic_bench.py  Icarus runs of the loop logic's testbenches
 # =============================================================================
 
-import argparse
-import os
 import sys
-import tempfile
-from contextlib import nullcontext
-from pathlib import Path
 
-from logic_bench import BenchError, run_bench
-
-ROOT = Path(__file__).resolve().parent.parent
+from logic_bench import run_all
 
 LOGIC = ("rtl/raglo_trim.sv", "rtl/raglo_sdm.sv", "rtl/mmd_back.sv", "rtl/raglo_synth_ctl.sv",
          "rtl/raglo_synth_logic.sv")
@@ -26,22 +19,7 @@ BENCHES = (
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the loop logic's testbenches and reset test in Icarus.")
-    parser.add_argument("--root", type=Path, default=ROOT, help="folder holding rtl/ and benches/")
-    args = parser.parse_args(argv)
-
-    work = os.environ.get("SIGNOFF_DIR")
-    with nullcontext(work) if work else tempfile.TemporaryDirectory(prefix="synth_logic_bench_") as folder:
-        try:
-            figures = [(shown, run_bench(args.root.resolve(), Path(folder), top, sources, name))
-                       for top, sources, name, shown in BENCHES]
-        except BenchError as error:
-            print(f"synth_logic_bench: {error}", file=sys.stderr)
-            return 1
-
-    for name, value in figures:
-        print(f"{name} = {value}")
-    return 0
+    return run_all(BENCHES, "synth_logic_bench", "Run the loop logic's testbenches and reset test in Icarus.", argv)
 
 
 if __name__ == "__main__":
