@@ -1536,3 +1536,11 @@ by about half. The settle bench started
 first would end the macro's run near 40 minutes, and the MMD front's bench,
 whose four runs of about 2.5 CPU-minutes each read high here from the
 load, is the next to shorten.
+
+The next whole .ci/run, on the commit that shared the logic benches' check
+task, failed after 54.7 minutes. A repeat in a fresh clone showed why: the
+MMD front's four runs, about 2.5 CPU-minutes each alone, were stopped at
+their 10-minute time-out while the five configurations shared the cores
+at a load of 20 to 27, and the tank's own bench took 26.6 of its 30
+minutes. Every configuration now sets patience = 3, which triples each
+time-out, and the front's bench allows 20 minutes before that.
