@@ -6,7 +6,8 @@ Slow-path integrator gain, stability, capacitance and swing
 * Two copies of the integrator. Copy a runs as a unity-gain follower whose
 * loop is broken in AC at its vset input; its loop gain Gm/(sC) crosses unity
 * at f_int. Copy b has vtune held by a source, for its output current,
-* capacitance and noise.
+* capacitance and noise. Both copies run in the locked gear (gear low), then
+* f_int, the margin and the slew currents again in the fast gear.
 *
 * vtune's load is the main varactor pair, 0.8 pF here: the tank cell's
 * vtune input measured 0.23 to 0.83 pF at 1 kHz over 0.2 to 1.0 V and the
@@ -17,6 +18,7 @@ Slow-path integrator gain, stability, capacitance and swing
 .param cload = 0.8p
 .param vt    = 0.6
 .param delta = 0
+.param fast  = 0
 
 * -----------------------------------------------------------------------------
 * Supplies and bias
@@ -25,6 +27,7 @@ Slow-path integrator gain, stability, capacitance and swing
 vdd    vdd     0  {vdd}
 vdda   vdd_a   0  {vdd}
 vddb   vdd_b   0  {vdd}
+vgear  gear    0  {fast*vdd}
 
 * 2 uA into each ib from a pMOS mirror at vdd
 iref   bias_ref  0  {2*iref}
@@ -40,7 +43,7 @@ vfa    fine_a  0  {vref}
 lbreak vtune_a back_a  1G
 cinj   back_a  inj_a   1
 vinj   inj_a   0       dc 0 ac 1
-xa     vdd_a 0 ib_a fine_a back_a vtune_a coarse
+xa     vdd_a 0 ib_a fine_a back_a vtune_a gear coarse
 cla    vtune_a 0 {cload}
 
 * -----------------------------------------------------------------------------
@@ -54,7 +57,7 @@ vsense force_b  vtune_b  0
 hsense noise_i  0  vsense 1
 vnin   nin  0  dc 0 ac 1
 rnin   nin  0  1k
-xb     vdd_b 0 ib_b fine_b set_b vtune_b coarse
+xb     vdd_b 0 ib_b fine_b set_b vtune_b gear coarse
 clb    vtune_b 0 {cload}
 
 * -----------------------------------------------------------------------------
@@ -129,9 +132,52 @@ foreach freq 1 100
   echo "coarse_noise_{$freq}k_fa = $&density"
 end
 
-* supply current, and ib
+* current into vtune at vfine 0.3 V either side of vset, pair fully steered
+alterparam delta = 0.3
+reset
 op
-let coarse_current_ua = -1e6*i(vddb) + 2
+set slow_source = "$&i(vsense)"
+alterparam delta = -0.3
+reset
+op
+set slow_sink = "$&i(vsense)"
+
+* supply current, and ib
+alterparam delta = 0
+reset
+op
+let supply_ua = -1e6*i(vddb) + 2
+set current_ua = "$&supply_ua"
+
+* fast gear: slew currents, follower loop gain and supply current
+alterparam fast = 1
+alterparam delta = 0.3
+reset
+op
+set fast_source = "$&i(vsense)"
+alterparam delta = -0.3
+reset
+op
+set fast_sink = "$&i(vsense)"
+alterparam delta = 0
+reset
+ac dec 50 1 10meg
+let loop_gain = -v(vtune_a)/v(back_a)
+let loop_mag  = mag(loop_gain)
+let loop_deg  = 180/pi*cph(loop_gain)
+meas ac fast_unity when loop_mag=1 fall=1
+meas ac fast_unity_deg find loop_deg at=fast_unity
+meas ac fast_mag_1k find loop_mag at=1e3
+set fast_unity_hz = "$&fast_unity"
+set fast_unity_phase = "$&fast_unity_deg"
+set fast_gain_1k = "$&fast_mag_1k"
+op
+let supply_ua = -1e6*i(vddb) + 2
+set fast_current_ua = "$&supply_ua"
+alterparam fast = 0
+reset
+let coarse_current_ua = $current_ua
+let coarse_fast_current_ua = $fast_current_ua
 let coarse_swing_pct = $swing_pct
 let coarse_cap_min_pf = $cap_min
 let coarse_cap_max_pf = $cap_max
@@ -141,14 +187,40 @@ let coarse_f_int_1k_hz = 1e3*$gain_1k
 let coarse_pm_deg = 180 + $unity_phase
 let coarse_excess_100k_deg = -90 - $phase_100k
 let coarse_zero_khz = coarse_f_int_hz*555/41.5/1e3
+let coarse_source_na = -1e9*$slow_source
+let coarse_sink_na = -1e9*$slow_sink
+let coarse_slew_up_v_s = coarse_source_na/coarse_cap_min_pf*1e3
+let coarse_slew_down_v_s = -coarse_sink_na/coarse_cap_min_pf*1e3
+let coarse_fast_f_int_hz = $fast_unity_hz
+let coarse_fast_f_int_1k_hz = 1e3*$fast_gain_1k
+let coarse_fast_pm_deg = 180 + $fast_unity_phase
+let coarse_fast_source_na = -1e9*$fast_source
+let coarse_fast_sink_na = -1e9*$fast_sink
+let coarse_fast_slew_up_v_s = coarse_fast_source_na/coarse_cap_min_pf*1e3
+let coarse_fast_slew_down_v_s = -coarse_fast_sink_na/coarse_cap_min_pf*1e3
+let coarse_gear_ratio = coarse_fast_f_int_hz/coarse_f_int_hz
+let coarse_gear_slew_ratio = min(coarse_fast_source_na/coarse_source_na, coarse_fast_sink_na/coarse_sink_na)
 
-* the loop gain must be an integrator's between f_int and 1 kHz
+* The loop gain must be an integrator's between f_int and 1 kHz in the
+* locked gear; the fast gear's f_int lies near 1 kHz, so its gain at 1 kHz
+* is checked against f / f_int instead. vtune must be driven each way in
+* both gears.
 if abs(coarse_f_int_1k_hz/coarse_f_int_hz - 1) > 0.05
+  set ok = 0
+end
+if abs(coarse_fast_f_int_1k_hz/coarse_fast_f_int_hz - 1) > 0.1
+  set ok = 0
+end
+if coarse_source_na < 0.1 | coarse_sink_na > -0.1 | coarse_fast_source_na < 0.1 | coarse_fast_sink_na > -0.1
   set ok = 0
 end
 if $ok = 1
   print coarse_swing_pct coarse_cap_min_pf coarse_cap_max_pf coarse_cap_spread_pct
   print coarse_f_int_hz coarse_f_int_1k_hz coarse_zero_khz coarse_pm_deg coarse_excess_100k_deg coarse_current_ua
+  print coarse_source_na coarse_sink_na coarse_slew_up_v_s coarse_slew_down_v_s
+  print coarse_fast_f_int_hz coarse_fast_f_int_1k_hz coarse_fast_pm_deg coarse_fast_current_ua
+  print coarse_fast_source_na coarse_fast_sink_na coarse_fast_slew_up_v_s coarse_fast_slew_down_v_s
+  print coarse_gear_ratio coarse_gear_slew_ratio
 end
 .endc
 

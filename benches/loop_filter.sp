@@ -72,7 +72,7 @@ vhigh    high    0  {vdd}
 xb       vdd_b 0 ib_b hold_b cp_b fine_b tune_b set_b loop_filter
 cfb      fine_b  0  {cfine}
 xpump    vdd 0 ib_p low high low high cp_b charge_pump
-xslow    vdd 0 ib_s fine_b set_b tune_b coarse
+xslow    vdd 0 ib_s fine_b set_b tune_b low coarse
 
 * Starting levels, set by bench switches that open at 0.4 us, before hold
 * rises; open, they leave 1 TOhm.

@@ -85,7 +85,7 @@ xrn2   ref_clk  ref_mid  0      0      sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * -----------------------------------------------------------------------------
 
 .include $ROOT/spice/raglo_synth.spice
-xdut vdd vdd_lo 0 ibias en ref_clk band3 band2 band1 band0 hold mod_to_front p0 p1
+xdut vdd vdd_lo 0 ibias en ref_clk band3 band2 band1 band0 hold 0 mod_to_front p0 p1
 + div_out clk_out fb_div lo_i_p lo_i_n lo_q_p lo_q_n ind_p ind_n raglo_synth
 .include $ROOT/benches/synth_agree_wires.spi
 

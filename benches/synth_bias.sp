@@ -57,7 +57,7 @@ xcp     vdd 0 ib_cp low high low high cp charge_pump
 xlf     vdd 0 ib_lf low cp_lf vfine vtune vset loop_filter
 rcp     cp_lf  vset  1G
 rfine   vfine  vset  1G
-xslow   vdd 0 ib_coarse vfine vset vtune coarse
+xslow   vdd 0 ib_coarse vfine vset vtune low coarse
 
 * front end with its inputs static
 vfbp    fb_p  0  {vdd - 0.3}

@@ -20,9 +20,10 @@ module synth_rig #(
   parameter real   OUTPUT_NS  = 0.4
 );
 
-  localparam real REF_NS = 62.5;
-  localparam real KP     = 0.1;
-  localparam real KI     = 0.003;
+  localparam real REF_NS      = 62.5;
+  localparam real KP          = 0.1;
+  localparam real KI          = 0.003;
+  localparam int  GEAR_CYCLES = 240;    // the loop model switches at the same count
 
   logic        ref_clk = 1'b0;
   logic        rst_n;
@@ -45,6 +46,7 @@ module synth_rig #(
 
   logic [3:0]  band;
   logic        hold;
+  logic        gear;
   logic        lock;
   logic        search_fail;
 
@@ -155,6 +157,7 @@ module synth_rig #(
     .n_frac       (n_frac),
     .band         (band),
     .hold         (hold),
+    .gear         (gear),
     .lock         (lock),
     .search_fail  (search_fail),
     .mod_to_front (mod_logic),
@@ -172,6 +175,15 @@ module synth_rig #(
   longint fin_count = 0;
 
   always @(posedge fin) fin_count = fin_count + 1;
+
+  // times of hold opening and of gear's edges
+  realtime hold_opened = 0.0;
+  realtime gear_rose   = 0.0;
+  realtime gear_fell   = 0.0;
+
+  always @(negedge hold) hold_opened = $realtime;
+  always @(posedge gear) gear_rose   = $realtime;
+  always @(negedge gear) gear_fell   = $realtime;
 
   // input periods between the last two fb_div edges
   longint fb_last = 0;
@@ -205,12 +217,14 @@ module synth_rig #(
     realtime risen;
     bit      held;
     bit      by_32;
+    bit      slow;
     int      samples;
 
     finished = 1'b0;
     held     = 1'b1;
     by_32    = 1'b1;
     samples  = 0;
+    slow     = 1'b1;
 
     while (!dut.ctl.trim && $realtime - started < 8000.0)
       @(negedge ref_clk);
@@ -221,6 +235,7 @@ module synth_rig #(
     for (int cycle = 0; cycle < 2000 && !dut.trim_done; cycle++) begin
       @(negedge ref_clk);
       held = held && hold;
+      slow = slow && !gear;
       if (cycle > 100 && cycle % 50 == 0) begin
         samples = samples + 1;
         by_32   = by_32 && fb_interval == 32;
@@ -229,6 +244,7 @@ module synth_rig #(
     finished = dut.trim_done;
     check(finished, $sformatf("%0s: trim_done within 2000 cycles, %0.1f us", label, ($realtime - risen) / 1000.0));
     check(held, $sformatf("%0s: hold high from trim rising to trim_done", label));
+    check(slow, $sformatf("%0s: gear low in the search", label));
     check(by_32 && samples > 5, $sformatf("%0s: the divider divides by 32 in the search (%0d samples)", label, samples));
   endtask
 
@@ -247,17 +263,35 @@ module synth_rig #(
             $sformatf("%0s: band %0d counts %0.1f, target %0d", label, band, count, target()));
   endtask
 
-  // hold opens, lock follows, and the loop's mean ratio is the channel's
+  // Hold opens with gear high, which falls GEAR_CYCLES later; lock
+  // follows, never while gear is high, and the loop's mean ratio is the
+  // channel's.
   task automatic expect_lock(input string label, output realtime locked_at);
     realtime opened;
     bit      stayed;
+    bit      unlocked;
+    int      geared;
     longint  start_count;
     longint  expected;
 
-    for (int cycle = 0; cycle < 40 && hold; cycle++)
+    for (int cycle = 0; cycle < 40 && hold; cycle++) begin
       @(negedge ref_clk);
+      if (hold)
+        check(!gear, $sformatf("%0s: gear low while hold is high", label));
+    end
     opened = $realtime;
     check(!hold, $sformatf("%0s: hold opens after the search", label));
+    check(gear && gear_rose == hold_opened, $sformatf("%0s: gear rises as hold opens", label));
+
+    unlocked = 1'b1;
+    for (int cycle = 0; cycle < 4 * GEAR_CYCLES && gear; cycle++) begin
+      unlocked = unlocked && !lock;
+      @(negedge ref_clk);
+    end
+    geared = int'((gear_fell - gear_rose) / REF_NS);
+    check(!gear && geared == GEAR_CYCLES,
+          $sformatf("%0s: gear high for %0d reference cycles, %0d expected", label, geared, GEAR_CYCLES));
+    check(unlocked, $sformatf("%0s: lock low while gear is high", label));
 
     for (int cycle = 0; cycle < 3200 && !lock; cycle++)
       @(negedge ref_clk);
@@ -337,9 +371,13 @@ module synth_logic_tb;
     for (int cycle = 0; cycle < 200 && nominal.lock; cycle++)
       @(negedge nominal.ref_clk);
     nominal.check(!nominal.lock, "lock drops on a 20 MHz kick");
-    for (int cycle = 0; cycle < 3200 && !nominal.lock; cycle++)
+    stayed = 1'b1;
+    for (int cycle = 0; cycle < 3200 && !nominal.lock; cycle++) begin
       @(negedge nominal.ref_clk);
+      stayed = stayed && !nominal.gear;
+    end
     nominal.check(nominal.lock && !nominal.hold, "lock returns after the kick, without a new search");
+    nominal.check(stayed, "gear stays low through the kick");
 
     // Phase held 1.5 ns and 7 ns off. clk_out is 1.61 ns at 2484 MHz, so
     // lock must hold below 3.2 ns (two periods) with the modulator's own

@@ -17,9 +17,9 @@ module synth_reset_tb;
   always #6.55  fb_div  = ~fb_div;
 
   // one part disabled, one enabled on a channel, both from power-up
-  wire [10:0] disabled_outputs;
-  wire [10:0] enabled_outputs;
-  logic [10:0] outputs [0:1];
+  wire [11:0] disabled_outputs;
+  wire [11:0] enabled_outputs;
+  logic [11:0] outputs [0:1];
 
   raglo_synth_logic disabled (
     .ref_clk      (ref_clk),
@@ -31,6 +31,7 @@ module synth_reset_tb;
     .n_frac       (16'd40960),
     .band         (disabled_outputs[10:7]),
     .hold         (disabled_outputs[6]),
+    .gear         (disabled_outputs[11]),
     .lock         (disabled_outputs[5]),
     .search_fail  (disabled_outputs[4]),
     .mod_to_front (disabled_outputs[3]),
@@ -49,6 +50,7 @@ module synth_reset_tb;
     .n_frac       (16'd40960),
     .band         (enabled_outputs[10:7]),
     .hold         (enabled_outputs[6]),
+    .gear         (enabled_outputs[11]),
     .lock         (enabled_outputs[5]),
     .search_fail  (enabled_outputs[4]),
     .mod_to_front (enabled_outputs[3]),
@@ -69,7 +71,7 @@ module synth_reset_tb;
   function automatic int unknown_bits(input int part);
     int count;
     count = 0;
-    for (int i = 0; i < 11; i++)
+    for (int i = 0; i < 12; i++)
       if (outputs[part][i] === 1'bx || outputs[part][i] === 1'bz)
         count++;
     return count;
@@ -77,8 +79,8 @@ module synth_reset_tb;
 
   task automatic tally(input string when);
     for (int part = 0; part < 2; part++) begin
-      $display("  en %0d, %0s: %0d unknown (band %b, hold %b, lock %b, fail %b, mod %b, p %b%b, div %b)",
-               part, when, unknown_bits(part), outputs[part][10:7], outputs[part][6], outputs[part][5],
+      $display("  en %0d, %0s: %0d unknown (band %b, hold %b, gear %b, lock %b, fail %b, mod %b, p %b%b, div %b)",
+               part, when, unknown_bits(part), outputs[part][10:7], outputs[part][6], outputs[part][11], outputs[part][5],
                outputs[part][4], outputs[part][3], outputs[part][1], outputs[part][2], outputs[part][0]);
       unknown += unknown_bits(part);
     end

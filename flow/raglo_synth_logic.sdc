@@ -39,7 +39,7 @@ set_timing_derate -late  1.05
 set clock_ports   [get_ports {ref_clk clk_out fb_div}]
 set data_inputs   [get_ports {rst_n en n_int[*] n_frac[*]}]
 set band_outputs  [get_ports {band[*]}]
-set flag_outputs  [get_ports {hold lock search_fail}]
+set flag_outputs  [get_ports {hold gear lock search_fail}]
 set front_outputs [get_ports {p0 p1 div_out}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $clock_ports

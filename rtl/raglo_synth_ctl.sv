@@ -21,6 +21,7 @@ module raglo_synth_ctl (
   output logic        search,
   output logic [7:0]  channel_int,
   output logic [15:0] channel_frac,
+  output logic        gear,
   output logic        lock,
   output logic        search_fail
 );
@@ -28,8 +29,14 @@ module raglo_synth_ctl (
   // The hold switches bring vfine and vtune to vset within 4.7 us of a
   // start from 0 V (loop_filter bench, slow_hot), so the search waits 5 us,
   // not the 1 us that the macro's settling alone would need.
-  localparam logic [6:0] START_WAIT  = 7'd80;   // ref_clk cycles, 5 us
-  localparam logic [6:0] FOLLOW_WAIT = 7'd4;    // ref_clk cycles before hold opens
+  localparam logic [8:0] START_WAIT  = 9'd80;   // ref_clk cycles, 5 us
+  localparam logic [8:0] FOLLOW_WAIT = 9'd4;    // ref_clk cycles before hold opens
+
+  // The slow path runs in its fast gear for GEAR_WAIT cycles after hold
+  // opens, to carry the part of the search's residual that the fine path
+  // can't reach. lock stays low until the locked gear is back, so that a
+  // lock is never reported with the wider slow path.
+  localparam logic [8:0] GEAR_WAIT   = 9'd240;  // ref_clk cycles, 15 us
 
   typedef enum logic [2:0] {
     OFF,
@@ -83,7 +90,7 @@ module raglo_synth_ctl (
 
   // round(f_out / 4 MHz) = 4 n_int + round(n_frac / 16384)
   logic [9:0] channel_target;
-  logic [6:0] timer;
+  logic [8:0] timer;
   logic       locked_sync;
 
   assign channel_target = {channel_sync[23:16], 2'b00} + 10'((channel_sync[15:0] + 17'd8192) >> 14);
@@ -96,6 +103,7 @@ module raglo_synth_ctl (
       target       <= 10'd610;
       band_fuse    <= 4'd8;
       hold         <= 1'b1;
+      gear         <= 1'b0;
       search       <= 1'b1;
       channel_int  <= '0;
       channel_frac <= '0;
@@ -105,6 +113,7 @@ module raglo_synth_ctl (
       state  <= OFF;
       trim   <= 1'b0;
       hold   <= 1'b1;
+      gear   <= 1'b0;
       search <= 1'b1;
       lock   <= 1'b0;
     end else if (state == OFF || channel_change) begin
@@ -113,6 +122,7 @@ module raglo_synth_ctl (
       timer  <= '0;
       trim   <= 1'b0;
       hold   <= 1'b1;
+      gear   <= 1'b0;
       search <= 1'b1;
       lock   <= 1'b0;
       if (channel_steady) begin
@@ -125,8 +135,8 @@ module raglo_synth_ctl (
 
         // vfine and vtune settle at vset, the divider at 32
         WAITING: begin
-          timer <= timer + 7'd1;
-          if (timer == START_WAIT - 7'd1 && channel_steady) begin
+          timer <= timer + 9'd1;
+          if (timer == START_WAIT - 9'd1 && channel_steady) begin
             state <= SEARCHING;
             trim  <= 1'b1;
           end
@@ -151,14 +161,23 @@ module raglo_synth_ctl (
         // The divider takes its new mode on its next load point, and the
         // cycle that holds the change has an odd ratio, so hold opens later.
         FOLLOWING: begin
-          timer <= timer + 7'd1;
-          if (timer == FOLLOW_WAIT - 7'd1) begin
+          timer <= timer + 9'd1;
+          if (timer == FOLLOW_WAIT - 9'd1) begin
             state <= CLOSED;
+            timer <= '0;
             hold  <= 1'b0;
+            gear  <= 1'b1;
           end
         end
 
-        CLOSED: lock <= locked_sync;
+        CLOSED: begin
+          lock <= locked_sync && !gear;
+          if (gear) begin
+            timer <= timer + 9'd1;
+            if (timer == GEAR_WAIT - 9'd1)
+              gear <= 1'b0;
+          end
+        end
 
         default: state <= OFF;
       endcase

@@ -152,6 +152,16 @@ class FilterStates:
 # -----------------------------------------------------------------------------
 
 @dataclass
+class Gear:
+    """The slow path's fast gear, high from the loop's closing for a count
+    of reference cycles."""
+    cycles: int
+    f_int: float             # gm / C in the fast gear (Hz)
+    source: float            # largest currents into vtune (A), + and -
+    sink: float
+
+
+@dataclass
 class LockSetup:
     filt: tuple              # c1, r2, c2, r3, c3
     up: float                # pump currents (A), both positive
@@ -166,6 +176,7 @@ class LockSetup:
     slow_source: float       # its largest currents into vtune (A), + and -
     slow_sink: float
     pump_curve: tuple = None  # cp voltages, then up, dn and idle currents there
+    gear: Gear = None         # none: the locked gear throughout
 
 
 @dataclass
@@ -191,17 +202,27 @@ class LockRun:
         self.f_start = f_target + residual
         self.fine0 = float(setup.fine(setup.vset))
         self.coarse0 = float(setup.coarse(setup.vset))
-        self.gm = 2 * math.pi * setup.f_int * setup.slow_cap
+        self.shift(fast=setup.gear is not None and setup.gear.cycles > 0)
 
     def frequency(self, vfine, vtune):
         return (self.f_start + self.setup.fine(vfine) - self.fine0
                 + self.setup.coarse(vtune) - self.coarse0)
 
+    def shift(self, fast):
+        """Put the slow path in its fast or its locked gear."""
+        setup = self.setup
+        if fast:
+            f_int, self.source, self.sink = setup.gear.f_int, setup.gear.source, setup.gear.sink
+        else:
+            f_int, self.source, self.sink = setup.f_int, setup.slow_source, setup.slow_sink
+        self.fast = fast
+        self.gm = 2 * math.pi * f_int * setup.slow_cap
+
     def slow_rate(self, vfine):
-        """dvtune/dt of the integrator, steered by vfine - vset, limited
-        smoothly to its largest currents."""
+        """dvtune/dt of the integrator in its present gear, steered by
+        vfine - vset, limited smoothly to its largest currents."""
         delta = np.asarray(vfine) - self.setup.vset
-        source, sink = self.setup.slow_source, -self.setup.slow_sink
+        source, sink = self.source, -self.sink
         current = np.where(delta >= 0, source * np.tanh(self.gm * delta / source),
                            sink * np.tanh(self.gm * delta / sink))
         return current / self.setup.slow_cap
@@ -282,6 +303,8 @@ class LockRun:
                 fines.append(x[2])
                 tunes.append(vtune)
                 next_ref += self.period
+                if self.fast and len(ref_times) == setup.gear.cycles:
+                    self.shift(fast=False)
                 if not pfd_up:
                     pfd_up = True
                     if pfd_dn:
@@ -297,6 +320,9 @@ class LockRun:
         frequency = averaged_frequency(phases, self.period)
         settle = settle_time(ref_times, frequency, self.f_target)
         high = lock_output_time(ref_times, good)
+        if high is not None and self.setup.gear is not None:
+            release = gear_release(ref_times, self.setup.gear.cycles)
+            high = None if release is None else max(high, release)
         result = LockResult(None, settle, high, ref_times, errors, frequency, fines, tunes)
         if settle is None or high is None:
             return result
@@ -352,6 +378,17 @@ def lock_output_time(ref_times, good, run=LOCK_RUN, sync=LOCK_SYNC):
     if rise is None or rise >= len(ref_times):
         return None
     return float(ref_times[rise])
+
+
+def gear_release(ref_times, cycles):
+    """Time of the first reference edge at which the lock output may rise,
+    or None: gear falls on edge `cycles` after the closing, and lock takes
+    it on the next edge."""
+    if cycles < 0:
+        raise LockError(f"a gear of {cycles} cycles")
+    if cycles >= len(ref_times):
+        return None
+    return float(ref_times[cycles])
 
 
 def averaged_frequency(phases, period, average=AVERAGE):

@@ -17,7 +17,7 @@ from lo_figures import NotDividing, lo_figures
 from model_caps import ExtractionFailed, read_figures, read_rows, run
 import range_search
 from range_search import SimulationFailed, deck, lo_body
-from synth_lock import Curve, LockError, LockRun, LockSetup
+from synth_lock import Curve, Gear, LockError, LockRun, LockSetup
 from synth_loop import (TERMS, Filter, Loop, LoopError, Sources, crossover, integrated_error_deg, loglog,
                         modulator_dbc, noise_terms, pump_density, pump_duty, spur_dbc, total_dbc, worst_margin)
 from waveform import WaveformError, read_table
@@ -45,6 +45,7 @@ OFFSETS       = (50e3, 1e6)
 NOISE_FREQS   = (1, 10, 100, 1000, 10000)   # kHz, the block decks' noise points
 GATE_FREQS    = (1e3, 1e4, 1e5, 1e6, 1e7)
 PUMP_SWEEP    = 11                     # rows of the pump deck's sweep, 0 to 1 V
+SEQUENCER     = ROOT / "rtl" / "raglo_synth_ctl.sv"
 
 BLOCKS = {"pump": "synth_pump", "pfd": "synth_pfd", "filter": "synth_filter", "slow": "synth_coarse"}
 
@@ -201,6 +202,24 @@ def outer_points(runs, outer, step):
     return points
 
 
+def gear_cycles(text):
+    """The sequencer's count of reference cycles in the fast gear, from
+    its GEAR_WAIT localparam."""
+    found = re.findall(r"(?m)^\s*localparam\s+logic\s*\[\d+:0\]\s*GEAR_WAIT\s*=\s*\d*'d(\d+)\s*;", text)
+    if len(found) != 1:
+        raise BenchFailed(f"the sequencer holds {len(found)} GEAR_WAIT counts, not one")
+    return int(found[0])
+
+
+def fast_gear(slow, cycles):
+    """The slow path's fast gear from the slow block's figures."""
+    if slow["slow_fast_f_int_hz"] <= slow["slow_f_int_hz"]:
+        raise BenchFailed(f"the fast gear's f_int, {slow['slow_fast_f_int_hz']:.1f} Hz, is not above the "
+                          f"locked gear's {slow['slow_f_int_hz']:.1f} Hz")
+    return Gear(cycles=cycles, f_int=slow["slow_fast_f_int_hz"], source=slow["slow_fast_source_na"] * 1e-9,
+                sink=slow["slow_fast_sink_na"] * 1e-9)
+
+
 def macro_density(terms, gate):
     """The macro's phase noise (dBc/Hz at the output) against offset, and
     the offset below which it stands 3 dB above the 1/f^2 line through its
@@ -304,7 +323,8 @@ def build(outputs, fine, coarse, bands, noise_text, temp):
     filt = figures(outputs["filter"], ["filter_vset_mv", "filter_ac_rows"]
                    + [f"filter_vset_noise_{freq}k_nv" for freq in NOISE_FREQS])
     rows = read_rows(outputs["filter"], "filter_ac", int(filt["filter_ac_rows"]), 7)
-    slow = figures(outputs["slow"], ["slow_f_int_hz", "slow_cap_pf", "slow_source_na", "slow_sink_na"]
+    slow = figures(outputs["slow"], ["slow_f_int_hz", "slow_cap_pf", "slow_source_na", "slow_sink_na",
+                                     "slow_fast_f_int_hz", "slow_fast_source_na", "slow_fast_sink_na"]
                    + [f"coarse_noise_{freq}k_fa" for freq in NOISE_FREQS])
     macro = figures(noise_text, ["l1m_dbc", "l1m_leeson_dbc", "l1m_fm_gate_dbc", "l1m_fm_band_dbc"]
                     + [f"gate_fm_{freq:g}" for freq in GATE_FREQS])
@@ -329,6 +349,7 @@ def build(outputs, fine, coarse, bands, noise_text, temp):
     p["slow_cap"] = slow["slow_cap_pf"] * 1e-12
     p["slow_source"], p["slow_sink"] = slow["slow_source_na"] * 1e-9, slow["slow_sink_na"] * 1e-9
     p["slow_noise"] = loglog(densities(slow, "coarse_noise_{freq}k_fa", 1e-15))
+    p["gear"] = fast_gear(slow, gear_cycles(SEQUENCER.read_text()))
 
     p["fine"] = Curve(hermite_points({v: fine[v][:2] for v in FINE_POINTS}, FINE_STEP)
                       + outer_points(fine, FINE_OUTER, FINE_STEP))
@@ -345,13 +366,13 @@ def build(outputs, fine, coarse, bands, noise_text, temp):
     return p
 
 
-def loop_at(p, kf, n=N_MID):
+def loop_at(p, kf, n=N_MID, f_int=None):
     """The small-signal loop with the fine slope kf (Hz/V, magnitude) and
     the largest coarse slope of the measured points, which puts the slow
-    path's zero highest."""
+    path's zero highest; the locked gear's f_int unless another is given."""
     kc = float(np.max(np.abs(p["coarse"].k)))
     icp = (p["up"] + p["dn"]) / 2
-    return Loop(p["filter"], icp, kf, kc, p["f_int"], n)
+    return Loop(p["filter"], icp, kf, kc, p["f_int"] if f_int is None else f_int, n)
 
 
 def report(p):
@@ -377,6 +398,10 @@ def report(p):
     show("vset_mv", p["vset"] * 1e3)
     show("slow_f_int_hz", p["f_int"])
     show("slow_cap_pf", p["slow_cap"] * 1e12)
+    show("gear_f_int_hz", p["gear"].f_int)
+    show("gear_source_na", p["gear"].source * 1e9)
+    show("gear_sink_na", p["gear"].sink * 1e9)
+    show("gear_cycles", p["gear"].cycles, 0)
     for freq in (1, 100):
         show(f"slow_noise_{freq}k_fa", math.sqrt(p["slow_noise"](freq * 1e3)) * 1e15)
     for v in FINE_OUTER.values():
@@ -410,6 +435,15 @@ def report(p):
         show(f"slow_zero_v{tag}_khz", loop.slow_zero_hz() / 1e3, 3)
     _, _, worst = worst_margin({v: ends[v] for v in (0.3, 0.9)})
     show("phase_margin_deg", worst)
+
+    # the same in the fast gear
+    geared = {}
+    for v in (0.3, 0.6, 0.9):
+        tag = round(v * 100)
+        geared[v] = crossover(loop_at(p, abs(float(p["fine"].slope(v))), f_int=p["gear"].f_int))
+        show(f"gear_bw_v{tag}_khz", geared[v][0] / 1e3)
+        show(f"gear_pm_v{tag}_deg", geared[v][1])
+    show("gear_margin_deg", worst_margin(geared)[2])
 
     # held-out points: interpolated slope against the extra run's
     for v in HELD_OUT:
@@ -452,7 +486,7 @@ def report(p):
     setup = LockSetup(filt=(filt.c1, filt.r2, filt.c2, filt.r3, filt.c3), up=p["up"], dn=p["dn"], idle=p["idle"],
                       overlap=p["overlap"], fine=p["fine"], coarse=p["coarse"], vset=p["vset"], f_int=p["f_int"],
                       slow_cap=p["slow_cap"], slow_source=p["slow_source"], slow_sink=p["slow_sink"],
-                      pump_curve=p["pump_curve"])
+                      pump_curve=p["pump_curve"], gear=p["gear"])
     residual = p["band_step"] / 2 + SEARCH_MARGIN
     show("residual_mhz", residual / 1e6)
     worst_lock = {}

@@ -5,11 +5,11 @@
 .include raglo.spice
 
 * Kit devices only. The loop logic sits beside this level and meets it on
-* band, hold, p0, p1, mod_to_front, div_out, clk_out and fb_div; ref_clk is
+* band, hold, gear, p0, p1, mod_to_front, div_out, clk_out and fb_div; ref_clk is
 * the reference after its input buffer. The macro has its own supply, so
 * that the loop's current can be read apart from it.
 .subckt raglo_synth vdd vdd_lo vss ibias en ref_clk
-+ band3 band2 band1 band0 hold mod_to_front p0 p1 div_out clk_out fb_div
++ band3 band2 band1 band0 hold gear mod_to_front p0 p1 div_out clk_out fb_div
 + lo_i_p lo_i_n lo_q_p lo_q_n ind_p ind_n
 
 * bias
@@ -27,7 +27,7 @@ xcp     vdd vss ib_cp dn dnb up upb cp charge_pump
 
 * filter and slow path
 xlf     vdd vss ib_lf hold cp vfine vtune vset loop_filter
-xcoarse vdd vss ib_coarse vfine vset vtune coarse
+xcoarse vdd vss ib_coarse vfine vset vtune gear coarse
 
 * divider front end and retime
 xfront  vdd vss fb_p fb_n p0 p1 mod_to_front clk_out ib_mmd mmd_front

@@ -10,8 +10,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
-from synth_lock import (Curve, FilterStates, LockError, LockRun, LockSetup, Mash, channel,  # noqa: E402
-                        lock_detector, lock_output_time, settle_time)
+from synth_lock import (Curve, FilterStates, Gear, LockError, LockRun, LockSetup, Mash, channel,  # noqa: E402
+                        gear_release, lock_detector, lock_output_time, settle_time)
 
 PERIOD = 62.5e-9
 FILTER = (6.21e-12, 46.9e3, 211.2e-12, 114e3, 2.17e-12)
@@ -180,3 +180,58 @@ def test_detector_pairs_afresh_after_slipped_cycles():
     good = lock_detector(ref, fb)
     assert not good[31:34].all()
     assert good[40:].all()
+
+
+# -----------------------------------------------------------------------------
+# Fast gear
+# -----------------------------------------------------------------------------
+
+def geared(cycles=40):
+    base = setup()
+    base.gear = Gear(cycles=cycles, f_int=1140.0, source=60e-9, sink=-50e-9)
+    return base
+
+
+def test_gear_rate_is_its_own_gm_over_c():
+    run = LockRun(geared(), 2442e6, 0.0)
+    assert run.fast
+    # 1 mV is well inside the tanh, so the rate is 2 pi f_int x 1 mV
+    assert float(run.slow_rate(0.601)) == pytest.approx(2 * np.pi * 1140.0 * 1e-3, rel=1e-3)
+    run.shift(fast=False)
+    assert float(run.slow_rate(0.601)) == pytest.approx(2 * np.pi * 114.0 * 1e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("fast, top, bottom", [(True, 60e-9, -50e-9), (False, 4.5e-9, -5.3e-9)])
+def test_gear_limits_each_way_to_its_own_currents(fast, top, bottom):
+    run = LockRun(geared(), 2442e6, 0.0)
+    run.shift(fast)
+    assert float(run.slow_rate(1.0)) == pytest.approx(top / 100e-12, rel=1e-3)
+    assert float(run.slow_rate(0.2)) == pytest.approx(bottom / 100e-12, rel=1e-3)
+
+
+def test_without_a_gear_the_run_stays_locked_gear():
+    run = LockRun(setup(), 2442e6, 0.0)
+    assert not run.fast
+    assert float(run.slow_rate(0.601)) == pytest.approx(2 * np.pi * 114.0 * 1e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("stop_cycles, fast", [(39.5, True), (40.5, False)])
+def test_gear_falls_on_its_reference_edge(stop_cycles, fast):
+    run = LockRun(geared(40), 2442e6, 1e6)
+    run.run(stop_cycles * PERIOD)
+    assert run.fast == fast
+
+
+def test_gear_release_is_the_edge_after_the_count():
+    ref = PERIOD * np.arange(1, 101)
+    assert gear_release(ref, 40) == pytest.approx(41 * PERIOD)
+    assert gear_release(ref, 100) is None
+    with pytest.raises(LockError):
+        gear_release(ref, -1)
+
+
+def test_lock_output_waits_for_the_locked_gear():
+    result = LockRun(geared(200), 2442e6, 1e6).run(60e-6)
+    assert result.lock_high == pytest.approx(201 * PERIOD)
+    plain = LockRun(setup(), 2442e6, 1e6).run(60e-6)
+    assert plain.lock_high < 150 * PERIOD

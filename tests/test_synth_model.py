@@ -12,9 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from model_caps import ExtractionFailed, read_rows  # noqa: E402
 from synth_loop import Filter  # noqa: E402
-from synth_model import (BenchFailed, band_step, figures, fit_filter, hermite_points, lo_body,  # noqa: E402
-                         macro_density, outer_points, runs_deck, table_name)
+from synth_model import (BenchFailed, band_step, fast_gear, figures, fit_filter, gear_cycles,  # noqa: E402
+                         hermite_points, lo_body, macro_density, outer_points, runs_deck, table_name)
 
+ROOT  = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "synth_model"
 DRAWN = Filter(c1=6.21e-12, r2=46.9e3, c2=211.2e-12, r3=114e3, c3=2.17e-12)
 
@@ -158,3 +159,39 @@ def test_outer_point_takes_the_chord_to_the_nearer_run(outer):
     assert v == far
     assert f == pytest.approx(runs[point][2] * 1e6)
     assert k == pytest.approx(-20e6)
+
+
+# -----------------------------------------------------------------------------
+# Fast gear
+# -----------------------------------------------------------------------------
+
+def test_gear_count_is_read_from_the_sequencer():
+    text = "  localparam logic [8:0] FOLLOW_WAIT = 9'd4;\n  localparam logic [8:0] GEAR_WAIT   = 9'd240;  // 15 us\n"
+    assert gear_cycles(text) == 240
+
+
+@pytest.mark.parametrize("text", ["", "  localparam logic [8:0] GEAR_WAIT = 9'hF0;\n",
+                                  "  localparam logic [8:0] GEAR_WAIT = 9'd240;\n  localparam logic [8:0] GEAR_WAIT = 9'd80;\n"])
+def test_missing_or_garbled_gear_count_fails(text):
+    with pytest.raises(BenchFailed):
+        gear_cycles(text)
+
+
+def test_model_and_logic_bench_switch_at_one_count():
+    count = gear_cycles((ROOT / "rtl" / "raglo_synth_ctl.sv").read_text())
+    bench = (ROOT / "benches" / "synth_logic_tb.sv").read_text()
+    assert f"localparam int  GEAR_CYCLES = {count};" in bench
+
+
+def test_fast_gear_takes_the_fast_figures():
+    slow = {"slow_f_int_hz": 114.0, "slow_fast_f_int_hz": 1222.0, "slow_fast_source_na": 57.3, "slow_fast_sink_na": -59.7}
+    gear = fast_gear(slow, 240)
+    assert (gear.cycles, gear.f_int) == (240, 1222.0)
+    assert gear.source == pytest.approx(57.3e-9)
+    assert gear.sink == pytest.approx(-59.7e-9)
+
+
+def test_fast_gear_slower_than_the_locked_one_fails():
+    slow = {"slow_f_int_hz": 1222.0, "slow_fast_f_int_hz": 114.0, "slow_fast_source_na": 57.3, "slow_fast_sink_na": -59.7}
+    with pytest.raises(BenchFailed):
+        fast_gear(slow, 240)

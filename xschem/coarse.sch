@@ -13,8 +13,10 @@ C {ipin.sym} -300 -220 0 0 {name=p3 lab=ib}
 C {ipin.sym} -300 -180 0 0 {name=p4 lab=vfine}
 C {ipin.sym} -300 -140 0 0 {name=p5 lab=vset}
 C {opin.sym} -300 -100 0 0 {name=p6 lab=vtune}
+C {ipin.sym} -300 -60 0 0 {name=p7 lab=gear}
 T {ib: 2 uA sunk into the cell's nMOS diode, from a pMOS mirror at vdd} -300 0 0 0 0.25 0.25 {}
 T {vtune rises while vfine is above vset} -300 40 0 0 0.25 0.25 {}
+T {gear high: twelve more tail units, about 12 times the gm and the slew} -300 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB l=4u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
@@ -79,3 +81,15 @@ C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CI model=cap_cmim w=129e-6 l=129e-6 m
 C {lab_pin.sym} 0 570 0 0 {name=l41 lab=vtune}
 C {lab_pin.sym} 0 630 0 0 {name=l42 lab=vss}
 T {integrating capacitor, 4 x 25 pF; f_int near 110 Hz at typical} 30 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=MSW l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 570 0 1 {name=l43 lab=tail}
+C {lab_pin.sym} 680 600 0 0 {name=l44 lab=gear}
+C {lab_pin.sym} 720 630 0 1 {name=l45 lab=tail_fast}
+C {lab_pin.sym} 720 600 0 1 {name=l46 lab=vss}
+T {gear switch; under 20 mV at 0.93 uA, and L = 0.5 um keeps its leakage off the tail} 770 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MTF l=4u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 570 0 1 {name=l47 lab=tail_fast}
+C {lab_pin.sym} 1380 600 0 0 {name=l48 lab=ib}
+C {lab_pin.sym} 1420 630 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 1420 600 0 1 {name=l50 lab=vss}
+T {fast tail, twelve units of MT, 1.6 uA; f_int and the slew about 12 times the locked gear's} 1470 580 0 0 0.2 0.2 {}
