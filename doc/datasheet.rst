@@ -389,7 +389,7 @@ Phase noise at 1 MHz                   -112 at most  -109.42  -110.31   -107.63 
 Phase noise at 50 kHz                  -92 at most   -75.73   -75.84    -75.24   -75.68    dBc/Hz
 Integrated error, 1 kHz to 10 MHz      1 at most     5.53     5.85      6.76     4.99      deg
 Reference spur                         -60 at most   -69.2    -72.0     -69.7    -67.5     dBc
-Lock after the search, worst           40 at most    100.2    452.2     137.3    81.0      us
+Lock after the search, worst           40 at most    57.9     302.4     55.3     59.3      us
 ====================================== ============= ======== ========= ======== ========= ======
 
 The noise, error and lock rows miss at first cut and are open. The
@@ -397,7 +397,9 @@ pump's noise sets most of the first three: its up switch conducts for 4.9
 ns a cycle, and its sources carry 74 pA/sqrt(Hz) at 10 kHz. The lock from
 below the channel needs the slow path to slew vtune, because the search
 can leave 14.6 MHz while the fine path reaches 14.9 MHz only at vfine
-0.1 V. The reference's phase noise is assumed flat at -150 dBc/Hz.
+0.1 V. The slow path runs about eleven times faster for 240 reference
+cycles (15 us) after the loop closes, and lock is not raised before it
+returns to its locked gear. The reference's phase noise is assumed flat at -150 dBc/Hz.
 
 The block benches give the figures below at each corner.
 

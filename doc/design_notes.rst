@@ -1310,6 +1310,27 @@ R3 114 kOhm and C3 2.0 pF onto vfine, about 220 pF in all. The slow path
 is a weak-inversion OTA of 0.13 uA driving 100 pF of MIM, so its
 capacitance does not move with vtune.
 
+The slow path has a fast gear for the lock. While gear is high, an nMOS
+switch of 2/0.5 um joins a second tail of twelve units of the first to
+the pair, and the pair stays in weak inversion, so gm and the largest
+currents into vtune both rise about elevenfold. The switch sits on the
+tail's side, away from vtune, so the locked gear keeps its capacitance,
+noise and offset. Its leakage when off raises the locked gear's f_int by
+0.2% at typical and 0.7% at slow_hot, and coarse_zero stays at 2.07 kHz
+or less. The table below gives both gears from signoff sim of the coarse
+bench at each corner.
+
+============================= ============ ============ ============ ============ ====
+Figure                        typical      slow_cold    slow_hot     fast_cold    Unit
+============================= ============ ============ ============ ============ ====
+f_int, locked gear            114.5        110.1        84.6         155.1        Hz
+f_int, fast gear              1222         1172         902          1677         Hz
+Largest currents, locked gear 4.49 / -5.30 4.23 / -4.63 4.16 / -5.45 4.67 / -5.37 nA
+Largest currents, fast gear   57.3 / -59.7 52.7 / -52.9 55.0 / -58.6 59.4 / -61.9 nA
+Follower margin, fast gear    90.8         90.7         90.9         90.6         deg
+Supply current, fast gear     4.09         3.89         4.07         4.14         uA
+============================= ============ ============ ============ ============ ====
+
 The plan's b of about 20 with the third pole at 500 kHz gives 44 to 47
 degrees at slow_hot, where the fine KVCO is 66.3 MHz/V and rppd runs 11%
 high (scripts/loop_filter_sizing.py). The filter was therefore sized for
@@ -1346,6 +1367,9 @@ these.
 10. The hold switches bring vfine and vtune to vset within 4.7 us of a
     start from 0 V at slow_hot, while the sequencer first waited 1 us. It
     now waits 80 reference cycles (5 us) before the search.
+11. The coarse bench first kept the fast gear's supply current as a
+    vector, which the next analysis's plot hid, so the run printed no
+    figure. Such values are now kept as control variables to the end.
 
 32.2 Logic
 ----------
@@ -1374,6 +1398,16 @@ The failures met were these.
    It now uses transport delays and holds rst_n low from time 0.
 4. The division cycle that holds a mode change is 134 or 54 input periods
    long, so the sequencer opens hold four reference cycles after it.
+5. The first check of gear's length counted 238 cycles in the case that
+   reaches its lock step two cycles after hold opens. The bench now times
+   gear from its own edges and checks that it rose with hold's fall.
+
+raglo_synth_ctl raises gear on the reference edge that opens hold and
+drops it 240 reference cycles (15 us) later, and lock is held low until
+the edge after that, so a lock is only reported in the locked gear. gear
+is low at reset, in the search and after a kick that drops lock. The
+loop's SPICE level takes gear as a port of raglo_synth, and synth_agree,
+which starts from the locked state, ties it low.
 
 32.3 Loop model
 ---------------
@@ -1390,6 +1424,40 @@ gate-return level adds -79.9 dBc/Hz at 50 kHz in the loop. The lock from
 14.6 MHz below the channel needs the slow path to slew vtune, because the
 fine path reaches only 14.9 MHz even at vfine 0.1 V, so it takes 100 us at
 typical and about 450 us at slow_cold.
+
+The slow path's fast gear (section 32.1) shortens the lock from below.
+Held for 240 reference cycles with the twelve-unit tail, it gives 57.9 us
+at typical for the worst of 2412 and 2484 MHz (33.3 to 35.2 us from above,
+57.6 to 57.9 us from below), against 100.2 us without it, and the loop
+keeps 49.8 degrees or more at vfine 0.3 to 0.9 V in the fast gear
+(signoff sim of synth_model at typical). The phase margin, noise and spur
+rows are unchanged to 0.01 dB or degree. The lock row stays open. Its
+floor is the loop's own slowest mode, near the R2-C2 zero at 16 kHz, with
+a time constant of about 7 us: with the slow path off, a residual of only
+0.5 MHz takes 29 us at typical to settle within 10 kHz (lock runs on the
+typical run's parameters). Every gear that ends while vfine is still far
+from vset stops a frequency ramp of up to 150 kHz per microsecond, and the
+loop then needs some 25 us more. A gear on the pump current and R2, which
+widens the whole loop during the acquisition, is the change that can reach
+40 us. The table below gives the lock at every corner from signoff sim of
+synth_model (typical and fast_cold alone, the slow corners in one run of
+both), with the figures without the gear from the runs of the first cut.
+
+================================ ============= =============== ============= ============= ====
+Figure                           typical       slow_cold       slow_hot      fast_cold     Unit
+================================ ============= =============== ============= ============= ====
+Lock, worst of 2412 and 2484 MHz 57.94         302.38          55.31         59.31         us
+Lock from above, 2412 / 2484 MHz 35.19 / 33.31 56.44 / 56.00   53.50 / 55.31 36.81 / 37.31 us
+Lock from below, 2412 / 2484 MHz 57.81 / 57.94 302.38 / 301.81 40.94 / 44.00 57.44 / 59.31 us
+Lock without the gear, worst     100.19        452.19          137.31        81.00         us
+Fast gear margin, worst          49.79         39.89           43.91         47.77         deg
+================================ ============= =============== ============= ============= ====
+
+The fast gear's margin falls below 45 degrees at the slow corners, where
+the fine slope at 0.3 V is 19 to 20 MHz/V, and its row is judged at
+typical only. At slow_cold the residual of 16.3 MHz leaves vfine pinned
+beyond the fine path's reach for longer than the gear, so the lock there
+still takes 302 us.
 
 The failures met while building the model were these.
 
@@ -1411,6 +1479,18 @@ The failures met while building the model were these.
 5. The model's lock detector paired edges by absolute count and never
    recovered after slipped cycles. It now pairs edges as they come and
    clears the pairing on a miss, as raglo_synth_ctl does.
+6. A first gear of seven units (7.0 times f_int) held for 320 cycles
+   cut the lock from below only to 61 us, and holding it for 480 or 640
+   cycles made the lock from above slower, 55 to 65 us. With vfine still
+   far from vset when gear falls, the slow path stops a ramp of up to
+   90 kHz per microsecond at once, and the loop's slow mode takes about
+   25 us to bring the error within 10 kHz. Lengths of 80 to 400 cycles
+   and gm ratios of 7 to 14 were tried in lock runs on the typical run's
+   parameters, and twelve units for 240 cycles gave the shortest worst
+   case with the fast gear's margin at 45 degrees or more. A second pair
+   with source degeneration, modelled as 40 to 160 times the current at
+   10 to 14 times gm, still gave 40.9 to 45.4 us on its worse side, so it
+   was not built.
 
 32.4 MMD front end and retime
 -----------------------------

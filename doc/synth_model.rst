@@ -32,6 +32,8 @@ C1, R2, C2, R3, C3             synth_filter.sp        AC run of loop_filter with
 vset and its noise             synth_filter.sp        operating point, .noise at 1 kHz to 10 MHz
 f_int, capacitance             synth_coarse.sp        follower loop gain's unity crossing; AC at 1 kHz on vtune
 Slow path noise, largest drive synth_coarse.sp        .noise with vtune held; output current at vfine - vset = +-0.3 V
+Fast gear f_int, largest drive synth_coarse.sp        the same two runs with gear high
+Fast gear length               raglo_synth_ctl.sv     its GEAR_WAIT count of reference cycles
 Fine slope                     lo deck, vtune 0.6 V   vfine 0.3, 0.6 and 0.9 V, dv = 50 mV; held-out points 0.45 and 0.75 V
 Fine frequency beyond          lo deck, vtune 0.6 V   vfine 0.1 and 1.0 V, a third run in the 0.3 V and 0.9 V decks
 Coarse slope                   lo deck, vfine 0.6 V   vtune 0.2, 0.6 and 1.0 V, dv = 25 mV
@@ -78,7 +80,9 @@ loop at the phase detector is::
 
 with N = 152.625 (2442 MHz). The slow path's zero lies at f_int Kc / Kf. The
 margins take Kc as the largest of the three coarse points, which puts the
-zero highest, and Kf at vfine 0.3, 0.6 and 0.9 V. The held-out points take
+zero highest, and Kf at vfine 0.3, 0.6 and 0.9 V. The fast gear's margins
+are taken the same way with its own f_int, and the lowest of the three is
+printed as gear_margin_deg. The held-out points take
 Kf from the cubic Hermite curve through the three fine points (values and
 slopes), and are compared with the slope that their own deck measured.
 
@@ -145,7 +149,10 @@ beyond the outermost. Between events the pump current into cp is held, at
 its value for cp's voltage at the interval's start, and the three filter
 nodes follow exactly from the network's modes (one of them the total charge,
 with rate zero). vtune follows the slow path's drive, gm (vfine - vset)
-limited by tanh to its largest currents, over C_int. The output phase is
+limited by tanh to its largest currents, over C_int. The slow path starts
+in its fast gear, with the gm and largest currents of its gear-high runs,
+and takes the locked gear's on the reference edge GEAR_WAIT cycles after
+the closing, where gear falls in raglo_synth_ctl. The output phase is
 the integral of f over 4 ns steps (Simpson's rule), and a feedback edge
 falls where the phase reaches the divider's next count, solved by Newton's
 method.
@@ -163,8 +170,9 @@ A pair wider than 4 ns, or a second edge of one kind before its partner
 (the counts two apart), is a miss, which clears the pairing, so the
 detector recovers after slipped cycles. A reference cycle is good when no
 miss came since the previous reference edge. Lock rises
-two reference cycles (the synchroniser) after 64 good cycles in a row and
-falls on a bad one. The frequency is read at each reference edge as the
+two reference cycles (the synchroniser) after 64 good cycles in a row, but
+not before the reference edge that follows gear's fall, and it falls on a
+bad one. The frequency is read at each reference edge as the
 phase gained over the last 16 reference cycles (1 us), because a single
 cycle's reading moves by up to about 20 kHz with the modulator's sequence. The
 lock time is the later of the first reference edge from which every reading
@@ -177,8 +185,10 @@ lock time.
 =========
 
 Table 3 gives the bench's figures at each corner, from signoff sim of
-synth_model run one corner at a time. Above and below give the side of the
-channel on which the frequency at vset starts.
+synth_model with the fast gear, typical and fast_cold run alone and the two
+slow corners side by side on a shared machine, which sets the CPU times.
+Above and below give the side of the channel on which the frequency at vset
+starts.
 
 ======================================= ==================== ==================== ==================== ==================== ========
 Figure                                  typical              slow_cold            slow_hot             fast_cold            Unit
@@ -192,7 +202,9 @@ Offset sink, leakage                    1.774 / 1.213        1.517 / -0.289     
 Reset overlap                           2.357                2.847                3.483                1.711                ns
 C1, C2, C3                              6.26 / 211.23 / 2.20 6.88 / 232.29 / 2.40 6.88 / 232.39 / 2.39 5.64 / 190.09 / 2.00 pF
 R2, R3                                  46.90 / 114.88       51.22 / 125.44       52.15 / 128.32       41.93 / 102.73       kOhm
-f_int, C_int                            114.22 / 100.73      110.13 / 110.70      84.00 / 110.74       154.93 / 90.73       Hz, pF
+f_int, C_int                            114.45 / 100.73      110.13 / 110.70      84.55 / 110.74       155.06 / 90.73       Hz, pF
+Fast gear f_int                         1222.41              1172.24              902.19               1677.10              Hz
+Fast gear currents, source / sink       57.32 / -59.71       52.66 / -52.91       55.01 / -58.61       59.41 / -61.92       nA
 Band step, residual                     17.26 / 14.63        20.67 / 16.34        21.02 / 16.51        13.78 / 12.89        MHz
 Macro noise at 50 kHz, 1 MHz (open)     -74.61 / -116.18     -74.42 / -116.11     -72.57 / -112.96     -75.70 / -118.18     dBc/Hz
 Bandwidth at vfine 0.3 V                55.04                40.35                44.36                55.87                kHz
@@ -201,6 +213,9 @@ Bandwidth at vfine 0.9 V                64.15                86.42              
 Phase margin at vfine 0.3 V             60.18                58.53                59.56                58.90                deg
 Phase margin at vfine 0.6 V             58.49                54.74                50.32                60.85                deg
 Phase margin at vfine 0.9 V             60.68                57.84                60.36                59.66                deg
+Fast gear margin at vfine 0.3 V         49.79                39.89                43.91                47.77                deg
+Fast gear margin at vfine 0.6 V         55.31                51.94                48.52                55.58                deg
+Fast gear margin at vfine 0.9 V         52.98                53.52                49.14                50.11                deg
 Noise at 50 kHz, macro                  -79.91               -80.56               -80.66               -78.93               dBc/Hz
 Noise at 50 kHz, pump                   -77.94               -77.73               -76.81               -78.59               dBc/Hz
 Noise at 50 kHz, r2                     -99.79               -100.17              -99.05               -100.49              dBc/Hz
@@ -221,24 +236,30 @@ Noise at 1 MHz, reference               -138.76              -140.07            
 Noise at 1 MHz, sum                     -109.42              -110.31              -107.63              -110.07              dBc/Hz
 Integrated error, 1 kHz to 10 MHz       5.528                5.845                6.759                4.993                deg
 Reference spur                          -69.19               -72.02               -69.69               -67.48               dBc
-Lock at 2412 MHz, above / below         36.06 / 98.87        57.81 / 452.19       134.87 / 88.44       37.44 / 79.87        us
-Lock at 2442 MHz, above / below         35.69 / 99.56        57.19 / 449.63       130.37 / 88.56       38.56 / 80.19        us
-Lock at 2484 MHz, above / below         35.06 / 100.19       57.94 / 446.06       137.31 / 89.62       39.50 / 81.00        us
+Lock at 2412 MHz, above / below         35.19 / 57.81        56.44 / 302.38       53.50 / 40.94        36.81 / 57.44        us
+Lock at 2442 MHz, above / below         34.13 / 57.56        55.63 / 302.44       54.56 / 42.13        36.88 / 58.13        us
+Lock at 2484 MHz, above / below         33.31 / 57.94        56.00 / 301.81       55.31 / 44.00        37.31 / 59.31        us
 Held-out slope at 0.45 V, model / run   41.59 / 42.53        40.83 / 41.42        49.40 / 50.55        36.72 / 37.18        MHz/V
 Held-out slope at 0.75 V, model / run   47.63 / 48.64        56.16 / 56.41        54.53 / 55.53        41.18 / 42.15        MHz/V
 Held-out bandwidth error, 0.45 / 0.75 V -1.69 / -1.80        -1.05 / -0.41        -2.00 / -1.70        -0.80 / -1.70        kHz
 Held-out margin error, 0.45 / 0.75 V    0.13 / 0.19          0.14 / 0.07          0.34 / 0.30          -0.04 / -0.01        deg
-CPU time of the bench                   11.40                11.92                12.14                13.67                min
+CPU time of the bench                   17.65                25.04                20.07                24.41                min
 ======================================= ==================== ==================== ==================== ==================== ========
 
-The margin holds at 50 degrees or more at every corner. The noise rows miss
+The margin holds at 50 degrees or more at every corner. The fast gear's
+margin is 49.8 degrees at typical, where its row is judged, 47.8 at
+fast_cold, and 43.9 and 39.9 at slow_hot and slow_cold, where the fine
+slope at 0.3 V is lowest. The noise rows miss
 at every corner. In band the pump's noise and the macro's gate-return noise
 set the sum, and the pump's flicker gives most of the integrated error. At
 1 MHz the pump, the modulator and the macro each lie within a few dB of the
 budget. The lock misses because the residual of the search is larger than
-the fine path's reach on one side of the channel (at typical 14.6 MHz
-against 14.9 MHz at vfine 0.1 V), so vfine is driven close to a rail and the
-slow path must carry the rest at its slew rate. The held-out slopes lie
+the fine path's useful reach on one side of the channel (at typical 14.6
+MHz against 14.9 MHz at vfine 0.1 V, where the fine slope has fallen to
+9 MHz/V). The fast gear moves vtune about eleven times faster for its 240
+cycles, but it ends with vfine still far from vset, and the loop's slowest
+mode, near the R2-C2 zero, takes some 25 us to settle the step in the
+slow path's ramp within 10 kHz. The held-out slopes lie
 within 2.3% of their runs, and the bandwidths and margins computed from
 them within 2 kHz and 0.4 degree.
 

@@ -162,7 +162,8 @@ the same corner), or the logic benches in Icarus and the flow.
 | Phase noise at 50 kHz, closed loop (dBc/Hz) | -92 at most (open) | -75.73 | model |
 | Integrated phase error, 1 kHz to 10 MHz (deg rms) | 1 at most (open) | 5.53 | model |
 | Reference spur at 16 MHz (dBc) | -60 at most | -69.2 | model |
-| Lock after the search, worst of 2412 and 2484 MHz (us) | 40 at most (open) | 100.2 | model |
+| Fast-gear phase margin, worst of vfine 0.3, 0.6 and 0.9 V (deg) | 45 at least | 49.79 | model |
+| Lock after the search, worst of 2412 and 2484 MHz (us) | 40 at most (open) | 57.9 | model |
 | Modulator mean ratio error over 2^16 cycles (1/65536) | 0 | 0 | sdm bench |
 | Modulator noise slope (dB per decade) | 58 to 62 | 59.17 to 60.18 | sdm bench |
 | Loop logic failures / unknown outputs after reset | 0 | 0 / 0 | synth_logic bench |
@@ -175,7 +176,9 @@ most of them, because its up switch conducts for 4.9 ns a cycle to carry
 the reset overlap and the offset sink. The lock from below the channel is
 slow, because the search can leave 14.6 MHz to cover and the fine path
 reaches only 14.9 MHz even at vfine 0.1 V, so the slow path must slew
-vtune. The whole loop on transistors with its logic by d_cosim (make
+vtune. A fast gear of the slow path for 15 us after the closing brings it
+from 100.2 to 57.9 us, and the loop's own slowest mode, near the R2-C2
+zero, sets the rest. The whole loop on transistors with its logic by d_cosim (make
 synth-agree) runs outside CI, and its cycle-by-cycle comparison with the
 model is not built yet. The loop's block benches have not run at the
 crossed corners.
