@@ -1624,3 +1624,11 @@ their 10-minute time-out while the five configurations shared the cores
 at a load of 20 to 27, and the tank's own bench took 26.6 of its 30
 minutes. Every configuration now sets patience = 3, which triples each
 time-out, and the front's bench allows 20 minutes before that.
+
+The settle bench's transient noise sets a breakpoint every 10 ps. A copy
+that started the VCO and the divider with one 20 uA, 200 ps kick each
+instead ran three times faster, but it put the output at 2442.8 MHz at
+slow_hot, 65 MHz below the lo bench's 2508.2 MHz at the same corner (both
+signoff sim). Without the breakpoints the steps grow to the 10 ps limit,
+where the integration's phase error is about 2.6% of a 200 ps period. The
+noise stays, and with it the run's 26 minutes.
