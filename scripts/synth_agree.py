@@ -19,6 +19,8 @@ SWING_SHARE = 0.1        # of the supply, each rail of a full-swing node
 PUMP_UA     = (20.0, 60.0)
 LEAD_MIN    = 0.5e-9     # s; shorter leads carry too little charge to judge
 SMOOTH      = 2e-9       # s; about ten VCO periods of ripple on the tuning nodes
+IDLE_UA     = 5.0        # uA; the offset sink and leakage alone, well below a switch's current
+BEGIN_KEYS  = ("cp", "c2", "fine", "tune", "to_fb")
 
 
 class LoopFailed(Exception):
@@ -137,12 +139,25 @@ def cycle_figures(table, vdd, f_channel, tref, cycles):
     start, end = periodic[0], periodic[-1]
     state = {name: smoothed(t, column(table, name), start)
              for name in ("fine", "tune", "cp", "c2")}
+
+    # start of the first charge window: both pump switches idle, and the
+    # output cycles still to count before the first feedback edge
+    origin = periodic[0] - tref / 2
+    idle_ua = 1e6 * sample(t, pump, origin)
+    if abs(idle_ua) > IDLE_UA:
+        raise LoopFailed(f"the pump carries {idle_ua:.2f} uA half a period before the first "
+                         f"periodic reference edge, so it is not idle there")
+    begin = {name: smoothed(t, column(table, name), origin) for name in ("cp", "c2", "fine", "tune")}
+    begin["to_fb"] = float(fb_phase[0] - phase_at(vco_edges, [origin])[0]) / 2
+    if begin["to_fb"] <= 0:
+        raise LoopFailed("the first feedback edge comes before the first charge window")
     return {
         "ratio": expected.astype(int),
         "charge_fc": charge_fc,
         "phase_ps": phase_ps,
         "vco_ps": vco_ps,
         "state": state,
+        "begin": begin,
         "freq_error_khz": 1e-3 * (f_out - f_channel),
         "tune_move_uv": 1e6 * (smoothed(t, column(table, "tune"), end) - state["tune"]),
         "c2_move_uv": 1e6 * (smoothed(t, column(table, "c2"), end) - state["c2"]),
@@ -166,6 +181,9 @@ def write_cycles(path, figures, f_channel, corner):
         "# state at the first periodic reference edge, V: "
         + " ".join(f"{name} {value:.6f}" for name, value in state.items()),
         f"# mean output frequency less the channel, kHz: {figures['freq_error_khz']:.3f}",
+        "# begin: the state half a period before the first periodic reference edge, V,"
+        " and the output cycles from there to the first feedback edge",
+    ] + [f"# begin {name} {figures['begin'][name]:.9f}" for name in BEGIN_KEYS] + [
         "# charge_fc: pump charge from half a period before the cycle's reference"
         " edge to half a period before the next, positive into the filter",
         "# phase_ps: fb edge less reference edge",
@@ -204,6 +222,29 @@ def read_cycles(path):
         except ValueError:
             raise WaveformError(f"{path}: row {number} is not numbers") from None
     return {name: np.array(values) for name, values in table.items()}
+
+
+def read_begin(path):
+    """The start state of a per-cycle table, {name: value}; every name of
+    BEGIN_KEYS must be there exactly once."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise WaveformError(f"{path}: cannot read ({error.strerror})") from None
+    begin = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 2 and fields[:2] == ["#", "begin"]:
+            if len(fields) != 4 or fields[2] not in BEGIN_KEYS or fields[2] in begin:
+                raise WaveformError(f"{path}: garbled start line {line!r}")
+            try:
+                begin[fields[2]] = float(fields[3])
+            except ValueError:
+                raise WaveformError(f"{path}: start line {line!r} is not a number") from None
+    missing = [name for name in BEGIN_KEYS if name not in begin]
+    if missing:
+        raise WaveformError(f"{path}: no start value for {', '.join(missing)}")
+    return begin
 
 
 def compare(ours, theirs, tolerances):

@@ -12,7 +12,7 @@ SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
 CASES   = Path(__file__).resolve().parent / "cases" / "synth_agree"
 sys.path.insert(0, str(SCRIPTS))
 
-from synth_agree import (LoopFailed, compare, cycle_figures, main,  # noqa: E402
+from synth_agree import (LoopFailed, compare, cycle_figures, main, read_begin,  # noqa: E402
                          read_cycles, write_cycles)
 from waveform import WaveformError, read_table  # noqa: E402
 
@@ -227,3 +227,39 @@ def test_cycle_table_without_columns_fails(tmp_path):
     path.write_text("cycle ratio charge_fc\n1 152 3.0\n")
     with pytest.raises(WaveformError, match="lacks a column"):
         read_cycles(path)
+
+
+# -----------------------------------------------------------------------------
+# Start state for the model
+# -----------------------------------------------------------------------------
+
+def test_begin_counts_output_cycles_to_the_first_fb_edge(tmp_path):
+    result = figures(loop_table())
+    # half a period before FIRST to the fb edge LEAD before it
+    assert result["begin"]["to_fb"] == pytest.approx(F_OUT * (TREF / 2 - LEAD), abs=1e-3)
+    assert result["begin"]["tune"] == pytest.approx(0.63)
+    path = tmp_path / "cycles.txt"
+    write_cycles(path, result, F_OUT, "typical")
+    assert read_begin(path) == pytest.approx(result["begin"], abs=1e-8)
+
+
+def test_pump_busy_at_the_start_fails():
+    table = loop_table()
+    table["i_pump"][np.abs(table["time"] - (FIRST - TREF / 2)) < 1e-9] = ICP
+    with pytest.raises(LoopFailed, match="not idle"):
+        figures(table)
+
+
+def test_missing_or_garbled_start_fails(tmp_path):
+    path = tmp_path / "cycles.txt"
+    write_cycles(path, figures(loop_table()), F_OUT, "typical")
+    text = path.read_text()
+    path.write_text(text.replace("# begin to_fb", "# begin to_fb_x"))
+    with pytest.raises(WaveformError, match="garbled"):
+        read_begin(path)
+    path.write_text("\n".join(line for line in text.split("\n") if "begin cp" not in line))
+    with pytest.raises(WaveformError, match="cp"):
+        read_begin(path)
+    path.write_text(text.replace("# begin c2 ", "# begin c2 x"))
+    with pytest.raises(WaveformError):
+        read_begin(path)
