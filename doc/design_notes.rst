@@ -1481,8 +1481,63 @@ ngspice's own Verilator script. That script names the library after its
 first argument ending in .v and wrote one called '.so' otherwise, so the
 wrapper is passed through a .v link. make synth-agree runs the whole loop
 on transistors at typical from a locked state, outside CI, and writes each
-cycle's pump charge, phase error and VCO phase increment. Its comparison
-with the model is not built.
+cycle's pump charge, phase error and VCO phase increment. The same bench
+runs the loop model's block and macro runs beside it and then the model's
+per-cycle run (the loop model's description, section 7) from the
+transistor run's state half a period before the first periodic reference
+edge, with the ratios that its divider used. The model's frequency is
+anchored at the transistor run's open point.
+
+The recorded run (make synth-agree, typical, doc/results/synth_agree.txt)
+took 70.4 CPU-minutes for the loop on transistors and 7.5 for the model's
+block runs, 72 minutes of wall time. Its open run found 2452.24 MHz at
+vset, 10.24 MHz above the channel, and the closed run started from vtune
+0.6349 V. That run failed the bench's own divider check, and a second
+check added after it fails on the same waveform, so the comparison is not
+signed off. Table 26 gives the six cycles of that run's waveform, read
+again by the bench's scripts with the divider check repaired and the new
+check left out, beside the model's per-cycle run from the same state. The
+transistor columns are the extracted macro with the loop cells as
+schematics and the logic by d_cosim, and the model columns take their
+parameters from the same run's block runs at typical.
+
+===== ===== ================ ================ ================ ================ ============= =============
+Cycle Ratio Charge, trans.   Charge, model    Phase, trans.    Phase, model     VCO, trans.   VCO, model
+                (fC)             (fC)             (ps)             (ps)             (ps)          (ps)
+===== ===== ================ ================ ================ ================ ============= =============
+1     152   -23.22           -8.82            -2365.3          -2362.4          -0.58         -0.31
+2     152   -12.17           1.43             -2612.4          -2603.7          -0.54         0.05
+3     154   -0.56            11.79            -2859.6          -2845.3          -0.44         -0.07
+4     152   -22.26           -13.05           -2287.7          -2267.7          -0.02         -0.06
+5     152   -12.84           -2.64            -2535.3          -2509.2          0.72          0.19
+6     153   -2.28            7.74             -2783.7          -2751.0          1.21          0.17
+===== ===== ================ ================ ================ ================ ============= =============
+
+The phase errors agree within 33 ps and the VCO increments within 1.04 ps,
+against a tolerance of 1.72 ps. The charges do not: the transistors sink
+9 to 14 fC more in every cycle, 14.40 fC at most against the 6.73 fC
+tolerance. The transistor run's pump is the cause. Its up switch carries
+39.3 uA in the first periodic pulse and 40.4 uA in the last, and only 25
+and 18 uA in the two start pulses, while the same pump with the same
+synth_bias, the reference 2.5 ns ahead of fb, carries 43.9 uA in its
+second cycle from its own operating point (a scratch copy of the synth_pfd
+deck at typical). The up
+source has therefore not settled from the bench's start when the window
+opens, and the model's static currents are not at fault.
+
+The failures met were these.
+
+1. The bench read each division's ratio just after the feedback edge that
+   starts it, and stopped: the divider divided 152, 152, 154, 152, 152,
+   153 where it expected 152, 154, 152, 152, 153, 154. mmd_back loads the
+   ratio given at one edge for the division after the next, as mmd_tb
+   checks, so the bench now reads each ratio just before the division's
+   first edge.
+2. The pump's up source recovers from the start through the window, as
+   above. The bench now checks that the current of the switch held on by
+   the lead moves by 1% or less over the window, and prints no figure
+   otherwise (2.5% in the recorded run). The start itself is not repaired
+   yet, and the bench has not run again since.
 
 32.6 Planted faults of the loop
 -------------------------------
@@ -1510,7 +1565,7 @@ signoff/raglo.toml took 50.3 minutes for its rows and 7.9 for its faults.
 Its settle bench, a single run of about 26 minutes, started only 28
 minutes into the run, because the loop's benches held the cores first, and
 it set the wall time. signoff/synth.toml took 30.4 minutes for its rows and
-4.7 for its faults. Table 26 gives its benches, each as the wall time of
+4.7 for its faults. Table 27 gives its benches, each as the wall time of
 its runs summed from the run folders' file times, on a machine loaded to
 about twenty runs at once.
 

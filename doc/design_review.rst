@@ -295,7 +295,7 @@ The table gives each finding and where it stands.
      - high
      - Frequency offset from a short open-loop run, then 6 cycles compared.
      - synth_agree.
-     - Partly built: the whole loop on transistors with its logic by d_cosim, an open run at the start point and six reference cycles from the locked state, runs as make synth-agree outside CI (about 30 CPU-minutes in one run). The comparison with the model is not built, because the model gives no per-cycle table yet; open in signoff/pending as synth_agree.
+     - Built, not yet shown: make synth-agree runs the whole loop on transistors with its logic by d_cosim (70 CPU-minutes at typical) beside the model's per-cycle run from the same state and ratios, and compares the pump charge and the VCO increments within tolerances from the model's stated accuracy. Its recorded run is not a valid comparison, because the pump's up source had not settled from the bench's start (design notes, section 32.5); open in signoff/pending as synth_agree.
    * - P4
      - CI was already near 30 minutes before the drawn blocks and the loop.
      - high

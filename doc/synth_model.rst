@@ -173,10 +173,62 @@ A run that has not settled 20 us before its end, 100 us, runs again to
 250 us and then to 600 us, and one that has not settled by then prints no
 lock time.
 
-7 Results
+7 Per-cycle run
+===============
+
+The per-cycle run (scripts/synth_cycles.py) drives the lock's cycle engine
+of section 6 from a given state with a given ratio sequence, so that the
+model can be laid beside the whole loop on transistors. It starts half a
+period before a reference edge with both pump switches idle, from cp, the
+R2-C2 node, vfine and vtune, and from the output cycles still to count
+before the next feedback edge. Each later feedback edge falls when the
+phase has gained the next ratio of the sequence. The frequency is anchored
+at a measured point of the same circuit (vfine and vtune both at vset,
+with its output frequency) in place of the search's residual, and moves
+from there along the model's own tuning curves. The parameters are those
+of section 1, from the same block and macro runs, without the noise,
+band and held-out runs.
+
+The run gives for each reference cycle:
+
+- the pump charge into the filter from half a period before the cycle's
+  reference edge to half a period before the next (fC);
+- the phase error, feedback edge less reference edge (ps);
+- the VCO's phase advance over the cycle less that of the straight line
+  fitted through the phases at the reference edges, in time at the VCO
+  (ps).
+
+A charge or phase of the model differs from the circuit's by the model's
+own errors, which are added into one tolerance for each figure. Table 3
+lists the terms of the charge. Their values are taken at the bench's own
+corner from its block runs, and at typical they give 6.73 fC.
+
+=============== ===================================================== ===========================================
+Term            Model's error                                         Charge of a cycle
+=============== ===================================================== ===========================================
+Overlap         both switches take the mean of their two overlaps     Icp abs(t_ov,up - t_ov,dn)
+Front end       the CML front's edge moves up to 14 ps with the ratio Icp x 14 ps
+Tuning slopes   2.3% (held-out points), over 18 MHz from the anchor   Icp x 0.023 x 18 MHz / f x 5.5 T
+Pump current    2% (the pump's match bound), on the lead alone        0.02 Icp (I_idle T / Icp + 2 / f)
+=============== ===================================================== ===========================================
+
+The overlap is each switch's measured charge at zero error over its full
+current, so the pulse's charge at zero error carries no current error, and
+only the lead itself does: the static lead that the offset sink needs, plus
+two output periods of the modulator's phase. The 18 MHz is the bound of the
+open run's offset, and the phase drifts until the last cycle's feedback
+edge, 5.5 periods after the start. A charge error dQ moves vfine within a
+cycle by at most dQ / (C1 + C3), which advances the VCO by
+Kf dQ / (C1 + C3) x T / f in time. The VCO figure's tolerance is that
+advance for the charge tolerance plus the largest lead's charge times the
+slope and filter accuracies (2.3% and 0.8%), 1.72 ps at typical. The
+comparison with the whole loop on transistors is kept in the design
+notes, section 32.5.
+
+8 Results
 =========
 
-Table 3 gives the bench's figures at each corner, from signoff sim of
+Table 4 gives the bench's figures at each corner, from signoff sim of
 synth_model run one corner at a time. Above and below give the side of the
 channel on which the frequency at vset starts.
 
@@ -242,7 +294,7 @@ slow path must carry the rest at its slew rate. The held-out slopes lie
 within 2.3% of their runs, and the bandwidths and margins computed from
 them within 2 kHz and 0.4 degree.
 
-8 Limits of the model
+9 Limits of the model
 =====================
 
 The macro's phase noise is the pnoise deck's estimate and carries no

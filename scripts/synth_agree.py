@@ -12,15 +12,18 @@ import numpy as np
 
 from waveform import WaveformError, column, crossings, read_table, time_mean
 
-COLUMNS     = ("charge_fc", "phase_ps", "vco_ps")
-EDGE_SLACK  = 1e-12      # s, reference period against its nominal
-RATIO_SLACK = 0.05       # divider input periods, measured against whole
-SWING_SHARE = 0.1        # of the supply, each rail of a full-swing node
-PUMP_UA     = (20.0, 60.0)
-LEAD_MIN    = 0.5e-9     # s; shorter leads carry too little charge to judge
-SMOOTH      = 2e-9       # s; about ten VCO periods of ripple on the tuning nodes
-IDLE_UA     = 5.0        # uA; the offset sink and leakage alone, well below a switch's current
-BEGIN_KEYS  = ("cp", "c2", "fine", "tune", "to_fb")
+COLUMNS       = ("charge_fc", "phase_ps", "vco_ps")
+EDGE_SLACK    = 1e-12                  # s, reference period against its nominal
+RATIO_SLACK   = 0.05                   # divider input periods, measured against whole
+SWING_SHARE   = 0.1                    # of the supply, each rail of a full-swing node
+PUMP_UA       = (20.0, 60.0)
+LEAD_MIN      = 0.5e-9                 # s; shorter leads carry too little charge to judge
+SMOOTH        = 2e-9                   # s; about ten VCO periods of ripple on the tuning nodes
+RATIO_READ    = 1e-9                   # s before an fb edge; the modulator answers 0.25 ns after it
+PLATEAU_SKIP  = 0.4e-9                 # s after a switch's edge before its current is read
+PLATEAU_DRIFT = 0.01                   # cp's ripple moves the current by about 0.3%
+IDLE_UA       = 5.0                    # uA; the offset sink and leakage alone, well below a switch's current
+BEGIN_KEYS    = ("cp", "c2", "fine", "tune", "to_fb")
 
 
 class LoopFailed(Exception):
@@ -102,11 +105,13 @@ def cycle_figures(table, vdd, f_channel, tref, cycles):
     vco_edges = crossings(t, column(table, "vco"))
     fb_edges = nearest(crossings(t, column(table, "fb"), vmid), periodic, tref / 2)
 
-    # the divider divides by the modulator's ratio
+    # the divider divides by the modulator's ratio. mmd_back loads the ratio
+    # given at one fb_div edge for the division after the next, so each
+    # division's ratio is read just before its own first edge.
     ratio = column(table, "ratio")
     fb_phase = phase_at(vco_edges, fb_edges)
     measured = np.diff(fb_phase) / 2
-    expected = np.array([round(sample(t, ratio, edge + 2e-9)) for edge in fb_edges[:-1]])
+    expected = np.array([round(sample(t, ratio, edge - RATIO_READ)) for edge in fb_edges[:-1]])
     if np.max(np.abs(measured - np.round(measured))) > RATIO_SLACK:
         raise LoopFailed("a feedback cycle is not a whole number of output periods")
     if np.any(np.round(measured) != expected):
@@ -124,6 +129,23 @@ def cycle_figures(table, vdd, f_channel, tref, cycles):
         if not PUMP_UA[0] <= current_ua <= PUMP_UA[1]:
             raise LoopFailed(f"the pump gives {current_ua:.1f} uA for a lead of "
                              f"{1e9 * lead:.2f} ns, at the wrong sign or size")
+
+    # the pump's state must not still move in the window: the current of the
+    # single switch that the lead holds on, cycle by cycle
+    plateaus = {True: [], False: []}
+    for ref, fb in zip(periodic, fb_edges):
+        first, second = min(ref, fb), max(ref, fb)
+        if second - first < LEAD_MIN:
+            continue
+        plateaus[fb < ref].append(time_mean(t, pump, first + PLATEAU_SKIP, second - PLATEAU_SKIP / 2))
+    for found in plateaus.values():
+        if len(found) < 2:
+            continue
+        drift = (max(found) - min(found)) / abs(np.mean(found))
+        if drift > PLATEAU_DRIFT:
+            raise LoopFailed(f"the pump's pulse current moves by {100 * drift:.1f}% over the window "
+                             f"({1e6 * found[0]:.2f} to {1e6 * found[-1]:.2f} uA), so the loop's start "
+                             f"has not settled")
 
     charge_fc = np.array([1e15 * integral(t, pump, periodic[k] - tref / 2,
                                           periodic[k + 1] - tref / 2)

@@ -61,8 +61,10 @@ def loop_table(lead=LEAD, ratios=RATIOS, pump_sign=1.0, logged=None,
         inside = (t >= min(ref, fb)) & (t < max(ref, fb))
         pump[inside] += pump_sign * ICP * np.sign(ref - fb)
 
-    ratio = np.full_like(t, 128.0)
-    for k, value in enumerate(logged or ratios):
+    # the modulator gives each ratio one division ahead of its use, 0.25 ns
+    # after the fb edge that starts the division before it
+    ratio = np.full_like(t, float((logged or ratios)[0]))
+    for k, value in enumerate((logged or ratios)[1:]):
         ratio[t >= fbs[k] + 0.25e-9] = value
 
     start = [FIRST - 40e-9, FIRST - 25e-9]
@@ -155,6 +157,21 @@ def test_divider_off_the_modulator_fails():
     logged[3] = 14
     with pytest.raises(LoopFailed, match="divides by"):
         figures(loop_table(logged=logged))
+
+
+def test_divider_without_the_load_latency_fails():
+    # each ratio used in the division that its own edge starts
+    with pytest.raises(LoopFailed, match="divides by"):
+        figures(loop_table(logged=[13] + RATIOS))
+
+
+def test_pump_current_still_moving_fails():
+    table = loop_table()
+    # the pulse current grows by 3% over the window, as a slow bias would
+    pulsing = table["i_pump"] > 0
+    table["i_pump"][pulsing] *= 1 + 0.03 * (table["time"][pulsing] - FIRST) / (6 * TREF)
+    with pytest.raises(LoopFailed, match="not settled"):
+        figures(table)
 
 
 def test_clock_short_of_the_rail_fails():

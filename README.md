@@ -176,8 +176,10 @@ the reset overlap and the offset sink. The lock from below the channel is
 slow, because the search can leave 14.6 MHz to cover and the fine path
 reaches only 14.9 MHz even at vfine 0.1 V, so the slow path must slew
 vtune. The whole loop on transistors with its logic by d_cosim (make
-synth-agree) runs outside CI, and its cycle-by-cycle comparison with the
-model is not built yet. The loop's block benches have not run at the
+synth-agree) runs outside CI beside the model's per-cycle run from the
+same state. Its recorded run at typical is not yet a valid comparison,
+because the pump's up source had not settled from the bench's start (design
+notes, section 32.5). The loop's block benches have not run at the
 crossed corners.
 
 Two planted faults stand in signoff/synth.toml. The pump's replica drawn
@@ -210,8 +212,8 @@ build/layout, or their pictures in doc/, with `make layout` and
 extracted` writes the drawn cells' extracted netlists with each device's
 fingers merged, which the whole-circuit benches simulate. `make cosim`
 compiles the loop's divider logic and modulator for ngspice's d_cosim, and
-`make synth-agree` runs the whole loop on transistors at typical (about 30
-CPU-minutes in one run). Longer runs
+`make synth-agree` runs the whole loop on transistors at typical (70
+CPU-minutes in one run, and 8 for the model's block runs beside it). Longer runs
 whose results are kept in `doc/results/` are `make settle` (the settle
 bench at every corner, about 25 minutes a corner), `make slow-nodes` (the lo
 deck's slow nodes at every corner), `make crossings` (every block's bench
