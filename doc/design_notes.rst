@@ -1521,9 +1521,9 @@ tolerance. The transistor run's pump is the cause. Its up switch carries
 and 18 uA in the two start pulses, while the same pump with the same
 synth_bias, the reference 2.5 ns ahead of fb, carries 43.9 uA in its
 second cycle from its own operating point (a scratch copy of the synth_pfd
-deck at typical). The up
-source has therefore not settled from the bench's start when the window
-opens, and the model's static currents are not at fault.
+deck at typical). The up source has therefore not settled from the
+bench's start when the window opens. Whether its settled current in the
+loop meets the model's static 43.18 uA is not shown by this run.
 
 The failures met were these.
 
