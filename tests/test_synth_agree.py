@@ -12,7 +12,7 @@ SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
 CASES   = Path(__file__).resolve().parent / "cases" / "synth_agree"
 sys.path.insert(0, str(SCRIPTS))
 
-from synth_agree import (LoopFailed, compare, cycle_figures, main,  # noqa: E402
+from synth_agree import (LoopFailed, compare, cycle_figures, main, read_begin,  # noqa: E402
                          read_cycles, write_cycles)
 from waveform import WaveformError, read_table  # noqa: E402
 
@@ -61,8 +61,10 @@ def loop_table(lead=LEAD, ratios=RATIOS, pump_sign=1.0, logged=None,
         inside = (t >= min(ref, fb)) & (t < max(ref, fb))
         pump[inside] += pump_sign * ICP * np.sign(ref - fb)
 
-    ratio = np.full_like(t, 128.0)
-    for k, value in enumerate(logged or ratios):
+    # the modulator gives each ratio one division ahead of its use, 0.25 ns
+    # after the fb edge that starts the division before it
+    ratio = np.full_like(t, float((logged or ratios)[0]))
+    for k, value in enumerate((logged or ratios)[1:]):
         ratio[t >= fbs[k] + 0.25e-9] = value
 
     start = [FIRST - 40e-9, FIRST - 25e-9]
@@ -157,6 +159,21 @@ def test_divider_off_the_modulator_fails():
         figures(loop_table(logged=logged))
 
 
+def test_divider_without_the_load_latency_fails():
+    # each ratio used in the division that its own edge starts
+    with pytest.raises(LoopFailed, match="divides by"):
+        figures(loop_table(logged=[13] + RATIOS))
+
+
+def test_pump_current_still_moving_fails():
+    table = loop_table()
+    # the pulse current grows by 3% over the window, as a slow bias would
+    pulsing = table["i_pump"] > 0
+    table["i_pump"][pulsing] *= 1 + 0.03 * (table["time"][pulsing] - FIRST) / (6 * TREF)
+    with pytest.raises(LoopFailed, match="not settled"):
+        figures(table)
+
+
 def test_clock_short_of_the_rail_fails():
     with pytest.raises(LoopFailed, match="clk swings"):
         figures(loop_table(clk_high=0.7))
@@ -227,3 +244,39 @@ def test_cycle_table_without_columns_fails(tmp_path):
     path.write_text("cycle ratio charge_fc\n1 152 3.0\n")
     with pytest.raises(WaveformError, match="lacks a column"):
         read_cycles(path)
+
+
+# -----------------------------------------------------------------------------
+# Start state for the model
+# -----------------------------------------------------------------------------
+
+def test_begin_counts_output_cycles_to_the_first_fb_edge(tmp_path):
+    result = figures(loop_table())
+    # half a period before FIRST to the fb edge LEAD before it
+    assert result["begin"]["to_fb"] == pytest.approx(F_OUT * (TREF / 2 - LEAD), abs=1e-3)
+    assert result["begin"]["tune"] == pytest.approx(0.63)
+    path = tmp_path / "cycles.txt"
+    write_cycles(path, result, F_OUT, "typical")
+    assert read_begin(path) == pytest.approx(result["begin"], abs=1e-8)
+
+
+def test_pump_busy_at_the_start_fails():
+    table = loop_table()
+    table["i_pump"][np.abs(table["time"] - (FIRST - TREF / 2)) < 1e-9] = ICP
+    with pytest.raises(LoopFailed, match="not idle"):
+        figures(table)
+
+
+def test_missing_or_garbled_start_fails(tmp_path):
+    path = tmp_path / "cycles.txt"
+    write_cycles(path, figures(loop_table()), F_OUT, "typical")
+    text = path.read_text()
+    path.write_text(text.replace("# begin to_fb", "# begin to_fb_x"))
+    with pytest.raises(WaveformError, match="garbled"):
+        read_begin(path)
+    path.write_text("\n".join(line for line in text.split("\n") if "begin cp" not in line))
+    with pytest.raises(WaveformError, match="cp"):
+        read_begin(path)
+    path.write_text(text.replace("# begin c2 ", "# begin c2 x"))
+    with pytest.raises(WaveformError):
+        read_begin(path)
