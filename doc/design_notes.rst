@@ -1595,8 +1595,10 @@ Cycle Ratio Charge, trans.   Charge, model    Phase, trans.    Phase, model     
 
 The phase errors agree within 33 ps and the VCO increments within 1.04 ps,
 against a tolerance of 1.72 ps. The charges do not: the transistors sink
-9 to 14 fC more in every cycle, 14.40 fC at most against the 6.73 fC
-tolerance. The transistor run's pump is the cause. Its up switch carries
+9 to 14 fC more in every cycle, 14.40 fC at most against the row's 5 fC
+and the 6.73 fC that the model's stated accuracy gives. The row keeps its
+first bound, so the model's charge accuracy must also improve before it
+can be met. The transistor run's pump is the cause. Its up switch carries
 39.3 uA in the first periodic pulse and 40.4 uA in the last, and only 25
 and 18 uA in the two start pulses, while the same pump with the same
 synth_bias, the reference 2.5 ns ahead of fb, carries 43.9 uA in its
