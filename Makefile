@@ -25,7 +25,7 @@ CORNER    ?= typical
 comma     := ,
 space     := $(subst ,, )
 
-.PHONY: synth-agree all netlists layout extracted layout-png test signoff check lo logic flow quad300 crossings headroom curves plots settle slow-nodes clean
+.PHONY: synth-agree all netlists layout extracted layout-png test signoff check lo logic flow quad300 crossings synth-crossings headroom curves plots settle slow-nodes clean
 
 all: netlists
 
@@ -136,6 +136,15 @@ CROSSING_BENCHES := tank core_op inductor divider_op buffer_op lo startup range
 crossings: netlists layout extracted
 	$(call record,crossings.txt,Written by make crossings: signoff sim of benches/crossings.toml at its crossed corners$(comma) outside CI.,\
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS))
+
+# The loop's block benches at the same crossed corners, two runs at a time,
+# about 45 CPU-minutes. The loop's cells are schematics, and so are the
+# macro's fb_buffer and bias cell that drive mmd_front.
+SYNTH_CROSSING_BENCHES := pfd charge_pump loop_filter coarse mmd_front retime synth_bias
+
+synth-crossings: netlists layout extracted
+	$(call record,synth_crossings.txt,Written by make synth-crossings: signoff sim of benches/synth_crossings.toml at its crossed corners$(comma) loop cells as schematics$(comma) outside CI.,\
+	  signoff sim benches/synth_crossings.toml $(SYNTH_CROSSING_BENCHES) --corner $(CROSSINGS) -j 2)
 
 # Output frequency 1 us after en against its settled value at every corner;
 # CI runs slow_hot alone. About 50 CPU-minutes a corner.

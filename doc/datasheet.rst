@@ -411,18 +411,24 @@ Switches at full current, zero error   95 at least   99.8     99.97     99.96   
 Filter capacitance in all              250 at most   219.7    241.6     241.7    197.7     pF
 Hold to vset from 0 V                  5 at most     3.69     4.36      4.72     2.89      us
 Slow path's zero, largest ratio        3 at most     1.53     1.47      1.12     2.07      kHz
-MMD front input load, per side         20 at most    14.4     14.2      13.8     15.2      fF
-MMD front supply current, 3 GHz                      1354     1185      1108     1616      uA
+MMD front input load, per side         20 at most    14.6     14.3      13.9     15.4      fF
+MMD front supply current, 3 GHz                      1530     1324      1252     1819      uA
 Retime clock-to-q                                    132      218       213      85        ps
 ====================================== ============= ======== ========= ======== ========= ======
 
-The MMD front divides by 4, 5, 6 and 7 exactly at 3 GHz and 2.4 GHz from
-the macro's fb_buffer at every corner. Its output edge moves by 6 to 14 ps
-with the ratio, which reaches the phase detector as a timing error that
-follows the modulator; the loop model does not yet count it. The loop's
-logic passes its benches with 0 failures and 0 unknown outputs after reset,
-and routes with no violation and 0.033 ns of setup slack at 750 MHz at the
-slow corner.
+The MMD front's two rows are from signoff sim of its bench on the schematic
+after its change for the crossed corners (design notes, section 32.7). It
+divides by 4, 5, 6 and 7 exactly at 3 GHz and 2.4 GHz from the macro's
+fb_buffer at every corner and at the six crossed corners. Its output edge
+moves by 6 to 14 ps with the ratio at the four corners, and by up to 29 ps
+at the crossings (slow MOS, fast passives, 85 C and 1.08 V), which reaches
+the phase detector as a timing error that follows the modulator; the loop
+model does not yet count it. At the crossings (make synth-crossings,
+schematics) vset reads 495.6 to 707.6 mV against 540 to 660, and the slow
+path's output current has the wrong sign with fast MOS at 85 C and 1.08 V.
+Both stand open (design notes, section 32.7). The loop's logic passes its
+benches with 0 failures and 0 unknown outputs after reset, and routes with
+no violation and 0.033 ns of setup slack at 750 MHz at the slow corner.
 
 10.4 Stability
 --------------

@@ -1459,8 +1459,9 @@ benches, were these.
 The front's output edge moves by 6 to 14 ps with the ratio. When cell 0
 swallows, one low phase of q0 lasts two input periods, so cell 1's latch
 settles further and q1's edge shifts. Bleed currents did not remove it and
-a faster latch made it worse. The front draws 1.1 to 1.6 mA, about a third
-of the loop's 4 mA budget.
+a faster latch made it worse. The front drew 1.1 to 1.6 mA at first cut,
+and 1.3 to 1.8 mA since the change of section 32.7, under half of the
+loop's 4 mA budget.
 
 32.5 Bias and the whole loop
 ----------------------------
@@ -1500,6 +1501,92 @@ reference_spur catches. The modulator's second stage fed from the third's
 residue gives a noise slope of 20.0 dB per decade and a mean error of one
 LSB (sdm bench).
 
+32.7 Crossed corners
+--------------------
+
+make synth-crossings runs the shortest bench of every analog block of the
+loop (pfd, charge_pump, loop_filter, coarse, mmd_front, retime and
+synth_bias) at the six crossed corners of section 16, two runs at a time,
+and keeps the output in doc/results/synth_crossings.txt. The loop's cells,
+and the macro's fb_buffer and bias cell that drive the MMD front, are
+schematics. The six corners are written once, in
+benches/crossed_corners.toml, which the macro's and the loop's crossing
+configurations both include. The first run found misses in three blocks.
+The MMD front was repaired. The second run found the repair's clock bias
+drifting too far at one corner, and the third the bias block's bench
+stopped by the next step (failure 2). The recorded run is the fourth, on
+the front as it now stands. In it the detector, pump, retime flop, bias
+block and MMD front meet every row at all six corners, and the filter meets
+every row but lf_vset (540 to 660 mV). Table 26 gives the misses, the MMD
+front's from the first run and the others from the recorded run.
+
+==================================== ========= ================= ==================
+Corner                               vset      Slow path         MMD front, first
+==================================== ========= ================= ==================
+ss, fast passives, -20 C, 1.08 V     495.6 mV  met               met
+ss, fast passives, 85 C, 1.08 V      512.5 mV  met               no output edge
+ss, slow passives, -20 C, 1.32 V     660.9 mV  met               met
+tt, 85 C, 1.08 V                     589.3 mV  met               met
+ff, fast passives, 85 C, 1.08 V      556.6 mV  wrong sign        wrong ratios
+ff, slow passives, -20 C, 1.32 V     707.6 mV  met               met
+==================================== ========= ================= ==================
+
+The failures met were these.
+
+1. The MMD front stopped at 85 C and 1.08 V with fast passives. With slow
+   MOS clk_out gave no edge at 3 or 2.4 GHz, and with fast MOS the ratio
+   of 5 read 3.78 to 12.10 input periods at 3 GHz. rppd at bcs is 18%
+   below its value at slow_hot, so the clock amplifier's gain and cell 0's
+   latch swings fell with it (a0 swung 0.09 V with slow MOS), while the
+   replica bias left ck0 at 0.60 V with slow MOS and 0.50 V with fast MOS,
+   too little overdrive for the switched tails. M8 is now 0.8 um instead
+   of 1.2 um, which lifts ck0 by about 50 mV, and the loads of the clock
+   amplifier (R1, R2) and of cell 0's a0 and q0 latches (R5 to R8) are 15%
+   longer. M8 alone repaired the fast MOS case, but with slow MOS cell 0
+   then divided by 4 and missed its swallows (the ratio of 5 read up to
+   21). A lower ck0 (M8 at 2.4 um) stopped the front at slow_hot too, and
+   M8 at 0.6 um or a wider s0 latch stopped every swallow of cell 0.
+2. With the higher ck0 level and larger cell-0 swings, the coupled clock
+   bias moved 2.10 mV over the run with fast MOS, slow passives, -20 C and
+   1.32 V (second run), against 2. It settles through R3 and R4, which are
+   now 7.0 kOhm instead of 10 kOhm, and the high-pass corner with the
+   coupling MIM moves from about 160 to 230 MHz. 5.0 kOhm left more margin
+   (1.65 mV at most over the crossings, third run) but stopped the
+   transient's operating point in synth_bias's bench, which loads the bias
+   block with the front, at slow_cold and at both crossings with slow MOS
+   at -20 C. The drift is now 1.89 mV at most over the crossings (recorded
+   run), with fast MOS, slow passives, -20 C and 1.32 V, and 1.67 mV over
+   the four corners. After both changes the front's and the bias block's
+   benches meet every row at the four corners (signoff sim of
+   signoff/synth.toml on the schematic) and at the six crossings. The front
+   draws 1530 uA at 3 GHz and typical instead of 1354, and 1252 to 1819 uA
+   over the four corners. Its output edge moves with the ratio by up to 29
+   ps at 3 GHz with slow MOS, fast passives, 85 C and 1.08 V, against 6 to
+   14 ps at the four corners.
+3. vset misses at four crossings. It is 10 uA into one rppd of 54 kOhm
+   through two mirrors, and the kit's rppd spans 286/234, exactly the
+   row's 660/540, between wcs and bcs, with 1.8% more from -20 to 85 C.
+   The resistor read 48.3 to 60.2 kOhm over the ten corners, and the nMOS
+   mirror's ratio 1.02 to 1.15, rising with its drain voltage at high
+   supply and fast MOS (operating points of the vset branch alone on the
+   schematic). At the locked corners the slow resistor comes with the low
+   supply and the fast one with the high supply, so the mirror offsets the
+   resistor, but the crossings pair them the other way. A constant current
+   can't meet the row at every corner, so no change of the filter's sizes
+   can. A bias current that tracks rppd is needed, and the miss stands
+   open in signoff/pending as synth_crossing_vset.
+4. The slow path's bench prints no figure with fast MOS, fast passives, 85
+   C and 1.08 V, because its direction check fails. With vfine 50 mV
+   above vset the integrator still sinks 0.09 nA, where it sources 2.45 nA
+   at typical. Its output mirror's nMOS diode (1 um by 8 um) carries 0.95
+   nA at only 14 mV, under kT/q, so it conducts a fraction of its
+   saturated current while the output copy, at 0.6 V, sinks 3.65 nA
+   against 3.56 nA from the pMOS side (operating point on the schematic).
+   The mirror needs its diode well above 4 kT/q, for example from a
+   narrower and shorter nMOS pair, whose higher threshold lifts it. The
+   cell was not changed in this cut, and the miss stands in signoff/pending
+   as synth_crossing_coarse.
+
 33 CPU time with the loop
 =========================
 
@@ -1510,7 +1597,7 @@ signoff/raglo.toml took 50.3 minutes for its rows and 7.9 for its faults.
 Its settle bench, a single run of about 26 minutes, started only 28
 minutes into the run, because the loop's benches held the cores first, and
 it set the wall time. signoff/synth.toml took 30.4 minutes for its rows and
-4.7 for its faults. Table 26 gives its benches, each as the wall time of
+4.7 for its faults. Table 27 gives its benches, each as the wall time of
 its runs summed from the run folders' file times, on a machine loaded to
 about twenty runs at once.
 

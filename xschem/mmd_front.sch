@@ -28,14 +28,14 @@ C {lab_pin.sym} 300 -30 0 0 {name=l5 lab=ib}
 C {lab_pin.sym} 300 30 0 0 {name=l6 lab=vss}
 T {150 fF; holds ib against the tails' kicks} 240 50 0 0 0.2 0.2 {}
 T {Cell 0 clock: fb amplified, then coupled onto the replica bias} -40 270 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1 w=0.5e-6 l=3.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1 w=0.5e-6 l=4.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 0 430 0 0 {name=l8 lab=fb_amp_p}
-T {load, 2.0 kohm, 600 mV at 300 uA} -60 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=R2 w=0.5e-6 l=3.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 2.3 kohm, 690 mV at 300 uA; 15% above 2.0 kohm so that the clock reaches cell 0 with rppd at bcs} -60 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=R2 w=0.5e-6 l=4.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 370 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 300 430 0 0 {name=l10 lab=fb_amp_n}
-T {load, 2.0 kohm, 600 mV at 300 uA} 240 450 0 0 0.2 0.2 {}
+T {load, 2.3 kohm, 690 mV at 300 uA; 15% above 2.0 kohm so that the clock reaches cell 0 with rppd at bcs} 240 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M2 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l11 lab=fb_amp_tail}
 C {lab_pin.sym} 580 400 0 0 {name=l12 lab=ib}
@@ -62,14 +62,14 @@ C {sg13g2_pr/cap_cmim.sym} 1800 400 0 0 {name=C3 model=cap_cmim w=8.2e-6 l=8.2e-
 C {lab_pin.sym} 1800 370 0 0 {name=l25 lab=fb_amp_n}
 C {lab_pin.sym} 1800 430 0 0 {name=l26 lab=ck0_n}
 T {101 fF, seven times the clock gates} 1740 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 400 0 0 {name=R3 w=0.5e-6 l=18.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 400 0 0 {name=R3 w=0.5e-6 l=13.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 370 0 0 {name=l27 lab=ck0_bias}
 C {lab_pin.sym} 2100 430 0 0 {name=l28 lab=ck0_p}
-T {10 kohm; corner near 160 MHz with the MIM} 2040 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=R4 w=0.5e-6 l=18.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {7.0 kohm, corner near 230 MHz with the MIM; 10 kohm let the clock bias drift 2.1 mV with the higher ck0 level} 2040 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=R4 w=0.5e-6 l=13.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 370 0 0 {name=l29 lab=ck0_bias}
 C {lab_pin.sym} 2400 430 0 0 {name=l30 lab=ck0_n}
-T {10 kohm; corner near 160 MHz with the MIM} 2340 450 0 0 0.2 0.2 {}
+T {7.0 kohm, corner near 230 MHz with the MIM; 10 kohm let the clock bias drift 2.1 mV with the higher ck0 level} 2340 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 370 0 1 {name=l31 lab=ck0_mirror}
 C {lab_pin.sym} 2680 400 0 0 {name=l32 lab=ib}
@@ -88,12 +88,12 @@ C {lab_pin.sym} 3280 400 0 0 {name=l40 lab=ck0_mirror}
 C {lab_pin.sym} 3320 430 0 1 {name=l41 lab=ck0_bias}
 C {lab_pin.sym} 3320 400 0 1 {name=l42 lab=vdd}
 T {replica feed, 2/0.5, as its diode} 3240 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 400 0 0 {name=M8 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 400 0 0 {name=M8 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 370 0 1 {name=l43 lab=ck0_bias}
 C {lab_pin.sym} 3580 400 0 0 {name=l44 lab=ck0_bias}
 C {lab_pin.sym} 3620 430 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 3620 400 0 1 {name=l46 lab=vss}
-T {replica of the clock devices, 1.2u/0.13 at 20 uA} 3540 450 0 0 0.2 0.2 {}
+T {ck0 level, 0.8u/0.13 at 20 uA; 1.2u left ck0 50 mV too low for the switched tails at ss, 85 C and 1.08 V} 3540 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3900 400 0 0 {name=C4 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3900 370 0 0 {name=l47 lab=ck0_bias}
 C {lab_pin.sym} 3900 430 0 0 {name=l48 lab=vss}
@@ -136,14 +136,14 @@ C {lab_pin.sym} 1520 830 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1520 800 0 1 {name=l72 lab=vss}
 T {mod_in inverter, drives a 5 um gate, pull-down} 1440 850 0 0 0.2 0.2 {}
 T {Cell 0: a0 = NOT (q0 OR s0), transparent while ck0 is low} -40 1070 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=R5 w=0.5e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=R5 w=0.5e-6 l=6.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1170 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 0 1230 0 0 {name=l74 lab=a0_p}
-T {load, 3.0 kohm; 0.3 V or more with the switched tail} -60 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=R6 w=0.5e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 3.4 kohm; 0.3 V or more with the switched tail, also with rppd at bcs} -60 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=R6 w=0.5e-6 l=6.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1170 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 300 1230 0 0 {name=l76 lab=a0_n}
-T {load, 3.0 kohm; 0.3 V or more with the switched tail} 240 1250 0 0 0.2 0.2 {}
+T {load, 3.4 kohm; 0.3 V or more with the switched tail, also with rppd at bcs} 240 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=M15 l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 1 {name=l77 lab=a0_track}
 C {lab_pin.sym} 580 1200 0 0 {name=l78 lab=ck0_n}
@@ -187,14 +187,14 @@ C {lab_pin.sym} 2420 1230 0 1 {name=l103 lab=a0_track}
 C {lab_pin.sym} 2420 1200 0 1 {name=l104 lab=vss}
 T {force to 0, 8.4u; twice the data half, takes two thirds of the track current while s0 swallows} 2340 1250 0 0 0.2 0.2 {}
 T {Cell 0: q0 = a0, transparent while ck0 is high, the cell's output} -40 1470 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=R7 w=0.5e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=R7 w=0.5e-6 l=4.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1570 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 0 1630 0 0 {name=l106 lab=q0_p}
-T {load, 1.9 kohm; 0.3 V or more with the switched tail} -60 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 1600 0 0 {name=R8 w=0.5e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, 2.2 kohm; 0.3 V or more with the switched tail, also with rppd at bcs} -60 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1600 0 0 {name=R8 w=0.5e-6 l=4.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1570 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 300 1630 0 0 {name=l108 lab=q0_n}
-T {load, 1.9 kohm; 0.3 V or more with the switched tail} 240 1650 0 0 0.2 0.2 {}
+T {load, 2.2 kohm; 0.3 V or more with the switched tail, also with rppd at bcs} 240 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=M22 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 1 {name=l109 lab=q0_track}
 C {lab_pin.sym} 580 1600 0 0 {name=l110 lab=ck0_p}

@@ -154,7 +154,7 @@ the same corner), or the logic benches in Icarus and the flow.
 | Slow path's zero f_int Kc / Kf at the largest ratio (kHz) | 3 at most | 1.53 | coarse bench |
 | Slow path capacitance spread, vtune 0.2 to 1.0 V (%) | 20 at most | under 0.001 | coarse bench |
 | MMD front, ratios 4 to 7 at 3 and 2.4 GHz | exact within 0.02 | exact | mmd_front bench |
-| MMD front input load per side (fF) | 20 at most | 14.4 | mmd_front bench |
+| MMD front input load per side (fF) | 20 at most | 14.6 | mmd_front bench |
 | Retime clock-to-q / setup (ps) | | 132 / 91 | retime bench |
 | Bandwidth at vfine 0.6 V (kHz) | 70 to 140 (plan) | 98.7 | model |
 | Phase margin, worst of vfine 0.3 and 0.9 V (deg) | 50 at least | 60.18 | model |
@@ -177,8 +177,17 @@ slow, because the search can leave 14.6 MHz to cover and the fine path
 reaches only 14.9 MHz even at vfine 0.1 V, so the slow path must slew
 vtune. The whole loop on transistors with its logic by d_cosim (make
 synth-agree) runs outside CI, and its cycle-by-cycle comparison with the
-model is not built yet. The loop's block benches have not run at the
-crossed corners.
+model is not built yet.
+
+make synth-crossings runs the loop's block benches at the macro's six
+crossed corners (doc/results/synth_crossings.txt). The MMD front stopped
+dividing at 85 C and 1.08 V with fast passives in its first run and was
+repaired (design notes, section 32.7). In the recorded run every block
+meets its rows there but two. vset, 10 uA into one rppd, reads 495.6 to
+707.6 mV against 540 to 660 at four crossings, because the resistor's own
+corner spread fills that window. The slow path's output mirror gives its
+direction check the wrong sign with fast MOS at 85 C and 1.08 V. Both stand
+open in `signoff/pending`.
 
 Two planted faults stand in signoff/synth.toml. The pump's replica drawn
 at the up source's full width sets up to a quarter of dn; cp_match catches
@@ -215,7 +224,8 @@ CPU-minutes in one run). Longer runs
 whose results are kept in `doc/results/` are `make settle` (the settle
 bench at every corner, about 25 minutes a corner), `make slow-nodes` (the lo
 deck's slow nodes at every corner), `make crossings` (every block's bench
-at the crossed corners), `make
+at the crossed corners), `make synth-crossings` (the loop's block benches
+at the same corners), `make
 headroom` (the divider's Vds - Vdsat on the schematic), `make curves` (the
 model's tuning curves of every code at every corner, about 36 CPU-minutes)
 and `make quad300` (300 mismatch samples at typical, about 320 CPU-minutes). The
