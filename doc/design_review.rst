@@ -313,7 +313,7 @@ The table gives each finding and where it stands.
      - high
      - Zero at 3 kHz or less; capacitance within 20% over vtune.
      - coarse bench; synth_model.
-     - Met at every corner: the zero lies at 1.12 to 2.07 kHz at the largest ratio, and the capacitance, 100 pF of MIM, moves by under 0.001% over vtune 0.2 to 1.0 V (coarse bench).
+     - Met at every corner: the zero lies at 1.12 to 2.07 kHz at the largest ratio, and the capacitance, 100 pF of MIM, moves by under 0.001% over vtune 0.2 to 1.0 V (coarse bench). At the crossed corner with fast MOS, fast passives, 85 C and 1.08 V the bench's direction check fails and it gives no figure (make synth-crossings, design notes, section 32.7); open in signoff/pending.
    * - N2
      - The fine pair and the drawn tank lower code 0 below 2472 MHz at fast_cold.
      - high
