@@ -6,11 +6,16 @@ Charge pump current match, noise and amplifier settling
 * The output is held by a source, the loop filter's 220 pF in the loop, and
 * up and dn are held static. Each pump current is the output current with its
 * switch on less the idle output current, so the offset sink drops out.
+* Every row is taken with gear low, the locked gear. The wide gear's
+* currents, its match and the charge that gear's fall leaves on the output
+* are printed after them.
 
 .param iref = 10u
 .param vout = 0.6
 .param up   = 0
 .param dn   = 0
+.param gear = 0
+.param gear_end = 0
 
 * -----------------------------------------------------------------------------
 * Supplies and bias
@@ -32,6 +37,7 @@ vup   up   0  {up*vdd}
 vupb  upb  0  {(1-up)*vdd}
 vdn   dn   0  {dn*vdd}
 vdnb  dnb  0  {(1-dn)*vdd}
+vgear gear 0  pwl(0 {gear*vdd} 200n {gear*vdd} 201n {gear_end*vdd})
 
 * noise input for .noise, which needs one; it drives nothing
 vnin   nin  0  dc 0 ac 1
@@ -41,7 +47,7 @@ vo     out_src  0  dc {vout} ac 1
 vsense out_src  out  0
 hsense noise_i  0    vsense 1
 
-xcp  vdd_cp 0 ib up upb dn dnb out charge_pump
+xcp  vdd_cp 0 ib up upb dn dnb out gear charge_pump
 
 * Holds the replica loop's output still in the buffer's loop-gain run alone,
 * where it is 1 F; the replica loop feeds the idle branch but is no part of
@@ -95,6 +101,8 @@ let cp_current_ua = {$op_plot}.idd_ua
 let cp_icp_ua    = 0.5*(iup_ua[6] + idn_ua[6])
 let cp_icp_min_ua = min(cp_up_min_ua, cp_dn_min_ua)
 let cp_icp_max_ua = max(cp_up_max_ua, cp_dn_max_ua)
+set locked_icp = "$&cp_icp_ua"
+set locked_offset = "$&cp_offset_ua"
 print mismatch
 
 * Both currents must flow and the replica loop, which matches them, must
@@ -133,6 +141,71 @@ foreach state 1 2 0
   alterparam up = 0
   alterparam dn = 0
 end
+reset
+
+* wide gear: the same sweeps with gear high
+alterparam gear = 1
+alterparam gear_end = 1
+reset
+dc vo 0.3 0.9 0.05
+let idle = -i(vsense)
+set wide_idle_plot = $curplot
+alterparam up = 1
+reset
+dc vo 0.3 0.9 0.05
+let iup = -i(vsense) - {$wide_idle_plot}.idle
+set wide_up_plot = $curplot
+alterparam up = 0
+alterparam dn = 1
+reset
+dc vo 0.3 0.9 0.05
+let idn = i(vsense) + {$wide_idle_plot}.idle
+set wide_dn_plot = $curplot
+alterparam dn = 0
+reset
+let wide_up_ua = 1e6*{$wide_up_plot}.iup
+let wide_dn_ua = 1e6*{$wide_dn_plot}.idn
+let wide_mismatch = 200*(wide_up_ua - wide_dn_ua)/(wide_up_ua + wide_dn_ua)
+let cp_wide_mismatch_pct = vecmax(abs(wide_mismatch))
+let cp_wide_icp_ua = 0.5*(wide_up_ua[6] + wide_dn_ua[6])
+let cp_wide_icp_min_ua = min(vecmin(wide_up_ua), vecmin(wide_dn_ua))
+let cp_wide_icp_max_ua = max(vecmax(wide_up_ua), vecmax(wide_dn_ua))
+let cp_wide_offset_ua = -1e6*{$wide_idle_plot}.idle[6]
+let cp_wide_ratio = cp_wide_icp_ua/$locked_icp
+let cp_wide_offset_ratio = cp_wide_offset_ua/$locked_offset
+if vecmin(wide_up_ua) > 5 & vecmin(wide_dn_ua) > 5
+  print cp_wide_icp_ua cp_wide_icp_min_ua cp_wide_icp_max_ua cp_wide_mismatch_pct
+  print cp_wide_offset_ua cp_wide_ratio cp_wide_offset_ratio
+end
+
+* Charge into the output from gear's fall at 200 ns, with both switches
+* off, dn on and both on: the output current's integral from 180 ns to
+* 700 ns less the settled currents before and after the fall.
+set fall_worst = 0
+foreach state 0 1 2
+  if $state > 0
+    alterparam dn = 1
+  end
+  if $state = 2
+    alterparam up = 1
+  end
+  alterparam gear_end = 0
+  reset
+  tran 0.2n 700n 0 0.2n
+  meas tran i_before avg i(vsense) from=150n to=180n
+  meas tran i_after  avg i(vsense) from=650n to=700n
+  meas tran q_window integ i(vsense) from=180n to=700n
+  let q_fall_fc = -1e15*(q_window - i_before*20.5n - i_after*499.5n)
+  echo "cp_fall_state{$state}_fc = $&q_fall_fc"
+  if abs(q_fall_fc) > abs($fall_worst)
+    set fall_worst = "$&q_fall_fc"
+  end
+  alterparam up = 0
+  alterparam dn = 0
+end
+let cp_fall_fc = $fall_worst
+print cp_fall_fc
+alterparam gear = 0
 reset
 
 * Loop gains of the two unity-gain loops, from their closed-loop responses

@@ -7,7 +7,9 @@ Loop filter impedance, vset and hold switches
 * against an ideal network of the design values (scripts/loop_filter_sizing.py)
 * fed alike. Copy b: the filter with the pump and the slow path on its nodes,
 * hold rising at 0.5 us with vfine, vtune and the filter away from vset.
-* Copy c: vset rising after its bias current starts.
+* Copy c: vset rising after its bias current starts. Copy d: the filter
+* alone, held at vset, then gear high from 1 to 3 us, for the charge that
+* gear's switches leave on the filter.
 * The pump's up and dn stay low, as the detector holds them while hold is
 * high. vfine's load is the fine varactor pair, 0.17 pF here: the tank cell's
 * vfine input measured 0.05 to 0.17 pF at 1 kHz over 0.2 to 1.0 V and the
@@ -17,6 +19,7 @@ Loop filter impedance, vset and hold switches
 .param vfine_start = 0.9
 .param vtune_start = 0.2
 .param vcp_start   = 0.9
+.param gear        = 0
 
 * -----------------------------------------------------------------------------
 * Supplies and bias
@@ -37,19 +40,21 @@ xmibb  ib_b      bias_ref  vdd  vdd  sg13_lv_pmos w=10u l=1u ng=2 m=1
 xmibf  ib_f      bias_c    vdd  vdd  sg13_lv_pmos w=10u l=1u ng=2 m=1
 xmibp  ib_p      bias_ref  vdd  vdd  sg13_lv_pmos w=10u l=1u ng=2 m=1
 xmibs  ib_s      bias_ref  vdd  vdd  sg13_lv_pmos w=2u l=1u ng=1 m=1
+xmibd  ib_d      bias_ref  vdd  vdd  sg13_lv_pmos w=10u l=1u ng=2 m=1
 
 * -----------------------------------------------------------------------------
 * Copy a: impedance against the design values
 * -----------------------------------------------------------------------------
 
 vhold_a  hold_a  0  0
+vgear    gear    0  {gear*vdd}
 itest_a  0       cp_a  dc 0 ac 1
 ivset    0       set_a dc 0 ac 0
 vnin     nin     0     dc 0 ac 1
 rnin     nin     0     1k
 rdc_a    cp_a    vdc_a 1G
 vdc_a    vdc_a   0     0.6
-xa       vdd_a 0 ib_a hold_a cp_a fine_a tune_a set_a loop_filter
+xa       vdd_a 0 ib_a hold_a cp_a fine_a tune_a set_a gear loop_filter
 cfa      fine_a  0  {cfine}
 rta      tune_a  set_a  1G
 
@@ -69,9 +74,9 @@ c3_r     fine_r  0     {2p + cfine}
 vhold_b  hold_b  0  pwl(0 0 500n 0 500.1n {vdd})
 vlow     low     0  0
 vhigh    high    0  {vdd}
-xb       vdd_b 0 ib_b hold_b cp_b fine_b tune_b set_b loop_filter
+xb       vdd_b 0 ib_b hold_b cp_b fine_b tune_b set_b low loop_filter
 cfb      fine_b  0  {cfine}
-xpump    vdd 0 ib_p low high low high cp_b charge_pump
+xpump    vdd 0 ib_p low high low high cp_b low charge_pump
 xslow    vdd 0 ib_s fine_b set_b tune_b low coarse
 
 * Starting levels, set by bench switches that open at 0.4 us, before hold
@@ -90,9 +95,19 @@ spre_t   tune_b  start_tune  pre 0 preset
 * Copy c: vset's rise from ib, hold low
 * -----------------------------------------------------------------------------
 
-xc       vdd 0 ib_f 0 cp_c fine_c tune_c set_c loop_filter
+xc       vdd 0 ib_f 0 cp_c fine_c tune_c set_c 0 loop_filter
 rcp_c    cp_c    vdc_a  1G
 rtune_c  tune_c  vdc_a  1G
+
+* -----------------------------------------------------------------------------
+* Copy d: gear's switches on the held filter
+* -----------------------------------------------------------------------------
+
+vhold_d  hold_d  0  pwl(0 {vdd} 500n {vdd} 500.1n 0)
+vgear_d  gear_d  0  pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0)
+xd       vdd 0 ib_d hold_d cp_d fine_d tune_d set_d gear_d loop_filter
+cfd      fine_d  0  {cfine}
+rtune_d  tune_d  set_d  1G
 
 
 * -----------------------------------------------------------------------------
@@ -158,6 +173,29 @@ let lf_pole_pct      = 100*pole_cell/pole_ideal
 let lf_phase_peak_deg = peak_cell
 let lf_phase_peak_ideal_deg = peak_ideal
 print lf_ctotal_pf lf_cap_pct lf_zero_khz lf_zero_pct lf_pole_khz lf_pole_pct lf_phase_peak_deg lf_phase_peak_ideal_deg
+set locked_zero = "$&zero_cell"
+set locked_pole = "$&pole_cell"
+set ctotal = "$&lf_ctotal_pf"
+
+* the same features with gear high: the zero and the poles should all move
+* up by the square root of the pump's ratio, 2.9
+alterparam gear = 1
+reset
+ac dec 100 10 100meg
+let z_cell  = v(fine_a)
+let ph_cell = 180/pi*cph(z_cell)
+let mag_cell = mag(z_cell)
+meas ac zlow_wide find mag_cell at=100
+meas ac zero_wide when ph_cell=-60  rise=1
+meas ac pole_wide when ph_cell=-135 fall=1
+let lf_wide_ctotal_pf  = 1e12/(2*pi*100*zlow_wide)
+let lf_wide_zero_khz   = zero_wide/1e3
+let lf_wide_pole_khz   = pole_wide/1e3
+let lf_wide_zero_ratio = zero_wide/$locked_zero
+let lf_wide_pole_ratio = pole_wide/$locked_pole
+print lf_wide_ctotal_pf lf_wide_zero_khz lf_wide_pole_khz lf_wide_zero_ratio lf_wide_pole_ratio
+alterparam gear = 0
+reset
 
 * vfine noise with hold low and the pump node open, and vset's
 noise v(fine_a) vnin lin 1 100k 100k
@@ -213,6 +251,20 @@ foreach case 1 2 3
   let cp_us    = 1e6*(cp_in - 500n)
   let error_mv = 1000*max(max(abs(fine_end - set_end), abs(tune_end - set_end)), abs(cp_end - set_end))
   let drift_mv = 1000*max(abs(fine_end - fine_7u), abs(tune_end - tune_7u))
+  if $case = 1
+    meas tran gear_before find v(fine_d) at=0.9u
+    meas tran gear_high   find v(fine_d) at=2.9u
+    meas tran gear_after  find v(fine_d) at=6u
+    meas tran gear_end    find v(fine_d) at=8u
+    meas tran c2_high     find v(xd.c2)  at=2.9u
+    meas tran c2_after    find v(xd.c2)  at=6u
+    let lf_gear_rise_mv  = 1000*(gear_high - gear_before)
+    let lf_gear_fall_mv  = 1000*(gear_after - gear_high)
+    let lf_gear_fall_fc  = lf_gear_fall_mv*$ctotal
+    let lf_gear_drift_mv = 1000*(gear_end - gear_after)
+    let lf_gear_spread_mv = 1000*(c2_after - gear_after)
+    print lf_gear_rise_mv lf_gear_fall_mv lf_gear_fall_fc lf_gear_drift_mv lf_gear_spread_mv
+  end
   echo "lf_hold_case{$case}_us = $&hold_us"
   echo "lf_hold_case{$case}_cp_us = $&cp_us"
   if hold_us > $hold_worst

@@ -51,10 +51,10 @@ xmdiv   div_diode  div_diode  0    0    sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 vlow    low   0  0
 vhigh   high  0  {vdd}
 vcpo    cp    0  0.6
-xcp     vdd 0 ib_cp low high low high cp charge_pump
+xcp     vdd 0 ib_cp low high low high cp low charge_pump
 
 * filter with hold low, and the slow path at vset
-xlf     vdd 0 ib_lf low cp_lf vfine vtune vset loop_filter
+xlf     vdd 0 ib_lf low cp_lf vfine vtune vset low loop_filter
 rcp     cp_lf  vset  1G
 rfine   vfine  vset  1G
 xslow   vdd 0 ib_coarse vfine vset vtune low coarse

@@ -23,7 +23,7 @@ module synth_rig #(
   localparam real REF_NS      = 62.5;
   localparam real KP          = 0.1;
   localparam real KI          = 0.003;
-  localparam int  GEAR_CYCLES = 240;    // the loop model switches at the same count
+  localparam int  GEAR_CYCLES = 360;    // the loop model switches at the same count
 
   logic        ref_clk = 1'b0;
   logic        rst_n;

@@ -48,7 +48,7 @@ xfn2  fb       fb_mid   0    0    sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * -----------------------------------------------------------------------------
 
 xpfd  vdd_pfd 0 ref fb hold up upb dn dnb pfd
-xcp   vdd_cp 0 ib up upb dn dnb out charge_pump
+xcp   vdd_cp 0 ib up upb dn dnb out 0 charge_pump
 
 vo     out_src  0    0.6
 vsense out_src  out  0

@@ -32,11 +32,12 @@ module raglo_synth_ctl (
   localparam logic [8:0] START_WAIT  = 9'd80;   // ref_clk cycles, 5 us
   localparam logic [8:0] FOLLOW_WAIT = 9'd4;    // ref_clk cycles before hold opens
 
-  // The slow path runs in its fast gear for GEAR_WAIT cycles after hold
-  // opens, to carry the part of the search's residual that the fine path
-  // can't reach. lock stays low until the locked gear is back, so that a
-  // lock is never reported with the wider slow path.
-  localparam logic [8:0] GEAR_WAIT   = 9'd240;  // ref_clk cycles, 15 us
+  // The loop runs in its wide gear for GEAR_WAIT cycles after hold opens:
+  // nine times the pump, R2 and R3 at a third, and the slow path's fast
+  // gear, which carries the part of the search's residual that the fine
+  // path can't reach. lock stays low until the locked gear is back, so that
+  // a lock is never reported with the wide loop.
+  localparam logic [8:0] GEAR_WAIT   = 9'd360;  // ref_clk cycles, 22.5 us
 
   typedef enum logic [2:0] {
     OFF,

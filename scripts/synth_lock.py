@@ -153,12 +153,20 @@ class FilterStates:
 
 @dataclass
 class Gear:
-    """The slow path's fast gear, high from the loop's closing for a count
-    of reference cycles."""
+    """The loop's wide gear, high from the loop's closing for a count of
+    reference cycles: the slow path's fast gear, and the pump and filter
+    of the gear-high runs where they are given."""
     cycles: int
     f_int: float             # gm / C in the fast gear (Hz)
     source: float            # largest currents into vtune (A), + and -
     sink: float
+    filt: tuple = None       # c1, r2, c2, r3, c3 while gear is high; none: the locked filter
+    up: float = None         # pump currents while gear is high (A); none: the locked pump
+    dn: float = None
+    idle: float = None
+    pump_curve: tuple = None
+    step: tuple = None       # charge (C) into cp, the R2-C2 node and vfine as gear falls
+    delay: float = 0.0       # from the reference edge that ends the count to gear's fall (s)
 
 
 @dataclass
@@ -198,7 +206,14 @@ class LockRun:
         self.f_target = f_target
         n_int, n_frac = channel(f_target, f_ref)
         self.mash = Mash(n_int, n_frac, dither)
-        self.filter = FilterStates(*setup.filt)
+        wide = setup.gear
+        self.filters = {False: FilterStates(*setup.filt)}
+        self.filters[True] = FilterStates(*wide.filt) if wide is not None and wide.filt else self.filters[False]
+        self.pumps = {False: (setup.up, setup.dn, setup.idle, setup.pump_curve)}
+        if wide is not None and wide.up is not None:
+            self.pumps[True] = (wide.up, wide.dn, wide.idle, wide.pump_curve)
+        else:
+            self.pumps[True] = self.pumps[False]
         self.f_start = f_target + residual
         self.fine0 = float(setup.fine(setup.vset))
         self.coarse0 = float(setup.coarse(setup.vset))
@@ -209,14 +224,26 @@ class LockRun:
                 + self.setup.coarse(vtune) - self.coarse0)
 
     def shift(self, fast):
-        """Put the slow path in its fast or its locked gear."""
+        """Put the slow path, the pump and the filter in the wide or the
+        locked gear."""
         setup = self.setup
         if fast:
             f_int, self.source, self.sink = setup.gear.f_int, setup.gear.source, setup.gear.sink
         else:
             f_int, self.source, self.sink = setup.f_int, setup.slow_source, setup.slow_sink
         self.fast = fast
+        self.filter = self.filters[fast]
+        self.pump_set = self.pumps[fast]
         self.gm = 2 * math.pi * f_int * setup.slow_cap
+
+    def fall_step(self):
+        """Node steps (V) of cp, the R2-C2 node and vfine from the charge
+        that the gear's switches inject as they open."""
+        step = self.setup.gear.step
+        if step is None:
+            return np.zeros(3)
+        c1, _, c2, _, c3 = self.setup.filt
+        return np.asarray(step, dtype=float) / np.array([c1, c2, c3])
 
     def slow_rate(self, vfine):
         """dvtune/dt of the integrator in its present gear, steered by
@@ -231,11 +258,9 @@ class LockRun:
         """Current into the filter at the cp voltage. The pfd's up drives
         the pump's dn: a lagging VCO lowers vfine, which raises its
         frequency."""
-        setup = self.setup
-        if setup.pump_curve is None:
-            up, dn, idle = setup.up, setup.dn, setup.idle
-        else:
-            levels, ups, dns, idles = setup.pump_curve
+        up, dn, idle, curve = self.pump_set
+        if curve is not None:
+            levels, ups, dns, idles = curve
             up, dn, idle = (float(np.interp(cp, levels, values)) for values in (ups, dns, idles))
         return idle + up * pfd_dn - dn * pfd_up
 
@@ -276,12 +301,14 @@ class LockRun:
         t = 0.0
         pfd_up = pfd_dn = False
         reset_at = None
+        fall_at = None
         next_ref = self.period
         target = float(self.mash.next())
         ref_times, fb_times, phases, fines, tunes = [], [], [], [], []
 
         while t < stop:
-            end = min(next_ref, reset_at if reset_at is not None else math.inf, stop)
+            end = min(next_ref, reset_at if reset_at is not None else math.inf,
+                      fall_at if fall_at is not None else math.inf, stop)
             current = self.pump(pfd_up, pfd_dn, x[0])
             edge, x, vtune, theta = self.advance(x, vtune, theta, current, end - t, target)
             if edge is not None:
@@ -297,14 +324,22 @@ class LockRun:
             if reset_at is not None and t >= reset_at:
                 pfd_up = pfd_dn = False
                 reset_at = None
+            if fall_at is not None and t >= fall_at:
+                self.shift(fast=False)
+                x = x + self.fall_step()
+                fall_at = None
             if t >= next_ref:
                 ref_times.append(t)
                 phases.append(theta)
                 fines.append(x[2])
                 tunes.append(vtune)
                 next_ref += self.period
-                if self.fast and len(ref_times) == setup.gear.cycles:
-                    self.shift(fast=False)
+                if self.fast and fall_at is None and len(ref_times) == setup.gear.cycles:
+                    if setup.gear.delay > 0:
+                        fall_at = t + setup.gear.delay
+                    else:
+                        self.shift(fast=False)
+                        x = x + self.fall_step()
                 if not pfd_up:
                     pfd_up = True
                     if pfd_dn:

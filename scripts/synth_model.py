@@ -9,6 +9,7 @@ import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -220,6 +221,31 @@ def fast_gear(slow, cycles):
                 sink=slow["slow_fast_sink_na"] * 1e-9)
 
 
+def wide_gear(gear, pump, filt, wide_filter, sweep):
+    """The loop's wide gear: the slow path's fast gear with the pump's and
+    the filter's gear-high figures. The pump must be wider and R2 and R3
+    lower than in the locked gear. The charge of gear's fall goes into cp."""
+    if pump["pump_wide_up_ua"] <= pump["pump_up_ua"] or pump["pump_wide_dn_ua"] <= pump["pump_dn_ua"]:
+        raise BenchFailed(f"the wide gear's pump, {pump['pump_wide_up_ua']:.1f} / {pump['pump_wide_dn_ua']:.1f} uA, "
+                          f"is not above the locked gear's {pump['pump_up_ua']:.1f} / {pump['pump_dn_ua']:.1f} uA")
+    if wide_filter.r2 >= filt.r2 or wide_filter.r3 >= filt.r3:
+        raise BenchFailed(f"the wide gear's R2 and R3, {wide_filter.r2 * 1e-3:.1f} and {wide_filter.r3 * 1e-3:.1f} "
+                          f"kOhm, are not below the locked gear's {filt.r2 * 1e-3:.1f} and {filt.r3 * 1e-3:.1f}")
+    curve = (sweep[:, 0], sweep[:, 1] * 1e-6, sweep[:, 2] * 1e-6, sweep[:, 3] * 1e-6)
+    return replace(gear, filt=(wide_filter.c1, wide_filter.r2, wide_filter.c2, wide_filter.r3, wide_filter.c3),
+                   up=pump["pump_wide_up_ua"] * 1e-6, dn=pump["pump_wide_dn_ua"] * 1e-6,
+                   idle=pump["pump_wide_idle_ua"] * 1e-6, pump_curve=curve,
+                   step=(pump["pump_fall_fc"] * 1e-15, 0.0, 0.0))
+
+
+def pump_rows(text, name):
+    """The pump deck's sweep rows of v, up, dn and idle (uA), 0 to 1 V."""
+    sweep = np.array(read_rows(text, name, PUMP_SWEEP, 4))
+    if not np.all(np.isfinite(sweep)):
+        raise BenchFailed(f"a {name} row holds a value that is not a finite number")
+    return sweep
+
+
 def macro_density(terms, gate):
     """The macro's phase noise (dBc/Hz at the output) against offset, and
     the offset below which it stands 3 dB above the 1/f^2 line through its
@@ -318,20 +344,20 @@ def build(outputs, fine, coarse, bands, noise_text, temp):
     p = {"temp": temp}
     names = [f"pump_noise_{state}_{freq}k_pa" for state in ("up", "dn", "idle") for freq in NOISE_FREQS]
     pump = figures(outputs["pump"], ["pump_up_ua", "pump_dn_ua", "pump_mismatch_pct", "pump_idle_ua",
-                                     "pump_offset_ua", "pump_leak_ua"] + names)
+                                     "pump_offset_ua", "pump_leak_ua", "pump_wide_up_ua", "pump_wide_dn_ua",
+                                     "pump_wide_idle_ua", "pump_fall_fc"] + names)
     pfd = figures(outputs["pfd"], ["pfd_up_overlap_ns", "pfd_dn_overlap_ns"])
-    filt = figures(outputs["filter"], ["filter_vset_mv", "filter_ac_rows"]
+    filt = figures(outputs["filter"], ["filter_vset_mv", "filter_ac_rows", "filter_wide_ac_rows"]
                    + [f"filter_vset_noise_{freq}k_nv" for freq in NOISE_FREQS])
     rows = read_rows(outputs["filter"], "filter_ac", int(filt["filter_ac_rows"]), 7)
+    wide_rows = read_rows(outputs["filter"], "filter_wide_ac", int(filt["filter_wide_ac_rows"]), 7)
     slow = figures(outputs["slow"], ["slow_f_int_hz", "slow_cap_pf", "slow_source_na", "slow_sink_na",
                                      "slow_fast_f_int_hz", "slow_fast_source_na", "slow_fast_sink_na"]
                    + [f"coarse_noise_{freq}k_fa" for freq in NOISE_FREQS])
     macro = figures(noise_text, ["l1m_dbc", "l1m_leeson_dbc", "l1m_fm_gate_dbc", "l1m_fm_band_dbc"]
                     + [f"gate_fm_{freq:g}" for freq in GATE_FREQS])
 
-    sweep = np.array(read_rows(outputs["pump"], "pump_sweep", PUMP_SWEEP, 4))
-    if not np.all(np.isfinite(sweep)):
-        raise BenchFailed("a pump sweep row holds a value that is not a finite number")
+    sweep = pump_rows(outputs["pump"], "pump_sweep")
     p["pump_curve"] = (sweep[:, 0], sweep[:, 1] * 1e-6, sweep[:, 2] * 1e-6, sweep[:, 3] * 1e-6)
 
     p["pump"] = pump
@@ -342,6 +368,7 @@ def build(outputs, fine, coarse, bands, noise_text, temp):
                        for state in ("up", "dn", "idle")}
 
     p["filter"], p["filter_fit_pct"] = fit_filter(rows)
+    p["wide_filter"], p["wide_filter_fit_pct"] = fit_filter(wide_rows)
     p["vset"] = filt["filter_vset_mv"] * 1e-3
     p["vset_noise"] = loglog(densities(filt, "filter_vset_noise_{freq}k_nv", 1e-9))
 
@@ -349,7 +376,8 @@ def build(outputs, fine, coarse, bands, noise_text, temp):
     p["slow_cap"] = slow["slow_cap_pf"] * 1e-12
     p["slow_source"], p["slow_sink"] = slow["slow_source_na"] * 1e-9, slow["slow_sink_na"] * 1e-9
     p["slow_noise"] = loglog(densities(slow, "coarse_noise_{freq}k_fa", 1e-15))
-    p["gear"] = fast_gear(slow, gear_cycles(SEQUENCER.read_text()))
+    p["gear"] = wide_gear(fast_gear(slow, gear_cycles(SEQUENCER.read_text())), pump, p["filter"], p["wide_filter"],
+                          pump_rows(outputs["pump"], "pump_wide_sweep"))
 
     p["fine"] = Curve(hermite_points({v: fine[v][:2] for v in FINE_POINTS}, FINE_STEP)
                       + outer_points(fine, FINE_OUTER, FINE_STEP))
@@ -366,13 +394,16 @@ def build(outputs, fine, coarse, bands, noise_text, temp):
     return p
 
 
-def loop_at(p, kf, n=N_MID, f_int=None):
+def loop_at(p, kf, n=N_MID, wide=False):
     """The small-signal loop with the fine slope kf (Hz/V, magnitude) and
     the largest coarse slope of the measured points, which puts the slow
-    path's zero highest; the locked gear's f_int unless another is given."""
+    path's zero highest; in the locked gear, or in the wide gear with its
+    pump, filter and f_int."""
     kc = float(np.max(np.abs(p["coarse"].k)))
-    icp = (p["up"] + p["dn"]) / 2
-    return Loop(p["filter"], icp, kf, kc, p["f_int"] if f_int is None else f_int, n)
+    if wide:
+        gear = p["gear"]
+        return Loop(Filter(*gear.filt), (gear.up + gear.dn) / 2, kf, kc, gear.f_int, n)
+    return Loop(p["filter"], (p["up"] + p["dn"]) / 2, kf, kc, p["f_int"], n)
 
 
 def report(p):
@@ -398,10 +429,20 @@ def report(p):
     show("vset_mv", p["vset"] * 1e3)
     show("slow_f_int_hz", p["f_int"])
     show("slow_cap_pf", p["slow_cap"] * 1e12)
-    show("gear_f_int_hz", p["gear"].f_int)
-    show("gear_source_na", p["gear"].source * 1e9)
-    show("gear_sink_na", p["gear"].sink * 1e9)
-    show("gear_cycles", p["gear"].cycles, 0)
+    gear = p["gear"]
+    show("gear_f_int_hz", gear.f_int)
+    show("gear_source_na", gear.source * 1e9)
+    show("gear_sink_na", gear.sink * 1e9)
+    show("gear_cycles", gear.cycles, 0)
+    show("gear_pump_up_ua", gear.up * 1e6)
+    show("gear_pump_dn_ua", gear.dn * 1e6)
+    show("gear_pump_idle_ua", gear.idle * 1e6, 3)
+    show("gear_pump_ratio", (gear.up + gear.dn) / (p["up"] + p["dn"]), 3)
+    show("gear_idle_ratio", gear.idle / p["idle"], 3)
+    show("gear_fall_fc", gear.step[0] * 1e15)
+    for name, value in zip(("c1_pf", "r2_kohm", "c2_pf", "r3_kohm", "c3_pf"), gear.filt):
+        show(f"gear_filter_{name}", value * (1e12 if name.endswith("pf") else 1e-3))
+    show("gear_filter_fit_error_pct", p["wide_filter_fit_pct"], 3)
     for freq in (1, 100):
         show(f"slow_noise_{freq}k_fa", math.sqrt(p["slow_noise"](freq * 1e3)) * 1e15)
     for v in FINE_OUTER.values():
@@ -440,7 +481,7 @@ def report(p):
     geared = {}
     for v in (0.3, 0.6, 0.9):
         tag = round(v * 100)
-        geared[v] = crossover(loop_at(p, abs(float(p["fine"].slope(v))), f_int=p["gear"].f_int))
+        geared[v] = crossover(loop_at(p, abs(float(p["fine"].slope(v))), wide=True))
         show(f"gear_bw_v{tag}_khz", geared[v][0] / 1e3)
         show(f"gear_pm_v{tag}_deg", geared[v][1])
     show("gear_margin_deg", worst_margin(geared)[2])

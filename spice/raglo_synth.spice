@@ -23,10 +23,10 @@ xlo     vdd_lo vss vtune vfine band3 band2 band1 band0 en ib_macro
 * leading reference must lower vfine: the detector's up drives the pump's
 * dn, and its dn the pump's up.
 xpfd    vdd vss ref_clk fb_div hold up upb dn dnb pfd
-xcp     vdd vss ib_cp dn dnb up upb cp charge_pump
+xcp     vdd vss ib_cp dn dnb up upb cp gear charge_pump
 
 * filter and slow path
-xlf     vdd vss ib_lf hold cp vfine vtune vset loop_filter
+xlf     vdd vss ib_lf hold cp vfine vtune vset gear loop_filter
 xcoarse vdd vss ib_coarse vfine vset vtune gear coarse
 
 * divider front end and retime

@@ -235,3 +235,54 @@ def test_lock_output_waits_for_the_locked_gear():
     assert result.lock_high == pytest.approx(201 * PERIOD)
     plain = LockRun(setup(), 2442e6, 1e6).run(60e-6)
     assert plain.lock_high < 150 * PERIOD
+
+
+# -----------------------------------------------------------------------------
+# Wide gear of the pump and filter
+# -----------------------------------------------------------------------------
+
+WIDE_FILTER = (6.21e-12, 46.9e3 / 3, 211.2e-12, 114e3 / 3, 2.17e-12)
+
+
+def widened(cycles=40, step=None, delay=0.0):
+    base = geared(cycles)
+    base.gear.filt = WIDE_FILTER
+    base.gear.up, base.gear.dn, base.gear.idle = 9 * 43e-6, 8 * 43e-6, 9 * -1.8e-6
+    base.gear.step, base.gear.delay = step, delay
+    return base
+
+
+def test_wide_pump_drives_until_the_gear_falls():
+    run = LockRun(widened(), 2442e6, 0.0)
+    # pfd up alone drives the pump's dn, pfd dn alone its up
+    assert run.pump(True, False, 0.6) == pytest.approx(9 * -1.8e-6 - 8 * 43e-6)
+    assert run.pump(False, True, 0.6) == pytest.approx(9 * -1.8e-6 + 9 * 43e-6)
+    run.shift(fast=False)
+    assert run.pump(True, False, 0.6) == pytest.approx(-1.8e-6 - 43e-6)
+    assert run.pump(False, True, 0.6) == pytest.approx(-1.8e-6 + 43e-6)
+
+
+def test_wide_filter_holds_until_the_gear_falls():
+    run = LockRun(widened(), 2442e6, 0.0)
+    x0 = np.array([0.7, 0.6, 0.6])
+    wide = run.filter.states(x0, 0.0, np.array([20e-9]))[:, 0]
+    run.shift(fast=False)
+    locked = run.filter.states(x0, 0.0, np.array([20e-9]))[:, 0]
+    # a third of R2 empties C1 into C2 about three times as fast
+    assert 0.7 - wide[0] > 2 * (0.7 - locked[0])
+    assert wide[1] > locked[1]
+
+
+@pytest.mark.parametrize("charge", [120e-15, -360e-15])
+def test_gear_fall_steps_cp_by_its_charge(charge):
+    run = LockRun(widened(step=(charge, 0.0, 0.0)), 2442e6, 0.0)
+    assert run.fall_step() == pytest.approx([charge / 6.21e-12, 0.0, 0.0])
+    assert LockRun(widened(), 2442e6, 0.0).fall_step() == pytest.approx([0.0, 0.0, 0.0])
+
+
+@pytest.mark.parametrize("delay, stop_cycles, fast", [(0.0, 40.2, False), (31.25e-9, 40.2, True),
+                                                      (31.25e-9, 40.8, False)])
+def test_gear_falls_its_delay_after_the_edge(delay, stop_cycles, fast):
+    run = LockRun(widened(40, delay=delay), 2442e6, 1e6)
+    run.run(stop_cycles * PERIOD)
+    assert run.fast == fast

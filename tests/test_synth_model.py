@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from model_caps import ExtractionFailed, read_rows  # noqa: E402
 from synth_loop import Filter  # noqa: E402
-from synth_model import (BenchFailed, band_step, fast_gear, figures, fit_filter, gear_cycles,  # noqa: E402
+from synth_model import (BenchFailed, band_step, fast_gear, figures, fit_filter, gear_cycles, pump_rows, wide_gear,  # noqa: E402
                          hermite_points, lo_body, macro_density, outer_points, runs_deck, table_name)
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -195,3 +195,77 @@ def test_fast_gear_slower_than_the_locked_one_fails():
     slow = {"slow_f_int_hz": 1222.0, "slow_fast_f_int_hz": 114.0, "slow_fast_source_na": 57.3, "slow_fast_sink_na": -59.7}
     with pytest.raises(BenchFailed):
         fast_gear(slow, 240)
+
+
+# -----------------------------------------------------------------------------
+# Wide gear
+# -----------------------------------------------------------------------------
+
+WIDE = Filter(c1=6.25e-12, r2=16.07e3, c2=211.3e-12, r3=39.2e3, c3=2.26e-12)
+SWEEP = np.array([[0.1 * index, 300.0 + index, 290.0 + index, -15.0] for index in range(11)])
+
+
+def pump_figures(**changes):
+    pump = {"pump_up_ua": 43.18, "pump_dn_ua": 43.16, "pump_wide_up_ua": 378.6, "pump_wide_dn_ua": 361.6,
+            "pump_wide_idle_ua": -15.49, "pump_fall_fc": 118.0}
+    pump.update(changes)
+    return pump
+
+
+def test_wide_gear_takes_the_gear_high_figures():
+    gear = wide_gear(fast_gear({"slow_f_int_hz": 114.0, "slow_fast_f_int_hz": 650.0, "slow_fast_source_na": 31.0,
+                                "slow_fast_sink_na": -33.0}, 360), pump_figures(), DRAWN, WIDE, SWEEP)
+    assert (gear.cycles, gear.f_int) == (360, 650.0)
+    assert gear.up == pytest.approx(378.6e-6)
+    assert gear.dn == pytest.approx(361.6e-6)
+    assert gear.idle == pytest.approx(-15.49e-6)
+    assert gear.step == pytest.approx((118e-15, 0.0, 0.0))
+    assert gear.filt == pytest.approx((6.25e-12, 16.07e3, 211.3e-12, 39.2e3, 2.26e-12))
+    assert gear.pump_curve[1][3] == pytest.approx(303e-6)
+    assert gear.pump_curve[2][3] == pytest.approx(293e-6)
+
+
+def test_wide_gear_keeps_up_and_dn_apart():
+    base = fast_gear({"slow_f_int_hz": 114.0, "slow_fast_f_int_hz": 650.0, "slow_fast_source_na": 31.0,
+                      "slow_fast_sink_na": -33.0}, 360)
+    swapped = wide_gear(base, pump_figures(pump_wide_up_ua=361.6, pump_wide_dn_ua=378.6), DRAWN, WIDE, SWEEP)
+    assert (swapped.up, swapped.dn) == (pytest.approx(361.6e-6), pytest.approx(378.6e-6))
+
+
+@pytest.mark.parametrize("changes", [{"pump_wide_up_ua": 40.0}, {"pump_wide_dn_ua": 43.0}])
+def test_wide_gear_without_a_wider_pump_fails(changes):
+    base = fast_gear({"slow_f_int_hz": 114.0, "slow_fast_f_int_hz": 650.0, "slow_fast_source_na": 31.0,
+                      "slow_fast_sink_na": -33.0}, 360)
+    with pytest.raises(BenchFailed):
+        wide_gear(base, pump_figures(**changes), DRAWN, WIDE, SWEEP)
+
+
+@pytest.mark.parametrize("resistor", ["r2", "r3"])
+def test_wide_gear_without_a_lower_resistor_fails(resistor):
+    base = fast_gear({"slow_f_int_hz": 114.0, "slow_fast_f_int_hz": 650.0, "slow_fast_source_na": 31.0,
+                      "slow_fast_sink_na": -33.0}, 360)
+    wide = Filter(**{**WIDE.__dict__, resistor: getattr(DRAWN, resistor)})
+    with pytest.raises(BenchFailed):
+        wide_gear(base, pump_figures(), DRAWN, wide, SWEEP)
+
+
+def test_pump_rows_read_the_wide_sweep():
+    text = "\n".join(f"pump_wide_sweep_{index} = {0.1 * index:g} {300 + index} {290 + index} -15"
+                     for index in range(11))
+    sweep = pump_rows(text, "pump_wide_sweep")
+    assert sweep.shape == (11, 4)
+    assert sweep[10, 1] == pytest.approx(310.0)
+
+
+@pytest.mark.parametrize("bad", ["nan", "garbled"])
+def test_pump_rows_with_a_bad_value_fail(bad):
+    lines = [f"pump_wide_sweep_{index} = {0.1 * index:g} 300 290 -15" for index in range(11)]
+    lines[4] = f"pump_wide_sweep_4 = 0.4 {bad} 290 -15"
+    with pytest.raises((BenchFailed, ExtractionFailed)):
+        pump_rows("\n".join(lines), "pump_wide_sweep")
+
+
+def test_pump_rows_missing_a_row_fail():
+    text = "\n".join(f"pump_wide_sweep_{index} = {0.1 * index:g} 300 290 -15" for index in range(10))
+    with pytest.raises(ExtractionFailed):
+        pump_rows(text, "pump_wide_sweep")

@@ -15,8 +15,10 @@ C {ipin.sym} -300 -140 0 0 {name=p5 lab=upb}
 C {ipin.sym} -300 -100 0 0 {name=p6 lab=dn}
 C {ipin.sym} -300 -60 0 0 {name=p7 lab=dnb}
 C {iopin.sym} -300 -20 0 0 {name=p8 lab=out}
+C {ipin.sym} -300 20 0 0 {name=p9 lab=gear}
 T {ib: 10 uA sunk into the cell's nMOS diode, from a pMOS mirror at vdd} -300 80 0 0 0.25 0.25 {}
 T {up high sources the pump current into out, dn high sinks it} -300 120 0 0 0.25 0.25 {}
+T {gear high: eight more units on up, dn and the offset sink, nine times the pump, switched at their gates} -300 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
@@ -185,3 +187,57 @@ C {sg13g2_pr/rppd.sym} 2100 1500 0 0 {name=RZ w=0.5e-6 l=29e-6 model=rppd body=v
 C {lab_pin.sym} 2100 1470 0 0 {name=l109 lab=cz}
 C {lab_pin.sym} 2100 1530 0 0 {name=l110 lab=rep}
 T {15 kOhm, about 2/gm of MPR, moves the Miller zero off the right half-plane} 2130 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPG l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} -20 1800 0 0 {name=l202 lab=gear}
+C {lab_pin.sym} 20 1830 0 1 {name=l203 lab=gearb}
+C {lab_pin.sym} 20 1800 0 1 {name=l204 lab=vdd}
+T {gearb driver for the gate switches} 70 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1800 0 0 {name=MNG l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1770 0 1 {name=l205 lab=gearb}
+C {lab_pin.sym} 680 1800 0 0 {name=l206 lab=gear}
+C {lab_pin.sym} 720 1830 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 720 1800 0 1 {name=l208 lab=vss}
+T {gearb driver, as MPG} 770 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=MNW l=2u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1770 0 1 {name=l209 lab=ns}
+C {lab_pin.sym} 1380 1800 0 0 {name=l210 lab=ibw}
+C {lab_pin.sym} 1420 1830 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 1420 1800 0 1 {name=l212 lab=vss}
+T {dn source of the wide gear, eight times MN, 320 uA} 1470 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1800 0 0 {name=MOFFW l=2.1u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1770 0 1 {name=l213 lab=out}
+C {lab_pin.sym} 2080 1800 0 0 {name=l214 lab=ibw}
+C {lab_pin.sym} 2120 1830 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 2120 1800 0 1 {name=l216 lab=vss}
+T {offset sink of the wide gear; L = 2.1 um gives the pump's own wide ratio, 8.6, so the static phase of lock is the same in both gears} 2170 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1800 0 0 {name=MGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 1770 0 1 {name=l217 lab=ib}
+C {lab_pin.sym} 2780 1800 0 0 {name=l218 lab=gear}
+C {lab_pin.sym} 2820 1830 0 1 {name=l219 lab=ibw}
+C {lab_pin.sym} 2820 1800 0 1 {name=l220 lab=vss}
+T {passes ib to the wide gear's gates; gate switches leave the drains, and so the output, undisturbed} 2870 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MGNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 1 {name=l221 lab=ibw}
+C {lab_pin.sym} -20 2100 0 0 {name=l222 lab=gearb}
+C {lab_pin.sym} 20 2130 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 20 2100 0 1 {name=l224 lab=vss}
+T {holds ibw at vss in the locked gear} 70 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 2100 0 0 {name=MPW l=1u w=320u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 2070 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 680 2100 0 0 {name=l226 lab=vbpw}
+C {lab_pin.sym} 720 2130 0 1 {name=l227 lab=ps}
+C {lab_pin.sym} 720 2100 0 1 {name=l228 lab=vdd}
+T {up source of the wide gear, eight times MP} 770 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2100 0 0 {name=MGP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 2070 0 1 {name=l229 lab=vbpw}
+C {lab_pin.sym} 1380 2100 0 0 {name=l230 lab=gearb}
+C {lab_pin.sym} 1420 2130 0 1 {name=l231 lab=vbp}
+C {lab_pin.sym} 1420 2100 0 1 {name=l232 lab=vdd}
+T {passes vbp to MPW; the replica loop drives MPW's gate only in the wide gear} 1470 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2100 0 0 {name=MGPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 2070 0 1 {name=l233 lab=vdd}
+C {lab_pin.sym} 2080 2100 0 0 {name=l234 lab=gear}
+C {lab_pin.sym} 2120 2130 0 1 {name=l235 lab=vbpw}
+C {lab_pin.sym} 2120 2100 0 1 {name=l236 lab=vdd}
+T {holds vbpw at vdd in the locked gear} 2170 2080 0 0 0.2 0.2 {}

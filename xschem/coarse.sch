@@ -16,7 +16,7 @@ C {opin.sym} -300 -100 0 0 {name=p6 lab=vtune}
 C {ipin.sym} -300 -60 0 0 {name=p7 lab=gear}
 T {ib: 2 uA sunk into the cell's nMOS diode, from a pMOS mirror at vdd} -300 0 0 0 0.25 0.25 {}
 T {vtune rises while vfine is above vset} -300 40 0 0 0.25 0.25 {}
-T {gear high: twelve more tail units, about 12 times the gm and the slew} -300 80 0 0 0.25 0.25 {}
+T {gear high: six more tail units, about 6 times the gm and the slew} -300 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB l=4u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
@@ -87,9 +87,9 @@ C {lab_pin.sym} 680 600 0 0 {name=l44 lab=gear}
 C {lab_pin.sym} 720 630 0 1 {name=l45 lab=tail_fast}
 C {lab_pin.sym} 720 600 0 1 {name=l46 lab=vss}
 T {gear switch; under 20 mV at 0.93 uA, and L = 0.5 um keeps its leakage off the tail} 770 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MTF l=4u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MTF l=4u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 1 {name=l47 lab=tail_fast}
 C {lab_pin.sym} 1380 600 0 0 {name=l48 lab=ib}
 C {lab_pin.sym} 1420 630 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 1420 600 0 1 {name=l50 lab=vss}
-T {fast tail, twelve units of MT, 1.6 uA; f_int and the slew about 12 times the locked gear's} 1470 580 0 0 0.2 0.2 {}
+T {fast tail, six units of MT, 0.8 uA; more would leave the ramp that stops at gear's fall larger than the wide loop settles in time} 1470 580 0 0 0.2 0.2 {}

@@ -15,8 +15,10 @@ C {iopin.sym} -300 -140 0 0 {name=p5 lab=cp}
 C {opin.sym} -300 -100 0 0 {name=p6 lab=vfine}
 C {iopin.sym} -300 -60 0 0 {name=p7 lab=vtune}
 C {opin.sym} -300 -20 0 0 {name=p8 lab=vset}
+C {ipin.sym} -300 20 0 0 {name=p9 lab=gear}
 T {ib: 10 uA sunk into the cell's nMOS diode, from a pMOS mirror at vdd} -300 80 0 0 0.25 0.25 {}
 T {Filter sized by scripts/loop_filter_sizing.py: b = 35, 95 kHz at 40 uA and 50 MHz/V, third pole 700 kHz before the varactors' 0.17 pF} -300 120 0 0 0.25 0.25 {}
+T {gear high: R2 and R3 fall to a third, for the pump's nine times, so the zero and both poles keep their ratios to the crossover} -300 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
@@ -155,19 +157,63 @@ C {sg13g2_pr/cap_cmim.sym} 2100 1200 0 0 {name=C1 model=cap_cmim w=64.3e-6 l=64.
 C {lab_pin.sym} 2100 1170 0 0 {name=l89 lab=cp}
 C {lab_pin.sym} 2100 1230 0 0 {name=l90 lab=vss}
 T {6.2 pF, C_total/35} 2130 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 1200 0 0 {name=R2 w=0.5e-6 l=92.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 1200 0 0 {name=R2A w=0.5e-6 l=30.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 1170 0 0 {name=l91 lab=cp}
-C {lab_pin.sym} 2800 1230 0 0 {name=l92 lab=c2}
-T {46.9 kOhm, zero at 16 kHz with C2} 2830 1190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2800 1230 0 0 {name=l92 lab=r2m}
+T {R2 is 46.9 kOhm, zero at 16 kHz with C2; a third of it here, R2 of the wide gear} 2830 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=C2 model=cap_cmim w=132.6e-6 l=132.6e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l93 lab=c2}
 C {lab_pin.sym} 0 1530 0 0 {name=l94 lab=vss}
 T {211 pF in 8 plates of 26 pF} 30 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 1500 0 0 {name=R3 w=0.5e-6 l=224.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 1500 0 0 {name=R3A w=0.5e-6 l=74.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1470 0 0 {name=l95 lab=cp}
-C {lab_pin.sym} 700 1530 0 0 {name=l96 lab=vfine}
-T {114 kOhm, pole at 700 kHz with C3, 650 kHz with the varactors} 730 1490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 1530 0 0 {name=l96 lab=r3m}
+T {R3 is 114 kOhm, pole at 700 kHz with C3, 650 kHz with the varactors; a third of it here} 730 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 1500 0 0 {name=C3 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1470 0 0 {name=l97 lab=vfine}
 C {lab_pin.sym} 1400 1530 0 0 {name=l98 lab=vss}
 T {2 pF; the fine varactor pair adds 0.05 to 0.17 pF} 1430 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 1500 0 0 {name=R2B w=0.5e-6 l=61.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 1470 0 0 {name=l301 lab=r2m}
+C {lab_pin.sym} 2100 1530 0 0 {name=l302 lab=c2}
+T {two thirds of R2, shorted in the wide gear} 2130 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 1500 0 0 {name=R3B w=0.5e-6 l=149.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 1470 0 0 {name=l303 lab=r3m}
+C {lab_pin.sym} 2800 1530 0 0 {name=l304 lab=vfine}
+T {two thirds of R3, shorted in the wide gear} 2830 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPG l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l305 lab=vdd}
+C {lab_pin.sym} -20 1800 0 0 {name=l306 lab=gear}
+C {lab_pin.sym} 20 1830 0 1 {name=l307 lab=gearb}
+C {lab_pin.sym} 20 1800 0 1 {name=l308 lab=vdd}
+T {gearb driver for the gear switches' gates} 70 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1800 0 0 {name=MNG l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1770 0 1 {name=l309 lab=gearb}
+C {lab_pin.sym} 680 1800 0 0 {name=l310 lab=gear}
+C {lab_pin.sym} 720 1830 0 1 {name=l311 lab=vss}
+C {lab_pin.sym} 720 1800 0 1 {name=l312 lab=vss}
+T {gearb driver, as MPG} 770 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=MG2N l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1770 0 1 {name=l313 lab=r2m}
+C {lab_pin.sym} 1380 1800 0 0 {name=l314 lab=gear}
+C {lab_pin.sym} 1420 1830 0 1 {name=l315 lab=c2}
+C {lab_pin.sym} 1420 1800 0 1 {name=l316 lab=vss}
+T {R2B's switch, half a hold switch: a small share of R2A, little charge at the fall} 1470 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1800 0 0 {name=MG2P l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1770 0 1 {name=l317 lab=c2}
+C {lab_pin.sym} 2080 1800 0 0 {name=l318 lab=gearb}
+C {lab_pin.sym} 2120 1830 0 1 {name=l319 lab=r2m}
+C {lab_pin.sym} 2120 1800 0 1 {name=l320 lab=vdd}
+T {R2B's switch, as its nMOS} 2170 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1800 0 0 {name=MG3N l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 1770 0 1 {name=l321 lab=r3m}
+C {lab_pin.sym} 2780 1800 0 0 {name=l322 lab=gear}
+C {lab_pin.sym} 2820 1830 0 1 {name=l323 lab=vfine}
+C {lab_pin.sym} 2820 1800 0 1 {name=l324 lab=vss}
+T {R3B's switch; R3A is 38 kOhm, so a fifth of R2B's switch serves} 2870 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MG3P l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 1 {name=l325 lab=vfine}
+C {lab_pin.sym} -20 2100 0 0 {name=l326 lab=gearb}
+C {lab_pin.sym} 20 2130 0 1 {name=l327 lab=r3m}
+C {lab_pin.sym} 20 2100 0 1 {name=l328 lab=vdd}
+T {R3B's switch, as its nMOS} 70 2080 0 0 0.2 0.2 {}
