@@ -173,9 +173,10 @@ let cp_wide_icp_max_ua = max(vecmax(wide_up_ua), vecmax(wide_dn_ua))
 let cp_wide_offset_ua = -1e6*{$wide_idle_plot}.idle[6]
 let cp_wide_ratio = cp_wide_icp_ua/$locked_icp
 let cp_wide_offset_ratio = cp_wide_offset_ua/$locked_offset
+let cp_wide_phase_pct = 100*(cp_wide_offset_ratio/cp_wide_ratio - 1)
 if vecmin(wide_up_ua) > 5 & vecmin(wide_dn_ua) > 5
   print cp_wide_icp_ua cp_wide_icp_min_ua cp_wide_icp_max_ua cp_wide_mismatch_pct
-  print cp_wide_offset_ua cp_wide_ratio cp_wide_offset_ratio
+  print cp_wide_offset_ua cp_wide_ratio cp_wide_offset_ratio cp_wide_phase_pct
 end
 
 * Charge into the output from gear's fall at 200 ns, with both switches

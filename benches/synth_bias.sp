@@ -13,9 +13,10 @@ Loop bias currents into their blocks
 .param tstop  = 4u
 
 * At slow_cold the transient's operating point of the loaded bias network
-* fails to converge. 1 TOhm from every node to ground, under 1 pA at the
-* supply, lets it.
-.option rshunt=1e12
+* fails to converge. 100 GOhm from every node to ground, under 11 pA at the
+* supply, lets it; 1 TOhm stopped serving once the pump and filter gained
+* their gear switches.
+.option rshunt=1e11
 
 * -----------------------------------------------------------------------------
 * Supplies and the bench bias current

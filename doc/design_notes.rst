@@ -1311,25 +1311,57 @@ is a weak-inversion OTA of 0.13 uA driving 100 pF of MIM, so its
 capacitance does not move with vtune.
 
 The slow path has a fast gear for the lock. While gear is high, an nMOS
-switch of 2/0.5 um joins a second tail of twelve units of the first to
-the pair, and the pair stays in weak inversion, so gm and the largest
-currents into vtune both rise about elevenfold. The switch sits on the
-tail's side, away from vtune, so the locked gear keeps its capacitance,
-noise and offset. Its leakage when off raises the locked gear's f_int by
-0.2% at typical and 0.7% at slow_hot, and coarse_zero stays at 2.07 kHz
-or less. The table below gives both gears from signoff sim of the coarse
-bench at each corner.
+switch of 2/0.5 um joins a second tail of six units of the first to the
+pair, and the pair stays in weak inversion, so gm and the largest currents
+into vtune both rise about sixfold. The switch sits on the tail's side,
+away from vtune, so the locked gear keeps its capacitance, noise and
+offset. Its leakage when off raises the locked gear's f_int by 0.2% at
+typical and 0.7% at slow_hot, and coarse_zero stays at 2.07 kHz or less.
 
-============================= ============ ============ ============ ============ ====
-Figure                        typical      slow_cold    slow_hot     fast_cold    Unit
-============================= ============ ============ ============ ============ ====
-f_int, locked gear            114.5        110.1        84.6         155.1        Hz
-f_int, fast gear              1222         1172         902          1677         Hz
-Largest currents, locked gear 4.49 / -5.30 4.23 / -4.63 4.16 / -5.45 4.67 / -5.37 nA
-Largest currents, fast gear   57.3 / -59.7 52.7 / -52.9 55.0 / -58.6 59.4 / -61.9 nA
-Follower margin, fast gear    90.8         90.7         90.9         90.6         deg
-Supply current, fast gear     4.09         3.89         4.07         4.14         uA
-============================= ============ ============ ============ ============ ====
+On the same gear the pump and the filter widen the whole loop. Eight more
+units of each pump source (MNW beside MN, MPW beside MP) and of the offset
+sink (MOFFW) share the sources' drains and are switched at their gates:
+ibw follows ib and vbpw follows vbp through small pass switches, and each
+is held at its rail in the locked gear. The drains, and so the output,
+never see a switch, and MPW loads the replica loop only while gear is high.
+MOFFW has L = 2.1 um, so the offset sink grows by the pump's own ratio and
+the static phase of lock, about 2.7 ns, is the same in both gears. In the
+filter a transmission gate across two thirds of R2 and another across two
+thirds of R3 leave 16.1 and 39.2 kOhm, a ratio of 2.93, the square root of
+the pump's 8.6, so the zero and both poles keep their ratios to the
+crossover and the margin holds. The gates are half the size of the hold
+switches and leave under 14 fC on the filter as gear falls, about 3 kHz.
+The table below gives both gears of the three cells from signoff sim of
+the charge_pump, loop_filter and coarse benches at each corner.
+
+================================== ============ ============ ============ ============ ====
+Figure                             typical      slow_cold    slow_hot     fast_cold    Unit
+================================== ============ ============ ============ ============ ====
+Pump current at 0.6 V, wide gear   370.1        332.5        339.4        392.6        uA
+Pump ratio, wide to locked         8.57         8.34         8.29         8.69
+Offset sink ratio                  8.72         8.79         8.71         8.72
+Pump mismatch, wide, 0.3 to 0.9 V  4.8          22.3         32.1         5.2          %
+Pump mismatch, locked gear         0.26         0.31         0.73         0.42         %
+Replica loop margin, locked gear   101.1        110.2        99.4         101.1        deg
+Charge at gear's fall, dn on       -357         -395         -535         -273         fC
+Charge at gear's fall, both on     118          125          82           112          fC
+Zero ratio, wide to locked         2.93         2.96         2.94         2.95
+Pole ratio, wide to locked         2.93         2.97         2.95         2.95
+Filter charge at gear's fall       -2.4         7.2          11.5         -13.7        fC
+f_int, locked gear                 114.5        110.1        84.6         155.1        Hz
+f_int, fast gear                   714          683          530          974          Hz
+Largest currents, locked gear      4.49 / -5.30 4.23 / -4.63 4.16 / -5.45 4.67 / -5.37 nA
+Largest currents, fast gear        31.2 / -33.6 28.8 / -29.6 30.0 / -33.2 32.3 / -34.6 nA
+Follower margin, fast gear         90.8         90.7         90.9         90.6         deg
+Slow path supply, fast gear        3.14         3.03         3.13         3.16         uA
+================================== ============ ============ ============ ============ ====
+
+The wide gear's mismatch is large at the slow corners only at the ends of
+the output range, where the up switch carries 90 uA a finger. Its charge
+at the fall is the wide current that flows while ibw discharges, about 2
+ns, and ns settling to its lower current. The loop model takes the charge
+with both switches on, 118 fC at typical, because gear falls on the
+reference edge that raises dn while up, in lock, is already on.
 
 The plan's b of about 20 with the third pole at 500 kHz gives 44 to 47
 degrees at slow_hot, where the fine KVCO is 66.3 MHz/V and rppd runs 11%
@@ -1370,6 +1402,28 @@ these.
 11. The coarse bench first kept the fast gear's supply current as a
     vector, which the next analysis's plot hid, so the run printed no
     figure. Such values are now kept as control variables to the end.
+12. The first wide pump switched its extra units at their drains. As gear
+    fell, MNW's drain swung 0.3 V and pulled ib down 43 mV through its
+    overlap capacitance, so dn fell to 27 uA for 100 ns and left 660 fC
+    on the filter. The units are now switched at their gates, and ib no
+    longer moves.
+13. With its gates on vbp for good, MPW's 2 pF cut the replica loop's
+    margin from 101 to 76 degrees. Its gate now joins vbp only while gear
+    is high, which gives the locked gear its old margin back.
+14. A wide pump with the offset sink left alone moves the static phase of
+    lock from about 0.3 to 2.7 ns as gear falls, some 30 rad at the
+    output, which the locked loop takes 20 us or more to settle. The
+    offset sink now grows with the pump.
+15. With R2 alone lowered, the third pole at 650 kHz stood within 2.5
+    times the wide crossover, and the lock runs gave 43 to 47 degrees and
+    51 to 79 us from below. R3 now falls with R2, which keeps 57.8 degrees
+    at typical.
+16. Keeping the twelve-unit fast tail with the wide pump stops a vtune
+    ramp of up to 140 kHz per microsecond as gear falls, against 11 in
+    the locked gear, and the locked loop's slow mode then needs 20 us or
+    more. Six units, together with the 360-cycle gear, gave the shortest
+    worst case in lock runs on the typical run's parameters (section
+    32.3).
 
 32.2 Logic
 ----------
@@ -1403,11 +1457,12 @@ The failures met were these.
    gear from its own edges and checks that it rose with hold's fall.
 
 raglo_synth_ctl raises gear on the reference edge that opens hold and
-drops it 240 reference cycles (15 us) later, and lock is held low until
+drops it 360 reference cycles (22.5 us) later, and lock is held low until
 the edge after that, so a lock is only reported in the locked gear. gear
 is low at reset, in the search and after a kick that drops lock. The
-loop's SPICE level takes gear as a port of raglo_synth, and synth_agree,
-which starts from the locked state, ties it low.
+loop's SPICE level takes gear as a port of raglo_synth and passes it to
+the pump, the filter and the slow path, and synth_agree, which starts from
+the locked state, ties it low.
 
 32.3 Loop model
 ---------------

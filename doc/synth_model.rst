@@ -26,14 +26,17 @@ Parameter                      Run                    How
 Pump up and dn, mismatch       synth_pump.sp          operating points at 0.6 V, switches static, less the idle current
 Idle current                   synth_pump.sp          both switches off; the offset sink and the leakage beside it
 Pump currents, 0 to 1 V        synth_pump.sp          DC sweep of the output, for the lock's large swings
+Wide pump and its sweep        synth_pump.sp          the same operating points and sweep with gear high
+Charge at gear's fall          synth_pump.sp          output current's integral about gear's fall, up and dn on, less the settled currents
 Pump noise current             synth_pump.sp          .noise at 1 kHz to 10 MHz, up on, dn on and idle
 Reset overlap                  synth_pfd.sp           each switch's charge at zero error over its full current
 C1, R2, C2, R3, C3             synth_filter.sp        AC run of loop_filter with the 0.17 pF varactor load, fitted (section 2)
+Wide filter                    synth_filter.sp        the same AC run and fit with gear high
 vset and its noise             synth_filter.sp        operating point, .noise at 1 kHz to 10 MHz
 f_int, capacitance             synth_coarse.sp        follower loop gain's unity crossing; AC at 1 kHz on vtune
 Slow path noise, largest drive synth_coarse.sp        .noise with vtune held; output current at vfine - vset = +-0.3 V
 Fast gear f_int, largest drive synth_coarse.sp        the same two runs with gear high
-Fast gear length               raglo_synth_ctl.sv     its GEAR_WAIT count of reference cycles
+Gear length                    raglo_synth_ctl.sv     its GEAR_WAIT count of reference cycles
 Fine slope                     lo deck, vtune 0.6 V   vfine 0.3, 0.6 and 0.9 V, dv = 50 mV; held-out points 0.45 and 0.75 V
 Fine frequency beyond          lo deck, vtune 0.6 V   vfine 0.1 and 1.0 V, a third run in the 0.3 V and 0.9 V decks
 Coarse slope                   lo deck, vfine 0.6 V   vtune 0.2, 0.6 and 1.0 V, dv = 25 mV
@@ -80,9 +83,9 @@ loop at the phase detector is::
 
 with N = 152.625 (2442 MHz). The slow path's zero lies at f_int Kc / Kf. The
 margins take Kc as the largest of the three coarse points, which puts the
-zero highest, and Kf at vfine 0.3, 0.6 and 0.9 V. The fast gear's margins
-are taken the same way with its own f_int, and the lowest of the three is
-printed as gear_margin_deg. The held-out points take
+zero highest, and Kf at vfine 0.3, 0.6 and 0.9 V. The wide gear's margins
+are taken the same way with its own pump current, filter and f_int, and
+the lowest of the three is printed as gear_margin_deg. The held-out points take
 Kf from the cubic Hermite curve through the three fine points (values and
 slopes), and are compared with the slope that their own deck measured.
 
@@ -149,10 +152,12 @@ beyond the outermost. Between events the pump current into cp is held, at
 its value for cp's voltage at the interval's start, and the three filter
 nodes follow exactly from the network's modes (one of them the total charge,
 with rate zero). vtune follows the slow path's drive, gm (vfine - vset)
-limited by tanh to its largest currents, over C_int. The slow path starts
-in its fast gear, with the gm and largest currents of its gear-high runs,
-and takes the locked gear's on the reference edge GEAR_WAIT cycles after
-the closing, where gear falls in raglo_synth_ctl. The output phase is
+limited by tanh to its largest currents, over C_int. The loop starts in
+its wide gear, with the pump's currents and sweep, the filter and the slow
+path's gm and largest currents of the gear-high runs, and takes the locked
+gear's on the reference edge GEAR_WAIT cycles after the closing, where
+gear falls in raglo_synth_ctl. The node voltages carry over, and the
+charge of the fall goes into cp. The output phase is
 the integral of f over 4 ns steps (Simpson's rule), and a feedback edge
 falls where the phase reaches the divider's next count, solved by Newton's
 method.
@@ -274,3 +279,7 @@ separable, the fine curve at vtune 0.6 V and the coarse curve at vfine
 states' and leave out the switching edges, whose charge the reset overlap
 already counts. The lock model carries no noise source, only the
 modulator's sequence, and holds the pump's current through each interval.
+In the wide gear the pump's idle branch is not held: its buffer can sink
+or source only its 10 uA tail against up to 380 uA, so the idle branch
+sits near a rail and each switch's first nanoseconds share charge with it.
+The model takes the static currents and leaves this out.

@@ -145,10 +145,11 @@ the same corner), or the logic benches in Icarus and the flow.
 
 | Figure | Limit | typical | Source |
 |---|---|---|---|
-| Pump current at 0.6 V, up / dn (uA) | 30 to 50 | 43.18 / 43.12 | model's pump run |
-| Pump up/dn mismatch, vfine 0.3 to 0.9 V (%) | 2 at most | 0.36 | charge_pump bench |
+| Pump current at 0.6 V, up / dn (uA) | 30 to 50 | 43.18 / 43.16 | model's pump run |
+| Pump up/dn mismatch, vfine 0.3 to 0.9 V (%) | 2 at most | 0.26 | charge_pump bench |
 | Both switches at full current at zero error (%) | 95 at least | 99.8 | pfd bench |
-| Pump buffer, replica loop margin (deg) | 60 at least | 90.0, 101.1 | charge_pump bench |
+| Pump buffer, replica loop margin (deg) | 60 at least | 90.1, 101.1 | charge_pump bench |
+| Wide gear: pump ratio, R2-C2 zero ratio | 7.5 to 10, 2.6 to 3.3 | 8.57, 2.93 | charge_pump and loop_filter benches |
 | Filter capacitance in all (pF) | 250 at most | 219.7 | loop_filter bench |
 | Hold to vset, from 0 V (us) | 5 at most | 3.69 | loop_filter bench |
 | Slow path's zero f_int Kc / Kf at the largest ratio (kHz) | 3 at most | 1.53 | coarse bench |
@@ -156,14 +157,14 @@ the same corner), or the logic benches in Icarus and the flow.
 | MMD front, ratios 4 to 7 at 3 and 2.4 GHz | exact within 0.02 | exact | mmd_front bench |
 | MMD front input load per side (fF) | 20 at most | 14.4 | mmd_front bench |
 | Retime clock-to-q / setup (ps) | | 132 / 91 | retime bench |
-| Bandwidth at vfine 0.6 V (kHz) | 70 to 140 (plan) | 98.7 | model |
-| Phase margin, worst of vfine 0.3 and 0.9 V (deg) | 50 at least | 60.18 | model |
-| Phase noise at 1 MHz, closed loop (dBc/Hz) | -112 at most (open) | -109.42 | model |
-| Phase noise at 50 kHz, closed loop (dBc/Hz) | -92 at most (open) | -75.73 | model |
+| Bandwidth at vfine 0.6 V (kHz) | 70 to 140 (plan) | 98.9 | model |
+| Phase margin, worst of vfine 0.3 and 0.9 V (deg) | 50 at least | 60.17 | model |
+| Phase noise at 1 MHz, closed loop (dBc/Hz) | -112 at most (open) | -109.45 | model |
+| Phase noise at 50 kHz, closed loop (dBc/Hz) | -92 at most (open) | -75.74 | model |
 | Integrated phase error, 1 kHz to 10 MHz (deg rms) | 1 at most (open) | 5.53 | model |
-| Reference spur at 16 MHz (dBc) | -60 at most | -69.2 | model |
-| Fast-gear phase margin, worst of vfine 0.3, 0.6 and 0.9 V (deg) | 45 at least | 49.79 | model |
-| Lock after the search, worst of 2412 and 2484 MHz (us) | 40 at most (open) | 57.9 | model |
+| Reference spur at 16 MHz (dBc) | -60 at most | -69.3 | model |
+| Wide-gear phase margin, worst of vfine 0.3, 0.6 and 0.9 V (deg) | 45 at least | 57.84 | model |
+| Lock after the search, worst of 2412 and 2484 MHz (us) | 40 at most (open) | 48.3 | model |
 | Modulator mean ratio error over 2^16 cycles (1/65536) | 0 | 0 | sdm bench |
 | Modulator noise slope (dB per decade) | 58 to 62 | 59.17 to 60.18 | sdm bench |
 | Loop logic failures / unknown outputs after reset | 0 | 0 / 0 | synth_logic bench |
@@ -175,10 +176,12 @@ stand in `signoff/pending` with their figures. The pump's in-band noise sets
 most of them, because its up switch conducts for 4.9 ns a cycle to carry
 the reset overlap and the offset sink. The lock from below the channel is
 slow, because the search can leave 14.6 MHz to cover and the fine path
-reaches only 14.9 MHz even at vfine 0.1 V, so the slow path must slew
-vtune. A fast gear of the slow path for 15 us after the closing brings it
-from 100.2 to 57.9 us, and the loop's own slowest mode, near the R2-C2
-zero, sets the rest. The whole loop on transistors with its logic by d_cosim (make
+reaches only 14.9 MHz even at vfine 0.1 V, where its slope is a fifth of
+that at vset. For 22.5 us after the closing a wide gear runs the pump at
+8.6 times its current, R2 and R3 at a third and the slow path six times
+faster, which brings the lock from 57.9 to 48.3 us (synth_model at
+typical). From below, the loop still overshoots into the flat end of the
+fine curve and is not settled when gear falls. The whole loop on transistors with its logic by d_cosim (make
 synth-agree) runs outside CI, and its cycle-by-cycle comparison with the
 model is not built yet. The loop's block benches have not run at the
 crossed corners.
