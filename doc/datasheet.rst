@@ -383,13 +383,14 @@ corner. The rows are judged at typical.
 ====================================== ============= ======== ========= ======== ========= ======
 Parameter                              Limit         typical  slow_cold slow_hot fast_cold Unit
 ====================================== ============= ======== ========= ======== ========= ======
-Bandwidth, vfine 0.6 V                                98.7     106.0     128.4    81.5      kHz
-Phase margin, worst of vfine 0.3, 0.9  50 at least   60.18    57.84     59.56    58.90     deg
-Phase noise at 1 MHz                   -112 at most  -109.42  -110.31   -107.63  -110.07   dBc/Hz
-Phase noise at 50 kHz                  -92 at most   -75.73   -75.84    -75.24   -75.68    dBc/Hz
-Integrated error, 1 kHz to 10 MHz      1 at most     5.53     5.85      6.76     4.99      deg
-Reference spur                         -60 at most   -69.2    -72.0     -69.7    -67.5     dBc
-Lock after the search, worst           40 at most    57.9     302.4     55.3     59.3      us
+Bandwidth, vfine 0.6 V                                98.9     106.1     128.7    81.7      kHz
+Phase margin, worst of vfine 0.3, 0.9  50 at least   60.17    57.72     59.54    58.92     deg
+Wide gear margin, vfine 0.3 to 0.9    45 at least   57.84    53.07     50.68    57.47     deg
+Phase noise at 1 MHz                   -112 at most  -109.45  -110.35   -107.66  -110.11   dBc/Hz
+Phase noise at 50 kHz                  -92 at most   -75.74   -75.84    -75.25   -75.71    dBc/Hz
+Integrated error, 1 kHz to 10 MHz      1 at most     5.53     5.85      6.77     4.99      deg
+Reference spur                         -60 at most   -69.3    -72.1     -69.7    -67.6     dBc
+Lock after the search, worst           40 at most    48.3     351.7     74.3     47.9      us
 ====================================== ============= ======== ========= ======== ========= ======
 
 The noise, error and lock rows miss at first cut and are open. The
@@ -397,20 +398,24 @@ pump's noise sets most of the first three: its up switch conducts for 4.9
 ns a cycle, and its sources carry 74 pA/sqrt(Hz) at 10 kHz. The lock from
 below the channel needs the slow path to slew vtune, because the search
 can leave 14.6 MHz while the fine path reaches 14.9 MHz only at vfine
-0.1 V. The slow path runs about eleven times faster for 240 reference
-cycles (15 us) after the loop closes, and lock is not raised before it
-returns to its locked gear. The reference's phase noise is assumed flat at -150 dBc/Hz.
+0.1 V. For 360 reference cycles (22.5 us) after the loop closes, a wide
+gear runs the pump at 8.6 times its current, R2 and R3 at a third and the
+slow path about six times faster, and lock is not raised before the loop
+returns to its locked gear. The lock from below still overshoots into the
+flat end of the fine curve and is not settled when gear falls. The reference's phase noise is assumed flat at -150 dBc/Hz.
 
 The block benches give the figures below at each corner.
 
 ====================================== ============= ======== ========= ======== ========= ======
 Parameter                              Limit         typical  slow_cold slow_hot fast_cold Unit
 ====================================== ============= ======== ========= ======== ========= ======
-Pump up/dn mismatch, 0.3 to 0.9 V      2 at most     0.36     0.31      1.08     0.45      %
+Pump up/dn mismatch, 0.3 to 0.9 V      2 at most     0.26     0.31      0.73     0.42      %
 Pump current, 0.3 to 0.9 V, least      30 at least   39.7     38.0      38.9     40.7      uA
 Pump current, 0.3 to 0.9 V, most       50 at most    43.8     40.3      41.6     46.8      uA
-Switches at full current, zero error   95 at least   99.8     99.97     99.96    99.5      %
-Filter capacitance in all              250 at most   219.7    241.6     241.7    197.7     pF
+Pump current ratio, wide gear          7.5 to 10     8.57     8.34      8.29     8.69
+R2-C2 zero ratio, wide gear            2.6 to 3.3    2.93     2.96      2.94     2.95
+Switches at full current, zero error   95 at least   99.8     99.94     99.94    99.4      %
+Filter capacitance in all              250 at most   219.7    241.6     241.7    197.8     pF
 Hold to vset from 0 V                  5 at most     3.69     4.36      4.72     2.89      us
 Slow path's zero, largest ratio        3 at most     1.53     1.47      1.12     2.07      kHz
 MMD front input load, per side         20 at most    14.4     14.2      13.8     15.2      fF

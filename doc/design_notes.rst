@@ -1480,39 +1480,57 @@ gate-return level adds -79.9 dBc/Hz at 50 kHz in the loop. The lock from
 fine path reaches only 14.9 MHz even at vfine 0.1 V, so it takes 100 us at
 typical and about 450 us at slow_cold.
 
-The slow path's fast gear (section 32.1) shortens the lock from below.
-Held for 240 reference cycles with the twelve-unit tail, it gives 57.9 us
-at typical for the worst of 2412 and 2484 MHz (33.3 to 35.2 us from above,
-57.6 to 57.9 us from below), against 100.2 us without it, and the loop
-keeps 49.8 degrees or more at vfine 0.3 to 0.9 V in the fast gear
-(signoff sim of synth_model at typical). The phase margin, noise and spur
-rows are unchanged to 0.01 dB or degree. The lock row stays open. Its
-floor is the loop's own slowest mode, near the R2-C2 zero at 16 kHz, with
-a time constant of about 7 us: with the slow path off, a residual of only
-0.5 MHz takes 29 us at typical to settle within 10 kHz (lock runs on the
-typical run's parameters). Every gear that ends while vfine is still far
-from vset stops a frequency ramp of up to 150 kHz per microsecond, and the
-loop then needs some 25 us more. A gear on the pump current and R2, which
-widens the whole loop during the acquisition, is the change that can reach
-40 us. The table below gives the lock at every corner from signoff sim of
-synth_model (typical and fast_cold alone, the slow corners in one run of
-both), with the figures without the gear from the runs of the first cut.
+The loop's wide gear (section 32.1) shortens the lock. For 360 reference
+cycles after the closing the pump runs at 8.6 times its current, R2 and
+R3 at a third and the slow path about six times faster, and the loop keeps
+57.8 degrees or more at vfine 0.3 to 0.9 V in that gear. It gives 48.3 us
+at typical for the worst of 2412 and 2484 MHz (42.5 to 43.1 us from above,
+47.8 to 48.4 us from below), against 57.9 us with the slow path's gear
+alone (signoff sim of synth_model at typical). The phase margin, noise and
+spur rows of the locked gear move by 0.04 dB or degree or less, from the
+wide units' leakage in the locked gear (1.4 nA at typical, 4.5 nA at
+slow_hot, against the 1.77 uA offset sink). The lock row stays open.
+
+From above, the wide loop settles within about 16 us, and what remains
+after gear falls is the step of the slow path's ramp: it stops a vtune
+ramp of about 65 kHz per microsecond, against 11 in the locked gear, and
+the locked loop's slow mode near the R2-C2 zero, about 8 us, takes some
+20 us to bring the 540 kHz dip that follows within 10 kHz. From below, the fine path must reach 14.6 of
+its 14.9 MHz, where its slope is a fifth of that at vset. The loop
+overshoots into the flat end of the curve, vfine falls to 0.04 V and cp
+to 0.1 V, where the wide pump's dn current has fallen to 57% and its up
+current to 77% of their values at 0.6 V, and the loop stays there for
+about 12 us before it swings back. It is still moving
+when gear falls. The figure from below is not smooth in the gear's length
+or its strengths: lock runs on the typical run's parameters gave 45 to 53
+us for lengths of 280 to 440 cycles and fast tails of four to twelve
+units. The table below gives the lock at every corner from signoff sim of
+synth_model (typical and fast_cold alone, the slow corners side by side),
+with the figures of the slow path's gear alone from the runs before this
+change.
 
 ================================ ============= =============== ============= ============= ====
 Figure                           typical       slow_cold       slow_hot      fast_cold     Unit
 ================================ ============= =============== ============= ============= ====
-Lock, worst of 2412 and 2484 MHz 57.94         302.38          55.31         59.31         us
-Lock from above, 2412 / 2484 MHz 35.19 / 33.31 56.44 / 56.00   53.50 / 55.31 36.81 / 37.31 us
-Lock from below, 2412 / 2484 MHz 57.81 / 57.94 302.38 / 301.81 40.94 / 44.00 57.44 / 59.31 us
-Lock without the gear, worst     100.19        452.19          137.31        81.00         us
-Fast gear margin, worst          49.79         39.89           43.91         47.77         deg
+Lock, worst of 2412 and 2484 MHz 48.31         351.69          74.31         47.94         us
+Lock from above, 2412 / 2484 MHz 42.50 / 42.63 50.81 / 51.00   73.94 / 74.31 36.13 / 36.06 us
+Lock from below, 2412 / 2484 MHz 47.81 / 48.31 351.25 / 351.69 50.44 / 51.94 47.75 / 47.94 us
+Slow path's gear alone, worst    57.94         302.38          55.31         59.31         us
+Wide gear margin, worst          57.84         53.07           50.68         57.47         deg
 ================================ ============= =============== ============= ============= ====
 
-The fast gear's margin falls below 45 degrees at the slow corners, where
-the fine slope at 0.3 V is 19 to 20 MHz/V, and its row is judged at
-typical only. At slow_cold the residual of 16.3 MHz leaves vfine pinned
-beyond the fine path's reach for longer than the gear, so the lock there
-still takes 302 us.
+At the slow corners the residual, 16.3 and 16.5 MHz, is larger than the
+fine path's reach on one side. At slow_hot from above, vfine and cp stay
+at the top, where the wide pump's up current falls, the phase error slips
+for the whole gear, and gear falls with the loop 2.5 MHz off. At
+slow_cold from below, vfine stays pinned until the locked slow path has
+moved vtune, 350 us. Both worsen against the twelve-unit slow path, which
+covered more of the excess within the gear. A lock within 40 us needs the
+wide gear to end with the loop settled and vfine near vset. Two ways
+remain: a residual within the fine path's linear range (a finer band step
+or a wider fine pair), or a slow path that ends its fast gear before the
+pump and filter, on a second gear output, so that its ramp does not stop
+at the same edge.
 
 The failures met while building the model were these.
 
@@ -1546,6 +1564,14 @@ The failures met while building the model were these.
    with source degeneration, modelled as 40 to 160 times the current at
    10 to 14 times gm, still gave 40.9 to 45.4 us on its worse side, so it
    was not built.
+7. Lock runs with the wide gear scaled ideally from the typical run (pump
+   and offset sink both 8.6 times, up equal to dn, R2 and R3 at a third)
+   gave 39.9 us for 360 cycles and a six-unit slow path. With the block
+   decks' own gear-high figures, 4.6% between the wide up and dn and an
+   offset ratio 1.8% above the pump's, the same gear gives 48.3 us,
+   because the state of the loop when gear falls from below moves with
+   them. The gear's length and the slow path's units were then checked
+   on the typical run's own parameters.
 
 32.4 MMD front end and retime
 -----------------------------

@@ -190,10 +190,10 @@ lock time.
 =========
 
 Table 3 gives the bench's figures at each corner, from signoff sim of
-synth_model with the fast gear, typical and fast_cold run alone and the two
-slow corners side by side on a shared machine, which sets the CPU times.
-Above and below give the side of the channel on which the frequency at vset
-starts.
+synth_model with the wide gear, typical and fast_cold run alone and the
+two slow corners side by side on a shared machine, which sets the CPU
+times. Above and below give the side of the channel on which the
+frequency at vset starts.
 
 ======================================= ==================== ==================== ==================== ==================== ========
 Figure                                  typical              slow_cold            slow_hot             fast_cold            Unit
@@ -202,71 +202,76 @@ Fine slope at vfine 0.3 V               -26.43               -18.91             
 Fine slope at vfine 0.6 V               -50.33               -55.41               -66.84               -42.58               MHz/V
 Fine slope at vfine 0.9 V               -31.30               -43.92               -24.70               -30.64               MHz/V
 Coarse slope at vtune 0.6 V             -248.04              -268.72              -327.27              -211.03              MHz/V
-Pump current up / dn at 0.6 V           43.18 / 43.12        39.87 / 39.86        40.88 / 40.85        45.23 / 45.09        uA
-Offset sink, leakage                    1.774 / 1.213        1.517 / -0.289       1.702 / 19.499       1.899 / 8.071        uA, pA
-Reset overlap                           2.357                2.847                3.483                1.711                ns
-C1, C2, C3                              6.26 / 211.23 / 2.20 6.88 / 232.29 / 2.40 6.88 / 232.39 / 2.39 5.64 / 190.09 / 2.00 pF
-R2, R3                                  46.90 / 114.88       51.22 / 125.44       52.15 / 128.32       41.93 / 102.73       kOhm
+Pump current up / dn at 0.6 V           43.18 / 43.16        39.87 / 39.86        40.88 / 41.00        45.23 / 45.11        uA
+Wide pump up / dn at 0.6 V              378.6 / 361.6        338.5 / 326.5        344.1 / 334.8        399.6 / 385.5        uA
+Wide pump and offset ratios             8.57 / 8.72          8.34 / 8.79          8.29 / 8.71          8.69 / 8.72
+Charge at gear's fall                   118.0                124.5                82.2                 112.1                fC
+Offset sink, leakage                    1.774 / -1431.6      1.517 / -19.2        1.702 / -4522.5      1.899 / -555.6       uA, pA
+Reset overlap                           2.359                2.850                3.488                1.696                ns
+C1, C2, C3                              6.27 / 211.26 / 2.22 6.89 / 232.32 / 2.42 6.89 / 232.43 / 2.40 5.65 / 190.12 / 2.02 pF
+R2, R3                                  47.04 / 114.79       51.37 / 125.33       52.28 / 128.48       42.08 / 102.71       kOhm
+Wide R2, R3                             16.07 / 39.16        18.34 / 44.79        17.76 / 43.36        14.25 / 34.87        kOhm
 f_int, C_int                            114.45 / 100.73      110.13 / 110.70      84.55 / 110.74       155.06 / 90.73       Hz, pF
-Fast gear f_int                         1222.41              1172.24              902.19               1677.10              Hz
-Fast gear currents, source / sink       57.32 / -59.71       52.66 / -52.91       55.01 / -58.61       59.41 / -61.92       nA
+Fast gear f_int                         713.62               682.84               529.91               973.59               Hz
+Fast gear currents, source / sink       31.17 / -33.57       28.77 / -29.62       30.00 / -33.16       32.27 / -34.64       nA
 Band step, residual                     17.26 / 14.63        20.67 / 16.34        21.02 / 16.51        13.78 / 12.89        MHz
 Macro noise at 50 kHz, 1 MHz (open)     -74.61 / -116.18     -74.42 / -116.11     -72.57 / -112.96     -75.70 / -118.18     dBc/Hz
-Bandwidth at vfine 0.3 V                55.04                40.35                44.36                55.87                kHz
-Bandwidth at vfine 0.6 V                98.69                105.98               128.35               81.45                kHz
-Bandwidth at vfine 0.9 V                64.15                86.42                53.26                60.52                kHz
-Phase margin at vfine 0.3 V             60.18                58.53                59.56                58.90                deg
-Phase margin at vfine 0.6 V             58.49                54.74                50.32                60.85                deg
-Phase margin at vfine 0.9 V             60.68                57.84                60.36                59.66                deg
-Fast gear margin at vfine 0.3 V         49.79                39.89                43.91                47.77                deg
-Fast gear margin at vfine 0.6 V         55.31                51.94                48.52                55.58                deg
-Fast gear margin at vfine 0.9 V         52.98                53.52                49.14                50.11                deg
-Noise at 50 kHz, macro                  -79.91               -80.56               -80.66               -78.93               dBc/Hz
-Noise at 50 kHz, pump                   -77.94               -77.73               -76.81               -78.59               dBc/Hz
-Noise at 50 kHz, r2                     -99.79               -100.17              -99.05               -100.49              dBc/Hz
-Noise at 50 kHz, r3                     -95.61               -95.98               -94.83               -96.32               dBc/Hz
-Noise at 50 kHz, slow                   -107.34              -108.88              -108.49              -105.67              dBc/Hz
-Noise at 50 kHz, vset                   -114.52              -114.58              -117.15              -111.79              dBc/Hz
-Noise at 50 kHz, modulator              -133.92              -134.00              -134.09              -133.75              dBc/Hz
+Bandwidth at vfine 0.3 V                55.19                40.44                44.51                56.02                kHz
+Bandwidth at vfine 0.6 V                98.93                106.14               128.67               81.67                kHz
+Bandwidth at vfine 0.9 V                64.33                86.58                53.44                60.69                kHz
+Phase margin at vfine 0.3 V             60.17                58.54                59.54                58.92                deg
+Phase margin at vfine 0.6 V             58.36                54.59                50.11                60.80                deg
+Phase margin at vfine 0.9 V             60.64                57.72                60.31                59.66                deg
+Wide gear bandwidth at vfine 0.6 V      289.42               312.97               364.98               240.38               kHz
+Wide gear margin at vfine 0.3 V         58.82                56.36                57.22                57.47                deg
+Wide gear margin at vfine 0.6 V         57.84                53.07                50.68                60.07                deg
+Wide gear margin at vfine 0.9 V         59.62                56.31                58.83                58.42                deg
+Noise at 50 kHz, macro                  -79.93               -80.58               -80.70               -78.96               dBc/Hz
+Noise at 50 kHz, pump                   -77.94               -77.72               -76.81               -78.61               dBc/Hz
+Noise at 50 kHz, r2                     -99.81               -100.18              -99.07               -100.50              dBc/Hz
+Noise at 50 kHz, r3                     -95.64               -96.00               -94.86               -96.35               dBc/Hz
+Noise at 50 kHz, slow                   -107.36              -108.90              -108.49              -105.69              dBc/Hz
+Noise at 50 kHz, vset                   -114.53              -114.60              -117.12              -111.81              dBc/Hz
+Noise at 50 kHz, modulator              -133.92              -133.99              -134.09              -133.75              dBc/Hz
 Noise at 50 kHz, reference              -105.10              -105.17              -105.27              -104.93              dBc/Hz
-Noise at 50 kHz, sum                    -75.73               -75.84               -75.24               -75.68               dBc/Hz
-Noise at 1 MHz, macro                   -115.99              -115.96              -112.79              -117.98              dBc/Hz
-Noise at 1 MHz, pump                    -112.53              -113.74              -110.99              -113.06              dBc/Hz
-Noise at 1 MHz, r2                      -133.02              -134.77              -131.88              -133.43              dBc/Hz
-Noise at 1 MHz, r3                      -122.63              -123.12              -120.09              -124.40              dBc/Hz
-Noise at 1 MHz, slow                    -156.97              -157.54              -155.31              -157.26              dBc/Hz
-Noise at 1 MHz, vset                    -170.68              -171.01              -171.16              -169.42              dBc/Hz
-Noise at 1 MHz, modulator               -115.65              -116.96              -115.29              -115.41              dBc/Hz
-Noise at 1 MHz, reference               -138.76              -140.07              -138.40              -138.52              dBc/Hz
-Noise at 1 MHz, sum                     -109.42              -110.31              -107.63              -110.07              dBc/Hz
-Integrated error, 1 kHz to 10 MHz       5.528                5.845                6.759                4.993                deg
-Reference spur                          -69.19               -72.02               -69.69               -67.48               dBc
-Lock at 2412 MHz, above / below         35.19 / 57.81        56.44 / 302.38       53.50 / 40.94        36.81 / 57.44        us
-Lock at 2442 MHz, above / below         34.13 / 57.56        55.63 / 302.44       54.56 / 42.13        36.88 / 58.13        us
-Lock at 2484 MHz, above / below         33.31 / 57.94        56.00 / 301.81       55.31 / 44.00        37.31 / 59.31        us
+Noise at 50 kHz, sum                    -75.74               -75.84               -75.25               -75.71               dBc/Hz
+Noise at 1 MHz, macro                   -115.99              -115.97              -112.79              -117.98              dBc/Hz
+Noise at 1 MHz, pump                    -112.57              -113.79              -111.02              -113.12              dBc/Hz
+Noise at 1 MHz, r2                      -133.08              -134.82              -131.94              -133.49              dBc/Hz
+Noise at 1 MHz, r3                      -122.68              -123.17              -120.12              -124.44              dBc/Hz
+Noise at 1 MHz, slow                    -156.96              -157.54              -155.29              -157.25              dBc/Hz
+Noise at 1 MHz, vset                    -170.67              -171.01              -171.11              -169.41              dBc/Hz
+Noise at 1 MHz, modulator               -115.69              -117.00              -115.32              -115.45              dBc/Hz
+Noise at 1 MHz, reference               -138.80              -140.11              -138.43              -138.56              dBc/Hz
+Noise at 1 MHz, sum                     -109.45              -110.35              -107.66              -110.11              dBc/Hz
+Integrated error, 1 kHz to 10 MHz       5.529                5.847                6.765                4.986                deg
+Reference spur                          -69.25               -72.09               -69.73               -67.55               dBc
+Lock at 2412 MHz, above / below         42.50 / 47.81        50.81 / 351.25       73.94 / 50.44        36.13 / 47.75        us
+Lock at 2442 MHz, above / below         43.06 / 48.44        50.19 / 351.25       73.75 / 51.13        35.63 / 48.38        us
+Lock at 2484 MHz, above / below         42.63 / 48.31        51.00 / 351.69       74.31 / 51.94        36.06 / 47.94        us
 Held-out slope at 0.45 V, model / run   41.59 / 42.53        40.83 / 41.42        49.40 / 50.55        36.72 / 37.18        MHz/V
 Held-out slope at 0.75 V, model / run   47.63 / 48.64        56.16 / 56.41        54.53 / 55.53        41.18 / 42.15        MHz/V
 Held-out bandwidth error, 0.45 / 0.75 V -1.69 / -1.80        -1.05 / -0.41        -2.00 / -1.70        -0.80 / -1.70        kHz
-Held-out margin error, 0.45 / 0.75 V    0.13 / 0.19          0.14 / 0.07          0.34 / 0.30          -0.04 / -0.01        deg
-CPU time of the bench                   17.65                25.04                20.07                24.41                min
+Held-out margin error, 0.45 / 0.75 V    0.14 / 0.19          0.14 / 0.07          0.34 / 0.31          -0.04 / -0.00        deg
+CPU time of the bench                   14.91                24.80                19.71                24.69                min
 ======================================= ==================== ==================== ==================== ==================== ========
 
-The margin holds at 50 degrees or more at every corner. The fast gear's
-margin is 49.8 degrees at typical, where its row is judged, 47.8 at
-fast_cold, and 43.9 and 39.9 at slow_hot and slow_cold, where the fine
-slope at 0.3 V is lowest. The noise rows miss
-at every corner. In band the pump's noise and the macro's gate-return noise
-set the sum, and the pump's flicker gives most of the integrated error. At
-1 MHz the pump, the modulator and the macro each lie within a few dB of the
-budget. The lock misses because the residual of the search is larger than
-the fine path's useful reach on one side of the channel (at typical 14.6
-MHz against 14.9 MHz at vfine 0.1 V, where the fine slope has fallen to
-9 MHz/V). The fast gear moves vtune about eleven times faster for its 240
-cycles, but it ends with vfine still far from vset, and the loop's slowest
-mode, near the R2-C2 zero, takes some 25 us to settle the step in the
-slow path's ramp within 10 kHz. The held-out slopes lie
-within 2.3% of their runs, and the bandwidths and margins computed from
-them within 2 kHz and 0.4 degree.
+The margin holds at 50 degrees or more at every corner in both gears. The
+wide gear's is 57.8 degrees at typical, where its row is judged, and 50.7
+at slow_hot. The noise rows miss at every corner. In band the pump's noise
+and the macro's gate-return noise set the sum, and the pump's flicker
+gives most of the integrated error. At 1 MHz the pump, the modulator and
+the macro each lie within a few dB of the budget. The lock misses because
+the residual of the search is larger than the fine path's useful reach on
+one side of the channel (at typical 14.6 MHz against 14.9 MHz at vfine
+0.1 V, where the fine slope has fallen to 9 MHz/V). The wide gear settles
+the lock from above within about 16 us, and the step of the slow path's
+ramp as gear falls then takes some 20 us more. From below the loop
+overshoots into the flat end of the fine curve and is still moving when
+gear falls. At the slow corners the residual exceeds the fine reach, so
+the lock at slow_cold waits for the locked slow path, 352 us. The held-out
+slopes lie within 2.3% of their runs, and the bandwidths and margins
+computed from them within 2 kHz and 0.4 degree.
 
 8 Limits of the model
 =====================

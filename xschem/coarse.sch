@@ -92,4 +92,4 @@ C {lab_pin.sym} 1420 570 0 1 {name=l47 lab=tail_fast}
 C {lab_pin.sym} 1380 600 0 0 {name=l48 lab=ib}
 C {lab_pin.sym} 1420 630 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 1420 600 0 1 {name=l50 lab=vss}
-T {fast tail, six units of MT, 0.8 uA; more would leave the ramp that stops at gear's fall larger than the wide loop settles in time} 1470 580 0 0 0.2 0.2 {}
+T {fast tail, six units of MT, 0.8 uA; a larger tail stops a steeper vtune ramp as gear falls} 1470 580 0 0 0.2 0.2 {}
