@@ -1525,12 +1525,15 @@ at the top, where the wide pump's up current falls, the phase error slips
 for the whole gear, and gear falls with the loop 2.5 MHz off. At
 slow_cold from below, vfine stays pinned until the locked slow path has
 moved vtune, 350 us. Both worsen against the twelve-unit slow path, which
-covered more of the excess within the gear. A lock within 40 us needs the
-wide gear to end with the loop settled and vfine near vset. Two ways
-remain: a residual within the fine path's linear range (a finer band step
-or a wider fine pair), or a slow path that ends its fast gear before the
-pump and filter, on a second gear output, so that its ramp does not stop
-at the same edge.
+covered more of the excess within the gear.
+
+Lock runs on the typical run's parameters show where the rest lies at
+2484 MHz. Ending the slow path's fast gear 120 cycles before the pump's
+and the filter's, as a second gear output would, brings the lock from
+above to 32.2 us but leaves 48.1 us from below. A residual of 10 MHz in
+place of 14.6 MHz still takes 40.9 us from below. What remains is the
+locked loop's own settling after gear falls, set by the R2-C2 zero at 16
+kHz, which the locked gear's margin and noise rows hold where it is.
 
 The failures met while building the model were these.
 
