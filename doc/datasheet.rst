@@ -428,7 +428,7 @@ the macro's fb_buffer at every corner. Its output edge moves by 6 to 14 ps
 with the ratio, which reaches the phase detector as a timing error that
 follows the modulator; the loop model does not yet count it. The loop's
 logic passes its benches with 0 failures and 0 unknown outputs after reset,
-and routes with no violation and 0.033 ns of setup slack at 750 MHz at the
+and routes with no violation and 0.038 ns of setup slack at 750 MHz at the
 slow corner.
 
 10.4 Stability

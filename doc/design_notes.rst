@@ -1463,6 +1463,9 @@ is low at reset, in the search and after a kick that drops lock. The
 loop's SPICE level takes gear as a port of raglo_synth and passes it to
 the pump, the filter and the slow path, and synth_agree, which starts from
 the locked state, ties it low.
+With the 360-cycle count the logic bench passes with 0 failures and the
+flow routes with no violation and 0.038 ns of setup slack at the slow
+corner (signoff sim of synth_logic and synth_flow).
 
 32.3 Loop model
 ---------------

@@ -168,7 +168,7 @@ the same corner), or the logic benches in Icarus and the flow.
 | Modulator mean ratio error over 2^16 cycles (1/65536) | 0 | 0 | sdm bench |
 | Modulator noise slope (dB per decade) | 58 to 62 | 59.17 to 60.18 | sdm bench |
 | Loop logic failures / unknown outputs after reset | 0 | 0 / 0 | synth_logic bench |
-| Loop logic setup slack at 750 MHz, slow corner (ns) | 0 at least | 0.033 | flow |
+| Loop logic setup slack at 750 MHz, slow corner (ns) | 0 at least | 0.038 | flow |
 
 The model's figures at every corner, its parameters and its equations are
 in doc/synth_model.rst. The four rows marked open miss at first cut and
