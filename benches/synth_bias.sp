@@ -13,9 +13,10 @@ Loop bias currents into their blocks
 .param tstop  = 4u
 
 * At slow_cold the transient's operating point of the loaded bias network
-* fails to converge. 1 TOhm from every node to ground, under 1 pA at the
-* supply, lets it.
-.option rshunt=1e12
+* fails to converge. 100 GOhm from every node to ground, under 11 pA at the
+* supply, lets it; 1 TOhm stopped serving once the pump and filter gained
+* their gear switches.
+.option rshunt=1e11
 
 * -----------------------------------------------------------------------------
 * Supplies and the bench bias current
@@ -51,10 +52,10 @@ xmdiv   div_diode  div_diode  0    0    sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 vlow    low   0  0
 vhigh   high  0  {vdd}
 vcpo    cp    0  0.6
-xcp     vdd 0 ib_cp low high low high cp charge_pump
+xcp     vdd 0 ib_cp low high low high cp low charge_pump
 
 * filter with hold low, and the slow path at vset
-xlf     vdd 0 ib_lf low cp_lf vfine vtune vset loop_filter
+xlf     vdd 0 ib_lf low cp_lf vfine vtune vset low loop_filter
 rcp     cp_lf  vset  1G
 rfine   vfine  vset  1G
 xslow   vdd 0 ib_coarse vfine vset vtune low coarse

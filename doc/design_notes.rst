@@ -1311,25 +1311,57 @@ is a weak-inversion OTA of 0.13 uA driving 100 pF of MIM, so its
 capacitance does not move with vtune.
 
 The slow path has a fast gear for the lock. While gear is high, an nMOS
-switch of 2/0.5 um joins a second tail of twelve units of the first to
-the pair, and the pair stays in weak inversion, so gm and the largest
-currents into vtune both rise about elevenfold. The switch sits on the
-tail's side, away from vtune, so the locked gear keeps its capacitance,
-noise and offset. Its leakage when off raises the locked gear's f_int by
-0.2% at typical and 0.7% at slow_hot, and coarse_zero stays at 2.07 kHz
-or less. The table below gives both gears from signoff sim of the coarse
-bench at each corner.
+switch of 2/0.5 um joins a second tail of six units of the first to the
+pair, and the pair stays in weak inversion, so gm and the largest currents
+into vtune both rise about sixfold. The switch sits on the tail's side,
+away from vtune, so the locked gear keeps its capacitance, noise and
+offset. Its leakage when off raises the locked gear's f_int by 0.2% at
+typical and 0.7% at slow_hot, and coarse_zero stays at 2.07 kHz or less.
 
-============================= ============ ============ ============ ============ ====
-Figure                        typical      slow_cold    slow_hot     fast_cold    Unit
-============================= ============ ============ ============ ============ ====
-f_int, locked gear            114.5        110.1        84.6         155.1        Hz
-f_int, fast gear              1222         1172         902          1677         Hz
-Largest currents, locked gear 4.49 / -5.30 4.23 / -4.63 4.16 / -5.45 4.67 / -5.37 nA
-Largest currents, fast gear   57.3 / -59.7 52.7 / -52.9 55.0 / -58.6 59.4 / -61.9 nA
-Follower margin, fast gear    90.8         90.7         90.9         90.6         deg
-Supply current, fast gear     4.09         3.89         4.07         4.14         uA
-============================= ============ ============ ============ ============ ====
+On the same gear the pump and the filter widen the whole loop. Eight more
+units of each pump source (MNW beside MN, MPW beside MP) and of the offset
+sink (MOFFW) share the sources' drains and are switched at their gates:
+ibw follows ib and vbpw follows vbp through small pass switches, and each
+is held at its rail in the locked gear. The drains, and so the output,
+never see a switch, and MPW loads the replica loop only while gear is high.
+MOFFW has L = 2.1 um, so the offset sink grows by the pump's own ratio and
+the static phase of lock, about 2.7 ns, is the same in both gears. In the
+filter a transmission gate across two thirds of R2 and another across two
+thirds of R3 leave 16.1 and 39.2 kOhm, a ratio of 2.93, the square root of
+the pump's 8.6, so the zero and both poles keep their ratios to the
+crossover and the margin holds. The gates are half the size of the hold
+switches and leave under 14 fC on the filter as gear falls, about 3 kHz.
+The table below gives both gears of the three cells from signoff sim of
+the charge_pump, loop_filter and coarse benches at each corner.
+
+================================== ============ ============ ============ ============ ====
+Figure                             typical      slow_cold    slow_hot     fast_cold    Unit
+================================== ============ ============ ============ ============ ====
+Pump current at 0.6 V, wide gear   370.1        332.5        339.4        392.6        uA
+Pump ratio, wide to locked         8.57         8.34         8.29         8.69
+Offset sink ratio                  8.72         8.79         8.71         8.72
+Pump mismatch, wide, 0.3 to 0.9 V  4.8          22.3         32.1         5.2          %
+Pump mismatch, locked gear         0.26         0.31         0.73         0.42         %
+Replica loop margin, locked gear   101.1        110.2        99.4         101.1        deg
+Charge at gear's fall, dn on       -357         -395         -535         -273         fC
+Charge at gear's fall, both on     118          125          82           112          fC
+Zero ratio, wide to locked         2.93         2.96         2.94         2.95
+Pole ratio, wide to locked         2.93         2.97         2.95         2.95
+Filter charge at gear's fall       -2.4         7.2          11.5         -13.7        fC
+f_int, locked gear                 114.5        110.1        84.6         155.1        Hz
+f_int, fast gear                   714          683          530          974          Hz
+Largest currents, locked gear      4.49 / -5.30 4.23 / -4.63 4.16 / -5.45 4.67 / -5.37 nA
+Largest currents, fast gear        31.2 / -33.6 28.8 / -29.6 30.0 / -33.2 32.3 / -34.6 nA
+Follower margin, fast gear         90.8         90.7         90.9         90.6         deg
+Slow path supply, fast gear        3.14         3.03         3.13         3.16         uA
+================================== ============ ============ ============ ============ ====
+
+The wide gear's mismatch is large at the slow corners only at the ends of
+the output range, where the up switch carries 90 uA a finger. Its charge
+at the fall is the wide current that flows while ibw discharges, about 2
+ns, and ns settling to its lower current. The loop model takes the charge
+with both switches on, 118 fC at typical, because gear falls on the
+reference edge that raises dn while up, in lock, is already on.
 
 The plan's b of about 20 with the third pole at 500 kHz gives 44 to 47
 degrees at slow_hot, where the fine KVCO is 66.3 MHz/V and rppd runs 11%
@@ -1370,6 +1402,28 @@ these.
 11. The coarse bench first kept the fast gear's supply current as a
     vector, which the next analysis's plot hid, so the run printed no
     figure. Such values are now kept as control variables to the end.
+12. The first wide pump switched its extra units at their drains. As gear
+    fell, MNW's drain swung 0.3 V and pulled ib down 43 mV through its
+    overlap capacitance, so dn fell to 27 uA for 100 ns and left 660 fC
+    on the filter. The units are now switched at their gates, and ib no
+    longer moves.
+13. With its gates on vbp for good, MPW's 2 pF cut the replica loop's
+    margin from 101 to 76 degrees. Its gate now joins vbp only while gear
+    is high, which gives the locked gear its old margin back.
+14. A wide pump with the offset sink left alone moves the static phase of
+    lock from about 0.3 to 2.7 ns as gear falls, some 30 rad at the
+    output, which the locked loop takes 20 us or more to settle. The
+    offset sink now grows with the pump.
+15. With R2 alone lowered, the third pole at 650 kHz stood within 2.5
+    times the wide crossover, and the lock runs gave 43 to 47 degrees and
+    51 to 79 us from below. R3 now falls with R2, which keeps 57.8 degrees
+    at typical.
+16. Keeping the twelve-unit fast tail with the wide pump stops a vtune
+    ramp of up to 140 kHz per microsecond as gear falls, against 11 in
+    the locked gear, and the locked loop's slow mode then needs 20 us or
+    more. Six units, together with the 360-cycle gear, gave the shortest
+    worst case in lock runs on the typical run's parameters (section
+    32.3).
 
 32.2 Logic
 ----------
@@ -1403,11 +1457,15 @@ The failures met were these.
    gear from its own edges and checks that it rose with hold's fall.
 
 raglo_synth_ctl raises gear on the reference edge that opens hold and
-drops it 240 reference cycles (15 us) later, and lock is held low until
+drops it 360 reference cycles (22.5 us) later, and lock is held low until
 the edge after that, so a lock is only reported in the locked gear. gear
 is low at reset, in the search and after a kick that drops lock. The
-loop's SPICE level takes gear as a port of raglo_synth, and synth_agree,
-which starts from the locked state, ties it low.
+loop's SPICE level takes gear as a port of raglo_synth and passes it to
+the pump, the filter and the slow path, and synth_agree, which starts from
+the locked state, ties it low.
+With the 360-cycle count the logic bench passes with 0 failures and the
+flow routes with no violation and 0.038 ns of setup slack at the slow
+corner (signoff sim of synth_logic and synth_flow).
 
 32.3 Loop model
 ---------------
@@ -1425,39 +1483,60 @@ gate-return level adds -79.9 dBc/Hz at 50 kHz in the loop. The lock from
 fine path reaches only 14.9 MHz even at vfine 0.1 V, so it takes 100 us at
 typical and about 450 us at slow_cold.
 
-The slow path's fast gear (section 32.1) shortens the lock from below.
-Held for 240 reference cycles with the twelve-unit tail, it gives 57.9 us
-at typical for the worst of 2412 and 2484 MHz (33.3 to 35.2 us from above,
-57.6 to 57.9 us from below), against 100.2 us without it, and the loop
-keeps 49.8 degrees or more at vfine 0.3 to 0.9 V in the fast gear
-(signoff sim of synth_model at typical). The phase margin, noise and spur
-rows are unchanged to 0.01 dB or degree. The lock row stays open. Its
-floor is the loop's own slowest mode, near the R2-C2 zero at 16 kHz, with
-a time constant of about 7 us: with the slow path off, a residual of only
-0.5 MHz takes 29 us at typical to settle within 10 kHz (lock runs on the
-typical run's parameters). Every gear that ends while vfine is still far
-from vset stops a frequency ramp of up to 150 kHz per microsecond, and the
-loop then needs some 25 us more. A gear on the pump current and R2, which
-widens the whole loop during the acquisition, is the change that can reach
-40 us. The table below gives the lock at every corner from signoff sim of
-synth_model (typical and fast_cold alone, the slow corners in one run of
-both), with the figures without the gear from the runs of the first cut.
+The loop's wide gear (section 32.1) shortens the lock. For 360 reference
+cycles after the closing the pump runs at 8.6 times its current, R2 and
+R3 at a third and the slow path about six times faster, and the loop keeps
+57.8 degrees or more at vfine 0.3 to 0.9 V in that gear. It gives 48.3 us
+at typical for the worst of 2412 and 2484 MHz (42.5 to 43.1 us from above,
+47.8 to 48.4 us from below), against 57.9 us with the slow path's gear
+alone (signoff sim of synth_model at typical). The phase margin, noise and
+spur rows of the locked gear move by 0.04 dB or degree or less, from the
+wide units' leakage in the locked gear (1.4 nA at typical, 4.5 nA at
+slow_hot, against the 1.77 uA offset sink). The lock row stays open.
+
+From above, the wide loop settles within about 16 us, and what remains
+after gear falls is the step of the slow path's ramp: it stops a vtune
+ramp of about 65 kHz per microsecond, against 11 in the locked gear, and
+the locked loop's slow mode near the R2-C2 zero, about 8 us, takes some
+20 us to bring the 540 kHz dip that follows within 10 kHz. From below, the fine path must reach 14.6 of
+its 14.9 MHz, where its slope is a fifth of that at vset. The loop
+overshoots into the flat end of the curve, vfine falls to 0.04 V and cp
+to 0.1 V, where the wide pump's dn current has fallen to 57% and its up
+current to 77% of their values at 0.6 V, and the loop stays there for
+about 12 us before it swings back. It is still moving
+when gear falls. The figure from below is not smooth in the gear's length
+or its strengths: lock runs on the typical run's parameters gave 45 to 53
+us for lengths of 280 to 440 cycles and fast tails of four to twelve
+units. The table below gives the lock at every corner from signoff sim of
+synth_model (typical and fast_cold alone, the slow corners side by side),
+with the figures of the slow path's gear alone from the runs before this
+change.
 
 ================================ ============= =============== ============= ============= ====
 Figure                           typical       slow_cold       slow_hot      fast_cold     Unit
 ================================ ============= =============== ============= ============= ====
-Lock, worst of 2412 and 2484 MHz 57.94         302.38          55.31         59.31         us
-Lock from above, 2412 / 2484 MHz 35.19 / 33.31 56.44 / 56.00   53.50 / 55.31 36.81 / 37.31 us
-Lock from below, 2412 / 2484 MHz 57.81 / 57.94 302.38 / 301.81 40.94 / 44.00 57.44 / 59.31 us
-Lock without the gear, worst     100.19        452.19          137.31        81.00         us
-Fast gear margin, worst          49.79         39.89           43.91         47.77         deg
+Lock, worst of 2412 and 2484 MHz 48.31         351.69          74.31         47.94         us
+Lock from above, 2412 / 2484 MHz 42.50 / 42.63 50.81 / 51.00   73.94 / 74.31 36.13 / 36.06 us
+Lock from below, 2412 / 2484 MHz 47.81 / 48.31 351.25 / 351.69 50.44 / 51.94 47.75 / 47.94 us
+Slow path's gear alone, worst    57.94         302.38          55.31         59.31         us
+Wide gear margin, worst          57.84         53.07           50.68         57.47         deg
 ================================ ============= =============== ============= ============= ====
 
-The fast gear's margin falls below 45 degrees at the slow corners, where
-the fine slope at 0.3 V is 19 to 20 MHz/V, and its row is judged at
-typical only. At slow_cold the residual of 16.3 MHz leaves vfine pinned
-beyond the fine path's reach for longer than the gear, so the lock there
-still takes 302 us.
+At the slow corners the residual, 16.3 and 16.5 MHz, is larger than the
+fine path's reach on one side. At slow_hot from above, vfine and cp stay
+at the top, where the wide pump's up current falls, the phase error slips
+for the whole gear, and gear falls with the loop 2.5 MHz off. At
+slow_cold from below, vfine stays pinned until the locked slow path has
+moved vtune, 350 us. Both worsen against the twelve-unit slow path, which
+covered more of the excess within the gear.
+
+Lock runs on the typical run's parameters show where the rest lies at
+2484 MHz. Ending the slow path's fast gear 120 cycles before the pump's
+and the filter's, as a second gear output would, brings the lock from
+above to 32.2 us but leaves 48.1 us from below. A residual of 10 MHz in
+place of 14.6 MHz still takes 40.9 us from below. What remains is the
+locked loop's own settling after gear falls, set by the R2-C2 zero at 16
+kHz, which the locked gear's margin and noise rows hold where it is.
 
 The failures met while building the model were these.
 
@@ -1491,6 +1570,14 @@ The failures met while building the model were these.
    with source degeneration, modelled as 40 to 160 times the current at
    10 to 14 times gm, still gave 40.9 to 45.4 us on its worse side, so it
    was not built.
+7. Lock runs with the wide gear scaled ideally from the typical run (pump
+   and offset sink both 8.6 times, up equal to dn, R2 and R3 at a third)
+   gave 39.9 us for 360 cycles and a six-unit slow path. With the block
+   decks' own gear-high figures, 4.6% between the wide up and dn and an
+   offset ratio 1.8% above the pump's, the same gear gives 48.3 us,
+   because the state of the loop when gear falls from below moves with
+   them. The gear's length and the slow path's units were then checked
+   on the typical run's own parameters.
 
 32.4 MMD front end and retime
 -----------------------------
