@@ -337,4 +337,4 @@ The table gives each finding and where it stands.
      - medium
      - Lock on counted edges with the phase error within 4 ns.
      - synth_model's lock time.
-     - Built: the model's lock detector and raglo_synth_ctl's count fb and reference edges alike over 64 cycles with the phase error within about 4 ns. The lock time misses at first cut, 100.2 us at typical from below the channel (synth_model); open in signoff/pending.
+     - Built: the model's lock detector and raglo_synth_ctl's count fb and reference edges alike over 64 cycles with the phase error within about 4 ns. The lock time misses: 100.2 us at typical from below the channel at first cut, 57.9 us with the slow path's fast gear and 48.3 us with the wide gear on the pump and filter (synth_model, signoff sim at typical; design notes, section 32.3); open in signoff/pending.
