@@ -137,8 +137,34 @@ aratio [d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0] [r7 r6 r5 r4 r3 r2 r1 r0] ratio
 .ic v(xdut.xpfd.q_u)=0 v(xdut.xpfd.qb_u)={vdd} v(xdut.xpfd.q_d)=0 v(xdut.xpfd.qb_d)={vdd}
 
 * filter and tuning nodes
-.ic v(xdut.vfine)={fine_ic+fine_delta} v(xdut.cp)={fine_ic+cp_raise} v(xdut.xlf.c2)={fine_ic} v(xdut.xcp.dum)={fine_ic}
+.ic v(xdut.vfine)={fine_ic+fine_delta} v(xdut.cp)={fine_ic+cp_raise} v(xdut.xlf.c2)={fine_ic}
 .ic v(xdut.vtune)={tune_ic}
+
+* Every node of the pump at lock, as its offset from cp. The replica loop's
+* Miller capacitor settles onto cp's ripple over some 0.5 us, away from its
+* operating point, so the pump starts from the state of
+* benches/synth_agree_pump.sp 20 ns before a reference edge, near where the
+* first comes here. The bench writes that state into these parameters.
+.param rise_ib  = 0
+.param rise_ns  = 0
+.param rise_ps  = 0
+.param rise_dum = 0
+.param rise_nsr = 0
+.param rise_rep = 0
+.param rise_psr = 0
+.param rise_t1  = 0
+.param rise_d1  = 0
+.param rise_t2  = 0
+.param rise_d2a = 0
+.param rise_d2b = 0
+.param rise_n2  = 0
+.param rise_vbp = 0
+.param rise_cz  = 0
+.ic v(xdut.ib_cp)={fine_ic+cp_raise+rise_ib} v(xdut.xcp.ns)={fine_ic+cp_raise+rise_ns} v(xdut.xcp.ps)={fine_ic+cp_raise+rise_ps}
+.ic v(xdut.xcp.dum)={fine_ic+cp_raise+rise_dum} v(xdut.xcp.nsr)={fine_ic+cp_raise+rise_nsr} v(xdut.xcp.rep)={fine_ic+cp_raise+rise_rep}
+.ic v(xdut.xcp.psr)={fine_ic+cp_raise+rise_psr} v(xdut.xcp.t1)={fine_ic+cp_raise+rise_t1} v(xdut.xcp.d1)={fine_ic+cp_raise+rise_d1}
+.ic v(xdut.xcp.t2)={fine_ic+cp_raise+rise_t2} v(xdut.xcp.d2a)={fine_ic+cp_raise+rise_d2a} v(xdut.xcp.d2b)={fine_ic+cp_raise+rise_d2b}
+.ic v(xdut.xcp.n2)={fine_ic+cp_raise+rise_n2} v(xdut.xcp.vbp)={fine_ic+cp_raise+rise_vbp} v(xdut.xcp.cz)={fine_ic+cp_raise+rise_cz}
 
 * -----------------------------------------------------------------------------
 * Runs
@@ -154,12 +180,12 @@ save @n.xdut.xcp.xmoff.nsg13_lv_nmos[ids]
 * Coarse KVCO at the output from vset to the locked vtune, code 8, typical,
 * from this bench's first open and closed runs (the pnoise bench's small-
 * signal 497 MHz/V at the VCO is 7% higher). The pump's offset sink over its
-* current (charge_pump bench, typical) sets the static phase of lock, and
-* the sink's droop of cp over a cycle, in C1 and the pump's own output, is
-* the ripple that cp starts above vset.
+* current (charge_pump bench, typical) sets the static phase of lock. cp
+* starts off vset by its ripple at the pump deck's point of the cycle, which
+* the bench writes into cp_lock_v.
 let kc_mhz_v   = 233
 let lead_share = 1.774/43.15
-let cp_droop_v = 1.774e-6*62.5e-9/7.5e-12
+let cp_lock_v  = 0
 let f_chan_mhz = 2442
 let tref_s     = 62.5e-9
 let cycles     = 6
@@ -222,8 +248,7 @@ set edge1 = "$&e1"
 set edge2 = "$&e2"
 set edge3 = "$&e3"
 set tend = "$&t_end"
-let cp_half = cp_droop_v/2
-set raise = "$&cp_half"
+set raise = "$&cp_lock_v"
 set f_open = "$&f_open_mhz"
 set offset = "$&open_offset_mhz"
 echo "f_open_mhz = $f_open"
@@ -251,7 +276,10 @@ save @n.xdut.xcp.xmoff.nsg13_lv_nmos[ids]
 tran 1p $tend 0 2p
 
 let vco = v(ind_p) - v(ind_n)
-let i_pump = @n.xdut.xcp.xmsu.nsg13_lv_pmos[ids] - @n.xdut.xcp.xmsd.nsg13_lv_nmos[ids] - @n.xdut.xcp.xmoff.nsg13_lv_nmos[ids]
+let i_up = @n.xdut.xcp.xmsu.nsg13_lv_pmos[ids]
+let i_dn = @n.xdut.xcp.xmsd.nsg13_lv_nmos[ids]
+let i_off = @n.xdut.xcp.xmoff.nsg13_lv_nmos[ids]
+let i_pump = i_up - i_dn - i_off
 let ratio = 128*v(r7) + 64*v(r6) + 32*v(r5) + 16*v(r4) + 8*v(r3) + 4*v(r2) + 2*v(r1) + v(r0)
 let i_loop = -vdd#branch
 let i_lo = -vddlo#branch
@@ -265,7 +293,7 @@ let clk = v(clk_out)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata synth_agree.txt vco refc fb clk i_pump ratio fine tune cp c2 i_loop i_lo
+wrdata synth_agree.txt vco refc fb clk i_pump i_up i_dn i_off ratio fine tune cp c2 i_loop i_lo
 echo "ref_edge3_s = $edge3"
 .endc
 

@@ -22,6 +22,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # figures that the loop deck prints about its open run and start
 OPEN_FIGURES = ("kick_cm_v", "vset_v", "fine_step_mv", "tune_open", "f_open_mhz", "open_offset_mhz",
                 "lock_vtune_v", "ref_edge3_s")
+# the pump deck's state at lock, each node's offset from cp, and the loop
+# deck's parameters that take it
+PUMP_NODES   = ("ib", "ns", "ps", "dum", "nsr", "rep", "psr", "t1", "d1", "t2", "d2a", "d2b", "n2", "vbp", "cz")
+PUMP_START   = {"pump_cp_rise_v": "cp_lock_v", **{f"pump_rise_{node}": f"rise_{node}" for node in PUMP_NODES}}
+PUMP_FIGURES = ("pump_vset_v", "pump_plateau_ua", "pump_plateau_move_pct", *PUMP_START)
 TROUBLE = re.compile(r"(?mi)^.*(?:error|timestep too small|aborted|failed!).*$")
 
 
@@ -29,27 +34,49 @@ TROUBLE = re.compile(r"(?mi)^.*(?:error|timestep too small|aborted|failed!).*$")
 # Transistor run
 # -----------------------------------------------------------------------------
 
-def loop_deck(header, netlist):
-    """benches/synth_agree.sp with the corner's header and the cells, $ROOT
+def loop_deck(header, netlist, name="synth_agree.sp"):
+    """A deck of benches/ with the corner's header and the cells, $ROOT
     written out as signoff does for its own decks."""
-    lines = (ROOT / "benches" / "synth_agree.sp").read_text().split("\n")
+    lines = (ROOT / "benches" / name).read_text().split("\n")
     body = re.sub(r"(?m)^\.end\s*$", "", "\n".join(lines[1:]))
     body = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), body)
     return "\n".join([lines[0], header, f'.include "{netlist}"', body, ".end", ""])
 
 
-def loop_run(folder, text):
-    """Run the loop deck and return its output and its own CPU seconds.
-    The child is reaped by wait4, which gives its usage alone while the
-    model's runs go on beside it."""
+def with_start(text, values):
+    """The loop deck with each named .param or control vector set to the
+    given value."""
+    for name, value in values.items():
+        text, count = re.subn(rf"(?m)^(\.param|let)\s+{name}\s*=.*$", rf"\g<1> {name} = {value!r}", text)
+        if count != 1:
+            raise SimulationFailed(f"the loop deck has {count} lines that set {name}")
+    return text
+
+
+def pump_start(output):
+    """The pump's state at lock from the pump deck's output, as the loop
+    deck's start parameters."""
+    found = {}
+    for name in PUMP_FIGURES:
+        value = re.findall(rf"(?m)^{name}\s*=\s*\"?([-+0-9.eE]+)", output)
+        if not value:
+            raise SimulationFailed(f"the pump run printed no {name}")
+        found[name] = float(value[-1])
+    return found, {parameter: found[name] for name, parameter in PUMP_START.items()}
+
+
+def loop_run(folder, text, name="loop"):
+    """Run a deck and return its output and its own CPU seconds. The child
+    is reaped by wait4, which gives its usage alone while the model's runs
+    go on beside it."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "loop.sp").write_text(text)
-    with open(folder / "loop.log", "w") as log:
-        child = subprocess.Popen(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        child = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                  env={**os.environ, "ROOT": str(ROOT)})
         _, status, usage = os.wait4(child.pid, 0)
         child.returncode = os.waitstatus_to_exitcode(status)
-    output = (folder / "loop.log").read_text(errors="replace")
+    output = (folder / f"{name}.log").read_text(errors="replace")
     trouble = TROUBLE.findall(output)
     if child.returncode or trouble:
         raise SimulationFailed(f"ngspice failed in {folder}: {(trouble or ['exit code %d' % child.returncode])[0]}")
@@ -106,7 +133,9 @@ def main():
     worker = threading.Thread(target=model_side)
     worker.start()
     try:
-        output, loop_cpu = loop_run(folder / "loop", loop_deck(header, netlist))
+        pump_output, pump_cpu = loop_run(folder / "pump", loop_deck(header, netlist, "synth_agree_pump.sp"), "pump")
+        pump, start = pump_start(pump_output)
+        output, loop_cpu = loop_run(folder / "loop", with_start(loop_deck(header, netlist), start))
     except SimulationFailed as error:
         worker.join()
         print(f"synth_agree: {error}", file=sys.stderr)
@@ -124,9 +153,13 @@ def main():
             return 1
         print(f"{name} = {value[-1].strip(chr(34))}")
 
+    for name in PUMP_FIGURES:
+        print(f"{name} = {pump[name]:.6g}")
+
     children = os.times()
+    print(f"pump_cpu_min = {pump_cpu / 60:.2f}")
     print(f"loop_cpu_min = {loop_cpu / 60:.2f}")
-    print(f"model_cpu_min = {(children.children_user + children.children_system - loop_cpu) / 60:.2f}")
+    print(f"model_cpu_min = {(children.children_user + children.children_system - loop_cpu - pump_cpu) / 60:.2f}")
     print(f"wall_min = {(time.time() - started) / 60:.2f}")
 
     cycles = folder / "synth_agree_cycles.txt"
