@@ -61,8 +61,8 @@ xfn2   fb_clk   fb_mid   0    0    sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * -----------------------------------------------------------------------------
 
 xpfd    vdd 0 ref_clk fb_clk low up upb dn dnb pfd
-xcp     vdd 0 ib_cp dn dnb up upb cp charge_pump
-xlf     vdd 0 ib_lf low cp vfine vtune vset loop_filter
+xcp     vdd 0 ib_cp dn dnb up upb cp low charge_pump
+xlf     vdd 0 ib_lf low cp vfine vtune vset low loop_filter
 xcoarse vdd 0 ib_coarse vfine vset vtune low coarse
 
 * C2 held at vset, as the loop holds it within a few uV over its cycles,
