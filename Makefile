@@ -186,8 +186,9 @@ build/cosim/synth_cosim.so: rtl/synth_cosim.sv $(COSIM_RTL)
 	test -s $@ || { cat build/cosim/vlnggen.log; echo "make cosim: vlnggen wrote no library"; exit 1; }
 
 # The whole loop on transistors with its logic by d_cosim at typical, 70
-# CPU-minutes in one run, outside CI, beside the loop model's block runs (8
-# CPU-minutes) and its per-cycle run from the same state.
+# CPU-minutes in one run after 7 for the pump and bias at lock, outside CI,
+# beside the loop model's block runs (8 CPU-minutes) and its per-cycle run
+# from the same state.
 synth-agree: netlists layout extracted cosim
 	$(call record,synth_agree.txt,Written by make synth-agree: signoff sim of benches/synth_records.toml synth_agree at typical$(comma) macro extracted with merged fingers$(comma) loop cells as schematics$(comma) logic by d_cosim$(comma) against the loop model from block runs at typical.,\
 	  signoff sim benches/synth_records.toml synth_agree --corner typical)

@@ -1568,18 +1568,38 @@ transistor run's state half a period before the first periodic reference
 edge, with the ratios that its divider used. The model's frequency is
 anchored at the transistor run's open point.
 
-The recorded run (make synth-agree, typical, doc/results/synth_agree.txt)
-took 70.4 CPU-minutes for the loop on transistors and 7.5 for the model's
-block runs, 72 minutes of wall time. Its open run found 2452.24 MHz at
-vset, 10.24 MHz above the channel, and the closed run started from vtune
-0.6349 V. That run failed the bench's own divider check, and a second
-check added after it fails on the same waveform, so the comparison is not
-signed off. Table 26 gives the six cycles of that run's waveform, read
-again by the bench's scripts with the divider check repaired and the new
-check left out, beside the model's per-cycle run from the same state. The
-transistor columns are the extracted macro with the loop cells as
-schematics and the logic by d_cosim, and the model columns take their
-parameters from the same run's block runs at typical.
+At lock the pump's replica loop follows cp's ripple within every reference
+cycle, and its Miller capacitor settles onto that ripple with a time
+constant of about 150 ns, away from its operating point. In scratch runs
+of synth_bias with the detector, pump, filter and slow path alone at
+typical (schematics, fb leading by the offset sink's static phase), the
+pump's current over the lead, up switch less offset sink, was 39.0 uA in
+the first pulse and 39.5 uA after 1 us, while synth_bias's outputs did not
+move and the idle branch followed cp within 10 ns. The bench therefore first runs that
+network alone through 16 periodic cycles with C2 held at vset
+(benches/synth_agree_pump.sp), and checks that the pulse current moves by
+0.1% or less over the last three. The closed run then starts cp and every
+node of the pump from that run's state 20 ns before a reference edge,
+which is about where its own first reference edge comes.
+
+The last recorded run (make synth-agree, typical,
+doc/results/synth_agree.txt) stopped 19.09 ns into its closed run, at the
+first reference edge, with 'timestep too small' on the branch of vddb. Its
+pump run took about 7 minutes on one core, and its pulse current moved by
+0.014% over the last three cycles, at 39.62 uA. The open run found 2452.24
+MHz at vset, 10.24 MHz above the channel, as the run before it, and the
+closed run started from vtune 0.6349 V with cp 9.8 mV below vset. Up to
+the stop, the up switch carried 41.33 uA in the first start pulse, flat
+within 0.02 uA, at the pump run's level. No cycle of the window was
+reached, so the comparison is not shown.
+
+Table 26 therefore still gives the six cycles of the first run's waveform,
+started from the pump's operating point, read again by the bench's
+scripts with the divider check repaired and the 1% check left out, beside
+the model's per-cycle run from the same state. The transistor columns are
+the extracted macro with the loop cells as schematics and the logic by
+d_cosim, and the model columns take their parameters from the same run's
+block runs at typical.
 
 ===== ===== ================ ================ ================ ================ ============= =============
 Cycle Ratio Charge, trans.   Charge, model    Phase, trans.    Phase, model     VCO, trans.   VCO, model
@@ -1596,16 +1616,25 @@ Cycle Ratio Charge, trans.   Charge, model    Phase, trans.    Phase, model     
 The phase errors agree within 33 ps and the VCO increments within 1.04 ps,
 against a tolerance of 1.72 ps. The charges do not: the transistors sink
 9 to 14 fC more in every cycle, 14.40 fC at most against the row's 5 fC
-and the 6.73 fC that the model's stated accuracy gives. The row keeps its
-first bound, so the model's charge accuracy must also improve before it
-can be met. The transistor run's pump is the cause. Its up switch carries
-39.3 uA in the first periodic pulse and 40.4 uA in the last, and only 25
-and 18 uA in the two start pulses, while the same pump with the same
-synth_bias, the reference 2.5 ns ahead of fb, carries 43.9 uA in its
-second cycle from its own operating point (a scratch copy of the synth_pfd
-deck at typical). The up source has therefore not settled from the
-bench's start when the window opens. Whether its settled current in the
-loop meets the model's static 43.18 uA is not shown by this run.
+and the 6.73 fC that the model's stated accuracy gives. Part of that is
+the unsettled start, which the first three cycles show as 12 to 14 fC
+against 9 to 10 fC in the last three. Of the rest, part lies in the
+model, whose pump currents are those of the synth_pump block run, with its output
+held at 0.6 V by a source and an ideal 10 uA bias: 43.18 uA up, 43.12 uA
+dn and a 1.774 uA offset sink. In the last run's first start pulse the up
+switch carried 41.33 uA and the offset sink 1.729 uA, with synth_bias and
+cp's ripple, and the pump run above gives the same 41.3 uA at lock. The
+up current is therefore 1.85 uA (4.3%) low over the lead of about 2.6 ns
+and, if synth_bias lowers dn by the sink's 2.5%, about 0.8 uA low against
+dn over the 2.4 ns reset overlap, while the weaker sink gives back 2.8 fC
+a cycle. Together that is about 4 fC a cycle in the model's favour. The
+other 5 to 6 fC are not resolved by that waveform, which held no dn pulse
+of the window. The overlap is the next suspect, because the model takes it
+from the synth_pfd run with inverter pairs on both inputs, where the loop
+takes fb from retime. The bench now writes the up, dn and offset-sink
+currents apart, so that the next run separates them. The model's
+parameters come from block runs only and are not fitted to the loop, and
+the row keeps its 5 fC.
 
 The failures met were these.
 
@@ -1615,11 +1644,27 @@ The failures met were these.
    ratio given at one edge for the division after the next, as mmd_tb
    checks, so the bench now reads each ratio just before the division's
    first edge.
-2. The pump's up source recovers from the start through the window, as
-   above. The bench now checks that the current of the switch held on by
-   the lead moves by 1% or less over the window, and prints no figure
-   otherwise (2.5% in the recorded run). The start itself is not repaired
-   yet, and the bench has not run again since.
+2. The pump's up switch carried 39.3 uA in the first periodic pulse and
+   40.4 uA in the last (2.5%), because the bench started the pump from its
+   operating point with cp held, away from the state that its replica
+   loop reaches under cp's ripple. The bench now checks that the current
+   of the switch held on by the lead moves by 1% or less over the window,
+   and prints no figure otherwise. It starts every node of the pump from
+   the pump run's state at lock, as above.
+3. In a scratch run, vbp alone started at its level at lock, with the
+   replica amplifier's other nodes at their operating point, drove the
+   amplifier to its rail: the up switch carried 55.7 uA in the first
+   pulse and took 300 ns to come back. Every node of the pump is therefore
+   started from the same state.
+4. The repaired run stopped at the first reference edge with 'timestep too
+   small', as above. A copy of its deck, cut at 19.4 ns, stops at the same
+   19.094 ns, and so does one with 1 TOhm from every node to ground, on
+   vddlo's branch instead. The closed run alone, in a fresh ngspice with
+   the same parameters as the run printed them, passes that edge (scratch
+   runs at typical). What the first and open runs leave in the session
+   across its reset is therefore the cause, and the repair is to run the
+   closed run in an ngspice of its own. That repair is not made yet, and the bench has
+   not run again.
 
 32.6 Planted faults of the loop
 -------------------------------

@@ -295,7 +295,7 @@ The table gives each finding and where it stands.
      - high
      - Frequency offset from a short open-loop run, then 6 cycles compared.
      - synth_agree.
-     - Built, not yet shown: make synth-agree runs the whole loop on transistors with its logic by d_cosim (70 CPU-minutes at typical) beside the model's per-cycle run from the same state and ratios, and compares the pump charge and the VCO increments within tolerances from the model's stated accuracy. Its recorded run is not a valid comparison, because the pump's up source had not settled from the bench's start (design notes, section 32.5); open in signoff/pending as synth_agree.
+     - Built, not yet shown: make synth-agree runs the whole loop on transistors with its logic by d_cosim (70 CPU-minutes at typical) beside the model's per-cycle run from the same state and ratios, and compares the pump charge and the VCO increments within tolerances from the model's stated accuracy. Its first run's pump had not settled, so the bench now starts every pump node from a run of the pump and bias alone at lock; the run after that repair stopped with 'timestep too small' at its first reference edge and reached no cycle of the window, an edge that the closed run passes alone in a fresh ngspice, so the closed run must move to its own (design notes, section 32.5). On the first run's waveform the charges differ by 9 to 14 fC, about 4 fC of it from the model's static pump currents; open in signoff/pending as synth_agree.
    * - P4
      - CI was already near 30 minutes before the drawn blocks and the loop.
      - high

@@ -180,9 +180,10 @@ vtune. A fast gear of the slow path for 15 us after the closing brings it
 from 100.2 to 57.9 us, and the loop's own slowest mode, near the R2-C2
 zero, sets the rest. The whole loop on transistors with its logic by d_cosim (make
 synth-agree) runs outside CI beside the model's per-cycle run from the
-same state. Its recorded run at typical is not yet a valid comparison,
-because the pump's up source had not settled from the bench's start (design
-notes, section 32.5). The loop's block benches have not run at the
+same state, with the pump started from its state at lock, which a run of
+the pump and bias alone gives. Its last recorded run at typical stopped on
+'timestep too small' at the first reference edge, so the comparison is not
+shown yet (design notes, section 32.5). The loop's block benches have not run at the
 crossed corners.
 
 Two planted faults stand in signoff/synth.toml. The pump's replica drawn
@@ -216,7 +217,8 @@ extracted` writes the drawn cells' extracted netlists with each device's
 fingers merged, which the whole-circuit benches simulate. `make cosim`
 compiles the loop's divider logic and modulator for ngspice's d_cosim, and
 `make synth-agree` runs the whole loop on transistors at typical (70
-CPU-minutes in one run, and 8 for the model's block runs beside it). Longer runs
+CPU-minutes in one run after 7 for the pump and bias alone, and 8 for the
+model's block runs beside them). Longer runs
 whose results are kept in `doc/results/` are `make settle` (the settle
 bench at every corner, about 25 minutes a corner), `make slow-nodes` (the lo
 deck's slow nodes at every corner), `make crossings` (every block's bench
