@@ -186,10 +186,12 @@ the lock takes longer than with the slow path's gear alone (74.3 and 351.7
 us against 55.3 and 302.4), because their residual exceeds the fine reach
 and the six-unit slow path covers less of it within the gear. The whole
 loop on transistors with its logic by d_cosim (make synth-agree) runs
-outside CI beside the model's per-cycle run from the same state. Its
-recorded run at typical is not yet a valid comparison, because the pump's
-up source had not settled from the bench's start (design notes, section
-32.5), and that run predates the wide gear.
+outside CI beside the model's per-cycle run from the same state, with the
+pump started from its state at lock, which a run of the pump and bias alone
+gives. Its last recorded run at typical stopped on 'timestep too small' at
+the first reference edge, so the comparison is not shown yet (design notes,
+section 32.5). Its runs predate the wide gear, and the bench has not run
+since that landed.
 
 make synth-crossings runs the loop's block benches at the macro's six
 crossed corners (doc/results/synth_crossings.txt). The MMD front stopped
@@ -233,7 +235,8 @@ extracted` writes the drawn cells' extracted netlists with each device's
 fingers merged, which the whole-circuit benches simulate. `make cosim`
 compiles the loop's divider logic and modulator for ngspice's d_cosim, and
 `make synth-agree` runs the whole loop on transistors at typical (70
-CPU-minutes in one run, and 8 for the model's block runs beside it). Longer runs
+CPU-minutes in one run after 7 for the pump and bias alone, and 8 for the
+model's block runs beside them). Longer runs
 whose results are kept in `doc/results/` are `make settle` (the settle
 bench at every corner, about 25 minutes a corner), `make slow-nodes` (the lo
 deck's slow nodes at every corner), `make crossings` (every block's bench
