@@ -1679,7 +1679,9 @@ MHz at vset, 10.24 MHz above the channel, as the run before it, and the
 closed run started from vtune 0.6349 V with cp 9.8 mV below vset. Up to
 the stop, the up switch carried 41.33 uA in the first start pulse, flat
 within 0.02 uA, at the pump run's level. No cycle of the window was
-reached, so the comparison is not shown.
+reached, so the comparison is not shown. Both recorded runs took the pump
+and filter before their wide gear (section 32.1). Since it landed the
+bench's decks tie gear low, and the bench has not run again.
 
 Table 26 therefore still gives the six cycles of the first run's waveform,
 started from the pump's operating point, read again by the bench's
