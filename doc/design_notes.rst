@@ -1912,3 +1912,16 @@ slow_hot, 65 MHz below the lo bench's 2508.2 MHz at the same corner (both
 signoff sim). Without the breakpoints the steps grow to the 10 ps limit,
 where the integration's phase error is about 2.6% of a 200 ps period. The
 noise stays, and with it the run's 26 minutes.
+
+The whole .ci/run on the commit that added the loop's two gears, its
+crossed corners and the per-cycle comparison (a418f74), in a fresh clone
+with an empty HOME, passed in 105.3 minutes of wall time on 8 cores:
+signoff/raglo.toml and signoff/synth.toml ended SIGNOFF OPEN on their
+pending rows, and the three drawn cells SIGNOFF PASS. The macro's rows took
+96.3 minutes. Its settle bench, the last of them to start because own
+rows run after the specification's, started 55 minutes into the run and
+took 44 minutes. signoff/synth.toml took 63.9 minutes for its rows, of
+which the loop logic's flow took over 40, and 11.6 for its faults. Two
+scratch copies of the whole loop shared the machine for about its first
+quarter hour, and a make synth-crossings run, stopped unfinished, from 24 to 65
+minutes. The run misses the 30-minute aim by more than half.

@@ -301,7 +301,7 @@ The table gives each finding and where it stands.
      - high
      - A CPU table for every configuration with measured figures; longest runs first; the rest as recorded make targets.
      - The design notes' CPU table and the CI wall time.
-     - Recorded: with the drawn cells simulated with merged fingers the whole .ci/run took 41.9 minutes (design notes, section 30), against the 30-minute aim; the configurations now run side by side, and the whole-loop transistor run is a recorded make target.
+     - Recorded, not met: with the drawn cells simulated with merged fingers the whole .ci/run took 41.9 minutes (design notes, section 30), and with the loop and its gears 105.3 minutes (design notes, section 33), against the 30-minute aim; the configurations run side by side with every time-out tripled, and the whole-loop transistor run, 70 CPU-minutes, is a recorded make target.
    * - P5
      - The assembled macro's LVS would fail on the ideal wire loads, the inductor's network and the n-side band MIMs' orientation.
      - medium
