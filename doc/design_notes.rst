@@ -1857,8 +1857,10 @@ The failures met were these.
    narrower and shorter nMOS pair, whose higher threshold lifts it. The
    cell was not changed in this cut, and the miss stands in signoff/pending
    as synth_crossing_coarse. These runs took the slow path before its fast
-   gear (section 32.1) was added, and the coarse bench has not run at the
-   crossings since.
+   gear (section 32.1) was added. A rerun of make synth-crossings on the
+   gear circuits was stopped before it ended. Its run log for the slow path
+   at this corner prints figures, with coarse_swing at -439% against at
+   least 50%, so the miss remains.
 
 33 CPU time with the loop
 =========================
