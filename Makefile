@@ -129,22 +129,23 @@ quad300: netlists layout extracted
 	  signoff sim $(CONFIG) quad --corner typical --samples 300)
 
 # Each block's shortest bench, the whole circuit and the range search at the
-# crossed corners, about 120 CPU-minutes.
-CROSSINGS        := x_ss_bcs_cold,x_ss_bcs_hot,x_ss_cold_high,x_tt_hot_low,x_ff_hot_low,x_ff_wcs_cold
+# crossed corners, about 240 CPU-minutes.
+SYNTH_CROSSINGS  := x_ss_bcs_cold,x_ss_bcs_hot,x_ss_cold_high,x_tt_hot_low,x_ff_hot_low,x_ff_wcs_cold
+CROSSINGS        := $(SYNTH_CROSSINGS),x_tt_cold_low,x_tt_cold_high,x_tt_hot_high,x_ss_hot_high,x_ff_cold_low,x_ff_hot_high
 CROSSING_BENCHES := tank core_op inductor divider_op buffer_op lo startup range
 
 crossings: netlists layout extracted
 	$(call record,crossings.txt,Written by make crossings: signoff sim of benches/crossings.toml at its crossed corners$(comma) outside CI.,\
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS))
 
-# The loop's block benches at the same crossed corners, two runs at a time,
+# The loop's block benches at the first six crossed corners, two runs at a time,
 # about 45 CPU-minutes. The loop's cells are schematics, and so are the
 # macro's fb_buffer and bias cell that drive mmd_front.
 SYNTH_CROSSING_BENCHES := pfd charge_pump loop_filter coarse mmd_front retime synth_bias
 
 synth-crossings: netlists layout extracted
 	$(call record,synth_crossings.txt,Written by make synth-crossings: signoff sim of benches/synth_crossings.toml at its crossed corners$(comma) loop cells as schematics$(comma) outside CI.,\
-	  signoff sim benches/synth_crossings.toml $(SYNTH_CROSSING_BENCHES) --corner $(CROSSINGS) -j 2)
+	  signoff sim benches/synth_crossings.toml $(SYNTH_CROSSING_BENCHES) --corner $(SYNTH_CROSSINGS) -j 2)
 
 # Output frequency 1 us after en against its settled value at every corner;
 # CI runs slow_hot alone. About 50 CPU-minutes a corner.

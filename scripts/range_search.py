@@ -3,10 +3,12 @@
 # range_search.py  Band code search and tuning range on transistors
 # =============================================================================
 #
-# The code is found as raglo_trim finds it, at 27 C and 1.2 V on the corner's
-# process, and then held at the corner's own temperature and supply. Only that
-# code's tuning range is reported.
+# The codes are found as raglo_trim finds them, at 27 C and 1.2 V on the
+# corner's process, and then held at the corner's own temperature and supply.
+# Where a window's count can fall either side of a decision, every code that
+# the search can keep is held, and the band figures are the worst of them.
 
+import math
 import os
 import re
 import subprocess
@@ -19,7 +21,6 @@ from waveform import WaveformError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 
-TARGET_MHZ  = 2442.0
 SEARCH_TEMP = 27.0
 SEARCH_VDD  = 1.2
 TUNING      = (0.2, 0.6, 1.0)
@@ -32,27 +33,71 @@ class SimulationFailed(Exception):
 
 
 # -----------------------------------------------------------------------------
-# Code selection
+# Code selection, as raglo_trim makes it
 # -----------------------------------------------------------------------------
 
-def nearest(codes, frequency):
-    """The code nearest TARGET_MHZ. A tie goes to the higher code, the lower
-    frequency, as in raglo_trim, because the upper half-span is the larger."""
-    return min(codes, key=lambda code: (abs(frequency(code) - TARGET_MHZ), -code))
+REFERENCE_MHZ = 16.0
+FEEDBACK_DIV  = 32
+WINDOW_CYCLES = 128
+TARGET_COUNT  = 610
+MHZ_PER_COUNT = REFERENCE_MHZ * FEEDBACK_DIV / WINDOW_CYCLES
 
 
-def select_code(frequency):
-    """Successive approximation toward TARGET_MHZ, then the nearer of the
-    found code and its neighbour. frequency(code) gives MHz at 0.6 V; code 15
-    is the lowest frequency."""
-    code = 0
-    for bit in (8, 4, 2, 1):
-        if frequency(code | bit) > TARGET_MHZ:
-            code |= bit
-    neighbour = code + 1 if frequency(code) > TARGET_MHZ else code - 1
-    if not 0 <= neighbour <= 15:
-        return code
-    return nearest((code, neighbour), frequency)
+def counts(f_mhz):
+    """The counts that one window can return at f_mhz. fb_div's phase against
+    the window moves the count to either integer next to f_mhz / 4 MHz."""
+    if not isinstance(f_mhz, (int, float)) or not math.isfinite(f_mhz) or f_mhz <= 0:
+        raise SimulationFailed(f"no usable output frequency for a count: {f_mhz!r}")
+    exact = f_mhz / MHZ_PER_COUNT
+    return sorted({math.floor(exact), math.ceil(exact)})
+
+
+def kept_codes(frequency):
+    """Every code that raglo_trim can keep, over every count that each window
+    can return. frequency(code) gives MHz at 0.6 V, 27 C and 1.2 V; code 15 is
+    the lowest frequency. The steps follow the search sequencer: four
+    successive-approximation windows from code 8, one on the neighbour toward
+    the target, then the nearer count to 610, equal distances to the higher
+    code."""
+    kept = set()
+
+    def window(code, trial, last):
+        for count in counts(frequency(code)):
+            above = count > TARGET_COUNT
+            if trial > 1:
+                bits = code if above else code & ~trial
+                window(bits | trial >> 1, trial >> 1, None)
+            elif trial == 1:
+                if above and code == 15:
+                    kept.add(code)
+                else:
+                    window((code + 1 if above else code - 1) & 15, 0, (code, count))
+            else:
+                last_code, last_count = last
+                distance = abs(count - TARGET_COUNT)
+                last_distance = abs(last_count - TARGET_COUNT)
+                if distance < last_distance or (distance == last_distance and code > last_code):
+                    kept.add(code)
+                else:
+                    kept.add(last_code)
+
+    window(8, 8, None)
+    return sorted(kept)
+
+
+def band_edges(held):
+    """The band figures over every kept code: held[code][vtune] holds the
+    run's figures. The top is the lowest f at 0.2 V, the bottom the highest f
+    at 1.0 V, and each swing the smallest of any run."""
+    if not held or any(set(runs) != set(TUNING) for runs in held.values()):
+        raise SimulationFailed("a kept code lacks a run at one of the tuning voltages")
+    runs = [run for code_runs in held.values() for run in code_runs.values()]
+    return {
+        "f_high_mhz":   min(code_runs[0.2]["f_out_mhz"] for code_runs in held.values()),
+        "f_low_mhz":    max(code_runs[1.0]["f_out_mhz"] for code_runs in held.values()),
+        "swing_i_mvpp": min(run["swing_i_mvpp"] for run in runs),
+        "swing_q_mvpp": min(run["swing_q_mvpp"] for run in runs),
+    }
 
 
 # -----------------------------------------------------------------------------
@@ -117,12 +162,15 @@ def main():
         return found[code]
 
     try:
-        code = select_code(frequency)
-        print(f"code = {code}")
+        codes = kept_codes(frequency)
+        print(f"kept_code_min = {codes[0]}")
+        print(f"kept_code_max = {codes[-1]}")
         with ThreadPoolExecutor(max_workers=len(TUNING)) as pool:
-            runs = {vtune: pool.submit(simulate, folder / f"held_{vtune:g}V", deck(header, netlist, body, code, vtune))
-                    for vtune in TUNING}
-            held = {vtune: run.result() for vtune, run in runs.items()}
+            runs = {(code, vtune): pool.submit(simulate, folder / f"held_code{code}_{vtune:g}V",
+                                               deck(header, netlist, body, code, vtune))
+                    for code in codes for vtune in TUNING}
+            held = {code: {vtune: runs[code, vtune].result() for vtune in TUNING} for code in codes}
+        edges = band_edges(held)
     except NotDividing as error:
         print(f"range_search: {error.reason}; the range is not printed", file=sys.stderr)
         return 0
@@ -130,11 +178,13 @@ def main():
         print(f"range_search: {error}", file=sys.stderr)
         return 1
 
-    print(f"f_high_mhz = {held[0.2]['f_out_mhz']:.2f}")
-    print(f"f_mid_mhz = {held[0.6]['f_out_mhz']:.2f}")
-    print(f"f_low_mhz = {held[1.0]['f_out_mhz']:.2f}")
-    print(f"swing_i_mvpp = {min(run['swing_i_mvpp'] for run in held.values()):.1f}")
-    print(f"swing_q_mvpp = {min(run['swing_q_mvpp'] for run in held.values()):.1f}")
+    for code in codes:
+        for vtune, label in zip(TUNING, ("high", "mid", "low")):
+            print(f"code{code}_{label}_mhz = {held[code][vtune]['f_out_mhz']:.2f}")
+    print(f"f_high_mhz = {edges['f_high_mhz']:.2f}")
+    print(f"f_low_mhz = {edges['f_low_mhz']:.2f}")
+    print(f"swing_i_mvpp = {edges['swing_i_mvpp']:.1f}")
+    print(f"swing_q_mvpp = {edges['swing_q_mvpp']:.1f}")
     return 0
 
 

@@ -14,7 +14,7 @@ SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
 sys.path.insert(0, str(SCRIPTS))
 
 from lo_figures import NotDividing, lo_figures  # noqa: E402
-from range_search import TARGET_MHZ, SimulationFailed, header_at, nearest, select_code  # noqa: E402
+from range_search import SimulationFailed, band_edges, counts, header_at, kept_codes  # noqa: E402
 from waveform import WaveformError  # noqa: E402
 
 F_VCO   = 4.884e9
@@ -200,54 +200,85 @@ def band(centre_mhz, step_mhz=16.0):
     return frequency, calls
 
 
+def test_counts_are_a_quarter_of_the_output_in_mhz():
+    assert counts(2440.0) == [610]
+    assert counts(2449.1) == [612, 613]
+    assert counts(2433.2) == [608, 609]
+
+
+@pytest.mark.parametrize("value", [float("nan"), -2440.0, 0.0, None, "2440"])
+def test_counts_refuse_a_garbled_frequency(value):
+    with pytest.raises(SimulationFailed):
+        counts(value)
+
+
 @pytest.mark.parametrize("centre, expected", [
-    (2442.0, 8),      # code 8 on target
-    (2446.0, 8),      # code 8 is 4 MHz high, code 9 12 MHz low
-    (2454.0, 9),      # code 9 is 4 MHz low, code 8 12 MHz high
-    (2442.0 + 5 * 16, 13),
-    (2442.0 - 5 * 16, 3),
+    (2440.0, [8]),                 # code 8 on a count of 610
+    (2444.0, [8]),                 # 611 against 607
+    (2446.0, [8, 9]),              # 611 to 612 against 607 to 608
+    (2454.0, [9]),                 # 609 to 610 against 613 to 614
+    (2440.0 + 5 * 16, [13]),
+    (2440.0 - 5 * 16, [3]),
 ])
-def test_select_code(centre, expected):
+def test_kept_codes(centre, expected):
     frequency, calls = band(centre)
-    assert select_code(frequency) == expected
+    assert kept_codes(frequency) == expected
     assert len(set(calls)) <= 6
 
 
-def test_select_code_band_ends():
+def test_kept_codes_band_ends():
     # Every code above the target keeps code 15; every code below keeps 0
-    frequency, _ = band(TARGET_MHZ + 300)
-    assert select_code(frequency) == 15
-    frequency, _ = band(TARGET_MHZ - 300)
-    assert select_code(frequency) == 0
+    frequency, _ = band(2440.0 + 300)
+    assert kept_codes(frequency) == [15]
+    frequency, _ = band(2440.0 - 300)
+    assert kept_codes(frequency) == [0]
 
 
-@pytest.mark.parametrize("codes", [(8, 9), (9, 8)])
-def test_tie_goes_to_the_higher_code_in_both_orders(codes):
-    # Code 8 is 8 MHz above the target and code 9 8 MHz below it
-    frequency, _ = band(TARGET_MHZ + 8.0)
-    assert nearest(codes, frequency) == 9
+def test_equal_counts_go_to_the_higher_code():
+    # 2449.1 MHz gives 612 or 613 and 2433.2 MHz 608 or 609: code 9 reaches
+    # distance 1 whenever code 8 does, so the tie rule keeps 9 at every phase
+    frequency = {8: 2449.1, 9: 2433.2}
+    band_frequency = lambda code: frequency.get(code, 2449.1 + (8 - code) * 16.0)  # noqa: E731
+    assert kept_codes(band_frequency) == [9]
 
 
-@pytest.mark.parametrize("codes", [(3, 4), (4, 3)])
-def test_nearer_code_beats_the_tie_rule_in_both_orders(codes):
-    # Code 3 is 1 MHz nearer, so the higher code does not win
-    frequency = {3: TARGET_MHZ + 7.0, 4: TARGET_MHZ - 8.0}.get
-    assert nearest(codes, frequency) == 3
+def test_both_codes_kept_where_the_phase_decides():
+    # 611.7 and 608.3 counts: either code can end nearer, so both are held
+    frequency = {5: 2446.9, 6: 2433.2}
+    band_frequency = lambda code: frequency.get(code, 2446.9 + (5 - code) * 14.0)  # noqa: E731
+    assert kept_codes(band_frequency) == [5, 6]
 
 
-def test_select_code_breaks_a_tie_toward_the_lower_frequency():
-    frequency, _ = band(TARGET_MHZ + 8.0)
-    assert select_code(frequency) == 9
-    frequency, _ = band(TARGET_MHZ + 8.0 - 5 * 16)
-    assert select_code(frequency) == 4
+def test_nearer_count_beats_the_higher_code():
+    # Code 7 reads 610 or 611, code 8 a full step below: 7 alone is kept
+    frequency, _ = band(2442.0 - 16.0)
+    assert kept_codes(frequency) == [7]
 
 
-def test_select_code_keeps_the_nearer_in_both_orders():
-    # Neighbours 3 and 13 MHz from the target, one above and one below
-    above = {code: 2445.0 + (7 - code) * 16.0 for code in range(16)}
-    below = {code: 2439.0 + (8 - code) * 16.0 for code in range(16)}
-    assert select_code(above.get) == 7
-    assert select_code(below.get) == 8
+def runs(high, low, swing=900.0):
+    return {0.2: {"f_out_mhz": high, "swing_i_mvpp": swing, "swing_q_mvpp": swing},
+            0.6: {"f_out_mhz": (high + low) / 2, "swing_i_mvpp": swing, "swing_q_mvpp": swing},
+            1.0: {"f_out_mhz": low, "swing_i_mvpp": swing, "swing_q_mvpp": swing}}
+
+
+@pytest.mark.parametrize("order", [(5, 6), (6, 5)])
+def test_band_edges_take_the_worst_code_in_both_orders(order):
+    # Code 5 has the higher top and the higher bottom, code 6 the smaller swing
+    every = {5: runs(2530.0, 2405.0), 6: runs(2490.0, 2380.0, swing=700.0)}
+    held = {code: every[code] for code in order}
+    edges = band_edges(held)
+    assert edges["f_high_mhz"] == 2490.0
+    assert edges["f_low_mhz"] == 2405.0
+    assert edges["swing_i_mvpp"] == 700.0 and edges["swing_q_mvpp"] == 700.0
+
+
+def test_band_edges_refuse_a_missing_run():
+    held = {5: runs(2530.0, 2405.0)}
+    del held[5][1.0]
+    with pytest.raises(SimulationFailed):
+        band_edges(held)
+    with pytest.raises(SimulationFailed):
+        band_edges({})
 
 
 # -----------------------------------------------------------------------------
