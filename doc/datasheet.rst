@@ -195,9 +195,10 @@ is high.
 -------------
 
 raglo_trim counts fb_div, which the chip's feedback divider gives at f_out
-/ 32 with the loop open, over windows of 128 ref_clk cycles. A count of 610
-is 2440 to 2444 MHz, and one count is 4 MHz. Each code waits 8 cycles
-before its window. A successive approximation over the four bits is
+/ 32 with the loop open, over windows of 128 ref_clk cycles. One count is
+4 MHz, and fb_div's phase against the window moves a count by one, so a
+count of 610 comes from any output between 2436 and 2444 MHz. Each code
+waits 8 cycles before its window. A successive approximation over the four bits is
 followed by one more window on the neighbouring code, and the code whose
 count is nearer 610 is kept. Two codes equally near 610 resolve toward the
 higher code, the lower frequency. trim_fail rises with trim_done when a
@@ -211,7 +212,8 @@ The tester steps are in the table below.
 ==== ============================================================================
 Step Action
 ==== ============================================================================
-1    Apply the supply and ibias, and release rst_n. Wait 50 us.
+1    With the part at 27 C, apply a 1.2 V supply and ibias, and release rst_n.
+     Wait 50 us.
 2    Raise en. Hold vtune and vfine at 0.6 V and run ref_clk at 16 MHz, with the
      feedback divider dividing fb_p, fb_n by 32 onto fb_div.
 3    Wait 1 us after en, then raise trim.
