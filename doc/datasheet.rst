@@ -104,9 +104,10 @@ Each figure below names the run that made it. "CI run" is one whole
 bench finished. In every transistor figure the tank, the VCO core and the
 divider are their extracted layouts (capacitance only, each device's
 fingers merged), and the buffers and the bias block are schematics with
-estimated wire loads. The band code at 0.2 and 1.0 V is the one the trim
-rule finds at 27 C and 1.2 V on the corner's process, held at the corner's
-temperature and supply.
+estimated wire loads. "signoff sim" is a run of one bench at the corners
+on the same design. The figures at 0.2 and 1.0 V are the worst over every
+code that raglo_trim's search can keep at 27 C and 1.2 V on the corner's
+process, each held at the corner's temperature and supply.
 
 The corners are those of the specification's limits. Slow corners use the
 kit's worst-case passives and fast_cold its best-case ones.
@@ -121,16 +122,17 @@ fast_cold   ff      1.32 V -20 C
 =========== ======= ====== =====
 
 The figures at each corner are in the table below. The fine range rows are
-open (design notes, section 25).
+open (design notes, section 25), and so is the band top at fast_cold
+(design notes, section 34).
 
 =================================== ============== ======== ========= ======== ========= ====== ====================
 Parameter                           Limit          typical  slow_cold slow_hot fast_cold Unit   Source
 =================================== ============== ======== ========= ======== ========= ====== ====================
-Trimmed code (27 C, 1.2 V)                         8        11        11       5                CI run, range
-Output at 0.2 V, trimmed code       2484 at least  2522.1   2520.8    2526.8   2489.0    MHz    CI run, range
-Output at 1.0 V, trimmed code       2412 at most   2371.2   2366.5    2371.7   2345.9    MHz    CI run, range
-Output swing I, trimmed code        600 at least   1192.4   1072.1    941.5    1259.4    mVpp   CI run, range
-Output swing Q, trimmed code        600 at least   1191.2   1071.1    939.2    1257.9    mVpp   CI run, range
+Codes kept by the search                           9        11        11       5, 6             signoff sim, range
+Output at 0.2 V, kept codes         2484 at least  2504.9   2520.8    2526.8   2474.8    MHz    signoff sim, range
+Output at 1.0 V, kept codes         2412 at most   2356.6   2366.5    2371.7   2345.9    MHz    signoff sim, range
+Output swing I, kept codes          600 at least   1196.1   1072.1    941.5    1259.4    mVpp   signoff sim, range
+Output swing Q, kept codes          600 at least   1194.9   1071.1    939.2    1257.9    mVpp   signoff sim, range
 Output, code 8, 0.6 V               2412 to 2484   2449.1                                MHz    CI run, lo
 Q lag behind I, code 8, 0.6 V       88 to 92       90.02    90.02     89.99    90.01     deg    CI run, lo
 Start-up t90, I                     200 at most    17.42    21.96     25.30    14.19     ns     CI run, startup
@@ -162,10 +164,18 @@ fast_cold (the second cut's whole run of signoff/divider.toml, against 600
 at least). The divider has not changed since, and signoff/divider.toml
 passed again in the CI run.
 
-The trim bench searches on the model at the corner's own temperature and
-supply, while the range bench searches on transistors at 27 C and 1.2 V on
-the corner's process and then holds the code, as a fused part does. The two
-codes can differ for that reason at the slow and fast corners.
+The band top is missed at fast_cold, where the search can keep code 6,
+which reaches 2474.8 MHz at 0.2 V, and at four crossings: slow MOS with
+slow passives at 1.32 V and either temperature, typical MOS at 1.32 V and
+-20 C, and fast MOS with slow passives at 1.32 V and -20 C (design notes,
+section 34). From 1.08 to 1.32 V the output falls by about 200 MHz/V when
+cold, and the upper half of the tuning curve flattens, so a code kept a few
+MHz below 2440 MHz no longer reaches 2484 MHz there. band_low holds at
+every corner and crossing.
+
+The range bench searches on transistors at 27 C and 1.2 V on the corner's
+process and then holds the code, as a fused part does. The trim bench
+searches on the model at the corner's own temperature and supply.
 
 The I/Q phase and amplitude errors are taken without any trim. The
 quadrature figures are the mean and 3 sigma over 30 fixed-seed mismatch

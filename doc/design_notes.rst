@@ -1927,3 +1927,99 @@ which the loop logic's flow took over 40, and 11.6 for its faults. Two
 scratch copies of the whole loop shared the machine for about its first
 quarter hour, and a make synth-crossings run, stopped unfinished, from 24 to 65
 minutes. The run misses the 30-minute aim by more than half.
+
+34 Band top with every code that the search can keep
+=====================================================
+
+raglo_trim counts f_out / 4 MHz, and fb_div's phase against its window
+moves each count by one, so where a code's count sits near a decision the
+search can keep either of two codes. The range bench picked the code
+nearest 2442 MHz by frequency, which at typical held code 8 (2449.1 MHz at
+27 C and 1.2 V) where the search keeps code 9 (2433.2 MHz) at every phase,
+and at fast_cold held code 5 where the search can also keep code 6. The
+bench now follows the search over every count that each window can
+return, holds every code that it can keep, and judges the band on the
+worst of them. At fast_cold code 6 reaches 2474.8 MHz at 0.2 V, and
+band_high is missed at a locked corner (signoff sim of the range bench).
+make crossings gained the six crossings of supply and temperature with
+typical, slow and fast transistors that it did not run.
+
+The band top misses at 1.32 V, where the part is cold or its MOS slow and
+the held code sits below 2440 MHz. From 1.08 to 1.32 V the output at 0.6 V falls by about 50
+MHz at -20 C (typical MOS, code 9: 2452.5 to 2403.9 MHz), about 200
+MHz/V, and the larger swing flattens the upper half of the curve from 75.5
+to 60.6 MHz. The search leaves the held code up to half a band step and a
+count below 2440 MHz. Four attempts were made, each in scratch ngspice runs
+of the lo deck at every locked corner and every crossing, with the merged
+extracted cells and the tank's devices resized in place. Table 29 gives the
+worst figures of each over the sixteen conditions.
+
+1. The main pair at 1.5 times its size (108/0.45 um behind 3.78 pF), the
+   fine pair at 1.07 times, a 1.30 nH inductor to re-centre the band and
+   the return level lowered to about 0.14 V (RR at 47 Ohm). Every band
+   row holds at every condition. The smaller inductor lowers Rp from 430
+   to 400 Ohm, and twice 2 / Rp becomes 10.0 mS, above the core's 9.40 mS
+   at slow_cold (core_op, signoff sim). Widening the core to meet it adds
+   about 7% to its 675 fF a side at slow_cold, beyond its 700 fF budget,
+   and takes back half of the room that the smaller inductor made.
+2. The return level alone lowered to about 0.11 V (RR at 38 Ohm). The
+   varactor's step moves toward 0.2 V, so the search keeps codes with
+   fewer units on, whose tops are higher. It also adds about 30 fF a side
+   at 0.6 V, and code 0 at fast_cold falls to 2466.9 MHz, below the
+   reach_high row's 2472, while band_low misses with fast MOS, 85 C and
+   1.08 V.
+3. The return level lowered to about 0.16 V (RR at 54 Ohm). Code 0 at
+   fast_cold keeps 2481.0 MHz, and fast_cold's band top becomes 2484.3
+   MHz, 0.3 MHz above the limit, but the tops at 1.32 V and -20 C stay at
+   2469.2 MHz (slow MOS), 2474.8 MHz (fast MOS, slow passives) and 2476.9
+   MHz (typical MOS).
+4. The return level at about 0.15 V and the series MIMs at 1.2 times their
+   area, to hold band_low. The runs were stopped once code 0 at fast_cold
+   gave 2474.8 MHz and typical MOS at -20 C and 1.32 V 2473.9 MHz.
+
+========================= ========== ============ ==================
+Attempt                   Lowest top Highest      Code 0 at
+                          (MHz)      bottom (MHz) fast_cold (MHz)
+========================= ========== ============ ==================
+drawn tank, unchanged     2454.2     2404.8       2489.3
+1: larger pair, 1.30 nH   2493.5     2385.8       2476.6
+2: level 0.11 V           2480.7     2413.3       2466.9
+3: level 0.16 V           2469.2     2402.7       2481.0
+4: level 0.15 V, MIM 1.2  2473.9     not run      2474.8
+========================= ========== ============ ==================
+
+Lowering the return level costs code 0 about 1 MHz of reach at fast_cold
+for each MHz that it adds to the band top, and the reach row has 17 MHz to
+spare, against the 30 MHz that slow MOS at -20 C and 1.32 V needs. More
+span needs a larger varactor share of the tank, and the 1.4 nH inductor
+leaves no capacitance for it (tank_capacitance and reach_high hold code 0
+at fast_cold), while a smaller inductor needs a core with more gm at the
+slow corners than its capacitance budget allows. Less supply pushing needs
+a core whose swing does not follow the supply. Neither fits the present
+core, so the tank is unchanged and band_high stays open in signoff/pending
+at fast_cold and at four of the crossings.
+
+Table 30 gives the range bench at the crossings on the unchanged design,
+with every code that the search can keep at 27 C and 1.2 V on the
+corner's process (make crossings, doc/results/crossings.txt). band_high
+misses at every crossing of 1.32 V with -20 C and at slow MOS, 85 C and
+1.32 V. The run's other rows hold where they apply, and those that the
+crossings do not judge read as in section 31.
+
+================================== ===== ========= ========= =========
+Corner                             Codes f(0.2 V)  f(1.0 V)  Swing I
+================================== ===== ========= ========= =========
+ss, fast passives, -20 C, 1.08 V   14    2533.8    2379.6    1006 mVpp
+ss, fast passives, 85 C, 1.08 V    14    2539.0    2385.7    817 mVpp
+ss, slow passives, -20 C, 1.32 V   11    2454.2    2326.1    1282 mVpp
+ss, slow passives, 85 C, 1.32 V    11    2475.3    2337.7    1263 mVpp
+tt, -20 C, 1.08 V                  9     2528.0    2370.0    1104 mVpp
+tt, 85 C, 1.08 V                   9     2535.3    2379.8    1013 mVpp
+tt, -20 C, 1.32 V                  9     2464.5    2327.9    1281 mVpp
+tt, 85 C, 1.32 V                   9     2488.4    2347.6    1257 mVpp
+ff, fast passives, -20 C, 1.08 V   5, 6  2535.5    2390.1    1106 mVpp
+ff, fast passives, 85 C, 1.08 V    5, 6  2544.9    2404.8    1026 mVpp
+ff, fast passives, 85 C, 1.32 V    5, 6  2502.8    2374.5    1227 mVpp
+ff, slow passives, -20 C, 1.32 V   4     2479.8    2335.6    1356 mVpp
+================================== ===== ========= ========= =========
+

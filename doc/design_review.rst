@@ -88,7 +88,7 @@ where it stands.
      - high
      - The range bench finds the code at 27 C and 1.2 V on the corner's process and holds it at the corner's own temperature and supply.
      - range bench.
-     - Done. The held code moves +19 MHz at slow_cold and -24 MHz at fast_cold and still covers the band there.
+     - Done. The held code moves +19 MHz at slow_cold and -24 MHz at fast_cold, where band_high misses (S4).
    * - S2
      - The range bench may report the neighbour with the better margin, which the trim would not fuse.
      - medium
@@ -101,6 +101,12 @@ where it stands.
      - Upper half-span of at least 60 MHz before drift; trim_fail beyond 3 counts; a tie goes to the higher frequency.
      - range bench for the half-span; logic bench for trim_fail.
      - Upper half-span 108 to 120 MHz where measured. raglo_trim sets trim_fail beyond 3 counts, and ties go to the lower frequency (T1); the logic bench passes at kept counts of 607 and 613 and fails them at 606 and 614 (signoff run).
+   * - S4
+     - A count can fall either side of a decision, so two codes can be kept.
+     - high
+     - Judge the band on every code it can keep.
+     - range bench.
+     - band_high misses at fast_cold and 1.32 V crossings (design notes, section 34); open.
 
 
 2 Review of the first circuit
@@ -136,7 +142,7 @@ second, and where it stands.
      - high
      - Varactor source, drain and well on vtune; gate returns to a 0.2 V level from the bias current; varactor 108/0.45 um behind 3.75 pF. Half-spans over the whole supply range at each process and temperature.
      - range bench at every corner and at the crossings; pushing bench and row supply_pushing.
-     - Met at every locked corner in the CI run with the VCO and divider drawn. Not met at two crossings of this design (make crossings): the kept code reaches only 2454.2 MHz at 0.2 V with slow MOS, slow passives, -20 C and 1.32 V, and 2479.8 MHz with fast MOS, slow passives, -20 C and 1.32 V, against 2484 (design notes, section 31). The re-centred tank spans about 150 MHz where the second cut spanned 210, and pushing is -170.0 MHz/V at typical (CI run; first cut -126.9). Open in signoff/pending as crossing_band_high.
+     - band_low met at every corner and crossing. band_high misses at fast_cold and at four crossings at 1.32 V (design notes, section 34). The re-centred tank spans about 150 MHz where the second cut spanned 210, and pushing is -170.0 MHz/V at typical (CI run; first cut -126.9). Open in signoff/pending.
    * - C4
      - Quadrature 3 sigma 2.53 deg over 30 samples (sigma 0.88 deg over 300).
      - high

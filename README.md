@@ -53,16 +53,19 @@ the VCO core and the divider are their extracted layouts (capacitance
 only) in every transistor figure, simulated with each device's fingers
 merged, and the buffers and bias block are schematics with estimated wire
 loads. The trim error is on the model, from block runs at each corner.
+The band rows come from signoff sim runs of the range bench on the same
+design, which now holds every code that the band search can keep.
 
 | Figure | Specification | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
 | Output, code 8, 0.6 V (MHz) | 2412 to 2484 at typical | 2449.1 | | | |
 | Q lag behind I, code 8 (deg) | 88 to 92 | 90.02 | 90.02 | 89.99 | 90.01 |
 | Supply current (mA) | 20 at most, typical | 17.39 | | | |
-| f at 0.2 V, trimmed code (MHz) | 2484 at least | 2522.1 | 2520.8 | 2526.8 | 2489.0 |
-| f at 1.0 V, trimmed code (MHz) | 2412 at most | 2371.2 | 2366.5 | 2371.7 | 2345.9 |
-| Output swing, trimmed code, I (mVpp) | 600 at least | 1192.4 | 1072.1 | 941.5 | 1259.4 |
-| Output swing, trimmed code, Q (mVpp) | 600 at least | 1191.2 | 1071.1 | 939.2 | 1257.9 |
+| Codes kept by the search (27 C, 1.2 V) | | 9 | 11 | 11 | 5, 6 |
+| f at 0.2 V, kept codes (MHz) | 2484 at least (open) | 2504.9 | 2520.8 | 2526.8 | 2474.8 |
+| f at 1.0 V, kept codes (MHz) | 2412 at most | 2356.6 | 2366.5 | 2371.7 | 2345.9 |
+| Output swing, kept codes, I (mVpp) | 600 at least | 1196.1 | 1072.1 | 941.5 | 1259.4 |
+| Output swing, kept codes, Q (mVpp) | 600 at least | 1194.9 | 1071.1 | 939.2 | 1257.9 |
 | Start-up t90, I (ns) | 200 at most | 17.42 | 21.96 | 25.30 | 14.19 |
 | Start-up t90, Q (ns) | 200 at most | 17.52 | 22.06 | 25.01 | 14.29 |
 | Trim error at 0.6 V, model (MHz) | -20 to 20 | -8.60 | -1.95 | -9.04 | -6.69 |
@@ -89,7 +92,10 @@ the FM noise of every varactor gate and of the band array. The sources
 that drive vtune and vfine are not part of the macro and are not counted;
 the datasheet gives the term of a 10 kOhm source on each. The two
 fine-range rows are out of reach with this varactor (design notes, section
-25) and stand open in `signoff/pending` with their figures.
+25) and stand open in `signoff/pending` with their figures. So does
+band_high: at fast_cold the search can keep code 6, whose top is 2474.8
+MHz, and at 1.32 V and -20 C the top misses at several crossings, because
+the output falls by about 200 MHz/V above 1.2 V (design notes, section 34).
 
 The settle bench at slow_hot starts the whole macro from en low and finds
 the output 1 us after en 0.13 MHz above its value at 1.08 us, with the
@@ -193,8 +199,8 @@ the first reference edge, so the comparison is not shown yet (design notes,
 section 32.5). Its runs predate the wide gear, and the bench has not run
 since that landed.
 
-make synth-crossings runs the loop's block benches at the macro's six
-crossed corners (doc/results/synth_crossings.txt). The MMD front stopped
+make synth-crossings runs the loop's block benches at the first six of the
+macro's crossed corners (doc/results/synth_crossings.txt). The MMD front stopped
 dividing at 85 C and 1.08 V with fast passives in its first run and was
 repaired (design notes, section 32.7). In the recorded run every block
 meets its rows there but two. vset, 10 uA into one rppd, reads 495.6 to
@@ -241,7 +247,7 @@ whose results are kept in `doc/results/` are `make settle` (the settle
 bench at every corner, about 25 minutes a corner), `make slow-nodes` (the lo
 deck's slow nodes at every corner), `make crossings` (every block's bench
 at the crossed corners), `make synth-crossings` (the loop's block benches
-at the same corners), `make
+at six of them), `make
 headroom` (the divider's Vds - Vdsat on the schematic), `make curves` (the
 model's tuning curves of every code at every corner, about 36 CPU-minutes)
 and `make quad300` (300 mismatch samples at typical, about 320 CPU-minutes). The
