@@ -94,8 +94,9 @@ the datasheet gives the term of a 10 kOhm source on each. The two
 fine-range rows are out of reach with this varactor (design notes, section
 25) and stand open in `signoff/pending` with their figures. So does
 band_high: at fast_cold the search can keep code 6, whose top is 2474.8
-MHz, and at 1.32 V and -20 C the top misses at several crossings, because
-the output falls by about 200 MHz/V above 1.2 V (design notes, section 34).
+MHz, and the top misses at four crossings at 1.32 V, because the output
+falls by about 200 MHz/V with the supply when cold and the upper half of
+the tuning curve flattens (design notes, section 34).
 
 The settle bench at slow_hot starts the whole macro from en low and finds
 the output 1 us after en 0.13 MHz above its value at 1.08 us, with the
