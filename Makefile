@@ -129,7 +129,7 @@ quad300: netlists layout extracted
 	  signoff sim $(CONFIG) quad --corner typical --samples 300)
 
 # Each block's shortest bench, the whole circuit and the range search at the
-# crossed corners, about 240 CPU-minutes.
+# crossed corners, about 90 CPU-minutes (12 minutes on 8 cores).
 SYNTH_CROSSINGS  := x_ss_bcs_cold,x_ss_bcs_hot,x_ss_cold_high,x_tt_hot_low,x_ff_hot_low,x_ff_wcs_cold
 CROSSINGS        := $(SYNTH_CROSSINGS),x_tt_cold_low,x_tt_cold_high,x_tt_hot_high,x_ss_hot_high,x_ff_cold_low,x_ff_hot_high
 CROSSING_BENCHES := tank core_op inductor divider_op buffer_op lo startup range
