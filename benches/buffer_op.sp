@@ -31,12 +31,12 @@ xbias  vdd_bias 0 ibias en enb vbn ib_vco ib_div bias
 
 * VCO pMOS diode on ib_vco, divider nMOS replica on ib_div
 vmvco  vco_diode  ib_vco      0
-xmvco  vco_diode  vco_diode   vdd  vdd  sg13_lv_pmos w=10u l=0.5u ng=2 m=1
+xmvco  vco_diode  vco_diode   vdd  vdd  sg13_lv_pmos w=30u l=0.5u ng=2 m=1
 vmdiv  ib_div     div_diode   0
 xmdiv  div_diode  div_diode   0    0    sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 
-* VCO tail switch gate on enb, about 150 fF
-xmtail vdd enb vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16 m=1
+* VCO tail switch gate on enb, about 450 fF
+xmtail vdd enb vdd vdd sg13_lv_pmos w=240u l=0.13u ng=16 m=1
 
 * -----------------------------------------------------------------------------
 * Buffers, divider-like drive through 300 ohm per side

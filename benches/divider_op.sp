@@ -28,7 +28,7 @@ ren   en_src    en 200
 * -----------------------------------------------------------------------------
 
 xbias vdd_bias vss ibias en enb vbn ib_vco ib bias
-xmvco ib_vco ib_vco vdd_bias vdd_bias sg13_lv_pmos w=10u l=0.5u ng=2 m=1
+xmvco ib_vco ib_vco vdd_bias vdd_bias sg13_lv_pmos w=30u l=0.5u ng=2 m=1
 vss   vss 0 0
 c_wire_vbn vbn vss 30f
 c_wire_enb enb vss 30f

@@ -40,10 +40,10 @@ ven    en_src  0       {vdd}
 ren    en_src  en      200
 xbias  vdd_bias 0 ibias en enb vbn ib_vco ib_div bias
 vmvco  vco_diode  ib_vco      0
-xmvco  vco_diode  vco_diode   vdd  vdd  sg13_lv_pmos w=10u l=0.5u ng=2 m=1
+xmvco  vco_diode  vco_diode   vdd  vdd  sg13_lv_pmos w=30u l=0.5u ng=2 m=1
 vmdiv  ib_div     div_diode   0
 xmdiv  div_diode  div_diode   0    0    sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-xmtail vdd enb vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16 m=1
+xmtail vdd enb vdd vdd sg13_lv_pmos w=240u l=0.13u ng=16 m=1
 c_wire_vbn vbn 0 30f
 
 * -----------------------------------------------------------------------------

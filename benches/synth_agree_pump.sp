@@ -32,7 +32,7 @@ vlow   low     0  0
 xbias   vdd 0 ibias ib_macro ib_cp ib_lf ib_coarse ib_mmd synth_bias
 xmbias  vdd 0 ib_macro en enb vbn ib_vco ib_div bias
 c_vbn   vbn 0 30f
-xmvco   ib_vco  ib_vco  vdd  vdd  sg13_lv_pmos w=10u l=0.5u ng=2 m=1
+xmvco   ib_vco  ib_vco  vdd  vdd  sg13_lv_pmos w=30u l=0.5u ng=2 m=1
 xmdiv   ib_div  ib_div  0    0    sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 vfbp    fb_p  0  {vdd - 0.3}
 vfbn    fb_n  0  {vdd - 0.1}

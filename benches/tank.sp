@@ -29,7 +29,7 @@ vb3   band3 0 {b3*vdd}
 
 * the core's bias diode, which the tank's gate return mirrors
 iref  ib    0 100u
-xdiode ib ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
+xdiode ib ib vdd vdd sg13_lv_pmos w=30u l=0.5u ng=2 m=1
 
 xtank vdd 0 p n vtune vfine band0 band1 band2 band3 ib en tank
 

@@ -55,10 +55,10 @@ set devices {
   M3N   nmos  0.5    0.13   1   {sw3_n      band3      vss        vss}
   R3P   rppd  0.5    77.6   1   {sw3_p      half}
   R3N   rppd  0.5    77.6   1   {sw3_n      half}
-  MR    pmos  300    0.5    60  {mirror_out ib_filt    vdd        vdd}
-  RR    rppd  29.7   7.2    1   {vlevel     vss}
+  MR    pmos  900    0.5    60  {mirror_out ib_filt    vdd        vdd}
+  RR    rppd  42.4   7.2    1   {vlevel     vss}
   CR    cmim  30     30     1   {vlevel     vss}
-  CK    cmim  11.8   11.8   1   {en         ib_filt}
+  CK    cmim  20.4   20.4   1   {en         ib_filt}
   RF1   rppd  0.5    384.6  1   {ib         level_mid}
   RF2   rppd  0.5    384.6  1   {level_mid  ib_filt}
   CF1   cmim  58     58     1   {ib_filt    vdd}

@@ -19,11 +19,11 @@ set devices {
   MNN  nmos  70    0.3    14  {n          p          vss}
   MPP  pmos  115   0.2    23  {p          n          top}
   MPN  pmos  115   0.2    23  {n          p          top}
-  MEN  pmos  80    0.13   16  {top        enb        tail}
-  MT   pmos  240   0.5    48  {tail       tail_gate  vdd}
-  MD   pmos  10    0.5    2   {ib         ib         vdd}
+  MEN  pmos  240   0.13   16  {top        enb        tail}
+  MT   pmos  420   0.5    28  {tail       tail_gate  vdd}
+  MD   pmos  30    0.5    2   {ib         ib         vdd}
   RF1  rppd  0.5   7.59   1   {ib         filt}
-  RF2  rppd  0.5   77.6   1   {tail_gate  filt}
+  RF2  rppd  0.5   38.8   1   {tail_gate  filt}
   CF1  cmim  73    73     1   {vdd        filt}
   CF2  cmim  11.5  11.5   1   {vdd        tail_gate}
 }
@@ -47,7 +47,7 @@ set rows {
                       dummy:MNP:2 tap}
   ppair   up    top  {tap dummy:MPP:2 MPP:1 MPN:2 MPP:4 MPN:4 MPP:4 MPN:4 MPP:4 tap
                       MPN:4 MPP:4 MPN:4 MPP:4 MPN:4 MPP:2 MPN:1 dummy:MPP:2 tap}
-  tail    down  vdd  {tap MD:1 MT:24 tap MEN:16 tap MT:24 MD:1 tap}
+  tail    down  vdd  {tap MD:1 MT:14 tap MEN:16 tap MT:14 MD:1 tap}
   filter  up    vss  {CF2 RF1 RF2 CF1}
 }
 

@@ -205,7 +205,7 @@ def tank_admittance(folder, header, netlist, points, name="tank"):
              "vb2 band2 0 {b2*vdd}", "vb3 band3 0 {b3*vdd}",
              "* the core's bias diode, which the tank's gate return mirrors",
              "iref ib 0 100u",
-             "xdiode ib ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1",
+             "xdiode ib ib vdd vdd sg13_lv_pmos w=30u l=0.5u ng=2 m=1",
              TANK_INSTANCE,
              f".tran 2p {30 / F_DRIVE:.6g} 0 2p",
              ".control", f"let w = {2 * math.pi * F_DRIVE:.9g}"]

@@ -49,16 +49,16 @@ C {lab_pin.sym} 700 -450 0 0 {name=l15 lab=mid_n}
 C {lab_pin.sym} 700 -390 0 0 {name=l16 lab=vlevel}
 T {matches RMP} 740 -430 0 0 0.2 0.2 {}
 T {gate return level} 2100 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -700 0 0 {name=MR l=0.5u w=300u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -700 0 0 {name=MR l=0.5u w=900u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -730 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 2080 -700 0 0 {name=l32 lab=ib_filt}
 C {lab_pin.sym} 2120 -670 0 1 {name=l33 lab=mirror_out}
 C {lab_pin.sym} 2120 -700 0 1 {name=l34 lab=vdd}
 T {thirty copies of the core's bias diode from the filtered gate, 3 mA that does not follow vdd; the current sets the level's noise, 1/sqrt(I) at a given level} 2160 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 -540 0 0 {name=RR w=29.7e-6 l=7.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 -540 0 0 {name=RR w=42.4e-6 l=7.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -570 0 0 {name=l35 lab=vlevel}
 C {lab_pin.sym} 2100 -510 0 0 {name=l36 lab=vss}
-T {about 0.2 V at 64 Ohm, which lifts the varactor step to put 0.6 V mid curve; low, so the varactor gates' leakage of up to 0.2 uA moves it by under 0.1 mV} 2140 -550 0 0 0.2 0.2 {}
+T {about 0.14 V at 45 Ohm, which sets the varactor step so that the band holds at the cold, high-supply end; low, so the varactor gates' leakage of up to 0.2 uA moves it by under 0.1 mV} 2140 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 -540 0 0 {name=CR model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -570 0 0 {name=l37 lab=vlevel}
 C {lab_pin.sym} 2400 -510 0 0 {name=l38 lab=vss}
@@ -272,7 +272,7 @@ C {lab_pin.sym} 4980 -700 0 0 {name=l1206 lab=en}
 C {lab_pin.sym} 5020 -670 0 1 {name=l1207 lab=vlevel}
 C {lab_pin.sym} 5020 -700 0 1 {name=l1208 lab=vss}
 T {passes MR's 3 mA to RR while en is high, so none is spent while disabled; nMOS, because it passes 0.2 V} 5060 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5500 -700 0 0 {name=CK model=cap_cmim w=11.8e-6 l=11.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5500 -700 0 0 {name=CK model=cap_cmim w=20.4e-6 l=20.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5500 -730 0 0 {name=l1401 lab=en}
 C {lab_pin.sym} 5500 -670 0 0 {name=l1402 lab=ib_filt}
-T {210 fF from en; its step cancels the kick that MR's drain gives the filtered gate through MR's Cgd when MNE closes} 5540 -710 0 0 0.2 0.2 {}
+T {630 fF from en; its step cancels the kick that MR's drain gives the filtered gate through MR's Cgd when MNE closes} 5540 -710 0 0 0.2 0.2 {}
