@@ -14,16 +14,18 @@ fused. The macro runs from one supply of 1.08 to 1.32 V over -20 to 85 C.
 
 The VCO's tank holds inversion-mode sg13_lv pMOS varactors in series with
 MIM capacitors. Their source, drain and well are on vtune, and their gates
-return through rppd to a level of about 0.2 V that the bias current sets,
+return through rppd to a level of about 0.15 V that the bias current sets,
 so the tuning curve does not move with the supply. That level is held by a
-3 mA mirror into 64 Ohm whose gate is filtered, so neither the enable step
+3 mA mirror into 45 Ohm whose gate is filtered, so neither the enable step
 nor the varactors' gate leakage can move it for long. A smaller pair of the
 same kind on vfine gives the synthesizer loop a fine tuning input. A complementary
 cross-coupled core with a pMOS tail source drives the tank, whose lumped
 inductor (1.4 nH, Q of 10 at 4.9 GHz) lies outside the macro and is
 attached at ind_p and ind_n. The
 tail's gate is filtered by two RC sections and stays charged while en is
-low, so enable only closes a switch at the tail's drain. The divider's
+low, so enable only closes a switch at the tail's drain. The tail
+saturates from about 1.2 V, so above that the core's current and swing,
+and with them the output frequency, no longer follow the supply. The divider's
 clock inputs are AC-coupled from the tank. CML buffers drive the I and Q
 outputs, and a small buffer on I feeds the chip's PLL feedback divider
 while a copy of it loads Q.
@@ -122,8 +124,7 @@ fast_cold   ff      1.32 V -20 C
 =========== ======= ====== =====
 
 The figures at each corner are in the table below. The fine range rows are
-open (design notes, section 25), and so is the band top at fast_cold
-(design notes, section 34).
+open (design notes, section 25).
 
 =================================== ============== ======== ========= ======== ========= ====== ====================
 Parameter                           Limit          typical  slow_cold slow_hot fast_cold Unit   Source
@@ -164,14 +165,12 @@ fast_cold (the second cut's whole run of signoff/divider.toml, against 600
 at least). The divider has not changed since, and signoff/divider.toml
 passed again in the CI run.
 
-The band top is missed at fast_cold, where the search can keep code 6,
-which reaches 2474.8 MHz at 0.2 V, and at four crossings: slow MOS with
-slow passives at 1.32 V and either temperature, typical MOS at 1.32 V and
--20 C, and fast MOS with slow passives at 1.32 V and -20 C (design notes,
-section 34). From 1.08 to 1.32 V the output falls by about 200 MHz/V when
-cold, and the upper half of the tuning curve flattens, so a code kept a few
-MHz below 2440 MHz no longer reaches 2484 MHz there. band_low holds at
-every corner and crossing.
+With every code that the search can keep, band_high and band_low hold at
+the four corners and at the twelve crossings of make crossings (design
+notes, section 34). The lowest top there is 2500.2 MHz, with slow MOS and
+slow passives at -20 C and 1.32 V, and the highest bottom 2399.0 MHz, with
+fast MOS and fast passives at 85 C and 1.08 V. Slow MOS with fast passives
+keeps code 15, the last.
 
 The range bench searches on transistors at 27 C and 1.2 V on the corner's
 process and then holds the code, as a fused part does. The trim bench
@@ -321,7 +320,7 @@ below gives a reason.
 Part                        Parts list               As built, and why
 =========================== ======================== ==============================================
 LO buffer load and tail     about 150 Ohm, 2.2 mA    240 Ohm, 3.0 mA. The listed values give under 600 mVpp at slow_hot into 300 fF.
-Varactor gate returns       rppd to ground           rppd to a 0.2 V level, 3 mA from a mirror of the bias current into 64 Ohm, whose gate is behind a 400 kOhm, 20 pF low-pass. The level puts 0.6 V near the middle of the tuning curve, and the low-pass keeps the bias line's noise off the varactors.
+Varactor gate returns       rppd to ground           rppd to a 0.15 V level, 3 mA from a mirror of the bias current into 45 Ohm, whose gate is behind a 400 kOhm, 20 pF low-pass. The level sets the tuning curve so that the band holds from 27 C and 1.2 V to the ends of the supply and temperature ranges, and the low-pass keeps the bias line's noise off the varactors.
 Varactor well               not stated               on vtune, with source and drain, so the curve does not move with vdd.
 Divider tail                not stated               none; the clock pair sets the current, for headroom at 1.08 V.
 KVCO                        about 275 MHz/V (plan)   414.9 to 672.1 MHz/V at the VCO at 0.6 V over the corners (CI run, pnoise); the half-span budgets need 420 MHz/V or more.

@@ -1007,21 +1007,25 @@ and 30 ns beyond it at every corner (doc/results/slow_nodes.txt).
 
 Table 22 gives the largest move over the window, from 18 to 30 ns, and the
 output frequency over the window against the same count 30 ns later (make
-slow-nodes, tank, core and divider extracted). The return level and the
-mirror's gate barely move. The midpoints, the tail filter and the tuning
-inputs still settle from the kick by up to 3.2 mV (vtune at fast_cold,
-behind its 10 kOhm), but the frequency 30 ns later lies within 0.75 MHz
-at every corner.
+slow-nodes, tank, core and divider extracted, on the saturating tail of
+section 34). The return level and the mirror's gate barely move. The
+midpoints, the tail filter and the tuning inputs still settle from the kick
+by up to 1.9 mV (vtune at fast_cold, behind its 10 kOhm), and the frequency
+30 ns later lies within 1.52 MHz of the window's at every corner. A 200 ns
+run of the same deck at typical (scratch copy) puts the midpoints 1.7 mV
+above their value in the window by 100 ns, after which they move by less
+than 0.05 mV, so the short benches read the output about 1.5 MHz below
+its settled value there.
 
 =========== ======== ======== ======== ======== ======== ========= =========
 Corner      Level    Mirror   Midpoint Tail     vtune    f window  f 30 ns
             (uV)     gate(uV) (uV)     filter   (uV)     (MHz)     later
                                        (uV)                        (MHz)
 =========== ======== ======== ======== ======== ======== ========= =========
-typical     -39.9    0.3      -169     -199     -594     2449.13   2449.01
-slow_cold   6.9      0.9      230      414      779      2513.30   2513.63
-slow_hot    30.6     1.1      639      192      192      2508.18   2508.76
-fast_cold   -8.8     0.9      -515     -254     3244     2379.23   2378.48
+typical     27.8     0.9      1258     385      -22      2465.64   2466.85
+slow_cold   25.0     0.9      804      611      994      2506.12   2507.64
+slow_hot    36.3     1.1      1311     227      -811     2492.26   2493.32
+fast_cold   51.3     1.5      1153     271      1860     2421.52   2422.46
 =========== ======== ======== ======== ======== ======== ========= =========
 
 25 Fine tuning input
@@ -1944,20 +1948,21 @@ band_high is missed at a locked corner (signoff sim of the range bench).
 make crossings gained the six crossings of supply and temperature with
 typical, slow and fast transistors that it did not run.
 
-The band top misses at 1.32 V, where the part is cold or its MOS slow and
-the held code sits below 2440 MHz. From 1.08 to 1.32 V the output at 0.6 V falls by about 50
-MHz at -20 C (typical MOS, code 9: 2452.5 to 2403.9 MHz), about 200
-MHz/V, and the larger swing flattens the upper half of the curve from 75.5
-to 60.6 MHz. The search leaves the held code up to half a band step and a
-count below 2440 MHz. Four attempts were made, each in scratch ngspice runs
-of the lo deck at every locked corner and every crossing, with the merged
-extracted cells and the tank's devices resized in place. Table 29 gives the
-worst figures of each over the sixteen conditions.
+The band top missed at 1.32 V, where the part is cold or its MOS slow and
+the held code sits below 2440 MHz. From 1.08 to 1.32 V the output at 0.6 V
+fell by about 50 MHz at -20 C (typical MOS, code 9: 2452.5 to 2403.9 MHz),
+about 200 MHz/V, and the larger swing flattened the upper half of the curve
+from 75.5 to 60.6 MHz. The search leaves the held code up to half a band
+step and a count below 2440 MHz. The first four attempts changed the tank
+alone, each in scratch ngspice runs of the lo deck at every locked corner
+and every crossing, with the merged extracted cells and the devices resized
+in place. Table 29 gives the worst figures of each over the sixteen
+conditions.
 
 1. The main pair at 1.5 times its size (108/0.45 um behind 3.78 pF), the
    fine pair at 1.07 times, a 1.30 nH inductor to re-centre the band and
    the return level lowered to about 0.14 V (RR at 47 Ohm). Every band
-   row holds at every condition. The smaller inductor lowers Rp from 430
+   row held at every condition. The smaller inductor lowers Rp from 430
    to 400 Ohm, and twice 2 / Rp becomes 10.0 mS, above the core's 9.40 mS
    at slow_cold (core_op, signoff sim). Widening the core to meet it adds
    about 7% to its 675 fF a side at slow_cold, beyond its 700 fF budget,
@@ -1965,17 +1970,41 @@ worst figures of each over the sixteen conditions.
 2. The return level alone lowered to about 0.11 V (RR at 38 Ohm). The
    varactor's step moves toward 0.2 V, so the search keeps codes with
    fewer units on, whose tops are higher. It also adds about 30 fF a side
-   at 0.6 V, and code 0 at fast_cold falls to 2466.9 MHz, below the
-   reach_high row's 2472, while band_low misses with fast MOS, 85 C and
+   at 0.6 V, and code 0 at fast_cold fell to 2466.9 MHz, below the
+   reach_high row's 2472, while band_low missed with fast MOS, 85 C and
    1.08 V.
 3. The return level lowered to about 0.16 V (RR at 54 Ohm). Code 0 at
-   fast_cold keeps 2481.0 MHz, and fast_cold's band top becomes 2484.3
-   MHz, 0.3 MHz above the limit, but the tops at 1.32 V and -20 C stay at
+   fast_cold kept 2481.0 MHz, and fast_cold's band top became 2484.3
+   MHz, 0.3 MHz above the limit, but the tops at 1.32 V and -20 C stayed at
    2469.2 MHz (slow MOS), 2474.8 MHz (fast MOS, slow passives) and 2476.9
    MHz (typical MOS).
 4. The return level at about 0.15 V and the series MIMs at 1.2 times their
    area, to hold band_low. The runs were stopped once code 0 at fast_cold
    gave 2474.8 MHz and typical MOS at -20 C and 1.32 V 2473.9 MHz.
+5. The repair went to the cause, the supply pushing. The tail sat in
+   triode at every supply, 240/0.5 as 24 copies of a 10/0.5 diode, which
+   would have carried 2.4 mA in saturation, so the core's current
+   followed vdd (1.08 to 1.99 mA at balance from 1.08 to 1.32 V, typical
+   MOS, -20 C). A tail that saturates near the current it carries at 1.2
+   V stops the swing there. Its overdrive must then be low, or it never
+   leaves triode, and its conductance in triode must stay, or core_gm
+   fails at the slow corners, where the tail still sits in triode at 1.08
+   V. The steps, in the same scratch runs, were these.
+
+   a. Diode 25/0.5 and tail 400/0.5 (16 copies, 1.6 mA), with the level's
+      mirror MR grown with the diode to keep its 3 mA. The pushing at 0.6 V
+      fell from about 200 to 94 MHz/V (typical MOS, -20 C), and code 0 at
+      fast_cold rose by 50 MHz. core_gm fell to 9.31 mS at slow_cold,
+      0.01 mS above its limit.
+   b. The same with RR at 0.75 of its resistance. Every band row held,
+      with core_gm still 0.01 mS above its limit.
+   c. The enable switch, whose drop also comes off the tail's headroom,
+      at three times its width, and 14 copies (1.4 mA) in 30/0.5 and
+      420/0.5. core_gm is at least 9.62 mS. With RR at 0.75 the top at slow MOS,
+      -20 C and 1.32 V fell 0.6 MHz short with the code that the search
+      left 9.8 MHz below 2440 MHz.
+   d. As c with RR at 0.70, about 45 Ohm and a level of about 0.15 V. Every
+      band row holds with at least 16 MHz to spare.
 
 ========================= ========== ============ ==================
 Attempt                   Lowest top Highest      Code 0 at
@@ -1986,40 +2015,43 @@ drawn tank, unchanged     2454.2     2404.8       2489.3
 2: level 0.11 V           2480.7     2413.3       2466.9
 3: level 0.16 V           2469.2     2402.7       2481.0
 4: level 0.15 V, MIM 1.2  2473.9     not run      2474.8
+5a: tail 1.6 mA           2473.1     2382.5       2539.2
+5b: 5a, RR at 0.75        2486.1     2391.5       2521.6
+5c: tail 1.4 mA, RR 0.75  2483.4     2399.5       2540.4
+5d: 5c, RR at 0.70        2500.0     2392.3       2536.5
 ========================= ========== ============ ==================
 
-Lowering the return level costs code 0 about 1 MHz of reach at fast_cold
-for each MHz that it adds to the band top, and the reach row has 17 MHz to
-spare, against the 30 MHz that slow MOS at -20 C and 1.32 V needs. More
-span needs a larger varactor share of the tank, and the 1.4 nH inductor
-leaves no capacitance for it (tank_capacitance and reach_high hold code 0
-at fast_cold), while a smaller inductor needs a core with more gm at the
-slow corners than its capacitance budget allows. Less supply pushing needs
-a core whose swing does not follow the supply. Neither fits the present
-core, so the tank is unchanged and band_high stays open in signoff/pending
-at fast_cold and at four of the crossings.
+Step d is the design. The core's diode is 30/0.5 (3.3 uA/um), the tail
+420/0.5 in 28 fingers, and the enable switch 240/0.13. RF2 halves to 20
+kOhm, so that with the tail's larger gate the second filter section keeps
+its corner near 5 MHz. In the tank, MR is 900/0.5 (still thirty diodes,
+3 mA), RR 42.4/7.2 um, and CK 630 fF, three times its old value with MR's
+Cgd. Both cells were redrawn from their scripts, with DRC and LVS clean.
+On the extracted cells core_op gives core_gm 9.62 and 9.59 mS at slow_cold
+and slow_hot and 676.5 and 677.9 fF a side (signoff sim).
 
-Table 30 gives the range bench at the crossings on the unchanged design,
-with every code that the search can keep at 27 C and 1.2 V on the
-corner's process (make crossings, doc/results/crossings.txt). band_high
-misses at every crossing of 1.32 V with -20 C and at slow MOS, 85 C and
-1.32 V. The run's other rows hold where they apply, and those that the
-crossings do not judge read as in section 31.
+Table 30 gives the range bench at the crossings, with every code that the
+search can keep at 27 C and 1.2 V on the corner's process (make crossings,
+doc/results/crossings.txt). band_high and band_low hold at all twelve. The
+lowest top is 2500.2 MHz, with slow MOS and slow passives at -20 C and
+1.32 V, and the highest bottom 2399.0 MHz, with fast MOS and fast passives
+at 85 C and 1.08 V. Slow MOS with fast passives now needs code 15, the
+last, which gives 2436.5 MHz at 27 C and 1.2 V. The run's other rows hold
+where they apply.
 
 ================================== ===== ========= ========= =========
 Corner                             Codes f(0.2 V)  f(1.0 V)  Swing I
 ================================== ===== ========= ========= =========
-ss, fast passives, -20 C, 1.08 V   14    2533.8    2379.6    1006 mVpp
-ss, fast passives, 85 C, 1.08 V    14    2539.0    2385.7    817 mVpp
-ss, slow passives, -20 C, 1.32 V   11    2454.2    2326.1    1282 mVpp
-ss, slow passives, 85 C, 1.32 V    11    2475.3    2337.7    1263 mVpp
-tt, -20 C, 1.08 V                  9     2528.0    2370.0    1104 mVpp
-tt, 85 C, 1.08 V                   9     2535.3    2379.8    1013 mVpp
-tt, -20 C, 1.32 V                  9     2464.5    2327.9    1281 mVpp
-tt, 85 C, 1.32 V                   9     2488.4    2347.6    1257 mVpp
-ff, fast passives, -20 C, 1.08 V   5, 6  2535.5    2390.1    1106 mVpp
-ff, fast passives, 85 C, 1.08 V    5, 6  2544.9    2404.8    1026 mVpp
-ff, fast passives, 85 C, 1.32 V    5, 6  2502.8    2374.5    1227 mVpp
-ff, slow passives, -20 C, 1.32 V   4     2479.8    2335.6    1356 mVpp
+ss, fast passives, -20 C, 1.08 V   15    2525.8    2372.0    1003 mVpp
+ss, fast passives, 85 C, 1.08 V    15    2525.5    2372.2    765 mVpp
+ss, slow passives, -20 C, 1.32 V   11    2500.2    2351.5    1261 mVpp
+ss, slow passives, 85 C, 1.32 V    11    2510.6    2359.7    1232 mVpp
+tt, -20 C, 1.08 V                  10    2528.1    2369.6    1099 mVpp
+tt, 85 C, 1.08 V                   10    2530.6    2374.6    981 mVpp
+tt, -20 C, 1.32 V                  10    2504.3    2352.8    1259 mVpp
+tt, 85 C, 1.32 V                   10    2516.0    2365.0    1223 mVpp
+ff, fast passives, -20 C, 1.08 V   7     2548.6    2389.4    1097 mVpp
+ff, fast passives, 85 C, 1.08 V    7     2553.2    2399.0    984 mVpp
+ff, fast passives, 85 C, 1.32 V    7     2540.4    2389.5    1188 mVpp
+ff, slow passives, -20 C, 1.32 V   5, 6  2508.2    2366.7    1332 mVpp
 ================================== ===== ========= ========= =========
-

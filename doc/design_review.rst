@@ -88,7 +88,7 @@ where it stands.
      - high
      - The range bench finds the code at 27 C and 1.2 V on the corner's process and holds it at the corner's own temperature and supply.
      - range bench.
-     - Done. The held code moves +19 MHz at slow_cold and -24 MHz at fast_cold, where band_high misses (S4).
+     - Done. At 0.6 V the held code moves +8.4 MHz at slow_cold and -8.0 MHz at fast_cold from its value at 27 C and 1.2 V (signoff sim, range).
    * - S2
      - The range bench may report the neighbour with the better margin, which the trim would not fuse.
      - medium
@@ -106,7 +106,7 @@ where it stands.
      - high
      - Judge the band on every code it can keep.
      - range bench.
-     - band_high misses at fast_cold and 1.32 V crossings (design notes, section 34); open.
+     - Met at the four corners and twelve crossings once the VCO tail saturates above 1.2 V, after four tank-only attempts missed at 1.32 V (signoff sim, range; make crossings; design notes, section 34).
 
 
 2 Review of the first circuit
@@ -187,8 +187,8 @@ The table gives each finding against the revised plan and where it stands.
      - A tie at 27 C kept toward the higher frequency, then held at slow_cold, leaves f(1.0 V) at 2428 MHz.
      - high
      - Half-spans budgeted as need plus 14 MHz of trim error plus drift; ties go to the lower frequency.
-     - range bench at every corner and at the crossings; tests of select_code; logic bench tie case.
-     - Met for the ties: raglo_trim and select_code break a tie toward the higher code (logic bench tie cases and tests, both orders). The range rows hold at every locked corner with the code held from 27 C and 1.2 V, but band_high misses at two crossings of the drawn VCO (C3).
+     - range bench at every corner and at the crossings; tests of kept_codes; logic bench tie case.
+     - Met for the ties: raglo_trim and kept_codes break a tie toward the higher code (logic bench tie cases and tests, both orders). The range rows hold at every locked corner and at the twelve crossings of make crossings with every code held from 27 C and 1.2 V (C3).
    * - T2
      - A 500 mVpp divider output does not switch the first cut's buffer pair fully at slow_hot.
      - high
@@ -242,7 +242,7 @@ with extra probes. The table gives each finding and where it stands.
      - medium
      - The short benches centre their kick on the running VCO's common mode, found in a first 5 ns run, so the series MIMs start with their running charge.
      - make slow-nodes (the lo deck's slow nodes over its window at every corner, doc/results/slow_nodes.txt).
-     - Done: the return level and the mirror's gate move by at most 40 uV over the lo deck's window at the four corners, and the output 30 ns later lies within 0.75 MHz of the window's (make slow-nodes, doc/results/slow_nodes.txt). make crossings was rerun on this design (C3 gives its two misses).
+     - Done: the return level and the mirror's gate move by at most 52 uV over the lo deck's window at the four corners, and the output 30 ns later lies within 1.52 MHz of the window's (make slow-nodes, doc/results/slow_nodes.txt). make crossings was rerun on this design (C3 gives its two misses).
    * - D3
      - The model's core capacitance was fitted at each compared point, so model_agreement passed by construction.
      - medium

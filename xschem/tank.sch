@@ -58,7 +58,7 @@ T {thirty copies of the core's bias diode from the filtered gate, 3 mA that does
 C {sg13g2_pr/rppd.sym} 2100 -540 0 0 {name=RR w=42.4e-6 l=7.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -570 0 0 {name=l35 lab=vlevel}
 C {lab_pin.sym} 2100 -510 0 0 {name=l36 lab=vss}
-T {about 0.14 V at 45 Ohm, which sets the varactor step so that the band holds at the cold, high-supply end; low, so the varactor gates' leakage of up to 0.2 uA moves it by under 0.1 mV} 2140 -550 0 0 0.2 0.2 {}
+T {about 0.15 V at 45 Ohm, which sets the varactor step so that the band holds at the cold, high-supply end; low, so the varactor gates' leakage of up to 0.2 uA moves it by under 0.1 mV} 2140 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 -540 0 0 {name=CR model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -570 0 0 {name=l37 lab=vlevel}
 C {lab_pin.sym} 2400 -510 0 0 {name=l38 lab=vss}

@@ -29,8 +29,8 @@ raglo_synth, is built around the macro at first cut (section 2).
 
 The tank sets the design apart. Inversion-mode pMOS varactors, with
 source, drain and well on vtune, sit in series with MIM capacitors whose
-midpoints return through rppd to a level of about 0.2 V, 3 mA from a
-mirror of the bias current into 64 Ohm. The mirror's gate, not the level,
+midpoints return through rppd to a level of about 0.15 V, 3 mA from a
+mirror of the bias current into 45 Ohm. The mirror's gate, not the level,
 is filtered (400 kOhm and 20 pF), so neither the enable step nor the
 varactors' gate leakage moves the level for longer than a few nanoseconds,
 and the tuning curve does not move with the supply. The band array moves
@@ -92,11 +92,11 @@ the FM noise of every varactor gate and of the band array. The sources
 that drive vtune and vfine are not part of the macro and are not counted;
 the datasheet gives the term of a 10 kOhm source on each. The two
 fine-range rows are out of reach with this varactor (design notes, section
-25) and stand open in `signoff/pending` with their figures. So does
-band_high: at fast_cold the search can keep code 6, whose top is 2474.8
-MHz, and the top misses at four crossings at 1.32 V, because the output
-falls by about 200 MHz/V with the supply when cold and the upper half of
-the tuning curve flattens (design notes, section 34).
+25) and stand open in `signoff/pending` with their figures. band_high and
+band_low hold with every code that the search can keep, at the four
+corners and at the twelve crossings of `make crossings`, because the VCO's
+tail saturates from about 1.2 V and the output no longer follows the
+supply there (design notes, section 34).
 
 The settle bench at slow_hot starts the whole macro from en low and finds
 the output 1 us after en 0.13 MHz above its value at 1.08 us, with the
