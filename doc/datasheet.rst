@@ -301,12 +301,12 @@ MOS and rppd area. The table below gives each part.
 Part                                     Area (um2) Source
 ======================================== ========== ==============================
 divider                                  5 014      drawn
-vco_core with its RC filter              11 483     drawn
-tank with the return level and filter    106 233     drawn
+vco_core with its RC filter              11 902     drawn
+tank with the return level and filter    108 923    drawn
 two lo_buffer, two fb_buffer, bias       4 300      estimate
-wiring between blocks                    25 000     estimate, 20% of the above
+wiring between blocks                    26 000     estimate, 20% of the above
 inductor, 1.4 nH differential            62 500     estimate, 250 x 250 um with ring
-whole macro                              215 000    estimate, with the inductor
+whole macro                              219 000    estimate, with the inductor
 raglo_trim, placed and routed            19 138     flow core, 140.6 x 136.1 um
 ======================================== ========== ==============================
 

@@ -25,8 +25,9 @@ few um. Every MOS in RAGLO therefore has w/ng of 5 um or less.
 The first core (nMOS 40/0.3, pMOS 80/0.3, tail 90/0.5 fed from a 3 um
 diode) carried 0.15 mA a side at typical, with the tail deep in triode. The
 diode ran at 33 uA/um, so its Vsg was near 1 V and the tail's Vdsat left no
-headroom, and the wide single fingers above made it worse. The tail is now
-240/0.5 in 48 fingers at 10 uA/um from a 10 um diode.
+headroom, and the wide single fingers above made it worse. The tail became
+240/0.5 in 48 fingers at 10 uA/um from a 10 um diode, and section 34 gives
+the tail that replaced it.
 
 The balance point also sat with the nMOS at threshold, because the nMOS
 pair was narrower than the pMOS pair. At slow_cold the core reached only
@@ -391,7 +392,8 @@ MIM in place of the varactor pushed at about -200 MHz/V. The old well on
 vdd offset that near 0.6 V only, at the cost of the half-spans at the
 supply ends. The pushing bench gives -110.3 MHz/V at typical, code 8 and
 0.6 V between 1.14 and 1.26 V (signoff run), against -126.9 MHz/V for the
-first cut on the same bench.
+first cut on the same bench. The tail now saturates above about 1.2 V
+(section 34).
 
 The wider varactor raised KVCO to about 615 MHz/V at the VCO as a mean
 over 0.2 to 1.0 V, and 662 to 1093 MHz/V at 0.6 V (pnoise bench), above the
@@ -696,7 +698,8 @@ pushing, buffer_op  5    3.5
 ==================
 
 The core is drawn by layout/vco_core.tcl from the kit's Magic device
-generators, in the manner of the divider. Every MOS finger is 5 um wide. The
+generators, in the manner of the divider. The pairs' fingers are 5 um wide
+and those of the tail row 15 um. The
 nMOS pair lies at the top, then the pMOS pair in its own n-well on top, then
 the tail, the enable switch and the mirror diode in one n-well on vdd, and
 below them the filter's two rppd resistors and two MIM capacitors. Each pair
@@ -710,8 +713,8 @@ stubs, and every p and n track climbs to a TopMetal1 rail. Between the pairs
 one p and one n track take both the nMOS drains and the pMOS gates. The pair
 drains keep their contacts and Metal1 only over the 1 um next to their stubs.
 make layout builds the cell in build/layout beside the divider, and the
-divider's own output is unchanged. The cell is 90.3 by 127.2 um (11483 um2),
-with 289 fF of wiring in all.
+divider's own output is unchanged. The cell is 90.3 by 131.8 um (11902 um2),
+with 326 fF of wiring in all.
 
 Table 12 gives where the ports are. Coordinates are in um, with x = 0 on
 the p/n axis and y = 0 at the top edge, where the tank abuts.
@@ -807,6 +810,10 @@ slow_hot    9.511 mS   9.511 mS   677.4 fF   655.0 fF
 fast_cold   20.75 mS   20.75 mS   752.1 fF   751.0 fF
 =========== ========== ========== ========== ==========
 
+With the saturating tail of section 34 the extracted core gives 9.62 and
+9.59 mS and 676.5 and 677.9 fF a side at slow_cold and slow_hot (signoff
+sim of core_op).
+
 In a scratch run at slow_cold with the p and n wiring taken out of the
 extracted netlist, the devices alone gave 614 fF a side, 40 fF under the
 schematic, because the drawn fingers carry smaller junctions than the
@@ -845,7 +852,7 @@ below. Stubs on Metal2 join devices to the tracks, and a net on tracks in
 several channels, or a port, gets a Metal4 trunk beyond the widest row (one
 on each side for the nets of the mirror rows). The resistors of the RF rows
 lie along their rows in one piece. RF1 and RF2 are drawn as 5 straight
-segments each in series, which LVS merges. The cell is 106 233 um2.
+segments each in series, which LVS merges. The cell is 108 923 um2.
 
 Table 17 gives where the ports are. Coordinates are in um, with x = 0 on the
 p/n axis and y = 0 at the bottom edge, where the core abuts.
@@ -2038,6 +2045,16 @@ lowest top is 2500.2 MHz, with slow MOS and slow passives at -20 C and
 at 85 C and 1.08 V. Slow MOS with fast passives now needs code 15, the
 last, which gives 2436.5 MHz at 27 C and 1.2 V. The run's other rows hold
 where they apply.
+
+The fine pair returns to the same level, so its curve moved with it. At
+vfine 0.6 V its slope rose to 54 to 69 MHz/V, within the fine slope row,
+but at 0.9 V it fell to 12 to 16 MHz/V at typical, slow_hot and fast_cold
+(synth_model, signoff sim). The loop model's margins, judged at typical,
+hold there at 53.8 and 49.8 degrees, but at fast_cold and vfine 0.9 V the
+slow path's zero rises to 3.5 kHz and the margins fall to 42.4 and 35.2
+degrees, and the lock at typical rose from 48.3 to 55.7 us, now set from
+above (doc/synth_model.rst, table 4). A return for the fine pair at about
+0.2 V, a tap on RR, would restore its curve, and was not built here.
 
 ================================== ===== ========= ========= =========
 Corner                             Codes f(0.2 V)  f(1.0 V)  Swing I

@@ -34,7 +34,7 @@ where it stands.
      - high
      - Core budget of 700 fF a side. Pairs sized at the slow corners, nMOS 70/0.3 and pMOS 115/0.2, tail allowed into triode.
      - core_op bench, rows core_gm and core_capacitance at slow_cold and slow_hot; range bench at the slow corners.
-     - Met: 9.40 mS and 654 fF at slow_cold (signoff run).
+     - Met: 9.62 mS and 676.5 fF a side at slow_cold on the extracted core, whose tail now saturates above 1.2 V (signoff sim, core_op).
    * - R2
      - The varactor's step sits near abs(Vth_p), so the code nearest the target can't tune down to 2412 MHz.
      - high
@@ -200,7 +200,7 @@ The table gives each finding against the revised plan and where it stands.
      - high
      - Clock devices and replica at L = 0.13 um; clock load held to 60 fF a side.
      - divider_op bench's clock load; lo_typical.
-     - Met: 56 to 58 fF a side over the corners and crossings (divider_op, schematic). Code 8 at 0.6 V sits at 2449.1 MHz at typical with the VCO and divider drawn (CI run).
+     - Met: 56 to 58 fF a side over the corners and crossings (divider_op, schematic). Code 8 at 0.6 V sits at 2465.7 MHz at typical with the VCO and divider drawn (signoff sim, lo).
    * - T4
      - A sigma of 0.55 deg with a mean of 0.2 deg fails the 30-sample row in about one draw in four.
      - medium

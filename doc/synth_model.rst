@@ -242,18 +242,18 @@ notes, section 32.5.
 =========
 
 Table 4 gives the bench's figures at each corner, from signoff sim of
-synth_model with the wide gear, typical and fast_cold run alone and the
-two slow corners side by side on a shared machine, which sets the CPU
-times. Above and below give the side of the channel on which the
-frequency at vset starts.
+synth_model with the wide gear on the macro whose VCO tail saturates above
+1.2 V (design notes, section 34), the four corners side by side on a
+shared machine, which sets the CPU times. Above and below give the side of
+the channel on which the frequency at vset starts.
 
 ======================================= ==================== ==================== ==================== ==================== ========
 Figure                                  typical              slow_cold            slow_hot             fast_cold            Unit
 ======================================= ==================== ==================== ==================== ==================== ========
-Fine slope at vfine 0.3 V               -26.43               -18.91               -20.19               -27.99               MHz/V
-Fine slope at vfine 0.6 V               -50.33               -55.41               -66.84               -42.58               MHz/V
-Fine slope at vfine 0.9 V               -31.30               -43.92               -24.70               -30.64               MHz/V
-Coarse slope at vtune 0.6 V             -248.04              -268.72              -327.27              -211.03              MHz/V
+Fine slope at vfine 0.3 V               -34.25               -26.10               -29.37               -37.42               MHz/V
+Fine slope at vfine 0.6 V               -59.68               -58.64               -69.27               -54.05               MHz/V
+Fine slope at vfine 0.9 V               -15.61               -32.77               -15.34               -12.02               MHz/V
+Coarse slope at vtune 0.6 V             -298.62              -289.10              -341.41              -274.75              MHz/V
 Pump current up / dn at 0.6 V           43.18 / 43.16        39.87 / 39.86        40.88 / 41.00        45.23 / 45.11        uA
 Wide pump up / dn at 0.6 V              378.6 / 361.6        338.5 / 326.5        344.1 / 334.8        399.6 / 385.5        uA
 Wide pump and offset ratios             8.57 / 8.72          8.34 / 8.79          8.29 / 8.71          8.69 / 8.72
@@ -266,64 +266,65 @@ Wide R2, R3                             16.07 / 39.16        18.34 / 44.79      
 f_int, C_int                            114.45 / 100.73      110.13 / 110.70      84.55 / 110.74       155.06 / 90.73       Hz, pF
 Fast gear f_int                         713.62               682.84               529.91               973.59               Hz
 Fast gear currents, source / sink       31.17 / -33.57       28.77 / -29.62       30.00 / -33.16       32.27 / -34.64       nA
-Band step, residual                     17.26 / 14.63        20.67 / 16.34        21.02 / 16.51        13.78 / 12.89        MHz
-Macro noise at 50 kHz, 1 MHz (open)     -74.61 / -116.18     -74.42 / -116.11     -72.57 / -112.96     -75.70 / -118.18     dBc/Hz
-Bandwidth at vfine 0.3 V                55.19                40.44                44.51                56.02                kHz
-Bandwidth at vfine 0.6 V                98.93                106.14               128.67               81.67                kHz
-Bandwidth at vfine 0.9 V                64.33                86.58                53.44                60.69                kHz
-Phase margin at vfine 0.3 V             60.17                58.54                59.54                58.92                deg
-Phase margin at vfine 0.6 V             58.36                54.59                50.11                60.80                deg
-Phase margin at vfine 0.9 V             60.64                57.72                60.31                59.66                deg
-Wide gear bandwidth at vfine 0.6 V      289.42               312.97               364.98               240.38               kHz
-Wide gear margin at vfine 0.3 V         58.82                56.36                57.22                57.47                deg
-Wide gear margin at vfine 0.6 V         57.84                53.07                50.68                60.07                deg
-Wide gear margin at vfine 0.9 V         59.62                56.31                58.83                58.42                deg
-Noise at 50 kHz, macro                  -79.93               -80.58               -80.70               -78.96               dBc/Hz
-Noise at 50 kHz, pump                   -77.94               -77.72               -76.81               -78.61               dBc/Hz
-Noise at 50 kHz, r2                     -99.81               -100.18              -99.07               -100.50              dBc/Hz
-Noise at 50 kHz, r3                     -95.64               -96.00               -94.86               -96.35               dBc/Hz
-Noise at 50 kHz, slow                   -107.36              -108.90              -108.49              -105.69              dBc/Hz
-Noise at 50 kHz, vset                   -114.53              -114.60              -117.12              -111.81              dBc/Hz
-Noise at 50 kHz, modulator              -133.92              -133.99              -134.09              -133.75              dBc/Hz
-Noise at 50 kHz, reference              -105.10              -105.17              -105.27              -104.93              dBc/Hz
-Noise at 50 kHz, sum                    -75.74               -75.84               -75.25               -75.71               dBc/Hz
-Noise at 1 MHz, macro                   -115.99              -115.97              -112.79              -117.98              dBc/Hz
-Noise at 1 MHz, pump                    -112.57              -113.79              -111.02              -113.12              dBc/Hz
-Noise at 1 MHz, r2                      -133.08              -134.82              -131.94              -133.49              dBc/Hz
-Noise at 1 MHz, r3                      -122.68              -123.17              -120.12              -124.44              dBc/Hz
-Noise at 1 MHz, slow                    -156.96              -157.54              -155.29              -157.25              dBc/Hz
-Noise at 1 MHz, vset                    -170.67              -171.01              -171.11              -169.41              dBc/Hz
-Noise at 1 MHz, modulator               -115.69              -117.00              -115.32              -115.45              dBc/Hz
-Noise at 1 MHz, reference               -138.80              -140.11              -138.43              -138.56              dBc/Hz
-Noise at 1 MHz, sum                     -109.45              -110.35              -107.66              -110.11              dBc/Hz
-Integrated error, 1 kHz to 10 MHz       5.529                5.847                6.765                4.986                deg
-Reference spur                          -69.25               -72.09               -69.73               -67.55               dBc
-Lock at 2412 MHz, above / below         42.50 / 47.81        50.81 / 351.25       73.94 / 50.44        36.13 / 47.75        us
-Lock at 2442 MHz, above / below         43.06 / 48.44        50.19 / 351.25       73.75 / 51.13        35.63 / 48.38        us
-Lock at 2484 MHz, above / below         42.63 / 48.31        51.00 / 351.69       74.31 / 51.94        36.06 / 47.94        us
-Held-out slope at 0.45 V, model / run   41.59 / 42.53        40.83 / 41.42        49.40 / 50.55        36.72 / 37.18        MHz/V
-Held-out slope at 0.75 V, model / run   47.63 / 48.64        56.16 / 56.41        54.53 / 55.53        41.18 / 42.15        MHz/V
-Held-out bandwidth error, 0.45 / 0.75 V -1.69 / -1.80        -1.05 / -0.41        -2.00 / -1.70        -0.80 / -1.70        kHz
-Held-out margin error, 0.45 / 0.75 V    0.14 / 0.19          0.14 / 0.07          0.34 / 0.31          -0.04 / -0.00        deg
-CPU time of the bench                   14.91                24.80                19.71                24.69                min
+Band step, residual                     17.45 / 14.73        20.38 / 16.19        21.00 / 16.50        14.35 / 13.18        MHz
+Macro noise at 50 kHz, 1 MHz (open)     -74.73 / -115.39     -75.42 / -116.28     -73.76 / -113.17     -75.15 / -116.97     dBc/Hz
+Bandwidth at vfine 0.3 V                69.82                54.06                62.56                72.64                kHz
+Bandwidth at vfine 0.6 V                115.05               111.43               132.47               101.47               kHz
+Bandwidth at vfine 0.9 V                34.84                66.51                34.89                28.18                kHz
+Phase margin at vfine 0.3 V             60.47                60.22                60.11                60.44                deg
+Phase margin at vfine 0.6 V             56.27                53.65                49.38                59.96                deg
+Phase margin at vfine 0.9 V             53.77                59.91                56.67                42.40                deg
+Wide gear bandwidth at vfine 0.6 V      336.50               328.36               375.85               298.59               kHz
+Wide gear margin at vfine 0.3 V         59.43                58.60                59.14                59.31                deg
+Wide gear margin at vfine 0.6 V         55.78                52.08                49.98                59.33                deg
+Wide gear margin at vfine 0.9 V         49.80                58.48                52.63                35.16                deg
+Noise at 50 kHz, macro                  -81.58               -82.08               -81.86               -80.62               dBc/Hz
+Noise at 50 kHz, pump                   -77.99               -77.74               -76.81               -78.62               dBc/Hz
+Noise at 50 kHz, r2                     -99.86               -100.20              -99.07               -100.51              dBc/Hz
+Noise at 50 kHz, r3                     -95.70               -96.02               -94.86               -96.36               dBc/Hz
+Noise at 50 kHz, slow                   -107.27              -108.77              -108.10              -105.61              dBc/Hz
+Noise at 50 kHz, vset                   -114.44              -114.46              -116.73              -111.73              dBc/Hz
+Noise at 50 kHz, modulator              -133.97              -134.01              -134.09              -133.77              dBc/Hz
+Noise at 50 kHz, reference              -105.15              -105.19              -105.27              -104.94              dBc/Hz
+Noise at 50 kHz, sum                    -76.33               -76.30               -75.55               -76.42               dBc/Hz
+Noise at 1 MHz, macro                   -115.17              -116.13              -112.99              -116.71              dBc/Hz
+Noise at 1 MHz, pump                    -111.07              -113.30              -111.04              -110.86              dBc/Hz
+Noise at 1 MHz, r2                      -131.58              -134.33              -131.96              -131.23              dBc/Hz
+Noise at 1 MHz, r3                      -121.18              -122.68              -120.14              -122.18              dBc/Hz
+Noise at 1 MHz, slow                    -155.31              -156.90              -154.92              -154.90              dBc/Hz
+Noise at 1 MHz, vset                    -169.02              -170.37              -170.74              -167.06              dBc/Hz
+Noise at 1 MHz, modulator               -114.19              -116.51              -115.34              -113.19              dBc/Hz
+Noise at 1 MHz, reference               -137.29              -139.62              -138.45              -136.30              dBc/Hz
+Noise at 1 MHz, sum                     -108.09              -110.03              -107.73              -108.00              dBc/Hz
+Integrated error, 1 kHz to 10 MHz       5.409                5.570                6.488                4.846                deg
+Reference spur                          -67.78               -71.60               -69.75               -65.34               dBc
+Lock at 2412 MHz, above / below         55.50 / 40.81        54.88 / 63.44        268.75 / 39.06       40.13 / 39.00        us
+Lock at 2442 MHz, above / below         55.38 / 40.38        54.69 / 63.69        269.88 / 40.31       40.44 / 39.63        us
+Lock at 2484 MHz, above / below         55.69 / 40.94        55.31 / 64.13        270.50 / 40.44       40.19 / 39.13        us
+Held-out slope at 0.45 V, model / run   52.74 / 54.10        47.54 / 48.64        58.35 / 59.40        50.44 / 51.12        MHz/V
+Held-out slope at 0.75 V, model / run   44.35 / 46.14        54.75 / 56.34        45.16 / 45.74        40.93 / 42.80        MHz/V
+Held-out bandwidth error, 0.45 / 0.75 V -2.37 / -3.20        -1.90 / -2.62        -1.73 / -1.04        -1.17 / -3.25        kHz
+Held-out margin error, 0.45 / 0.75 V    0.29 / 0.30          0.30 / 0.45          0.32 / 0.17          0.06 / -0.02         deg
+CPU time of the bench                   9.52                 10.67                10.18                10.52                min
 ======================================= ==================== ==================== ==================== ==================== ========
 
-The margin holds at 50 degrees or more at every corner in both gears. The
-wide gear's is 57.8 degrees at typical, where its row is judged, and 50.7
-at slow_hot. The noise rows miss at every corner. In band the pump's noise
-and the macro's gate-return noise set the sum, and the pump's flicker
-gives most of the integrated error. At 1 MHz the pump, the modulator and
-the macro each lie within a few dB of the budget. The lock misses because
-the residual of the search is larger than the fine path's useful reach on
-one side of the channel (at typical 14.6 MHz against 14.9 MHz at vfine
-0.1 V, where the fine slope has fallen to 9 MHz/V). The wide gear settles
-the lock from above within about 16 us, and the step of the slow path's
-ramp as gear falls then takes some 20 us more. From below the loop
-overshoots into the flat end of the fine curve and is still moving when
-gear falls. At the slow corners the residual exceeds the fine reach, so
-the lock at slow_cold waits for the locked slow path, 352 us. The held-out
-slopes lie within 2.3% of their runs, and the bandwidths and margins
-computed from them within 2 kHz and 0.4 degree.
+The margins are judged at typical, where the locked gear gives 53.8
+degrees and the wide gear 49.8, both at vfine 0.9 V. The return level of
+0.15 V, which the band needs, also moves the fine pair's curve, so at 0.9
+V the fine slope falls to 12 to 16 MHz/V at typical, slow_hot and
+fast_cold. The slow path's zero then rises to 3.5 kHz at fast_cold, where
+the margins fall to 42.4 and 35.2 degrees, and at slow_hot the margins at
+vfine 0.6 V are 49.4 and 50.0 degrees. The noise rows miss at every
+corner. In band the pump's noise and the macro's gate-return noise set the
+sum, and the pump's flicker gives most of the integrated error. At 1 MHz
+the pump, the modulator and the macro each lie within a few dB of the
+budget. The lock misses because the residual of the search is larger than
+the fine path's useful reach on one side of the channel. At typical the
+lock from above now takes 55.7 us and from below 40.9 us. At slow_hot from
+above, vfine stays near 0.98 V, where the fine slope has fallen, and the
+lock takes 270.5 us. The held-out slopes lie within 4.4% of their runs,
+and the bandwidths and margins computed from them within 3.3 kHz and 0.5
+degree.
 
 9 Limits of the model
 =====================

@@ -164,14 +164,14 @@ the same corner), or the logic benches in Icarus and the flow.
 | MMD front, ratios 4 to 7 at 3 and 2.4 GHz | exact within 0.02 | exact | mmd_front bench |
 | MMD front input load per side (fF) | 20 at most | 14.6 | mmd_front bench |
 | Retime clock-to-q / setup (ps) | | 132 / 91 | retime bench |
-| Bandwidth at vfine 0.6 V (kHz) | 70 to 140 (plan) | 98.9 | model |
-| Phase margin, worst of vfine 0.3 and 0.9 V (deg) | 50 at least | 60.17 | model |
-| Phase noise at 1 MHz, closed loop (dBc/Hz) | -112 at most (open) | -109.45 | model |
-| Phase noise at 50 kHz, closed loop (dBc/Hz) | -92 at most (open) | -75.74 | model |
-| Integrated phase error, 1 kHz to 10 MHz (deg rms) | 1 at most (open) | 5.53 | model |
-| Reference spur at 16 MHz (dBc) | -60 at most | -69.3 | model |
-| Wide-gear phase margin, worst of vfine 0.3, 0.6 and 0.9 V (deg) | 45 at least | 57.84 | model |
-| Lock after the search, worst of 2412 and 2484 MHz (us) | 40 at most (open) | 48.3 | model |
+| Bandwidth at vfine 0.6 V (kHz) | 70 to 140 (plan) | 115.1 | model |
+| Phase margin, worst of vfine 0.3 and 0.9 V (deg) | 50 at least | 53.77 | model |
+| Phase noise at 1 MHz, closed loop (dBc/Hz) | -112 at most (open) | -108.09 | model |
+| Phase noise at 50 kHz, closed loop (dBc/Hz) | -92 at most (open) | -76.33 | model |
+| Integrated phase error, 1 kHz to 10 MHz (deg rms) | 1 at most (open) | 5.41 | model |
+| Reference spur at 16 MHz (dBc) | -60 at most | -67.8 | model |
+| Wide-gear phase margin, worst of vfine 0.3, 0.6 and 0.9 V (deg) | 45 at least | 49.80 | model |
+| Lock after the search, worst of 2412 and 2484 MHz (us) | 40 at most (open) | 55.7 | model |
 | Modulator mean ratio error over 2^16 cycles (1/65536) | 0 | 0 | sdm bench |
 | Modulator noise slope (dB per decade) | 58 to 62 | 59.17 to 60.18 | sdm bench |
 | Loop logic failures / unknown outputs after reset | 0 | 0 / 0 | synth_logic bench |
@@ -181,17 +181,15 @@ The model's figures at every corner, its parameters and its equations are
 in doc/synth_model.rst. The four rows marked open miss at first cut and
 stand in `signoff/pending` with their figures. The pump's in-band noise sets
 most of them, because its up switch conducts for 4.9 ns a cycle to carry
-the reset overlap and the offset sink. The lock from below the channel is
-slow, because the search can leave 14.6 MHz to cover and the fine path
-reaches only 14.9 MHz even at vfine 0.1 V, where its slope is a fifth of
-that at vset. For 22.5 us after the closing a wide gear runs the pump at
-8.6 times its current, R2 and R3 at a third and the slow path six times
-faster, which brings the lock from 57.9 to 48.3 us (synth_model at
-typical). From below, the loop still overshoots into the flat end of the
-fine curve and is not settled when gear falls. At slow_hot and slow_cold
-the lock takes longer than with the slow path's gear alone (74.3 and 351.7
-us against 55.3 and 302.4), because their residual exceeds the fine reach
-and the six-unit slow path covers less of it within the gear. The whole
+the reset overlap and the offset sink. For 22.5 us after the closing a
+wide gear runs the pump at 8.6 times its current, R2 and R3 at a third and
+the slow path six times faster. The lock then takes 55.7 us from above and
+40.9 us from below at typical (synth_model). The return level of 0.15 V
+that the band needs also flattens the fine curve above vset, to 15.6
+MHz/V at vfine 0.9 V, and at fast_cold the slope of 12.0 MHz/V there puts
+the slow path's zero at 3.5 kHz and the margins at 42.4 and 35.2 degrees
+(judged at typical; doc/synth_model.rst gives every corner). At slow_hot
+from above, vfine stays near 0.98 V and the lock takes 270.5 us. The whole
 loop on transistors with its logic by d_cosim (make synth-agree) runs
 outside CI beside the model's per-cycle run from the same state, with the
 pump started from its state at lock, which a run of the pump and bias alone
