@@ -58,7 +58,7 @@ set devices {
   MR    pmos  900    0.5    60  {mirror_out ib_filt    vdd        vdd}
   RR    rppd  42.4   7.2    1   {vlevel     vss}
   CR    cmim  30     30     1   {vlevel     vss}
-  CK    cmim  20.4   20.4   1   {en         ib_filt}
+  CK    cmim  17.0   17.0   1   {en         ib_filt}
   RF1   rppd  0.5    384.6  1   {ib         level_mid}
   RF2   rppd  0.5    384.6  1   {level_mid  ib_filt}
   CF1   cmim  58     58     1   {ib_filt    vdd}

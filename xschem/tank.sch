@@ -272,7 +272,7 @@ C {lab_pin.sym} 4980 -700 0 0 {name=l1206 lab=en}
 C {lab_pin.sym} 5020 -670 0 1 {name=l1207 lab=vlevel}
 C {lab_pin.sym} 5020 -700 0 1 {name=l1208 lab=vss}
 T {passes MR's 3 mA to RR while en is high, so none is spent while disabled; nMOS, because it passes 0.2 V} 5060 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5500 -700 0 0 {name=CK model=cap_cmim w=20.4e-6 l=20.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5500 -700 0 0 {name=CK model=cap_cmim w=17.0e-6 l=17.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5500 -730 0 0 {name=l1401 lab=en}
 C {lab_pin.sym} 5500 -670 0 0 {name=l1402 lab=ib_filt}
-T {630 fF from en; its step cancels the kick that MR's drain gives the filtered gate through MR's Cgd when MNE closes} 5540 -710 0 0 0.2 0.2 {}
+T {440 fF from en; its step cancels the kick that MR's drain gives the filtered gate through MR's Cgd when MNE closes} 5540 -710 0 0 0.2 0.2 {}
