@@ -101,13 +101,13 @@ ref_clk                     16 MHz
 4 Electrical characteristics
 ============================
 
-Each figure below names the run that made it. "CI run" is one whole
-.ci/run of this design in a fresh clone on 21 December 2026, in which every
-bench finished. In every transistor figure the tank, the VCO core and the
-divider are their extracted layouts (capacitance only, each device's
-fingers merged), and the buffers and the bias block are schematics with
-estimated wire loads. "signoff sim" is a run of one bench at the corners
-on the same design. The figures at 0.2 and 1.0 V are the worst over every
+Each figure below names the run that made it. "signoff sim" is a run of
+the named bench at the four corners on this design, on 22 December 2026,
+with the same fixed seeds that signoff run uses, and "CI run" is the whole
+.ci/run of this design in a fresh clone on the same day. In every transistor figure
+the tank, the VCO core and the divider are their extracted layouts
+(capacitance only, each device's fingers merged), and the buffers and the
+bias block are schematics with estimated wire loads. The figures at 0.2 and 1.0 V are the worst over every
 code that raglo_trim's search can keep at 27 C and 1.2 V on the corner's
 process, each held at the corner's temperature and supply.
 
@@ -129,35 +129,35 @@ open (design notes, section 25).
 =================================== ============== ======== ========= ======== ========= ====== ====================
 Parameter                           Limit          typical  slow_cold slow_hot fast_cold Unit   Source
 =================================== ============== ======== ========= ======== ========= ====== ====================
-Codes kept by the search                           9        11        11       5, 6             signoff sim, range
-Output at 0.2 V, kept codes         2484 at least  2504.9   2520.8    2526.8   2474.8    MHz    signoff sim, range
-Output at 1.0 V, kept codes         2412 at most   2356.6   2366.5    2371.7   2345.9    MHz    signoff sim, range
-Output swing I, kept codes          600 at least   1196.1   1072.1    941.5    1259.4    mVpp   signoff sim, range
-Output swing Q, kept codes          600 at least   1194.9   1071.1    939.2    1257.9    mVpp   signoff sim, range
-Output, code 8, 0.6 V               2412 to 2484   2449.1                                MHz    CI run, lo
-Q lag behind I, code 8, 0.6 V       88 to 92       90.02    90.02     89.99    90.01     deg    CI run, lo
-Start-up t90, I                     200 at most    17.42    21.96     25.30    14.19     ns     CI run, startup
-Start-up t90, Q                     200 at most    17.52    22.06     25.01    14.29     ns     CI run, startup
+Codes kept by the search                           10       11        11       7                signoff sim, range
+Output at 0.2 V, kept codes         2484 at least  2523.7   2527.6    2528.4   2526.9    MHz    signoff sim, range
+Output at 1.0 V, kept codes         2412 at most   2369.2   2369.2    2370.0   2373.1    MHz    signoff sim, range
+Output swing I, kept codes          600 at least   1179.3   1067.7    922.6    1236.8    mVpp   signoff sim, range
+Output swing Q, kept codes          600 at least   1178.1   1066.6    920.4    1235.2    mVpp   signoff sim, range
+Output, code 8, 0.6 V               2412 to 2484   2465.7                                MHz    signoff sim, lo
+Q lag behind I, code 8, 0.6 V       88 to 92       90.06    90.06     90.01    90.04     deg    signoff sim, lo
+Start-up t90, I                     200 at most    17.59    21.91     24.66    14.27     ns     signoff sim, startup
+Start-up t90, Q                     200 at most    17.69    22.01     24.36    14.37     ns     signoff sim, startup
 Output 1 us after en less settled   -4 to 4                           0.13               MHz    CI run, settle
-Supply current, running             20 at most     17.39                                 mA     CI run, lo
-Idle current, en low                400 at most    175.2    152.2     154.0    200.4     uA     CI run, idle
-Supply pushing, code 8, 0.6 V       -200 to 200    -170.0                                MHz/V  CI run, pushing
-KVCO at the VCO, code 8, 0.6 V                     -496.8   -554.6    -672.1   -414.9    MHz/V  CI run, pnoise
-Fine slope, vfine 0.5 to 0.7 V      40 to 70       49.62    54.89     66.27    41.64     MHz/V  CI run, tank_fine
-Fine range, vfine 0.6 to 0.3 V      20 at least    12.30    12.10     14.56    10.98     MHz    CI run, tank_fine
-Fine range, vfine 0.6 to 0.9 V      20 at least    14.06    16.80     16.12    12.12     MHz    CI run, tank_fine
-Code 0, vtune and vfine 0.6 V       2472 at least  2586.8   2678.2    2676.0   2489.3    MHz    CI run, tank_fine
-Code 15, vtune and vfine 0.6 V      2424 at most   2345.2   2391.0    2382.2   2294.9    MHz    CI run, tank_fine
-Phase noise at 1 MHz, estimate      -112 (stretch) -116.2   -116.1    -113.0   -118.2    dBc/Hz CI run, pnoise
-Trim error, tuning 0.6 V            -20 to 20      -8.60    -1.95     -9.04    -6.69     MHz    model, CI run, trim
-Model against transistors, worst    1 at most      0.323                                 %      CI run, model
-Model, held-out points, worst       1 at most      0.108                                 %      CI run, model
+Supply current, running             20 at most     17.08                                 mA     signoff sim, lo
+Idle current, en low                400 at most    181.4    158.4     160.9    206.0     uA     signoff sim, idle
+Supply pushing, code 8, 0.6 V       -200 to 200    -35.2                                 MHz/V  signoff sim, pushing
+KVCO at the VCO, code 8, 0.6 V                     -583.6   -579.6    -691.8   -530.2    MHz/V  signoff sim, pnoise
+Fine slope, vfine 0.5 to 0.7 V      40 to 70       58.75    58.94     69.26    53.20     MHz/V  signoff sim, tank_fine
+Fine range, vfine 0.6 to 0.3 V      20 at least    15.52    14.04     17.28    14.81     MHz    signoff sim, tank_fine
+Fine range, vfine 0.6 to 0.9 V      20 at least    12.96    16.26     13.50    11.76     MHz    signoff sim, tank_fine
+Code 0, vtune and vfine 0.6 V       2472 at least  2605.0   2668.7    2660.5   2536.1    MHz    signoff sim, tank_fine
+Code 15, vtune and vfine 0.6 V      2424 at most   2359.7   2384.9    2364.7   2333.1    MHz    signoff sim, tank_fine
+Phase noise at 1 MHz, estimate      -112 (stretch) -115.4   -116.3    -113.2   -117.0    dBc/Hz signoff sim, pnoise
+Trim error, tuning 0.6 V            -20 to 20      2.00     -5.57     1.98     1.90      MHz    model, signoff sim, trim
+Model against transistors, worst    1 at most      0.248                                 %      signoff sim, model
+Model, held-out points, worst       1 at most      0.225                                 %      signoff sim, model
 =================================== ============== ======== ========= ======== ========= ====== ====================
 
 Over 30 fixed-seed mismatch samples at typical, the quadrature phase error
-lies within -1.22 and +1.51 degrees (mean and 3 sample sigma of the 30
+lies within -1.41 and +1.80 degrees (mean and 3 sample sigma of the 30
 samples' printed figures, against 2) and the amplitude imbalance within
--0.11 and +0.10 dB (against 0.3), in the CI run's quad bench. The record of 300 samples (make quad300) predates the drawn VCO
+-0.11 and +0.09 dB (against 0.3), in signoff sim of the quad bench. The record of 300 samples (make quad300) predates the drawn VCO
 and was not rerun. The drawn divider alone, clocked at 4968 MHz from a
 source no stronger than the VCO, extracted, gives a smaller output swing of
 1176 mVpp at typical, 856 at slow_cold, 757 at slow_hot and 1392 at
@@ -187,8 +187,8 @@ stated tank Q of 10, to the FM noise of every varactor gate and of the band
 array, from .noise at the macro's operating point through sums of the nodes
 weighted by their frequency sensitivity, which two runs of the macro give.
 The sources that drive vtune and vfine are not counted. A 10 kOhm source on
-vtune adds -112.9 dBc/Hz at typical and -109.5 at slow_hot on its own, and
-on vfine -126.8 and -123.5 (CI run, pnoise); the loop filter that drives vfine must keep
+vtune adds -111.5 dBc/Hz at typical and -109.3 at slow_hot on its own, and
+on vfine -125.4 and -123.2 (signoff sim, pnoise); the loop filter that drives vfine must keep
 its noise below that of such a source. It is a stretch figure and gates
 nothing.
 
@@ -323,7 +323,7 @@ LO buffer load and tail     about 150 Ohm, 2.2 mA    240 Ohm, 3.0 mA. The listed
 Varactor gate returns       rppd to ground           rppd to a 0.15 V level, 3 mA from a mirror of the bias current into 45 Ohm, whose gate is behind a 400 kOhm, 20 pF low-pass. The level sets the tuning curve so that the band holds from 27 C and 1.2 V to the ends of the supply and temperature ranges, and the low-pass keeps the bias line's noise off the varactors.
 Varactor well               not stated               on vtune, with source and drain, so the curve does not move with vdd.
 Divider tail                not stated               none; the clock pair sets the current, for headroom at 1.08 V.
-KVCO                        about 275 MHz/V (plan)   414.9 to 672.1 MHz/V at the VCO at 0.6 V over the corners (CI run, pnoise); the half-span budgets need 420 MHz/V or more.
+KVCO                        about 275 MHz/V (plan)   530.2 to 691.8 MHz/V at the VCO at 0.6 V over the corners (signoff sim, pnoise); the half-span budgets need 420 MHz/V or more.
 Fine tuning range           20 MHz each way (plan)   11 to 16 MHz each way at 40 to 70 MHz/V; the varactor's large-signal curve allows at most 0.87 of 0.3 V times the slope.
 =========================== ======================== ==============================================
 
@@ -394,26 +394,28 @@ corner. The rows are judged at typical.
 ====================================== ============= ======== ========= ======== ========= ======
 Parameter                              Limit         typical  slow_cold slow_hot fast_cold Unit
 ====================================== ============= ======== ========= ======== ========= ======
-Bandwidth, vfine 0.6 V                                98.9     106.1     128.7    81.7      kHz
-Phase margin, worst of vfine 0.3, 0.9  50 at least   60.17    57.72     59.54    58.92     deg
-Wide gear margin, vfine 0.3 to 0.9    45 at least   57.84    53.07     50.68    57.47     deg
-Phase noise at 1 MHz                   -112 at most  -109.45  -110.35   -107.66  -110.11   dBc/Hz
-Phase noise at 50 kHz                  -92 at most   -75.74   -75.84    -75.25   -75.71    dBc/Hz
-Integrated error, 1 kHz to 10 MHz      1 at most     5.53     5.85      6.77     4.99      deg
-Reference spur                         -60 at most   -69.3    -72.1     -69.7    -67.6     dBc
-Lock after the search, worst           40 at most    48.3     351.7     74.3     47.9      us
+Bandwidth, vfine 0.6 V                                115.1    111.4     132.5    101.5     kHz
+Phase margin, worst of vfine 0.3, 0.9  50 at least   53.78    59.92     56.67    42.41     deg
+Wide gear margin, vfine 0.3 to 0.9    45 at least   49.81    52.08     49.98    35.17     deg
+Phase noise at 1 MHz                   -112 at most  -108.09  -110.03   -107.73  -108.00   dBc/Hz
+Phase noise at 50 kHz                  -92 at most   -76.32   -76.29    -75.54   -76.40    dBc/Hz
+Integrated error, 1 kHz to 10 MHz      1 at most     5.41     5.58      6.49     4.85      deg
+Reference spur                         -60 at most   -67.8    -71.6     -69.8    -65.4     dBc
+Lock after the search, worst           40 at most    55.7     64.1      270.5    40.2      us
 ====================================== ============= ======== ========= ======== ========= ======
 
 The noise, error and lock rows miss at first cut and are open. The
 pump's noise sets most of the first three: its up switch conducts for 4.9
-ns a cycle, and its sources carry 74 pA/sqrt(Hz) at 10 kHz. The lock from
-below the channel needs the slow path to slew vtune, because the search
-can leave 14.6 MHz while the fine path reaches 14.9 MHz only at vfine
-0.1 V. For 360 reference cycles (22.5 us) after the loop closes, a wide
-gear runs the pump at 8.6 times its current, R2 and R3 at a third and the
-slow path about six times faster, and lock is not raised before the loop
-returns to its locked gear. The lock from below still overshoots into the
-flat end of the fine curve and is not settled when gear falls. The reference's phase noise is assumed flat at -150 dBc/Hz.
+ns a cycle, and its sources carry 74 pA/sqrt(Hz) at 10 kHz. The search can
+leave 14.7 MHz for the fine path to cover. For 360 reference cycles (22.5
+us) after the loop closes, a wide gear runs the pump at 8.6 times its
+current, R2 and R3 at a third and the slow path about six times faster,
+and lock is not raised before the loop returns to its locked gear. The
+return level of 0.15 V flattens the fine curve above vset (12 to 16 MHz/V
+at vfine 0.9 V at typical, slow_hot and fast_cold), so the margins at
+fast_cold and vfine 0.9 V fall below the rows' limits, which are judged at
+typical, and at slow_hot the lock from above takes 270.5 us with vfine
+near 0.98 V. The reference's phase noise is assumed flat at -150 dBc/Hz.
 
 The block benches give the figures below at each corner.
 

@@ -2032,8 +2032,13 @@ Step d is the design. The core's diode is 30/0.5 (3.3 uA/um), the tail
 420/0.5 in 28 fingers, and the enable switch 240/0.13. RF2 halves to 20
 kOhm, so that with the tail's larger gate the second filter section keeps
 its corner near 5 MHz. In the tank, MR is 900/0.5 (still thirty diodes,
-3 mA), RR 42.4/7.2 um, and CK 630 fF, three times its old value with MR's
-Cgd. Both cells were redrawn from their scripts, with DRC and LVS clean.
+3 mA) and RR 42.4/7.2 um. CK first grew to 630 fF, three times its old
+value with MR's Cgd, but make settle then found the mirror's filtered gate
+falling by 49.3 to 56.4 uV between its windows, against 12 uV, because CK
+now over-cancelled MR's kick. Tank-only enable transients (scratch ngspice
+runs of the extracted tank) gave +6.8 and +7.7 mV at typical and slow_hot
+with 630 fF and -12.7 and -10.2 mV with the old 210 fF, and CK is now 440
+fF (17.0 um). Both cells were redrawn from their scripts, with DRC and LVS clean.
 On the extracted cells core_op gives core_gm 9.62 and 9.59 mS at slow_cold
 and slow_hot and 676.5 and 677.9 fF a side (signoff sim).
 

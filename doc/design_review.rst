@@ -4,7 +4,7 @@ RAGLO design review
 
 The plan was reviewed before any design work, with only the specification
 and the plan at hand. Each fault below was shown with a failing case, and
-the plan was fixed. A second reading of the plan added cases S1 to S3. The
+the plan was fixed. A second reading of the plan added cases S1 to S4. The
 first transistor-level cut was then reviewed from its netlists, benches,
 waveforms and a whole sign-off run (C1 to C7), and the revised plan read
 once more (T1 to T5), the signed-off macro read again (D1 to D6) and the
@@ -142,7 +142,7 @@ second, and where it stands.
      - high
      - Varactor source, drain and well on vtune; gate returns to a 0.2 V level from the bias current; varactor 108/0.45 um behind 3.75 pF. Half-spans over the whole supply range at each process and temperature.
      - range bench at every corner and at the crossings; pushing bench and row supply_pushing.
-     - band_low met at every corner and crossing. band_high misses at fast_cold and at four crossings at 1.32 V (design notes, section 34). The re-centred tank spans about 150 MHz where the second cut spanned 210, and pushing is -170.0 MHz/V at typical (CI run; first cut -126.9). Open in signoff/pending.
+     - Met: band_low and band_high hold at every corner and at the twelve crossings with every code the search can keep (range bench, make crossings). The VCO tail now saturates above about 1.2 V, and pushing is -35.2 MHz/V at typical (signoff sim; -170.0 with the tail in triode, first cut -126.9; design notes, section 34).
    * - C4
      - Quadrature 3 sigma 2.53 deg over 30 samples (sigma 0.88 deg over 300).
      - high
@@ -234,7 +234,7 @@ with extra probes. The table gives each finding and where it stands.
    * - D1
      - Raising en lifts the tank's common mode by about 0.44 V, and the step reaches the 400 kOhm, 10 pF gate-return filter through the series MIMs. The output sits 55 to 113 MHz high after start-up and settles with a time constant of about 7 us.
      - high
-     - The gate returns go to a stiff level, 3 mA from a mirror of the core's bias into 64 Ohm, switched on by en. The 400 kOhm filter sits on the mirror's gate, where no DC flows, and a 210 fF capacitor from en cancels the switch's kick on that gate.
+     - The gate returns go to a stiff level, 3 mA from a mirror of the core's bias into 45 Ohm, switched on by en. The 400 kOhm filter sits on the mirror's gate, where no DC flows, and a 440 fF capacitor from en cancels the switch's kick on that gate.
      - settle bench, rows settle_frequency and settle_reference at slow_hot; make settle at every corner; pnoise bench counts the level's mirror.
      - Met in the CI run at slow_hot: 0.13 MHz and 9.4 uV. make settle (doc/results/settle.txt) gives 0.00, -0.13, 0.13 and 0.12 MHz at typical, slow_cold, slow_hot and fast_cold. Its mirror gate moves 7.8, 15, 9.4 and 1.6 uV between the windows, so the reference row, judged at slow_hot only, would miss at slow_cold (15 against 12 uV, about 1.25 MHz of remaining offset on the row's own scale, while the frequency there is 0.13 MHz from its value at 1.08 us). A first repair with a settle timer was replaced, because the varactors' gate leakage then moved the filtered level (design notes, section 24).
    * - D2

@@ -250,10 +250,10 @@ the channel on which the frequency at vset starts.
 ======================================= ==================== ==================== ==================== ==================== ========
 Figure                                  typical              slow_cold            slow_hot             fast_cold            Unit
 ======================================= ==================== ==================== ==================== ==================== ========
-Fine slope at vfine 0.3 V               -34.25               -26.10               -29.37               -37.42               MHz/V
-Fine slope at vfine 0.6 V               -59.68               -58.64               -69.27               -54.05               MHz/V
-Fine slope at vfine 0.9 V               -15.61               -32.77               -15.34               -12.02               MHz/V
-Coarse slope at vtune 0.6 V             -298.62              -289.10              -341.41              -274.75              MHz/V
+Fine slope at vfine 0.3 V               -34.24               -26.11               -29.36               -37.49               MHz/V
+Fine slope at vfine 0.6 V               -59.68               -58.64               -69.26               -54.06               MHz/V
+Fine slope at vfine 0.9 V               -15.62               -32.76               -15.34               -12.03               MHz/V
+Coarse slope at vtune 0.6 V             -298.62              -289.09              -341.41              -274.69              MHz/V
 Pump current up / dn at 0.6 V           43.18 / 43.16        39.87 / 39.86        40.88 / 41.00        45.23 / 45.11        uA
 Wide pump up / dn at 0.6 V              378.6 / 361.6        338.5 / 326.5        344.1 / 334.8        399.6 / 385.5        uA
 Wide pump and offset ratios             8.57 / 8.72          8.34 / 8.79          8.29 / 8.71          8.69 / 8.72
@@ -266,19 +266,19 @@ Wide R2, R3                             16.07 / 39.16        18.34 / 44.79      
 f_int, C_int                            114.45 / 100.73      110.13 / 110.70      84.55 / 110.74       155.06 / 90.73       Hz, pF
 Fast gear f_int                         713.62               682.84               529.91               973.59               Hz
 Fast gear currents, source / sink       31.17 / -33.57       28.77 / -29.62       30.00 / -33.16       32.27 / -34.64       nA
-Band step, residual                     17.45 / 14.73        20.38 / 16.19        21.00 / 16.50        14.35 / 13.18        MHz
-Macro noise at 50 kHz, 1 MHz (open)     -74.73 / -115.39     -75.42 / -116.28     -73.76 / -113.17     -75.15 / -116.97     dBc/Hz
-Bandwidth at vfine 0.3 V                69.82                54.06                62.56                72.64                kHz
-Bandwidth at vfine 0.6 V                115.05               111.43               132.47               101.47               kHz
-Bandwidth at vfine 0.9 V                34.84                66.51                34.89                28.18                kHz
-Phase margin at vfine 0.3 V             60.47                60.22                60.11                60.44                deg
+Band step, residual                     17.45 / 14.73        20.39 / 16.19        21.00 / 16.50        14.35 / 13.18        MHz
+Macro noise at 50 kHz, 1 MHz (open)     -74.69 / -115.38     -75.38 / -116.28     -73.71 / -113.16     -75.11 / -116.97     dBc/Hz
+Bandwidth at vfine 0.3 V                69.81                54.08                62.54                72.78                kHz
+Bandwidth at vfine 0.6 V                115.05               111.44               132.47               101.48               kHz
+Bandwidth at vfine 0.9 V                34.85                66.49                34.89                28.19                kHz
+Phase margin at vfine 0.3 V             60.47                60.22                60.11                60.45                deg
 Phase margin at vfine 0.6 V             56.27                53.65                49.38                59.96                deg
-Phase margin at vfine 0.9 V             53.77                59.91                56.67                42.40                deg
-Wide gear bandwidth at vfine 0.6 V      336.50               328.36               375.85               298.59               kHz
-Wide gear margin at vfine 0.3 V         59.43                58.60                59.14                59.31                deg
+Phase margin at vfine 0.9 V             53.78                59.92                56.67                42.41                deg
+Wide gear bandwidth at vfine 0.6 V      336.51               328.37               375.84               298.61               kHz
+Wide gear margin at vfine 0.3 V         59.43                58.60                59.14                59.32                deg
 Wide gear margin at vfine 0.6 V         55.78                52.08                49.98                59.33                deg
-Wide gear margin at vfine 0.9 V         49.80                58.48                52.63                35.16                deg
-Noise at 50 kHz, macro                  -81.58               -82.08               -81.86               -80.62               dBc/Hz
+Wide gear margin at vfine 0.9 V         49.81                58.48                52.62                35.17                deg
+Noise at 50 kHz, macro                  -81.54               -82.03               -81.81               -80.57               dBc/Hz
 Noise at 50 kHz, pump                   -77.99               -77.74               -76.81               -78.62               dBc/Hz
 Noise at 50 kHz, r2                     -99.86               -100.20              -99.07               -100.51              dBc/Hz
 Noise at 50 kHz, r3                     -95.70               -96.02               -94.86               -96.36               dBc/Hz
@@ -286,26 +286,26 @@ Noise at 50 kHz, slow                   -107.27              -108.77            
 Noise at 50 kHz, vset                   -114.44              -114.46              -116.73              -111.73              dBc/Hz
 Noise at 50 kHz, modulator              -133.97              -134.01              -134.09              -133.77              dBc/Hz
 Noise at 50 kHz, reference              -105.15              -105.19              -105.27              -104.94              dBc/Hz
-Noise at 50 kHz, sum                    -76.33               -76.30               -75.55               -76.42               dBc/Hz
+Noise at 50 kHz, sum                    -76.32               -76.29               -75.54               -76.40               dBc/Hz
 Noise at 1 MHz, macro                   -115.17              -116.13              -112.99              -116.71              dBc/Hz
 Noise at 1 MHz, pump                    -111.07              -113.30              -111.04              -110.86              dBc/Hz
 Noise at 1 MHz, r2                      -131.58              -134.33              -131.96              -131.23              dBc/Hz
-Noise at 1 MHz, r3                      -121.18              -122.68              -120.14              -122.18              dBc/Hz
+Noise at 1 MHz, r3                      -121.18              -122.67              -120.15              -122.18              dBc/Hz
 Noise at 1 MHz, slow                    -155.31              -156.90              -154.92              -154.90              dBc/Hz
 Noise at 1 MHz, vset                    -169.02              -170.37              -170.74              -167.06              dBc/Hz
 Noise at 1 MHz, modulator               -114.19              -116.51              -115.34              -113.19              dBc/Hz
 Noise at 1 MHz, reference               -137.29              -139.62              -138.45              -136.30              dBc/Hz
 Noise at 1 MHz, sum                     -108.09              -110.03              -107.73              -108.00              dBc/Hz
-Integrated error, 1 kHz to 10 MHz       5.409                5.570                6.488                4.846                deg
-Reference spur                          -67.78               -71.60               -69.75               -65.34               dBc
-Lock at 2412 MHz, above / below         55.50 / 40.81        54.88 / 63.44        268.75 / 39.06       40.13 / 39.00        us
+Integrated error, 1 kHz to 10 MHz       5.414                5.575                6.493                4.852                deg
+Reference spur                          -67.78               -71.60               -69.75               -65.35               dBc
+Lock at 2412 MHz, above / below         55.50 / 40.81        54.88 / 63.44        269.13 / 39.06       40.13 / 39.00        us
 Lock at 2442 MHz, above / below         55.38 / 40.38        54.69 / 63.69        269.88 / 40.31       40.44 / 39.63        us
 Lock at 2484 MHz, above / below         55.69 / 40.94        55.31 / 64.13        270.50 / 40.44       40.19 / 39.13        us
-Held-out slope at 0.45 V, model / run   52.74 / 54.10        47.54 / 48.64        58.35 / 59.40        50.44 / 51.12        MHz/V
-Held-out slope at 0.75 V, model / run   44.35 / 46.14        54.75 / 56.34        45.16 / 45.74        40.93 / 42.80        MHz/V
-Held-out bandwidth error, 0.45 / 0.75 V -2.37 / -3.20        -1.90 / -2.62        -1.73 / -1.04        -1.17 / -3.25        kHz
-Held-out margin error, 0.45 / 0.75 V    0.29 / 0.30          0.30 / 0.45          0.32 / 0.17          0.06 / -0.02         deg
-CPU time of the bench                   9.52                 10.67                10.18                10.52                min
+Held-out slope at 0.45 V, model / run   52.74 / 54.10        47.54 / 48.64        58.36 / 59.40        50.40 / 51.16        MHz/V
+Held-out slope at 0.75 V, model / run   44.35 / 46.15        54.75 / 56.34        45.16 / 45.74        40.93 / 42.80        MHz/V
+Held-out bandwidth error, 0.45 / 0.75 V -2.37 / -3.22        -1.90 / -2.61        -1.73 / -1.04        -1.30 / -3.27        kHz
+Held-out margin error, 0.45 / 0.75 V    0.29 / 0.31          0.30 / 0.45          0.32 / 0.17          0.06 / -0.02         deg
+CPU time of the bench                   10.47                11.60                10.80                11.60                min
 ======================================= ==================== ==================== ==================== ==================== ========
 
 The margins are judged at typical, where the locked gear gives 53.8

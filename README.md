@@ -42,49 +42,47 @@ doc/datasheet.rst.
 
 ## 1 Results
 
-The table gives the main figures at the four locked corners, from one
-whole .ci/run in a fresh clone on 21 December 2026 (the CI run below). Its
-specification rows all ended met or pending, and the three drawn cells'
-configurations passed. Its three faults of signoff/raglo.toml did not
-build or run on the drawn cells. They were repaired after it, and a second
-whole .ci/run, with the loop added, caught all three and gave the same
-figures (design notes, sections 30 and 33). The tank,
-the VCO core and the divider are their extracted layouts (capacitance
-only) in every transistor figure, simulated with each device's fingers
-merged, and the buffers and bias block are schematics with estimated wire
-loads. The trim error is on the model, from block runs at each corner.
-The band rows come from signoff sim runs of the range bench on the same
-design, which now holds every code that the band search can keep.
+The table gives the main figures at the four locked corners, from signoff
+sim runs of each bench at the four corners on this design on 22 December
+2026, with the fixed seeds that signoff run uses. A whole .ci/run in a
+fresh clone on the same day (the CI run below) ended with every
+specification row met or pending and the three drawn cells'
+configurations passed. The tank, the VCO core and the divider are their
+extracted layouts (capacitance only) in every transistor figure, simulated
+with each device's fingers merged, and the buffers and bias block are
+schematics with estimated wire loads. The trim error is on the model, from
+block runs at each corner. The band rows hold every code that the band
+search can keep.
 
 | Figure | Specification | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| Output, code 8, 0.6 V (MHz) | 2412 to 2484 at typical | 2449.1 | | | |
-| Q lag behind I, code 8 (deg) | 88 to 92 | 90.02 | 90.02 | 89.99 | 90.01 |
-| Supply current (mA) | 20 at most, typical | 17.39 | | | |
-| Codes kept by the search (27 C, 1.2 V) | | 9 | 11 | 11 | 5, 6 |
-| f at 0.2 V, kept codes (MHz) | 2484 at least (open) | 2504.9 | 2520.8 | 2526.8 | 2474.8 |
-| f at 1.0 V, kept codes (MHz) | 2412 at most | 2356.6 | 2366.5 | 2371.7 | 2345.9 |
-| Output swing, kept codes, I (mVpp) | 600 at least | 1196.1 | 1072.1 | 941.5 | 1259.4 |
-| Output swing, kept codes, Q (mVpp) | 600 at least | 1194.9 | 1071.1 | 939.2 | 1257.9 |
-| Start-up t90, I (ns) | 200 at most | 17.42 | 21.96 | 25.30 | 14.19 |
-| Start-up t90, Q (ns) | 200 at most | 17.52 | 22.06 | 25.01 | 14.29 |
-| Trim error at 0.6 V, model (MHz) | -20 to 20 | -8.60 | -1.95 | -9.04 | -6.69 |
-| Model against transistors, worst of nine (%) | 1 at most, typical | 0.323 | | | |
-| Model against transistors, held-out points (%) | 1 at most, typical | 0.108 | | | |
+| Output, code 8, 0.6 V (MHz) | 2412 to 2484 at typical | 2465.7 | | | |
+| Q lag behind I, code 8 (deg) | 88 to 92 | 90.06 | 90.06 | 90.01 | 90.04 |
+| Supply current (mA) | 20 at most, typical | 17.08 | | | |
+| Codes kept by the search (27 C, 1.2 V) | | 10 | 11 | 11 | 7 |
+| f at 0.2 V, kept codes (MHz) | 2484 at least | 2523.7 | 2527.6 | 2528.4 | 2526.9 |
+| f at 1.0 V, kept codes (MHz) | 2412 at most | 2369.2 | 2369.2 | 2370.0 | 2373.1 |
+| Output swing, kept codes, I (mVpp) | 600 at least | 1179.3 | 1067.7 | 922.6 | 1236.8 |
+| Output swing, kept codes, Q (mVpp) | 600 at least | 1178.1 | 1066.6 | 920.4 | 1235.2 |
+| Start-up t90, I (ns) | 200 at most | 17.59 | 21.91 | 24.66 | 14.27 |
+| Start-up t90, Q (ns) | 200 at most | 17.69 | 22.01 | 24.36 | 14.37 |
+| Trim error at 0.6 V, model (MHz) | -20 to 20 | 2.00 | -5.57 | 1.98 | 1.90 |
+| Model against transistors, worst of nine (%) | 1 at most, typical | 0.248 | | | |
+| Model against transistors, held-out points (%) | 1 at most, typical | 0.225 | | | |
 | Frequency 1 us after en less settled (MHz) | -4 to 4, slow_hot | | | 0.13 | |
-| Fine tuning slope, vfine 0.6 V (MHz/V) | 40 to 70 | 49.62 | 54.89 | 66.27 | 41.64 |
-| Fine range, vfine 0.6 to 0.3 V (MHz) | 20 at least (open) | 12.30 | 12.10 | 14.56 | 10.98 |
-| Fine range, vfine 0.6 to 0.9 V (MHz) | 20 at least (open) | 14.06 | 16.80 | 16.12 | 12.12 |
-| Code 0, vfine and vtune 0.6 V (MHz) | 2472 at least | 2586.8 | 2678.2 | 2676.0 | 2489.3 |
-| Code 15, vfine and vtune 0.6 V (MHz) | 2424 at most | 2345.2 | 2391.0 | 2382.2 | 2294.9 |
-| Supply pushing, code 8 (MHz/V) | -200 to 200, typical | -170.0 | | | |
-| Idle current, en low (uA) | 400 at most | 175.2 | 152.2 | 154.0 | 200.4 |
-| Phase noise at 1 MHz, estimate (dBc/Hz) | -112 (stretch) | -116.2 | -116.1 | -113.0 | -118.2 |
+| Fine tuning slope, vfine 0.6 V (MHz/V) | 40 to 70 | 58.75 | 58.94 | 69.26 | 53.20 |
+| Fine range, vfine 0.6 to 0.3 V (MHz) | 20 at least (open) | 15.52 | 14.04 | 17.28 | 14.81 |
+| Fine range, vfine 0.6 to 0.9 V (MHz) | 20 at least (open) | 12.96 | 16.26 | 13.50 | 11.76 |
+| Code 0, vfine and vtune 0.6 V (MHz) | 2472 at least | 2605.0 | 2668.7 | 2660.5 | 2536.1 |
+| Code 15, vfine and vtune 0.6 V (MHz) | 2424 at most | 2359.7 | 2384.9 | 2364.7 | 2333.1 |
+| Supply pushing, code 8 (MHz/V) | -200 to 200, typical | -35.2 | | | |
+| Idle current, en low (uA) | 400 at most | 181.4 | 158.4 | 160.9 | 206.0 |
+| Phase noise at 1 MHz, estimate (dBc/Hz) | -112 (stretch) | -115.4 | -116.3 | -113.2 | -117.0 |
 
 Over 30 fixed-seed mismatch samples at typical the quadrature error lies
-within -1.22 and +1.51 degrees (mean and 3 sample sigma of the 30 samples'
+within -1.41 and +1.80 degrees (mean and 3 sample sigma of the 30 samples'
 printed figures, against 2) and the amplitude imbalance within -0.11 and
-+0.10 dB (against 0.3). The record of 300 samples (make quad300,
++0.09 dB (against 0.3). The record of 300 samples (make quad300,
 doc/results/quad300.txt) predates the drawn VCO and was not rerun. The
 phase-noise figure is an estimate from `.noise` and the stated tank Q of
 10, not a periodic noise analysis. It adds the Leeson term of the core to
@@ -165,12 +163,12 @@ the same corner), or the logic benches in Icarus and the flow.
 | MMD front input load per side (fF) | 20 at most | 14.6 | mmd_front bench |
 | Retime clock-to-q / setup (ps) | | 132 / 91 | retime bench |
 | Bandwidth at vfine 0.6 V (kHz) | 70 to 140 (plan) | 115.1 | model |
-| Phase margin, worst of vfine 0.3 and 0.9 V (deg) | 50 at least | 53.77 | model |
+| Phase margin, worst of vfine 0.3 and 0.9 V (deg) | 50 at least | 53.78 | model |
 | Phase noise at 1 MHz, closed loop (dBc/Hz) | -112 at most (open) | -108.09 | model |
-| Phase noise at 50 kHz, closed loop (dBc/Hz) | -92 at most (open) | -76.33 | model |
+| Phase noise at 50 kHz, closed loop (dBc/Hz) | -92 at most (open) | -76.32 | model |
 | Integrated phase error, 1 kHz to 10 MHz (deg rms) | 1 at most (open) | 5.41 | model |
 | Reference spur at 16 MHz (dBc) | -60 at most | -67.8 | model |
-| Wide-gear phase margin, worst of vfine 0.3, 0.6 and 0.9 V (deg) | 45 at least | 49.80 | model |
+| Wide-gear phase margin, worst of vfine 0.3, 0.6 and 0.9 V (deg) | 45 at least | 49.81 | model |
 | Lock after the search, worst of 2412 and 2484 MHz (us) | 40 at most (open) | 55.7 | model |
 | Modulator mean ratio error over 2^16 cycles (1/65536) | 0 | 0 | sdm bench |
 | Modulator noise slope (dB per decade) | 58 to 62 | 59.17 to 60.18 | sdm bench |
