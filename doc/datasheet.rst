@@ -138,7 +138,7 @@ Output, code 8, 0.6 V               2412 to 2484   2465.7                       
 Q lag behind I, code 8, 0.6 V       88 to 92       90.06    90.06     90.01    90.04     deg    signoff sim, lo
 Start-up t90, I                     200 at most    17.59    21.91     24.66    14.27     ns     signoff sim, startup
 Start-up t90, Q                     200 at most    17.69    22.01     24.36    14.37     ns     signoff sim, startup
-Output 1 us after en less settled   -4 to 4                           0.13               MHz    CI run, settle
+Output 1 us after en less settled   -4 to 4        0.00     0.00      0.00     0.12      MHz    make settle
 Supply current, running             20 at most     17.08                                 mA     signoff sim, lo
 Idle current, en low                400 at most    181.4    158.4     160.9    206.0     uA     signoff sim, idle
 Supply pushing, code 8, 0.6 V       -200 to 200    -35.2                                 MHz/V  signoff sim, pushing
@@ -331,10 +331,11 @@ Fine tuning range           20 MHz each way (plan)   11 to 16 MHz each way at 40
 =======
 
 The plots below are drawn by make plots. The tuning curves come from the
-real-number model on block characterisation at typical (make curves). The
-swing and quadrature by corner come from the signoff run, on transistors
-with the divider extracted, before the VCO was drawn; make plots was not
-rerun on this design. The layout pictures come from make layout-png.
+real-number model on block characterisation at typical (make curves, on
+this design). The swing and quadrature by corner come from the signoff
+run, on transistors with the divider extracted, before the VCO was drawn,
+and were not drawn again; section 4 gives this design's figures. The
+layout pictures come from make layout-png.
 
 .. image:: plots/tuning_typical.png
 

@@ -984,25 +984,25 @@ were met on the way.
    -0.52, +0.83, +0.08 and -1.37 mV at typical, slow_cold, slow_hot and
    fast_cold.
 
-Table 19 gives the settle bench with the divider, the core and the tank
-extracted. Its run at slow_hot in this session's CI run had not finished
-when this record was written. The macro draws 3 mA more while
-it runs.
+Table 19 gives make settle on the saturating tail of section 34, with CK
+at 440 fF and the divider, the core and the tank extracted. The four
+corners ran side by side in 31 minutes of wall time. The macro draws 3 mA
+more while it runs. The gate filter's move between the two windows is
+within the settle_reference row's 12 uV at slow_hot, where the row is
+judged, and at typical and slow_cold, but not at fast_cold, where the
+residual kick is the largest (-4.2 mV in the tank-only transients,
+against -0.5 mV at slow_hot).
 
 =========== ============ ============ ============ ===================
-Corner      1 us after   Settled less Gate filter  Source
-            en (MHz)     1 us (MHz)   move (uV)
+Corner      1 us after   1 us less    Gate filter  Source
+            en (MHz)     1.08 us      move (uV)
+                         (MHz)
 =========== ============ ============ ============ ===================
-slow_hot    running                                CI run, not finished
-typical     not run                                make settle
-slow_cold   not run                                make settle
-fast_cold   not run                                make settle
+slow_hot    2491.69      0.00         0.8          make settle
+typical     2468.88      0.00         11.2         make settle
+slow_cold   2510.46      0.00         5.8          make settle
+fast_cold   2426.08      0.12         32.3         make settle
 =========== ============ ============ ============ ===================
-
-The other corners' runs take over an hour each with the VCO drawn and were
-not made in this cut, so doc/results holds no settle record yet. The
-tank-only enable transients above give the remaining kick on the filtered
-gate at every corner.
 
 The short benches start from the operating point with the VCO held by a
 kick, and a kick centred away from the running common mode moved the
@@ -2037,8 +2037,10 @@ value with MR's Cgd, but make settle then found the mirror's filtered gate
 falling by 49.3 to 56.4 uV between its windows, against 12 uV, because CK
 now over-cancelled MR's kick. Tank-only enable transients (scratch ngspice
 runs of the extracted tank) gave +6.8 and +7.7 mV at typical and slow_hot
-with 630 fF and -12.7 and -10.2 mV with the old 210 fF, and CK is now 440
-fF (17.0 um). Both cells were redrawn from their scripts, with DRC and LVS clean.
+with 630 fF and -12.7 and -10.2 mV with the old 210 fF. CK is now 440 fF
+(17.0 um), which leaves -2.1, +0.5, -0.5 and -4.2 mV at typical,
+slow_cold, slow_hot and fast_cold, and make settle's gate moves are in
+table 19. Both cells were redrawn from their scripts, with DRC and LVS clean.
 On the extracted cells core_op gives core_gm 9.62 and 9.59 mS at slow_cold
 and slow_hot and 676.5 and 677.9 fF a side (signoff sim).
 

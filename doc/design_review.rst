@@ -140,7 +140,7 @@ second, and where it stands.
    * - C3
      - With fast MOS at 1.08 V and 85 C the kept code tunes only 24 MHz below f(0.6 V), so band_low is missed. The varactor well on vdd moves the curve with the supply.
      - high
-     - Varactor source, drain and well on vtune; gate returns to a 0.2 V level from the bias current; varactor 108/0.45 um behind 3.75 pF. Half-spans over the whole supply range at each process and temperature.
+     - Varactor source, drain and well on vtune; gate returns to a level of about 0.15 V from the bias current; varactor 108/0.45 um behind 3.75 pF. Half-spans over the whole supply range at each process and temperature.
      - range bench at every corner and at the crossings; pushing bench and row supply_pushing.
      - Met: band_low and band_high hold at every corner and at the twelve crossings with every code the search can keep (range bench, make crossings). The VCO tail now saturates above about 1.2 V, and pushing is -35.2 MHz/V at typical (signoff sim; -170.0 with the tail in triode, first cut -126.9; design notes, section 34).
    * - C4
@@ -236,7 +236,7 @@ with extra probes. The table gives each finding and where it stands.
      - high
      - The gate returns go to a stiff level, 3 mA from a mirror of the core's bias into 45 Ohm, switched on by en. The 400 kOhm filter sits on the mirror's gate, where no DC flows, and a 440 fF capacitor from en cancels the switch's kick on that gate.
      - settle bench, rows settle_frequency and settle_reference at slow_hot; make settle at every corner; pnoise bench counts the level's mirror.
-     - Met in the CI run at slow_hot: 0.13 MHz and 9.4 uV. make settle (doc/results/settle.txt) gives 0.00, -0.13, 0.13 and 0.12 MHz at typical, slow_cold, slow_hot and fast_cold. Its mirror gate moves 7.8, 15, 9.4 and 1.6 uV between the windows, so the reference row, judged at slow_hot only, would miss at slow_cold (15 against 12 uV, about 1.25 MHz of remaining offset on the row's own scale, while the frequency there is 0.13 MHz from its value at 1.08 us). A first repair with a settle timer was replaced, because the varactors' gate leakage then moved the filtered level (design notes, section 24).
+     - Met at slow_hot: 0.00 MHz and 0.8 uV (make settle, doc/results/settle.txt, which gives 0.00, 0.00, 0.00 and 0.12 MHz at typical, slow_cold, slow_hot and fast_cold). Its mirror gate moves 11.2, 5.8, 0.8 and 32.3 uV between the windows, so the reference row, judged at slow_hot only, would miss at fast_cold (32.3 against 12 uV), while the frequency there is 0.12 MHz from its value at 1.08 us. CK was resized for the larger level mirror of section 34. A first repair with a settle timer was replaced, because the varactors' gate leakage then moved the filtered level (design notes, section 24).
    * - D2
      - Every whole-circuit frequency is read while the gate-return level is still pulled by the fixture's kick, about +9 MHz at typical.
      - medium

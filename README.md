@@ -69,7 +69,7 @@ search can keep.
 | Trim error at 0.6 V, model (MHz) | -20 to 20 | 2.00 | -5.57 | 1.98 | 1.90 |
 | Model against transistors, worst of nine (%) | 1 at most, typical | 0.248 | | | |
 | Model against transistors, held-out points (%) | 1 at most, typical | 0.225 | | | |
-| Frequency 1 us after en less settled (MHz) | -4 to 4, slow_hot | | | 0.13 | |
+| Frequency 1 us after en less settled (MHz) | -4 to 4, slow_hot | | | 0.00 | |
 | Fine tuning slope, vfine 0.6 V (MHz/V) | 40 to 70 | 58.75 | 58.94 | 69.26 | 53.20 |
 | Fine range, vfine 0.6 to 0.3 V (MHz) | 20 at least (open) | 15.52 | 14.04 | 17.28 | 14.81 |
 | Fine range, vfine 0.6 to 0.9 V (MHz) | 20 at least (open) | 12.96 | 16.26 | 13.50 | 11.76 |
@@ -97,8 +97,10 @@ tail saturates from about 1.2 V and the output no longer follows the
 supply there (design notes, section 34).
 
 The settle bench at slow_hot starts the whole macro from en low and finds
-the output 1 us after en 0.13 MHz above its value at 1.08 us, with the
-return level's filtered mirror gate moving 9.4 uV between the two windows.
+the output 1 us after en within 0.01 MHz of its value at 1.08 us, with
+the return level's filtered mirror gate moving 0.8 uV between the two
+windows (make settle, which also gives 11.2, 5.8 and 32.3 uV at typical,
+slow_cold and fast_cold).
 
 The band-select logic passes its self-checking testbench around the model
 (0 failures) and its reset test in Icarus (0 unknown outputs), and goes
@@ -204,8 +206,10 @@ meets its rows there but two. vset, 10 uA into one rppd, reads 495.6 to
 707.6 mV against 540 to 660 at four crossings, because the resistor's own
 corner spread fills that window. The slow path's output mirror gives its
 direction check the wrong sign with fast MOS at 85 C and 1.08 V. Both stand
-open in `signoff/pending`. That run predates both gears, and the pump,
-filter and slow path have not run at the crossings since.
+open in `signoff/pending`. That run predates both gears and the VCO tail
+that saturates above 1.2 V, whose larger bias diode the MMD front's and
+the bias bench's copies now carry, and the loop's blocks have not run at
+the crossings since.
 
 Two planted faults stand in signoff/synth.toml. The pump's replica drawn
 at the up source's full width sets up to a quarter of dn; cp_match catches
