@@ -2007,9 +2007,9 @@ conditions.
       with core_gm still 0.01 mS above its limit.
    c. The enable switch, whose drop also comes off the tail's headroom,
       at three times its width, and 14 copies (1.4 mA) in 30/0.5 and
-      420/0.5. core_gm is at least 9.62 mS. With RR at 0.75 the top at slow MOS,
-      -20 C and 1.32 V fell 0.6 MHz short with the code that the search
-      left 9.8 MHz below 2440 MHz.
+      420/0.5. core_gm is at least 9.62 mS. With RR at 0.75 the top at
+      slow MOS, -20 C and 1.32 V fell 0.6 MHz short with the code that
+      the search left 9.8 MHz below 2440 MHz.
    d. As c with RR at 0.70, about 45 Ohm and a level of about 0.15 V. Every
       band row holds with at least 16 MHz to spare.
 
@@ -2040,9 +2040,9 @@ runs of the extracted tank) gave +6.8 and +7.7 mV at typical and slow_hot
 with 630 fF and -12.7 and -10.2 mV with the old 210 fF. CK is now 440 fF
 (17.0 um), which leaves -2.1, +0.5, -0.5 and -4.2 mV at typical,
 slow_cold, slow_hot and fast_cold, and make settle's gate moves are in
-table 19. Both cells were redrawn from their scripts, with DRC and LVS clean.
-On the extracted cells core_op gives core_gm 9.62 and 9.59 mS at slow_cold
-and slow_hot and 676.5 and 677.9 fF a side (signoff sim).
+table 19. Both cells were redrawn from their scripts, with DRC and LVS
+clean. On the extracted cells core_op gives core_gm 9.62 and 9.59 mS at
+slow_cold and slow_hot and 676.5 and 677.9 fF a side (signoff sim).
 
 Table 30 gives the range bench at the crossings, with every code that the
 search can keep at 27 C and 1.2 V on the corner's process (make crossings,
@@ -2052,16 +2052,6 @@ lowest top is 2500.2 MHz, with slow MOS and slow passives at -20 C and
 at 85 C and 1.08 V. Slow MOS with fast passives now needs code 15, the
 last, which gives 2436.5 MHz at 27 C and 1.2 V. The run's other rows hold
 where they apply.
-
-The fine pair returns to the same level, so its curve moved with it. At
-vfine 0.6 V its slope rose to 54 to 69 MHz/V, within the fine slope row,
-but at 0.9 V it fell to 12 to 16 MHz/V at typical, slow_hot and fast_cold
-(synth_model, signoff sim). The loop model's margins, judged at typical,
-hold there at 53.8 and 49.8 degrees, but at fast_cold and vfine 0.9 V the
-slow path's zero rises to 3.5 kHz and the margins fall to 42.4 and 35.2
-degrees, and the lock at typical rose from 48.3 to 55.7 us, now set from
-above (doc/synth_model.rst, table 4). A return for the fine pair at about
-0.2 V, a tap on RR, would restore its curve, and was not built here.
 
 ================================== ===== ========= ========= =========
 Corner                             Codes f(0.2 V)  f(1.0 V)  Swing I
@@ -2079,3 +2069,20 @@ ff, fast passives, 85 C, 1.08 V    7     2553.2    2399.0    984 mVpp
 ff, fast passives, 85 C, 1.32 V    7     2540.4    2389.5    1188 mVpp
 ff, slow passives, -20 C, 1.32 V   5, 6  2508.2    2366.7    1332 mVpp
 ================================== ===== ========= ========= =========
+
+The fine pair returns to the same level, so its curve moved with it. At
+vfine 0.6 V its slope rose to 54 to 69 MHz/V, within the fine slope row,
+but at 0.9 V it fell to 12 to 16 MHz/V at typical, slow_hot and fast_cold
+(synth_model, signoff sim). The loop model's margins, judged at typical,
+hold there at 53.8 and 49.8 degrees, but at fast_cold and vfine 0.9 V the
+slow path's zero rises to 3.5 kHz and the margins fall to 42.4 and 35.2
+degrees, and the lock at typical rose from 48.3 to 55.7 us, now set from
+above (doc/synth_model.rst, table 4). A return for the fine pair at about
+0.2 V, a tap on RR, would restore its curve, and was not built here.
+
+The pushing bench gives -35.2 MHz/V at typical, code 8 and 0.6 V, where
+it gave -170.0 with the tail in triode (signoff sim). Two rows kept less
+margin than before: the quadrature error over 30 samples at typical now
+reaches +1.80 degrees against 2, where it reached +1.51, and the fine
+slope at slow_hot is 69.26 MHz/V against at most 70, where it was 66.27
+(signoff sim of quad and tank_fine).
