@@ -1288,8 +1288,9 @@ Meeting band_high there needs about 30 MHz more reach at the low end of the
 tuning range, from a larger main varactor share or from less supply
 pushing, while keeping band_low, the reach rows and the phase noise at
 slow_hot, which is 1 dB from the stretch limit. That redesign of the tank
-was not made in this cut; the miss stands in signoff/pending as
-crossing_band_high.
+was not made in this cut, and the miss stood in signoff/pending as
+crossing_band_high until the repair of section 34, which lowered the
+pushing instead.
 
 The other misses in the record are rows that the crossings do not judge:
 lo_typical is taken at typical only, inductor_q_27c and inductor_q_85c
