@@ -143,7 +143,7 @@ Supply current, running             20 at most     17.08                        
 Idle current, en low                400 at most    181.4    158.4     160.9    206.0     uA     signoff sim, idle
 Supply pushing, code 8, 0.6 V       -200 to 200    -35.2                                 MHz/V  signoff sim, pushing
 KVCO at the VCO, code 8, 0.6 V                     -583.6   -579.6    -691.8   -530.2    MHz/V  signoff sim, pnoise
-Fine slope, vfine 0.5 to 0.7 V      40 to 70       58.75    58.94     69.26    53.20     MHz/V  signoff sim, tank_fine
+Fine slope, vfine 0.5 to 0.7 V      40 to 70       58.75    58.94     69.25    53.19     MHz/V  CI run, tank_fine
 Fine range, vfine 0.6 to 0.3 V      20 at least    15.52    14.04     17.28    14.81     MHz    signoff sim, tank_fine
 Fine range, vfine 0.6 to 0.9 V      20 at least    12.96    16.26     13.50    11.76     MHz    signoff sim, tank_fine
 Code 0, vtune and vfine 0.6 V       2472 at least  2605.0   2668.7    2660.5   2536.1    MHz    signoff sim, tank_fine

@@ -2085,5 +2085,5 @@ The pushing bench gives -35.2 MHz/V at typical, code 8 and 0.6 V, where
 it gave -170.0 with the tail in triode (signoff sim). Two rows kept less
 margin than before: the quadrature error over 30 samples at typical now
 reaches +1.80 degrees against 2, where it reached +1.51, and the fine
-slope at slow_hot is 69.26 MHz/V against at most 70, where it was 66.27
-(signoff sim of quad and tank_fine).
+slope at slow_hot is 69.25 MHz/V against at most 70, where it was 66.27
+(signoff sim of quad, CI run of tank_fine).

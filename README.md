@@ -52,7 +52,9 @@ extracted layouts (capacitance only) in every transistor figure, simulated
 with each device's fingers merged, and the buffers and bias block are
 schematics with estimated wire loads. The trim error is on the model, from
 block runs at each corner. The band rows hold every code that the band
-search can keep.
+search can keep. The fine slope row is the CI run's, on the final
+enable-kick capacitor, and the CI run gave every other figure in the table
+as the signoff sim runs did.
 
 | Figure | Specification | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -70,7 +72,7 @@ search can keep.
 | Model against transistors, worst of nine (%) | 1 at most, typical | 0.248 | | | |
 | Model against transistors, held-out points (%) | 1 at most, typical | 0.225 | | | |
 | Frequency 1 us after en less settled (MHz) | -4 to 4, slow_hot | | | 0.00 | |
-| Fine tuning slope, vfine 0.6 V (MHz/V) | 40 to 70 | 58.75 | 58.94 | 69.26 | 53.20 |
+| Fine tuning slope, vfine 0.6 V (MHz/V) | 40 to 70 | 58.75 | 58.94 | 69.25 | 53.19 |
 | Fine range, vfine 0.6 to 0.3 V (MHz) | 20 at least (open) | 15.52 | 14.04 | 17.28 | 14.81 |
 | Fine range, vfine 0.6 to 0.9 V (MHz) | 20 at least (open) | 12.96 | 16.26 | 13.50 | 11.76 |
 | Code 0, vfine and vtune 0.6 V (MHz) | 2472 at least | 2605.0 | 2668.7 | 2660.5 | 2536.1 |
